@@ -7,8 +7,8 @@ import itertools
 
 import gdstk
 
-from .place import Box
-from .route import Routed, square
+from .place import Box, rail_boxes
+from .route import square
 
 # A fixed stamp keeps two runs byte-identical.
 STAMP = datetime.datetime(1970, 1, 1)
@@ -18,7 +18,7 @@ def template_shapes(width, rules, lvtn):
     """Boundary, well, implants, rails and rail contacts, common to every cell."""
     to_nm = rules.nm
     height, well = to_nm(rules.CELL_HEIGHT), to_nm(rules.NWELL_BOTTOM)
-    over, rail, li = to_nm(rules.IMPLANT_OVERHANG), to_nm(rules.RAIL_WIDTH) // 2, to_nm(rules.LI_RAIL_WIDTH) // 2
+    over = to_nm(rules.IMPLANT_OVERHANG)
     # The well overhangs every side, so that a tap alone keeps difftap.10 and
     # a one-site cell keeps nwell.1.
     well_over = to_nm(rules.NWELL_OVERHANG)
@@ -26,11 +26,8 @@ def template_shapes(width, rules, lvtn):
         ("prBoundary",       None,   Box(0, 0, width, height)),
         ("areaid.standardc", None,   Box(0, 0, width, height)),
         ("nwell",            "VPB",  Box(-well_over, well, width + well_over, height + well_over)),
-        ("met1",             "VGND", Box(0, -rail, width, rail)),
-        ("met1",             "VPWR", Box(0, height - rail, width, height + rail)),
-        ("li1",              "VGND", Box(0, -li, width, li)),
-        ("li1",              "VPWR", Box(0, height - li, width, height + li)),
     ]
+    shapes += [(layer, net, box) for (layer, net), box in rail_boxes(width, rules).items()]
     if lvtn:
         shapes.append(("lvtn", None, Box(0, -over, width, to_nm(rules.LVTN_TOP))))
     half = to_nm(rules.MCON_SIZE.um) // 2

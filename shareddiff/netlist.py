@@ -188,6 +188,10 @@ def device(words, number, fail, rules):
         fail(number, f"{label} has an unreadable m={multiplier}")
     if params.get("nf", "1") != "1":
         fail(number, f"{label} sets nf; fingers are the synthesiser's, or a *.hint fingers line")
+    shortest, longest = rules.nm(rules.GATE_LENGTH), rules.nm(rules.KEEPER_MAX_LENGTH)
+    if not shortest <= length <= longest:
+        fail(number, f"{label} has L={length / 1000:g} um, outside the {shortest / 1000:g} to {longest / 1000:g} um "
+                     "that the template draws")
     bin_fault = rules.model_bin_fault(model, width / 1000, length / 1000)
     if bin_fault:
         fail(number, f"{label} ({model} W={width / 1000:g} L={length / 1000:g}): {bin_fault}")

@@ -27,6 +27,9 @@ class Box:
     def center(self):
         return ((self.left + self.right) // 2, (self.bottom + self.top) // 2)
 
+    def micrometres(self):
+        return f"({self.left / 1000:g}, {self.bottom / 1000:g}) to ({self.right / 1000:g}, {self.top / 1000:g}) um"
+
 
 @dataclasses.dataclass
 class Junction:
@@ -38,13 +41,15 @@ class Junction:
     contacted: bool
 
 
-@dataclasses.dataclass
+@dataclasses.dataclass(frozen=True)
 class GatePad:
     """A gate contact in the gap. kind is shared, n (below a cut) or p (above one)."""
     column: int
     x: int
     net: str
     kind: str
+    line_left: int
+    line_right: int
 
 
 @dataclasses.dataclass
@@ -58,6 +63,7 @@ class Placement:
     poly: list
     pads: list
     ports: list
+    rails: dict
 
 
 def template(rules):
@@ -65,21 +71,37 @@ def template(rules):
     return {
         "height":       n(rules.CELL_HEIGHT),
         "site":         n(rules.SITE_WIDTH),
-        "pitch":        n(rules.COLUMN_PITCH),
         "n_bottom":     n(rules.NDIFF_BOTTOM),
         "p_top":        n(rules.PDIFF_TOP),
         "endcap":       n(rules.POLY_EXTEND_GATE.um),
-        "contact_half": n(rules.LICON_SIZE.um) // 2,
-        "gate_half":    n(rules.GATE_LENGTH) // 2,
+        "licon":        n(rules.LICON_SIZE.um),
         "enclosure":    n(rules.DIFF_ENCLOSE_LICON.um),
         "gate_gap":     n(rules.LICON_GATE_SPACING.um),
-        "edge":         n(rules.DIFF_SPACING.um) // 2 + n(rules.DIFF_SPACING.um) % 2,
+        "diff_space":   n(rules.DIFF_SPACING.um),
+        "poly_diff":    n(rules.POLY_DIFF_SPACING.um),
+        "short":        n(rules.GATE_LENGTH),
+        "grid":         n(rules.GRID_UM),
+        "edge":         half_space(rules.DIFF_SPACING, rules),
     }
 
 
-def contact_offset(frame):
-    """Least distance from a gate centre to the centre of a contact beside it."""
-    return frame["gate_half"] + frame["gate_gap"] + frame["contact_half"]
+def half_space(rule, rules):
+    """Half a spacing rule, rounded up to the grid: what a shape keeps from a side edge."""
+    grid = rules.nm(rules.GRID_UM)
+    return -(-rules.nm(rule.um) // (2 * grid)) * grid
+
+
+def rail_boxes(width, rules):
+    """The li1 and met1 rails of a cell, by layer and net."""
+    to_nm = rules.nm
+    height = to_nm(rules.CELL_HEIGHT)
+    li, metal = to_nm(rules.LI_RAIL_WIDTH) // 2, to_nm(rules.RAIL_WIDTH) // 2
+    return {
+        ("li1", "VGND"):  Box(0, -li, width, li),
+        ("li1", "VPWR"):  Box(0, height - li, width, height + li),
+        ("met1", "VGND"): Box(0, -metal, width, metal),
+        ("met1", "VPWR"): Box(0, height - metal, width, height + metal),
+    }
 
 
 def terminals(fingers):
@@ -92,55 +114,114 @@ def terminals(fingers):
     return count
 
 
+# ------------------------------------------------------------------------------
+# Gate columns
+# ------------------------------------------------------------------------------
+
+def halves(length, grid):
+    """Left and right half of a gate length, each on the grid."""
+    left = length // 2 // grid * grid
+    return left, length - left
+
+
+def column_halves(column, frame):
+    lengths = [placed.finger.length for placed in (column.p, column.n) if placed]
+    return halves(max(lengths), frame["grid"])
+
+
+def gate_positions(columns, frame):
+    """Each column's gate centre: short gates on the site edges, long ones on a site edge or centre.
+
+    A shared contact needs licon.11 on both sides, a diffusion end needs its
+    contact, enclosure and half of difftap.3 to the side edge, and two runs on
+    one side keep difftap.3 between them.
+    """
+    site = frame["site"]
+    end = frame["gate_gap"] + frame["licon"] + frame["enclosure"]
+    shared = 2 * frame["gate_gap"] + frame["licon"]
+    gates, last_right = [], {"p": None, "n": None}
+    for index, column in enumerate(columns):
+        left_half, right_half = column_halves(column, frame)
+        least = frame["edge"] + end + left_half
+        if index:
+            before = columns[index - 1]
+            previous_right = column_halves(before, frame)[1]
+            for side in ("p", "n"):
+                if getattr(column, side) is None:
+                    continue
+                if getattr(before, side) is not None and not getattr(column, f"break_{side}"):
+                    least = max(least, gates[-1] + previous_right + shared + left_half)
+                elif last_right[side] is not None:
+                    least = max(least, last_right[side] + frame["diff_space"] + end + left_half)
+            least = max(least, gates[-1] + site)
+            if column.split:
+                least += site
+        step = site if left_half + right_half <= frame["short"] else site // 2
+        x = -(-least // step) * step
+        gates.append(x)
+        for side in ("p", "n"):
+            if getattr(column, side) is not None:
+                last_right[side] = x + right_half + end
+    return gates
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
 def place(netlist, fingers, order, rules):
     frame = template(rules)
-    pitch, offset = frame["pitch"], contact_offset(frame)
-    half_diff = frame["contact_half"] + frame["enclosure"]
+    half_contact = frame["licon"] // 2
+    half_diff = half_contact + frame["enclosure"]
+    reach = frame["gate_gap"] + half_contact
     uses = terminals(fingers)
+    columns = order.columns
+    gates = gate_positions(columns, frame)
+    extents = [column_halves(column, frame) for column in columns]
 
     def external(net, pair):
         return net in RAIL_NETS or net in netlist.ports or uses[net] > pair
 
-    # Gate positions
-    gates, x = [], pitch + pitch // 2
-    for index, column in enumerate(order.columns):
-        if index:
-            x += 2 * pitch if column.broken else pitch
-        gates.append(x)
-
     # Junctions and diffusion
-    # A run of diffusion ends in a contact at the least legal distance from its
-    # gate, so that two runs one column apart keep difftap.3.
+    # Where two fingers of unequal width share a contact, the wider one stops
+    # poly.4 short of the narrower one's gate, which runs on into the gap, and
+    # the contact stack keeps to the common height.
     diffusion, junctions = {"p": [], "n": []}, []
     for side in ("p", "n"):
         previous = None
-        for index, column in enumerate(order.columns):
+        for index, column in enumerate(columns):
             placed = getattr(column, side)
             if placed is None:
                 previous = None
                 continue
-            gate = gates[index]
-            if previous is not None and not getattr(column, f"break_{side}"):
-                shared = junctions[previous]
-                shared.x = (gates[index - 1] + gate) // 2
-                shared.contacted = external(placed.left, 2)
-                left = shared.x
-                diffusion[side][-1] = (diffusion[side][-1][0], dataclasses.replace(
-                    diffusion[side][-1][1], right=left + half_diff))
-            else:
-                left = gate - offset
-                junctions.append(Junction(side, left, placed.left, None, True))
-            right = gate + offset
-            junctions.append(Junction(side, right, placed.right, None, True))
+            gate, (left_half, right_half) = gates[index], extents[index]
             width = placed.finger.width
             bottom = frame["n_bottom"] if side == "n" else frame["p_top"] - width
-            box = Box(left - half_diff, bottom, right + half_diff, bottom + width)
-            diffusion[side].append((placed.finger, box))
+            if previous is not None and not getattr(column, f"break_{side}"):
+                shared = junctions[previous]
+                before_gate, before_right = gates[index - 1], extents[index - 1][1]
+                room_left, room_right = before_gate + before_right, gate - left_half
+                shared.x = (room_left + room_right) // 2 // frame["grid"] * frame["grid"]
+                shared.contacted = external(placed.left, 2)
+                finger, box = diffusion[side][-1]
+                narrower = min(width, box.top - box.bottom)
+                right = shared.x + half_diff
+                if width < box.top - box.bottom:
+                    right = min(right, room_right - frame["poly_diff"])
+                diffusion[side][-1] = (finger, dataclasses.replace(box, right=right))
+                common_bottom = frame["n_bottom"] if side == "n" else frame["p_top"] - narrower
+                shared.diffusion = Box(shared.x - half_diff, common_bottom, shared.x + half_diff, common_bottom + narrower)
+                left = shared.x - half_diff
+                if width > narrower:
+                    left = max(left, room_left + frame["poly_diff"])
+            else:
+                x = gate - left_half - reach
+                junctions.append(Junction(side, x, placed.left, Box(x - half_diff, bottom, x + half_diff, bottom + width), True))
+                left = x - half_diff
+            x = gate + right_half + reach
+            junctions.append(Junction(side, x, placed.right, Box(x - half_diff, bottom, x + half_diff, bottom + width), True))
+            diffusion[side].append((placed.finger, Box(left, bottom, x + half_diff, bottom + width)))
             previous = len(junctions) - 1
-
-    for junction in junctions:
-        boxes = [box for _, box in diffusion[junction.side] if box.left <= junction.x - half_diff and junction.x + half_diff <= box.right]
-        junction.diffusion = Box(junction.x - half_diff, min(b.bottom for b in boxes), junction.x + half_diff, max(b.top for b in boxes))
     junctions = [junction for junction in junctions if junction.contacted]
 
     # Poly and gate pads
@@ -148,20 +229,30 @@ def place(netlist, fingers, order, rules):
     # has set the pad's height.
     poly, pads = [], []
     n_low, p_high = frame["n_bottom"] - frame["endcap"], frame["p_top"] + frame["endcap"]
-    for index, column in enumerate(order.columns):
+    for index, column in enumerate(columns):
         gate = gates[index]
-        line = lambda bottom, top: Box(gate - frame["gate_half"], bottom, gate + frame["gate_half"], top)
+
+        def line(placed, bottom, top):
+            left_half, right_half = halves(placed.finger.length, frame["grid"])
+            return Box(gate - left_half, bottom, gate + right_half, top)
+
+        left_edge, right_edge = gate - extents[index][0], gate + extents[index][1]
         if column.p and column.n and not column.split:
-            poly.append((index, column.p.finger.gate, line(n_low, p_high)))
-            pads.append(GatePad(index, gate, column.p.finger.gate, "shared"))
+            net = column.p.finger.gate
+            if column.p.finger.length == column.n.finger.length:
+                poly.append((index, net, line(column.p, n_low, p_high)))
+            else:
+                poly += [(index, net, line(column.n, n_low, None)), (index, net, line(column.p, None, p_high))]
+            pads.append(GatePad(index, gate, net, "shared", left_edge, right_edge))
             continue
         if column.n:
-            poly.append((index, column.n.finger.gate, line(n_low, None)))
-            pads.append(GatePad(index, gate, column.n.finger.gate, "n"))
+            poly.append((index, column.n.finger.gate, line(column.n, n_low, None)))
+            pads.append(GatePad(index, gate, column.n.finger.gate, "n", left_edge, right_edge))
         if column.p:
-            poly.append((index, column.p.finger.gate, line(None, p_high)))
-            pads.append(GatePad(index, gate, column.p.finger.gate, "p"))
+            poly.append((index, column.p.finger.gate, line(column.p, None, p_high)))
+            pads.append(GatePad(index, gate, column.p.finger.gate, "p", left_edge, right_edge))
 
     right_edge = max(box.right for boxes in diffusion.values() for _, box in boxes) + frame["edge"]
     width = -(-right_edge // frame["site"]) * frame["site"]
-    return Placement(netlist.name, width, frame["height"], gates, diffusion, junctions, poly, pads, list(netlist.ports))
+    return Placement(netlist.name, width, frame["height"], gates, diffusion, junctions, poly, pads,
+                     list(netlist.ports), rail_boxes(width, rules))

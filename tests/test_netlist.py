@@ -69,6 +69,27 @@ XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.415 L=0.15
         netlist.parse(text, "edge.sp", rules)
 
 
+@pytest.mark.parametrize("length,refused", [("0.15", False), ("0.145", True), ("1.0", False), ("1.005", True)])
+def test_gate_length_limits(rules, length, refused):
+    text = f""".subckt keeper A VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L={length}
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+.ends
+"""
+    if refused:
+        with pytest.raises(NetlistError, match=rf"keeper.sp:2: XP1 has L={length} um, outside the 0.15 to 1 um"):
+            netlist.parse(text, "keeper.sp", rules)
+    else:
+        assert netlist.parse(text, "keeper.sp", rules).devices[0].length == round(float(length) * 1000)
+
+
+def test_cell_port_lines_are_alphabetical(root, rules):
+    """The LEF lists pins alphabetically, so the netlists give their ports in that order too."""
+    for path in sorted((root / "cells").glob("*.sp")):
+        ports = netlist.read(path, rules).ports
+        assert ports == sorted(ports), path.name
+
+
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------

@@ -17,7 +17,7 @@ def ordered(path, rules, text=None):
 def test_nand2_shares_all_diffusion(root, rules):
     result = ordered(root / "tests" / "cases" / "order" / "nand2.sp", rules)
     assert result.breaks == 0 and result.splits == 0
-    assert sorted(result.rows().values()) == ["A  B", "A  B"] or result.rows()["P"] == result.rows()["N"]
+    assert result.rows() == {"P": "A  B", "N": "A  B"}
 
 
 def test_buffer_stages_join_at_the_rails(root, rules):
