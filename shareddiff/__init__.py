@@ -68,8 +68,9 @@ class Cell:
                       f"breaks      {self.order.breaks}",
                       f"splits      {self.order.splits}",
                       f"cost        {self.order.cost}",
-                      f"contacts    " + ", ".join(f"{kind} column {column} at {y / 1000:g} um"
-                                                   for (column, kind), y in sorted(self.routed.pad_heights.items())),
+                      "contacts    " + ", ".join(f"{contact.pad.net} column {contact.pad.column} at "
+                                                   f"({contact.x / 1000:g}, {contact.y / 1000:g}) um"
+                                                   for contact in self.routed.contacts),
                       f"li1 length  {self.routed.wire_length / 1000:g} um"]
         lines.append(f"met1 straps {self.met1_straps}")
         return "\n".join(lines) + "\n"

@@ -1,5 +1,5 @@
 # ==============================================================================
-# route.py   gate contact heights and li1 maze routing
+# route.py   gate contacts and li1 maze routing
 # ==============================================================================
 
 import dataclasses
@@ -7,11 +7,13 @@ import heapq
 import itertools
 
 from .graphs import RAIL_NETS
-from .place import Box
+from .place import Box, half_space
 
-COMBINATION_LIMIT = 256
-CANDIDATES_PER_PAD = 5
-BEND_COST = 60
+HEIGHTS_PER_OFFSET  = 4
+OFFSETS_PER_PAD     = 4
+CANDIDATES_PER_PAD  = 24
+ATTEMPT_LIMIT       = 600
+HEIGHT_STEPS_APART  = 4
 
 
 class RouteError(Exception):
@@ -25,9 +27,28 @@ class Routed:
     height: int
     shapes: list           # (layer, net or None, Box)
     labels: list           # (layer, text, x, y)
-    pad_heights: dict      # column index and kind: y
+    contacts: list         # Contact
     wire_length: int
     met1_straps: int
+    attempts: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Contact:
+    """A gate contact as placed: its pad, licon centre, and the li1 reach below and above the licon."""
+    pad: object
+    x: int
+    y: int
+    low: int
+    high: int
+
+
+@dataclasses.dataclass
+class Failure:
+    """Why one attempt did not route: the net, the shape in its way, and how far the attempt got."""
+    net: str
+    blocker: str
+    progress: int
 
 
 def sizes(rules):
@@ -47,11 +68,16 @@ def sizes(rules):
         "pc_pdiff":       to_nm(rules.PLICON_PDIFF_SPACING.um),
         "poly_diff":      to_nm(rules.POLY_DIFF_SPACING.um),
         "poly_space":     to_nm(rules.POLY_SPACING.um),
+        "poly_width":     to_nm(rules.POLY_WIDTH.um),
         "poly_side":      licon // 2 + to_nm(rules.POLY_ENCLOSE_LICON.um),
         "poly_end":       licon // 2 + to_nm(rules.POLY_ENCLOSE_LICON_ONE.um),
         "grid":           to_nm(rules.GRID_UM),
         "track_x":        tuple(to_nm(value) for value in rules.LI_TRACKS_X),
         "track_y":        tuple(to_nm(value) for value in rules.LI_TRACKS_Y),
+        "pin_points":     rules.PIN_TRACK_POINTS,
+        "edge_npc":       half_space(rules.NPC_SPACING, rules),
+        "edge_poly":      half_space(rules.POLY_SPACING, rules),
+        "edge_li":        half_space(rules.LI_SPACING, rules),
     }
 
 
@@ -92,94 +118,190 @@ def subtract(box, other):
 
 def runs(path):
     """The path's points at its bends, so that each straight run is one wire."""
+    if len(path) < 2:
+        return list(path)
     kept = [path[0]]
     for before, point, after in zip(path, path[1:], path[2:]):
         if (before[0] == point[0] == after[0]) or (before[1] == point[1] == after[1]):
             continue
         kept.append(point)
-    return kept + [path[-1]] if len(path) > 1 else kept
+    return kept + [path[-1]]
 
 
 def square(x, y, half):
     return Box(x - half, y - half, x + half, y + half)
 
 
-def pad_boxes(pad, y, size):
-    """Poly pad, licon, li1 pad and npc of a gate contact. A split column's pads lie flat, so that two fit one above the other."""
+def track_values(offset, pitch, low, high):
+    first = -(-(low - offset) // pitch)
+    return [offset + index * pitch for index in range(first, (high - offset) // pitch + 1)]
+
+
+# ------------------------------------------------------------------------------
+# Gate contacts
+# ------------------------------------------------------------------------------
+
+def contact_boxes(contact, size):
+    """Poly pad, poly stub to the gate, licon, li1 pad and npc of a gate contact.
+
+    A split column's pads lie flat, so that two fit one above the other.
+    """
+    pad, x, y = contact.pad, contact.x, contact.y
     flat = pad.kind != "shared"
     across, along = (size["poly_end"], size["poly_side"]) if flat else (size["poly_side"], size["poly_end"])
     half = size["licon"] // 2
     li_across, li_along = (half + size["li_end"], half) if flat else (half, half + size["li_end"])
+    poly = [Box(x - across, y - along, x + across, y + along)]
+    if x != pad.x:
+        stub = size["poly_width"] // 2
+        poly.append(Box(min(x, pad.x), y - stub, max(x, pad.x), y + stub))
     return {
-        "poly":   Box(pad.x - across, y - along, pad.x + across, y + along),
-        "licon1": square(pad.x, y, half),
-        "li1":    Box(pad.x - li_across, y - li_along, pad.x + li_across, y + li_along),
-        "npc":    square(pad.x, y, half + size["npc_grow"]),
+        "poly":   poly,
+        "licon1": square(x, y, half),
+        "li1":    Box(x - li_across, min(y - li_along, contact.low), x + li_across, max(y + li_along, contact.high)),
+        "npc":    square(x, y, half + size["npc_grow"]),
     }
 
 
-# ------------------------------------------------------------------------------
-# Gate contact heights
-# ------------------------------------------------------------------------------
-
-def legal_heights(placement, pad, size):
-    n_boxes = [box for _, box in placement.diffusion["n"]]
-    p_boxes = [box for _, box in placement.diffusion["p"]]
-    own_n = next((box for _, box in placement.diffusion["n"] if box.left < pad.x < box.right), None)
-    own_p = next((box for _, box in placement.diffusion["p"] if box.left < pad.x < box.right), None)
-    found = []
-    for y in range(0, placement.height, size["grid"]):
-        boxes = pad_boxes(pad, y, size)
-        if own_n and y < own_n.top or own_p and y > own_p.bottom:
-            continue
-        if any(boxes["licon1"].distance(box) < size["pc_ndiff"] for box in n_boxes):
-            continue
-        if any(boxes["licon1"].distance(box) < size["pc_pdiff"] for box in p_boxes):
-            continue
-        if any(boxes["poly"].distance(box) < size["poly_diff"] for box in n_boxes + p_boxes):
-            continue
-        found.append(y)
-    return found
+def gate_lines(placement, column):
+    """Poly lines of the other columns, with open ends taken across the whole gap."""
+    low = min(box.bottom for boxes in placement.diffusion.values() for _, box in boxes)
+    high = max(box.top for boxes in placement.diffusion.values() for _, box in boxes)
+    return [Box(line.left, low if line.bottom is None else line.bottom, line.right, high if line.top is None else line.top)
+            for index, _, line in placement.poly if index != column]
 
 
-def candidates(heights, size):
-    """A few legal heights spread over the range: both ends, then those whose pad covers an li1 track, then the rest."""
-    if not heights:
-        return []
+def contact_fault(placement, contact, size, lines):
+    """The first rule that a contact breaks against diffusion, the side edges and other gates, or None."""
+    boxes = contact_boxes(contact, size)
+    width = placement.width
+    if boxes["npc"].left < size["edge_npc"] or boxes["npc"].right > width - size["edge_npc"]:
+        return "npc.2 against a neighbour's npc across the side edge"
+    if any(part.left < size["edge_poly"] or part.right > width - size["edge_poly"] for part in boxes["poly"]):
+        return "poly.2 against a neighbour's poly across the side edge"
+    if boxes["li1"].left < size["edge_li"] or boxes["li1"].right > width - size["edge_li"]:
+        return "li.3 against a neighbour's li1 across the side edge"
+    for _, box in placement.diffusion["n"]:
+        if boxes["licon1"].distance(box) < size["pc_ndiff"]:
+            return f"licon.14 to N diffusion at {box.micrometres()}"
+    for _, box in placement.diffusion["p"]:
+        if boxes["licon1"].distance(box) < size["pc_pdiff"]:
+            return f"licon.9 to P diffusion at {box.micrometres()}"
+    for side in ("n", "p"):
+        for _, box in placement.diffusion[side]:
+            if any(part.distance(box) < size["poly_diff"] for part in boxes["poly"]):
+                return f"poly.4 to diffusion at {box.micrometres()}"
+    for line in lines:
+        if any(part.distance(line) < size["poly_space"] for part in boxes["poly"]):
+            return f"poly.2 to the gate at {line.micrometres()}"
+    return None
+
+
+def offsets(placement, pad, size):
+    """A few licon x positions: the gate itself, the ends of the room beside it, and each li1 x track in reach."""
+    half = size["licon"] // 2
+    across = size["poly_side"] if pad.kind == "shared" else size["poly_end"]
+    low = max(size["edge_npc"] + half + size["npc_grow"], pad.line_left - across)
+    high = min(placement.width - size["edge_npc"] - half - size["npc_grow"], pad.line_right + across)
+    lines = gate_lines(placement, pad.column)
+    for line in lines:
+        if line.right <= pad.line_left:
+            low = max(low, line.right + size["poly_space"] + across)
+        elif line.left >= pad.line_right:
+            high = min(high, line.left - size["poly_space"] - across)
+    if low > high:
+        return [], lines
+    offset, pitch = size["track_x"]
+    found = [min(max(pad.x, low), high), low, high]
+    for track in track_values(offset, pitch, low - half, high + half):
+        start, end = max(track - half, low), min(track + half, high)
+        if start <= end:
+            found.append(min(max(pad.x, start), end))
+    unique = []
+    for x in sorted(found, key=lambda x: (abs(x - pad.x), x)):
+        if x not in unique:
+            unique.append(x)
+    return unique[:OFFSETS_PER_PAD], lines
+
+
+def spread(heights, size):
+    """A few legal heights over the range: both ends, then those whose pad covers an li1 track, then the rest."""
     offset, pitch = size["track_y"]
     reach = size["licon"] // 2 + size["li_end"]
 
     def covers(y):
-        first = -(-(y - reach - offset) // pitch)
-        return offset + first * pitch <= y + reach
+        return bool(track_values(offset, pitch, y - reach, y + reach))
 
-    spread = [heights[round(level * (len(heights) - 1) / 4)] for level in range(5)]
+    levels = [heights[round(level * (len(heights) - 1) / 4)] for level in range(5)]
     chosen = []
-    for y in [heights[0], heights[-1]] + sorted(spread, key=lambda y: (not covers(y), y)):
-        if all(abs(y - other) >= 4 * size["grid"] for other in chosen):
+    for y in [heights[0], heights[-1]] + sorted(levels, key=lambda y: (not covers(y), y)):
+        if all(abs(y - other) >= HEIGHT_STEPS_APART * size["grid"] for other in chosen):
             chosen.append(y)
-        if len(chosen) == CANDIDATES_PER_PAD:
-            break
-    return sorted(chosen, key=lambda y: (not covers(y), y))
+    return sorted(chosen, key=lambda y: (not covers(y), y))[:HEIGHTS_PER_OFFSET]
 
 
-def pads_clash(pads, heights, size):
-    boxes = [pad_boxes(pad, y, size) for pad, y in zip(pads, heights)]
+def reaches(contact, size):
+    """The contact as it is, and for a pin with too few track points, its li1 stretched over two y tracks."""
+    boxes = contact_boxes(contact, size)
+    li = boxes["li1"]
+    (x_offset, x_pitch), (y_offset, y_pitch) = size["track_x"], size["track_y"]
+    if not track_values(x_offset, x_pitch, li.left, li.right):
+        return [contact]
+    half = size["li"] // 2
+    covered = track_values(y_offset, y_pitch, li.bottom, li.top)
+    if len(covered) >= size["pin_points"]:
+        return [contact]
+    found = [contact]
+    nearest = track_values(y_offset, y_pitch, contact.y - y_pitch, contact.y + y_pitch)
+    for low, high in zip(nearest, nearest[1:]):
+        found.append(dataclasses.replace(contact, low=min(contact.low, low - half), high=max(contact.high, high + half)))
+    return found
+
+
+def contact_options(placement, pad, pins, size):
+    """Legal contacts of one pad, most promising first, or ([], the rule that stopped every one)."""
+    xs, lines = offsets(placement, pad, size)
+    found, faults = [], []
+    gap_low = min(box.top for _, box in placement.diffusion["n"]) if placement.diffusion["n"] else 0
+    gap_high = max(box.bottom for _, box in placement.diffusion["p"]) if placement.diffusion["p"] else placement.height
+    for x in xs:
+        legal = []
+        for y in range(gap_low, gap_high + 1, size["grid"]):
+            fault = contact_fault(placement, Contact(pad, x, y, y, y), size, lines)
+            if fault:
+                faults.append(fault)
+            else:
+                legal.append(y)
+        for y in spread(legal, size) if legal else []:
+            base = Contact(pad, x, y, y, y)
+            found += reaches(base, size) if pad.net in pins else [base]
+    if not found:
+        common = max(set(faults), key=faults.count) if faults else "no room between the diffusions"
+        return [], common
+    return found, None
+
+
+def contacts_clash(contacts, size):
+    """The first pair of contacts that break poly.2, li.3 or a split column's order, as text, or None."""
+    boxes = [contact_boxes(contact, size) for contact in contacts]
     for (a, box_a), (b, box_b) in itertools.combinations(enumerate(boxes), 2):
-        if box_a["poly"].distance(box_b["poly"]) < size["poly_space"] and not (pads[a].column == pads[b].column and pads[a].kind == "shared"):
-            return True
-        if pads[a].net != pads[b].net and box_a["li1"].distance(box_b["li1"]) < size["li_space"]:
-            return True
-        if pads[a].column == pads[b].column and {pads[a].kind, pads[b].kind} == {"n", "p"}:
-            lower, upper = (a, b) if pads[a].kind == "n" else (b, a)
-            if heights[lower] >= heights[upper]:
-                return True
-    return False
+        pad_a, pad_b = contacts[a].pad, contacts[b].pad
+        same_column = pad_a.column == pad_b.column
+        if not same_column or pad_a.kind != "shared":
+            if any(p.distance(q) < size["poly_space"] for p in box_a["poly"] for q in box_b["poly"]):
+                return f"poly.2 between the gate contacts of {pad_a.net} and {pad_b.net}"
+        if pad_a.net != pad_b.net and box_a["li1"].distance(box_b["li1"]) < size["li_space"]:
+            return f"li.3 between the gate contacts of {pad_a.net} and {pad_b.net}"
+        if same_column and {pad_a.kind, pad_b.kind} == {"n", "p"}:
+            lower, upper = (a, b) if pad_a.kind == "n" else (b, a)
+            if contacts[lower].y >= contacts[upper].y:
+                return f"the split gate contacts of column {pad_a.column} in the wrong order"
+    return None
 
 
-def npc_boxes(pad_shapes, size):
+def npc_boxes(contact_shapes, size):
     """npc around every poly contact, with gaps under npc.2 bridged by the pair's bounding box."""
-    boxes = [shapes["npc"] for shapes in pad_shapes]
+    boxes = [shapes["npc"] for shapes in contact_shapes]
     bridges = []
     for a, b in itertools.combinations(boxes, 2):
         if 0 < a.distance(b) < size["npc_space"] or a.overlaps(b):
@@ -188,7 +310,7 @@ def npc_boxes(pad_shapes, size):
 
 
 # ------------------------------------------------------------------------------
-# Contacts and straps
+# Diffusion contacts
 # ------------------------------------------------------------------------------
 
 def stack(junction, placement, size, keep_out, pad_li):
@@ -218,10 +340,11 @@ def stack(junction, placement, size, keep_out, pad_li):
         return None, None
     low = min(box.bottom for box in licons) - size["li_end"]
     high = max(box.top for box in licons) + size["li_end"]
+    rails = placement.rails
     if junction.net == "VGND" and junction.side == "n":
-        low = -size["li"] // 2
+        low = rails[("li1", "VGND")].bottom
     elif junction.net == "VPWR" and junction.side == "p":
-        high = placement.height + size["li"] // 2
+        high = rails[("li1", "VPWR")].top
     elif junction.net in RAIL_NETS:
         raise RouteError(f"{placement.cell}: {junction.net} on the {junction.side} side at x={junction.x / 1000:g} um "
                          "would need a route across the cell to its rail")
@@ -237,9 +360,9 @@ class Grid:
         self.placement, self.fixed, self.size = placement, fixed, size
         half = size["li"] // 2
         track_x, track_y = size["track_x"], size["track_y"]
-        xs = {x for x in range(track_x[0], placement.width, track_x[1] // 2)}
+        xs = set(range(track_x[0] % (track_x[1] // 2), placement.width, track_x[1] // 2))
         xs |= {box.center[0] for _, box in fixed}
-        ys = {y for y in range(track_y[0], placement.height, track_y[1])}
+        ys = set(range(track_y[0], placement.height, track_y[1]))
         # Besides the tracks, wires may run just clear of each fixed shape.
         clear = size["li_space"] + half
         for _, box in fixed:
@@ -247,31 +370,40 @@ class Grid:
             xs |= {box.left - clear, box.right + clear}
             if box.top - box.bottom > 2 * size["li"]:
                 ys |= {box.bottom + half, box.top - half}
-        self.xs = sorted(x for x in xs if half + size["li_space"] // 2 <= x <= placement.width - half - size["li_space"] // 2)
+        margin = half + size["edge_li"]
+        self.xs = sorted(x for x in xs if margin <= x <= placement.width - margin)
         self.ys = sorted(y for y in ys if 0 < y < placement.height)
+        self.column = {x: index for index, x in enumerate(self.xs)}
+        self.row = {y: index for index, y in enumerate(self.ys)}
+
+    def crowding(self, net, box):
+        """The first shape of another net closer than li.3 to box, or None."""
+        return next(((other, shape) for other, shape in self.fixed
+                     if other != net and box.distance(shape) < self.size["li_space"]), None)
 
     def legal(self, net, box):
-        return all(other == net or box.distance(shape) >= self.size["li_space"] for other, shape in self.fixed)
+        return self.crowding(net, box) is None
 
     def fill_notches(self, net):
-        """Fill each gap under li.3 between two shapes of one net, or return False where a filler would crowd another net."""
+        """Fill each gap under li.3 between two shapes of one net; return the shape that a filler would crowd, or None."""
         for _ in range(len(self.fixed) ** 2):
             own = [shape for other, shape in self.fixed if other == net]
             gap = next((filler for a, b in itertools.combinations(own, 2)
                         if 0 < a.distance(b) < self.size["li_space"] and uncovered(filler := between(a, b), own)), None)
             if gap is None:
-                return True
-            if not self.legal(net, gap):
-                return False
+                return None
+            crowded = self.crowding(net, gap)
+            if crowded:
+                return crowded
             self.fixed.append((net, gap))
-        return False
+        return (net, own[0])
 
     def segment(self, a, b):
         half = self.size["li"] // 2
         return Box(min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
 
     def neighbours(self, node):
-        i, j = self.xs.index(node[0]), self.ys.index(node[1])
+        i, j = self.column[node[0]], self.row[node[1]]
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             if 0 <= i + di < len(self.xs) and 0 <= j + dj < len(self.ys):
                 yield (self.xs[i + di], self.ys[j + dj]), (di, dj)
@@ -281,13 +413,14 @@ class Grid:
         return [(x, y) for x in self.xs for y in self.ys
                 if box.left + half <= x <= box.right - half and box.bottom + half <= y <= box.top - half]
 
-    def route(self, net, sources, targets):
+    def route(self, net, sources, targets, obstacles=True):
         """Shortest legal path from any source node to any target node, with a cost on bends."""
         targets = set(targets)
         if sources & targets:
             return []
         tx = [x for x, _ in targets]
         ty = [y for _, y in targets]
+        bend = self.size["li"]
 
         def guess(node):
             dx = max(0, min(tx) - node[0], node[0] - max(tx))
@@ -310,16 +443,29 @@ class Grid:
             if cost > best.get((node, heading), cost):
                 continue
             for after, direction in self.neighbours(node):
-                if not self.legal(net, self.segment(node, after)):
+                if obstacles and not self.legal(net, self.segment(node, after)):
                     continue
                 step = abs(after[0] - node[0]) + abs(after[1] - node[1])
-                step += BEND_COST if heading not in (None, direction) else 0
+                step += bend if heading not in (None, direction) else 0
                 key = (after, direction)
                 if cost + step < best.get(key, float("inf")):
                     best[key] = cost + step
                     came[key] = (node, heading)
                     heapq.heappush(queue, (cost + step + guess(after), next(counter), cost + step, after, direction))
         return None
+
+    def blocker(self, net, sources, targets):
+        """The shape that stands in the way: the first one crowded by the path that ignores other nets."""
+        path = self.route(net, sources, targets, obstacles=False) or []
+        for a, b in zip(path, path[1:]):
+            crowded = self.crowding(net, self.segment(a, b))
+            if crowded:
+                return describe(*crowded)
+        return "no path on the li1 grid"
+
+
+def describe(net, box):
+    return f"the li1 of {net} at {box.micrometres()}"
 
 
 def track_points(placement, size):
@@ -328,17 +474,18 @@ def track_points(placement, size):
 
 
 def on_track(boxes, points):
-    return [point for point in points for box in boxes
-            if box.left <= point[0] <= box.right and box.bottom <= point[1] <= box.top]
+    return sorted({point for point in points for box in boxes
+                   if box.left <= point[0] <= box.right and box.bottom <= point[1] <= box.top})
 
 
-def route_nets(placement, fixed, order_of_nets, pins, size):
-    """li1 wires that join each net's terminals and bring each pin onto an li1 track point.
+def route_nets(placement, fixed, nets, pins, size):
+    """li1 wires that join each net's terminals and give each pin its track points.
 
-    Returns ([(net, Box)], length), or None where a net cannot be completed.
+    Returns ([(net, Box)], length), or a Failure.
     """
     grid = Grid(placement, list(fixed), size)
     points = track_points(placement, size)
+    reachable = {point for point in points if point[0] in grid.column and point[1] in grid.row}
     wires, length = [], 0
 
     def lay(net, path):
@@ -350,29 +497,35 @@ def route_nets(placement, fixed, order_of_nets, pins, size):
             grid.fixed.append((net, box))
             length += abs(a[0] - b[0]) + abs(a[1] - b[1])
 
-    for net in order_of_nets:
+    for progress, net in enumerate(nets):
         terminals = [box for other, box in fixed if other == net]
         groups = [set(grid.nodes_in(box)) for box in terminals]
-        if any(not group for group in groups):
-            return None
+        for box, group in zip(terminals, groups):
+            if not group:
+                return Failure(net, f"its shape at {box.micrometres()} holds no li1 grid point", progress)
         tree, left = set(groups[0]) if groups else set(), groups[1:]
         while left:
             left.sort(key=lambda group: min(abs(a[0] - b[0]) + abs(a[1] - b[1]) for a in group for b in tree))
             target = left.pop(0)
             path = grid.route(net, tree, target)
             if path is None:
-                return None
+                return Failure(net, grid.blocker(net, tree, target), progress)
             lay(net, path)
             tree |= set(path) | target
-        if net in pins and not on_track([box for other, box in grid.fixed if other == net], points):
-            reachable = {point for point in points if point[0] in grid.xs and point[1] in grid.ys}
-            path = grid.route(net, tree, reachable) if tree else None
-            if not path:
-                return None
-            lay(net, path)
+        if net in pins and tree:
+            while True:
+                covered = set(on_track([box for other, box in grid.fixed if other == net], points))
+                if len(covered) >= size["pin_points"]:
+                    break
+                path = grid.route(net, tree, reachable - covered)
+                if not path:
+                    return Failure(net, f"it covers {len(covered)} li1 track points and can reach no more", progress)
+                lay(net, path)
+                tree |= set(path)
         before = len(grid.fixed)
-        if not grid.fill_notches(net):
-            return None
+        crowded = grid.fill_notches(net)
+        if crowded:
+            return Failure(net, f"a notch filler would crowd {describe(*crowded)}", progress)
         wires += grid.fixed[before:]
     return wires, length
 
@@ -388,64 +541,126 @@ def net_order(placement, netlist):
     return sorted(nets - RAIL_NETS, key=critical)
 
 
-def route(placement, netlist, rules):
-    size = sizes(rules)
-    pads = placement.pads
-    options = []
-    for pad in pads:
-        heights = candidates(legal_heights(placement, pad, size), size)
-        if not heights:
-            raise RouteError(f"{placement.cell}: no legal height for the gate contact of {pad.net} in column {pad.column}")
-        options.append(heights)
-    best = None
-    for heights in itertools.islice(itertools.product(*options), COMBINATION_LIMIT):
-        if pads_clash(pads, heights, size):
-            continue
-        attempt = route_with(placement, netlist, pads, heights, size)
-        if attempt and (best is None or attempt.wire_length < best.wire_length):
-            best = attempt
-    if best is None:
-        raise RouteError(f"{placement.cell}: no gate contact heights among {COMBINATION_LIMIT} combinations let every net route in li1")
-    return best
-
-
-def route_with(placement, netlist, pads, heights, size):
-    pad_shapes = [pad_boxes(pad, y, size) for pad, y in zip(pads, heights)]
-    npc = npc_boxes(pad_shapes, size)
-    pad_li = [(pad.net, shapes["li1"]) for pad, shapes in zip(pads, pad_shapes)]
-    shapes, fixed = [], list(pad_li)
+def attempt(placement, contacts, nets, pins, size):
+    """Contacts, diffusion stacks and li1 wires for the given contacts and nets, or a Failure."""
+    contact_shapes = [contact_boxes(contact, size) for contact in contacts]
+    npc = npc_boxes(contact_shapes, size)
+    pad_li = [(contact.pad.net, shapes["li1"]) for contact, shapes in zip(contacts, contact_shapes)]
+    licons, fixed, lost = [], list(pad_li), 0.0
     for junction in placement.junctions:
-        licons, strap = stack(junction, placement, size, npc, pad_li)
-        if licons is None:
-            return None
-        shapes += [("licon1", junction.net, box) for box in licons]
+        cuts, strap = stack(junction, placement, size, npc, pad_li)
+        if cuts is None:
+            near = min(pad_li, key=lambda item: item[1].distance(junction.diffusion), default=None)
+            reason = f"its contact at x={junction.x / 1000:g} um has no room next to " + (describe(*near) if near else "npc")
+            return Failure(junction.net, reason, -1)
+        licons += [("licon1", junction.net, box) for box in cuts]
         fixed.append((junction.net, strap))
-    half = size["li"] // 2
-    fixed += [("VGND", Box(0, -half, placement.width, half)),
-              ("VPWR", Box(0, placement.height - half, placement.width, placement.height + half))]
+        lost += 1 - len(cuts) / len(stack(junction, placement, size, [], [])[0])
+    fixed += [(net, box) for (layer, net), box in placement.rails.items() if layer == "li1"]
     for (net_a, box_a), (net_b, box_b) in itertools.combinations(fixed, 2):
         gap = box_a.distance(box_b)
         if gap < size["li_space"] and (net_a != net_b or gap > 0):
-            return None
-    pins = set(placement.ports) - RAIL_NETS
-    routed = route_nets(placement, fixed, net_order(placement, netlist), pins, size)
-    if routed is None:
-        return None
+            return Failure(net_a, f"{describe(net_b, box_b)} is closer than li.3", -1)
+    routed = route_nets(placement, fixed, nets, pins, size)
+    if isinstance(routed, Failure):
+        return routed
     wires, length = routed
+    return contact_shapes, npc, licons, fixed, wires, (lost, length)
 
-    # Poly lines reach their pads
+
+def route(placement, netlist, rules):
+    """Gate contacts placed net by net, in the order of net_order, each pad trying its own positions.
+
+    The search goes depth first over the pads and steps back to an earlier pad
+    when a later one finds no position, within ATTEMPT_LIMIT routing attempts.
+    """
+    size = sizes(rules)
+    pins = set(placement.ports) - RAIL_NETS
+    nets = net_order(placement, netlist)
+    pads = [pad for net in nets for pad in placement.pads if pad.net == net]
+    options = {}
+    for pad in pads:
+        options[pad], fault = contact_options(placement, pad, pins, size)
+        if not options[pad]:
+            raise RouteError(f"{placement.cell}: the gate contact of {pad.net} in column {pad.column} has no legal place; "
+                             f"every one breaks {fault}")
+    attempts, deepest = [0], [None]
+
+    def tried(contacts):
+        attempts[0] += 1
+        if attempts[0] > ATTEMPT_LIMIT:
+            raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {ATTEMPT_LIMIT} attempts; "
+                             + fail_text(placement, deepest[0], pins).split(": ", 1)[1])
+        result = attempt(placement, contacts, nets, pins, size)
+        if isinstance(result, Failure):
+            key = (len(contacts), result.progress)
+            if deepest[0] is None or key > deepest[1]:
+                deepest[0], deepest[1:] = result, [key]
+        return result
+
+    def blocked(contact, later):
+        return sum(1 for pad in later for other in options[pad] if contacts_clash([contact, other], size))
+
+    def search(position, placed):
+        if position == len(pads):
+            result = tried(placed)
+            return None if isinstance(result, Failure) else (placed, result)
+        pad = pads[position]
+        later = pads[position + 1:]
+        scored = []
+        for contact in options[pad]:
+            if len(scored) == CANDIDATES_PER_PAD:
+                break
+            clash = contacts_clash(placed + [contact], size)
+            if clash:
+                if deepest[0] is None:
+                    deepest[0], deepest[1:] = Failure(pad.net, clash, -1), [(len(placed), -1)]
+                continue
+            result = tried(placed + [contact])
+            if not isinstance(result, Failure):
+                lost, length = result[-1]
+                # Fewest diffusion contacts lost, as a share of each stack, then
+                # the least room taken from pads still to place, then the
+                # shortest li1.
+                scored.append(((lost, blocked(contact, later), length), len(scored), contact))
+        for _, _, contact in sorted(scored):
+            found = search(position + 1, placed + [contact])
+            if found:
+                return found
+        return None
+
+    found = search(0, [])
+    if found is None:
+        raise RouteError(fail_text(placement, deepest[0], pins))
+    return finish(placement, *found, size, attempts[0])
+
+
+def fail_text(placement, failure, pins):
+    if failure.net in pins:
+        tail = "a port net is completed in li1 alone, so that its pin stays whole"
+    else:
+        tail = "met1 straps for internal nets are not built yet (synth:met1_strap in signoff/pending)"
+    return f"{placement.cell}: the net {failure.net} cannot be completed in li1: {failure.blocker}; {tail}"
+
+
+def finish(placement, contacts, result, size, attempts):
+    contact_shapes, npc, licons, fixed, wires, (_, length) = result
+    shapes = list(licons)
+    rails = set(placement.rails.values())
+
+    # Poly lines reach their contacts
     for index, net, line in placement.poly:
-        ends = [y for pad, y in zip(pads, heights) if pad.column == index and pad.net == net]
+        ends = [contact.y for contact in contacts if contact.pad.column == index and contact.pad.net == net]
         bottom = line.bottom if line.bottom is not None else min(ends)
         top = line.top if line.top is not None else max(ends)
         shapes.append(("poly", net, Box(line.left, bottom, line.right, top)))
-    for pad, boxes in zip(pads, pad_shapes):
-        shapes += [(layer, pad.net, box) for layer, box in boxes.items() if layer not in ("li1", "npc")]
+    for contact, boxes in zip(contacts, contact_shapes):
+        shapes += [("poly", contact.pad.net, box) for box in boxes["poly"]]
+        shapes.append(("licon1", contact.pad.net, boxes["licon1"]))
     shapes += [("npc", None, box) for box in npc]
-    shapes += [("li1", net, box) for net, box in fixed + wires]
+    shapes += [("li1", net, box) for net, box in fixed + wires if box not in rails]
     labels = port_labels(placement, shapes, size)
-    pad_heights = {(pad.column, pad.kind): y for pad, y in zip(pads, heights)}
-    return Routed(placement.cell, placement.width, placement.height, shapes, labels, pad_heights, length, 0)
+    return Routed(placement.cell, placement.width, placement.height, shapes, labels, contacts, length, 0, attempts)
 
 
 def port_labels(placement, shapes, size):
@@ -456,8 +671,9 @@ def port_labels(placement, shapes, size):
             continue
         boxes = [box for layer, net, box in shapes if layer == "li1" and net == port]
         points = on_track(boxes, track_points(placement, size))
-        if not points:
-            raise RouteError(f"{placement.cell}: the port {port} covers no li1 track point")
+        if len(points) < size["pin_points"]:
+            raise RouteError(f"{placement.cell}: the port {port} covers {len(points)} li1 track points, "
+                             f"fewer than {size['pin_points']}")
         x, y = min(points, key=lambda point: (point[1], point[0]))
         labels.append(("li1.label", port, x, y))
     return labels

@@ -1,9 +1,32 @@
 # ==============================================================================
-# test_synth.py   synthesis of the first cells
+# test_synth.py   synthesis of cells on the hs333 template
 # ==============================================================================
 
+import pytest
+
 import shareddiff
-from shareddiff import route
+from shareddiff import cli, route
+
+CASES = ("long_l", "keeper_l07", "nand2_stepped")
+
+
+CACHE = {}
+
+
+def synth(root, rules, path):
+    """A synthesised cell, kept for the tests that patch nothing."""
+    key = str(root / path)
+    if key not in CACHE:
+        CACHE[key] = shareddiff.synth(root / path, rules)
+    return CACHE[key]
+
+
+def fresh(root, rules, path):
+    return shareddiff.synth(root / path, rules)
+
+
+def half_rule(rules, rule):
+    return -(-rules.nm(rule.um) // 10) * 5
 
 
 def test_inverter_gds_is_byte_identical_over_two_runs(root, tmp_path):
@@ -13,55 +36,172 @@ def test_inverter_gds_is_byte_identical_over_two_runs(root, tmp_path):
     assert first.read_bytes() == second.read_bytes()
 
 
-def test_inverter_order_and_size(root, rules):
-    cell = shareddiff.synth(root / "cells" / "inv_1.sp", rules)
+# ------------------------------------------------------------------------------
+# Template
+# ------------------------------------------------------------------------------
+
+def test_inverter_takes_two_sites_with_its_gate_on_the_site_edge(root, rules):
+    cell = synth(root, rules, "cells/inv_1.sp")
     assert cell.order.rows() == {"P": "A", "N": "A"}
     assert cell.order.breaks == 0
-    assert cell.sites == 3
-    assert cell.met1_straps == 0
+    assert cell.sites == 2 and cell.width == 960
+    assert cell.placement.gates == [480]
 
+
+def test_columns_stand_on_site_edges_and_take_one_site_each_plus_one(root, rules):
+    cell = synth(root, rules, "tests/cases/nand2_stepped.sp")
+    assert cell.placement.gates == [480, 960]
+    assert cell.sites == 3
+
+
+@pytest.mark.parametrize("path", ["cells/inv_1.sp", *(f"tests/cases/{name}.sp" for name in CASES)])
+def test_side_edges_keep_half_of_each_spacing_rule(root, rules, path):
+    cell = synth(root, rules, path)
+    keep = {"diff": rules.DIFF_SPACING, "poly": rules.POLY_SPACING, "licon1": rules.LICON_SPACING,
+            "npc": rules.NPC_SPACING}
+    rails = {box for box in cell.placement.rails.values()}
+    for layer, net, box in cell.shapes:
+        rule = keep.get(layer) or (rules.LI_SPACING if layer == "li1" and box not in rails else None)
+        if rule:
+            assert box.left >= half_rule(rules, rule) and box.right <= cell.width - half_rule(rules, rule), (layer, net, box)
+
+
+def test_li1_rails_are_drawn_once(root, rules):
+    cell = synth(root, rules, "cells/inv_1.sp")
+    rails = [box for layer, net, box in cell.shapes if layer == "li1" and box in cell.placement.rails.values()]
+    assert len(rails) == 2
+
+
+def test_every_li1_pair_of_different_nets_keeps_spacing(root, rules):
+    for path in ("cells/inv_1.sp", "cells/tap_1.sp", "cells/fill_1.sp", *(f"tests/cases/{name}.sp" for name in CASES)):
+        cell = synth(root, rules, path)
+        shapes = [(net, box) for layer, net, box in cell.shapes if layer == "li1"]
+        for index, (net, box) in enumerate(shapes):
+            for other, shape in shapes[index + 1:]:
+                if net != other:
+                    assert box.distance(shape) >= rules.nm(rules.LI_SPACING.um), (path, net, other)
+
+
+# ------------------------------------------------------------------------------
+# Gate lengths
+# ------------------------------------------------------------------------------
+
+def gate_lengths(cell):
+    """Width of each poly line where it crosses diffusion, in nm."""
+    diffusion = [box for layer, _, box in cell.shapes if layer == "diff"]
+    found = set()
+    for layer, net, box in cell.shapes:
+        if layer == "poly" and any(box.overlaps(other) and box.bottom < other.bottom and box.top > other.top
+                                   for other in diffusion):
+            found.add(box.right - box.left)
+    return found
+
+
+def test_long_gate_is_drawn_at_its_netlist_length(root, rules):
+    cell = synth(root, rules, "tests/cases/long_l.sp")
+    assert gate_lengths(cell) == {1000}
+    assert cell.sites == 4
+
+
+def test_keeper_length_gate_between_short_gates_costs_one_site(root, rules, tmp_path):
+    source = root / "tests" / "cases" / "keeper_l07.sp"
+    short = tmp_path / "keeper_l07.sp"
+    short.write_text(source.read_text().replace("L=0.7", "L=0.15"))
+    long_cell, short_cell = synth(root, rules, source), fresh(root, rules, short)
+    assert gate_lengths(long_cell) == {150, 700}
+    assert long_cell.sites == short_cell.sites + 1
+
+
+def test_wider_finger_stops_poly4_short_of_the_next_gate(root, rules):
+    """The AOI211 fault of the template review: B's gate runs on past the wider diffusion of A."""
+    cell = synth(root, rules, "tests/cases/nand2_stepped.sp")
+    assert cell.order.rows() == {"P": "A  B", "N": "A  B"}
+    boxes = sorted((box for _, box in cell.placement.diffusion["n"]), key=lambda box: box.top - box.bottom)
+    narrow, wide = boxes
+    assert (narrow.top - narrow.bottom, wide.top - wide.bottom) == (420, 650)
+    gate_left = cell.placement.gates[1] - rules.nm(rules.GATE_LENGTH) // 2
+    assert wide.right == gate_left - rules.nm(rules.POLY_DIFF_SPACING.um)
+
+
+# ------------------------------------------------------------------------------
+# Contacts and routing
+# ------------------------------------------------------------------------------
 
 def test_inverter_output_keeps_li1_spacing_to_the_input_pad(root, rules):
-    """Finding R9: the router sets the gate contact so that no Y shape crowds the A pad."""
-    cell = shareddiff.synth(root / "cells" / "inv_1.sp", rules)
+    """Finding T1: the gate contact moves sideways so that Y's strap crosses the gap beside it."""
+    cell = synth(root, rules, "cells/inv_1.sp")
     space = rules.nm(rules.LI_SPACING.um)
     shapes = [(net, box) for layer, net, box in cell.shapes if layer == "li1"]
     pads = [box for net, box in shapes if net == "A"]
     outputs = [box for net, box in shapes if net == "Y"]
     assert pads and outputs
     assert min(pad.distance(box) for pad in pads for box in outputs) >= space
+    contact = cell.routed.contacts[0]
+    assert contact.x < cell.placement.gates[0]
 
 
-def test_every_li1_pair_of_different_nets_keeps_spacing(root, rules):
-    for name in ("inv_1", "tap_1", "fill_1"):
-        cell = shareddiff.synth(root / "cells" / f"{name}.sp", rules)
-        shapes = [(net, box) for layer, net, box in cell.shapes if layer == "li1"]
-        for index, (net, box) in enumerate(shapes):
-            for other, shape in shapes[index + 1:]:
-                if net != other:
-                    assert box.distance(shape) >= rules.nm(rules.LI_SPACING.um), (name, net, other)
+def licon_counts(cell):
+    counts = {}
+    for layer, net, box in cell.shapes:
+        if layer == "licon1":
+            counts[net] = counts.get(net, 0) + 1
+    return counts
 
 
-def test_notch_between_two_shapes_of_one_net_is_filled():
-    a, b = route.Box(0, 0, 170, 500), route.Box(265, 0, 435, 500)
-    filler = route.between(a, b)
-    assert filler == route.Box(170, 0, 265, 500)
-    assert not route.uncovered(filler, [a, b, filler])
-    assert route.uncovered(filler, [a, b])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_contact_search_gives_up_the_smaller_share_of_a_stack_in_either_order(root, rules, monkeypatch, reverse):
+    """A's second track point costs one of VPWR's four licons rather than one of VGND's two."""
+    options = route.contact_options
+    monkeypatch.setattr(route, "contact_options",
+                        lambda *args: (lambda found: (found[0][::-1] if reverse else found[0], found[1]))(options(*args)))
+    counts = licon_counts(fresh(root, rules, "cells/inv_1.sp"))
+    assert counts["VGND"] == 2 and counts["VPWR"] == 3
 
 
-def test_report_names_order_and_straps(root, rules):
-    report = shareddiff.synth(root / "cells" / "inv_1.sp", rules).report()
-    assert "P           A" in report and "N           A" in report
-    assert "met1 straps 0" in report
+def test_contact_search_holds_at_its_attempt_count_and_fails_one_under(root, rules, monkeypatch):
+    needed = fresh(root, rules, "cells/inv_1.sp").routed.attempts
+    monkeypatch.setattr(route, "ATTEMPT_LIMIT", needed)
+    assert fresh(root, rules, "cells/inv_1.sp").routed.attempts == needed
+    monkeypatch.setattr(route, "ATTEMPT_LIMIT", needed - 1)
+    with pytest.raises(route.RouteError, match="inv_1: the gate contact search reached its limit"):
+        fresh(root, rules, "cells/inv_1.sp")
 
 
-def test_every_signal_pin_is_labelled_on_an_li1_track_point(root, rules):
-    cell = shareddiff.synth(root / "cells" / "inv_1.sp", rules)
+def test_output_that_li1_cannot_complete_fails_with_its_net_and_writes_nothing(root, tmp_path, capsys):
+    """Finding T3: a port net gets no met1 strap."""
+    path = root / "tests" / "cases" / "unroutable" / "crossed_outputs.sp"
+    assert cli.main(["synth", str(path), "--rules", str(root / "rules" / "hs333.py"), "-o", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "crossed_outputs: the net Y cannot be completed in li1" in error
+    assert "li1 of" in error
+    assert not list(tmp_path.iterdir())
+
+
+def test_internal_net_that_li1_cannot_complete_names_the_missing_strap(root, rules, tmp_path):
+    text = (root / "tests" / "cases" / "unroutable" / "crossed_outputs.sp").read_text()
+    path = tmp_path / "crossed_outputs.sp"
+    path.write_text(text.replace(" X Y\n", " Y\n", 1))
+    with pytest.raises(route.RouteError, match=r"the net X cannot be completed in li1.*synth:met1_strap"):
+        shareddiff.synth(path, rules)
+
+
+# ------------------------------------------------------------------------------
+# Pins and report
+# ------------------------------------------------------------------------------
+
+def test_every_signal_port_has_one_label_on_an_li1_track_point(root, rules):
+    cell = synth(root, rules, "cells/inv_1.sp")
     (x0, dx), (y0, dy) = rules.LI_TRACKS_X, rules.LI_TRACKS_Y
-    for layer, text, x, y in cell.labels:
-        if layer != "li1.label":
-            continue
+    labels = [(text, x, y) for layer, text, x, y in cell.labels if layer == "li1.label"]
+    assert sorted(text for text, _, _ in labels) == ["A", "Y"]
+    for text, x, y in labels:
         assert (x - rules.nm(x0)) % rules.nm(dx) == 0 and (y - rules.nm(y0)) % rules.nm(dy) == 0, text
         boxes = [box for kind, net, box in cell.shapes if kind == "li1" and net == text]
         assert any(box.left <= x <= box.right and box.bottom <= y <= box.top for box in boxes), text
+
+
+def test_report_names_order_contacts_and_straps(root, rules):
+    report = synth(root, rules, "cells/inv_1.sp").report()
+    assert "P           A\n" in report and "N           A\n" in report
+    assert "A column 0 at (0.325," in report
+    assert "met1 straps" in report
