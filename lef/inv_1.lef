@@ -6,7 +6,7 @@ MACRO inv_1
   CLASS CORE ;
   FOREIGN inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.440 BY 3.330 ;
+  SIZE 0.960 BY 3.330 ;
   SYMMETRY X Y ;
   SITE hs333 ;
   PIN A
@@ -15,7 +15,7 @@ MACRO inv_1
     ANTENNAGATEAREA 0.3113 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.125 0.805 1.455 ;
+        RECT 0.240 1.155 0.410 1.750 ;
     END
   END A
   PIN VGND
@@ -23,7 +23,7 @@ MACRO inv_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.440 0.240 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
     END
   END VGND
   PIN VNB
@@ -31,7 +31,7 @@ MACRO inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.440 1.500 ;
+        RECT 0.000 0.000 0.960 1.500 ;
     END
   END VNB
   PIN VPB
@@ -39,7 +39,7 @@ MACRO inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 1.630 3.520 ;
+        RECT -0.190 1.500 1.150 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -47,7 +47,7 @@ MACRO inv_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.090 1.440 3.570 ;
+        RECT 0.000 3.090 0.960 3.570 ;
     END
   END VPWR
   PIN Y
@@ -56,21 +56,22 @@ MACRO inv_1
     ANTENNADIFFAREA 0.5499 ;
     PORT
       LAYER li1 ;
-        RECT 0.850 0.255 0.975 0.925 ;
-        RECT 0.850 1.725 0.975 3.075 ;
-        RECT 0.975 0.255 1.020 3.075 ;
-        RECT 1.020 0.755 1.145 1.895 ;
-        RECT 1.145 0.840 1.285 1.010 ;
+        RECT 0.610 0.255 0.780 3.075 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 0.420 0.085 ;
-      RECT 0.000 3.245 0.420 3.415 ;
-      RECT 0.420 -0.085 0.590 0.925 ;
-      RECT 0.420 1.725 0.590 3.415 ;
-      RECT 0.590 -0.085 1.440 0.085 ;
-      RECT 0.590 3.245 1.440 3.415 ;
+      RECT 0.000 -0.085 0.180 0.085 ;
+      RECT 0.000 3.245 0.180 3.415 ;
+      RECT 0.180 -0.085 0.350 0.925 ;
+      RECT 0.180 2.065 0.350 3.415 ;
+      RECT 0.350 -0.085 0.960 0.085 ;
+      RECT 0.350 3.245 0.960 3.415 ;
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.245 0.325 3.415 ;
+      RECT 0.635 -0.085 0.805 0.085 ;
+      RECT 0.635 3.245 0.805 3.415 ;
   END
 END inv_1
 

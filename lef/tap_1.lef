@@ -33,6 +33,9 @@ MACRO tap_1
       RECT 0.155 2.305 0.325 3.415 ;
       RECT 0.325 -0.085 0.480 0.085 ;
       RECT 0.325 3.245 0.480 3.415 ;
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.245 0.325 3.415 ;
   END
 END tap_1
 

@@ -135,7 +135,7 @@ def lef(gds_path, rules_path=None, netlist_path=None):
     if abs(left) > 1e-6 or abs(bottom) > 1e-6:
         raise AbstractError(f"{gds_path}: the prBoundary does not start at the origin")
 
-    pins, taken = {}, {"li1": [], "met1": []}
+    pins, taken = {}, {"li1": [], "mcon": [], "met1": []}
     for layer, text, point in drawing.labels:
         if layer == "li1.label":
             net = drawing.net_of("li1", point)
@@ -159,7 +159,6 @@ def lef(gds_path, rules_path=None, netlist_path=None):
         if pin["layer"] in taken:
             taken[pin["layer"]] += pin["shapes"]
 
-    ports = []
     if netlist_path:
         ports = read_netlist(netlist_path, rules).ports
         missing = [port for port in ports if port not in pins]
@@ -176,9 +175,9 @@ def lef(gds_path, rules_path=None, netlist_path=None):
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}", f"  CLASS {kind} ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {number(right - left)} BY {number(top - bottom)} ;", "  SYMMETRY X Y ;", "  SITE hs333 ;"]
-    # Pins follow the netlist's port order, which signoff's LVS takes from the LEF.
-    order = ports or sorted(pins, key=lambda text: (pins[text]["use"] != "SIGNAL", text))
-    for text in order:
+    # Pins in alphabetical order, as the kit's LEFs list them; the cells'
+    # netlists list their ports in the same order.
+    for text in sorted(pins):
         pin = pins[text]
         lines += [f"  PIN {text}", f"    DIRECTION {pin['direction']} ;", f"    USE {pin['use']} ;"]
         if pin["use"] == "SIGNAL":
@@ -189,7 +188,7 @@ def lef(gds_path, rules_path=None, netlist_path=None):
                 lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} ;")
         lines += ["    PORT"] + rect_lines(pin["layer"], pin["shapes"], "      ") + ["    END", f"  END {text}"]
     obstructions = []
-    for layer in ("li1", "met1"):
+    for layer in ("li1", "mcon", "met1"):
         free = [polygon for polygon in drawing.layers[layer] if not any(polygon is t for t in taken[layer])]
         if free:
             obstructions += rect_lines(layer, free, "    ")

@@ -41,7 +41,8 @@ def test_antenna_areas_against_a_hand_calculation(root, inverter_gds):
     """Gate area is W L of both devices; diffusion area is each drain from gate edge to diffusion edge."""
     text = abstract.lef(inverter_gds, root / "rules" / "hs333.py", root / "cells" / "inv_1.sp")
     gate = (1.335 + 0.74) * 0.15
-    drain_length = 0.935 + 0.085 + 0.040 - (0.720 + 0.075)
+    drain_contact = 0.480 + 0.075 + 0.055 + 0.085
+    drain_length = drain_contact + 0.085 + 0.040 - (0.480 + 0.075)
     diffusion = drain_length * (1.335 + 0.74)
     assert float(re.search(r"ANTENNAGATEAREA (\S+)", text)[1]) == pytest.approx(gate, abs=1e-4)
     assert float(re.search(r"ANTENNADIFFAREA (\S+)", text)[1]) == pytest.approx(diffusion, abs=1e-4)
@@ -81,3 +82,49 @@ def test_template_cells_have_their_class(root, tmp_path, name, kind):
     shareddiff.synth(root / "cells" / f"{name}.sp", root / "rules" / "hs333.py").write_gds(path)
     text = abstract.lef(path, root / "rules" / "hs333.py", root / "cells" / f"{name}.sp")
     assert f"CLASS {kind} ;" in text
+
+
+def test_pins_are_alphabetical_with_or_without_the_netlist(root, inverter_gds):
+    plain = abstract.lef(inverter_gds, root / "rules" / "hs333.py")
+    assert pins(plain) == sorted(pins(plain))
+    assert plain == abstract.lef(inverter_gds, root / "rules" / "hs333.py", root / "cells" / "inv_1.sp")
+
+
+def test_mcon_shapes_are_obstructions(root, inverter_gds):
+    text = abstract.lef(inverter_gds, root / "rules" / "hs333.py")
+    obstructions = re.search(r"  OBS\n(.*?)\n  END\n", text, re.S)[1]
+    assert "LAYER mcon ;" in obstructions
+    mcon = re.search(r"LAYER mcon ;\n((?:      RECT .*\n?)+)", obstructions)[1]
+    assert len(mcon.strip().splitlines()) == 4
+
+
+def track_points(text, pin, rules):
+    """li1 track points inside the pin's rectangles, counted from the LEF text."""
+    block = re.search(rf"PIN {pin}\n(.*?)END {pin}", text, re.S)[1]
+    rects = [tuple(round(float(v) * 1000) for v in match) for match in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)]
+    (x0, dx), (y0, dy) = [tuple(rules.nm(v) for v in pair) for pair in (rules.LI_TRACKS_X, rules.LI_TRACKS_Y)]
+    return {(x, y) for left, bottom, right, top in rects
+            for x in range(x0, right + 1, dx) for y in range(y0, top + 1, dy)
+            if left <= x <= right and bottom <= y <= top}
+
+
+@pytest.mark.parametrize("source", ["built", "committed"])
+def test_inverter_pins_offer_two_track_points_or_more(root, rules, inverter_gds, source):
+    text = abstract.lef(inverter_gds, root / "rules" / "hs333.py") if source == "built" else \
+        (root / "lef" / "inv_1.lef").read_text()
+    assert len(track_points(text, "A", rules)) >= 2
+    assert len(track_points(text, "Y", rules)) >= 7
+
+
+def test_track_point_count_sees_a_pin_one_grid_step_short_of_a_track():
+    text = "PIN A\n  RECT 0.245 1.155 0.410 1.750 ;\nEND A\n"
+
+    class Tracks:
+        LI_TRACKS_X, LI_TRACKS_Y = (0.24, 0.48), (0.185, 0.37)
+
+        @staticmethod
+        def nm(value):
+            return round(value * 1000)
+
+    assert track_points(text, "A", Tracks) == set()
+    assert len(track_points(text.replace("0.245", "0.240"), "A", Tracks)) == 2
