@@ -14,11 +14,14 @@ export FLOW_HOME ?= /opt/orfs/flow
 # Each stage prints its CPU and wall time on one line that starts with 'stage'.
 STAGE = /usr/bin/time -f "stage $(1): cpu %U+%S s, wall %e s" --append -o build/stages.txt
 
+CASES    := long_l keeper_l07 nand2_stepped
+
 SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
+CASE_LEF := $(CASES:%=build/cases/%.lef)
 
-.PHONY: all gds lef extract views install test probes signoff check lock refresh clean
+.PHONY: all gds lef extract install test probes signoff cases check lock refresh clean
 
 all: gds lef
 
@@ -36,6 +39,13 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds cells/%.sp | build
 	@mkdir -p build/lef
 	$(call STAGE,abstract $*) $(PYTHON) -m shareddiff abstract $< --rules $(RULES) --netlist cells/$*.sp > $@.part
+	mv $@.part $@
+
+build/cases/%.gds: tests/cases/%.sp $(SOURCES) | build install
+	$(call STAGE,synth case $*) $(PYTHON) -m shareddiff synth $< --rules $(RULES) -o build/cases
+
+build/cases/%.lef: build/cases/%.gds tests/cases/%.sp
+	$(call STAGE,abstract case $*) $(PYTHON) -m shareddiff abstract $< --rules $(RULES) --netlist tests/cases/$*.sp > $@.part
 	mv $@.part $@
 
 extract: all
@@ -61,11 +71,18 @@ signoff: all extract
 	$(call STAGE,signoff) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
+.PRECIOUS: build/cases/%.gds
+
+# The cases are no library cells, so only drc and lvs judge them.
+cases: $(CASE_LEF) build/gds/tap_1.gds
+	$(call STAGE,case suite) signoff run signoff/cases.toml --only drc,lvs
+
 check: | build
 	rm -f build/stages.txt
 	$(MAKE) test
 	$(MAKE) probes
 	$(MAKE) signoff
+	$(MAKE) cases
 	@cat build/stages.txt
 
 signoff: SHELL := /bin/bash

@@ -1,0 +1,12 @@
+* ==============================================================================
+* nand2_stepped.sp   two-input NAND with unequal series N widths
+* ==============================================================================
+
+* XN1 at 0.65 um and XN2 at 0.42 um share the uncontacted node n1, so the
+* wider finger stops poly.4 short of B's gate, which runs on into the gap.
+.subckt nand2_stepped A B VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+XN2 Y B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+.ends
