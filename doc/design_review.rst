@@ -8,9 +8,10 @@ Design review findings
 1. Scope
 --------
 
-Two reviews of the plan gave the findings below. The first gave findings R1
+Three reviews of the plan gave the findings below. The first gave findings R1
 to R15. The second gave four cases, C1 to C4, read from the plan and the
-specification without simulation. This document lists each finding with its
+specification without simulation. The third, of the change that put the gate
+columns on the site edges, gave findings T1 to T3. This document lists each finding with its
 failing case, its severity, the fix that the library carries, and the test or
 run that covers it. A finding whose part is not built yet says so and names
 the part of the plan that will cover it.
@@ -62,8 +63,8 @@ The findings of the first review follow in their order.
    * - R7
      - Two gate contacts in one split poly column, 0.37 um apart, break poly.2.
      - high
-     - Contacts of a split column lie 0.48 um apart, and their poly pads lie flat (0.33 um wide, 0.27 um tall), so that 0.21 um of poly stays between them.
-     - The split-column probe of tests/rules, clean at 0.48 um and raising poly.2 at 0.475 um. Split columns themselves come with issue 4.
+     - The two contacts of a split column lie flat, 0.33 um wide and 0.27 um tall, 0.48 um apart at any legal height that the router picks, and a split column takes one site more than a shared one.
+     - The split-column probe of tests/rules, clean at 0.48 um and raising poly.2 at 0.475 um. tests/test_place.py places a split column one site further than a shared one. The router's check that a split column's N contact stands below its P contact is in shareddiff/route.py, and no cell or case has a split column yet (``synth:euler``).
    * - R8
      - The order search over a flip-flop needs millions of states, and a capped search returns the netlist's order.
      - high
@@ -72,8 +73,8 @@ The findings of the first review follow in their order.
    * - R9
      - A fixed contact row leaves no li1 track, and inv_1's output strap crowds its input pad.
      - medium
-     - The router chooses each gate contact's height in the gap and routes li1 around it. Straps are counted in the synthesis report.
-     - tests/test_synth.py checks that inv_1's output keeps li.3 to its input pad, and the drc check passes on inv_1. nor2_1 and dfrsq_1 come later.
+     - The router chooses each gate contact's height and sideways offset in the gap and routes li1 around it. A met1 strap completes an internal net that li1 cannot, and is counted in the synthesis report.
+     - tests/test_synth.py checks that inv_1's output keeps li.3 to its input pad, and the drc check passes on inv_1 and on the cases long_l, keeper_l07 and nand2_stepped. met1 straps are not built yet and are listed as ``synth:met1_strap``. The cases aoi21 and aoi211 do not route in li1 alone and are listed as ``suite:aoi21`` and ``suite:aoi211``. nor2_1 and dfrsq_1 come later.
    * - R10
      - Internal energy subtracted the load's C V^2 on both edges, 3.8 times too low.
      - medium
@@ -134,9 +135,40 @@ follow.
      - A flip-flop that needs a met1 strap could never leave the pending list, and would lose its Liberty as well.
      - medium
      - A met1 strap is a normal part of the template, drawn as OBS in the LEF and counted in the synthesis report, not listed as pending.
-     - The synthesis report's strap count. No cell needs a strap yet.
+     - Not built yet. The synthesis report prints the strap count, which stays 0 until straps exist, and an internal net that li1 cannot complete fails synthesis with ``synth:met1_strap`` named, which tests/test_synth.py checks.
    * - C4
      - The speed and area targets of plan section 7.3 had no sign-off row, and no ss figure existed.
      - high
      - Spec rows for inv_1's delay at tt and ss on the target bench, with the ss limit (120.99 ps) measured on the hs inverter with the same bench by benches/hs_reference.py, and a goal on inv_1's area. The hs figures come from a C-only extraction, as the plan defines them, while signoff simulates inv_1 from its RC extraction, so inv_1 is judged on the stricter side. The first inv_1 missed 101 ps by 2.4 ps; the nwell edge moved to 1.50 um to make room for a 1.335 um P finger.
      - The ``targets`` bench, the rows inv_1_delay_tt and inv_1_delay_ss and the area goal in signoff/shareddiff.toml, met at 98.8 ps and 116.2 ps in the signoff run of this change. The rows of the other cells come with each cell (``spec:targets``).
+
+4. Review of the template change
+--------------------------------
+
+The third review worked inv_1, a two-input NOR, a long-L keeper and mirrored
+abutment through the rules by hand. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With inv_1's gate at x = 0.48 um, a centred li1 pad lies 0.045 um from the drain strap, against li.3 of 0.17 um.
+     - high
+     - The router picks each gate contact's sideways offset along a poly stub as well as its height, and npc keeps half of npc.2 from the side edge. inv_1's contact stands at x = 0.325 um.
+     - tests/test_synth.py checks li.3 between A and Y and the contact's offset, and that the second track point of A costs one of VPWR's four source contacts rather than one of VGND's two, in either order of the candidates. The signoff run of this change passed inv_1 in two sites through drc, abutment, lvs, pex, lef, rebuilt, spec (99.6 ps at tt, 117.0 ps at ss) and the area goal of 3.20 um2.
+   * - T2
+     - A long gate costs more than the plan counted: L/2 + 0.355 um to the next gate and L/2 + 0.40 um to the side edge.
+     - high
+     - Each device is drawn at its netlist L from 0.15 um to 1.0 um. A long gate may stand on a site centre, which costs one site up to L = 0.73 um between two gates and up to 0.64 um at the end of a run, and two above.
+     - tests/test_place.py at and one grid step past each limit, tests/test_netlist.py at 0.15, 0.145, 1.0 and 1.005 um, and the cases long_l (L = 1.0 um, four sites) and keeper_l07 (L = 0.7 um, one site more than at 0.15 um). ``make cases`` passed both through drc and lvs, and Magic extracted l=1 for both devices of long_l.
+   * - T3
+     - met1 straps on any net could hide a routing fault on an output.
+     - medium
+     - A port net is completed in li1 alone. Where it cannot be, synthesis fails with the net and the shape in its way, and writes no GDS.
+     - tests/test_synth.py with tests/cases/unroutable/crossed_outputs.sp, whose outputs X and Y must cross. Y is refused by name and no file is written.

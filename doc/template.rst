@@ -30,7 +30,10 @@ against Magic and the kit's KLayout deck (section 8).
      - nine li1 tracks of 0.37 um
    * - site width, column pitch
      - 0.48 um
-     - a contact between two gates: poly 0.15, licon.11 twice, licon 0.17
+     - a contact between two short gates: poly 0.15, licon.11 twice, licon 0.17
+   * - gate columns
+     - x = 0.48 um k, k from 1
+     - a short gate on a site edge keeps its end contact, licon.5a and half of difftap.3 inside the cell
    * - rails
      - met1 0.48 um wide, centred on the cell edge
      - li1 0.17 um under it, joined by mcon every 0.48 um
@@ -62,13 +65,14 @@ against Magic and the kit's KLayout deck (section 8).
 2. Devices and fingers
 ----------------------
 
-Logic devices are sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt at
-L = 0.15 um. The reader takes the model bins from the kit's continuous models
-and refuses a finger that no bin holds, so the narrowest finger is 0.42 um.
-Magic's full rules also raise diff/tap.2 under 0.42 um inside
-areaid.standardc, which a side run of the rule probes showed. A device wider than
-the largest finger of its kind is folded into the fewest fingers that fit,
-each at most one grid step wider than the others.
+Logic devices are sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt.
+Each is drawn at the L of its netlist line, from 0.15 um to 1.0 um, and the
+reader refuses any other L with its file and line. The reader takes the model
+bins from the kit's continuous models and refuses a finger that no bin holds,
+so the narrowest finger is 0.42 um. Magic's full rules also raise diff/tap.2
+under 0.42 um inside areaid.standardc, which a side run of the rule probes
+showed. A device wider than the largest finger of its kind is folded into the
+fewest fingers that fit, each at most one grid step wider than the others.
 
 N fingers stand on the N diffusion bottom and P fingers hang from the P
 diffusion top, so a narrower finger leaves more of the gap free. Poly extends
@@ -77,49 +81,101 @@ diffusion top, so a narrower finger leaves more of the gap free. Poly extends
 3. Columns and contacts
 -----------------------
 
-Gate columns lie at x = 0.72 um + 0.48 um k, on the li1 x tracks. Two fingers
-in a row share the contact column halfway between their gates. A run of
-diffusion ends in a contact 0.215 um from its last gate, the least distance
-that licon.11 allows, so that two runs one column apart keep difftap.3. A
-diffusion break costs one column of width. A shared junction that joins only
-two fingers of a series stack gets no contact.
+Gate columns lie on the site edges, x = 0.48 um k, and the contact columns
+between two short gates lie on the site centres, which are the li1 x tracks.
+A cell of n short gate columns is n + 1 sites wide. A run of diffusion ends in
+a contact 0.215 um from its gate, the least distance that licon.11 allows,
+which leaves the diffusion 0.14 um from the side edge, just over half of
+difftap.3. A diffusion break and a split column each cost one site more. A
+shared junction that joins only two fingers of a series stack gets no contact.
+
+Each column stands at the least distance that the rules allow from the one
+before it, rounded up to the next site edge for a short gate and to the next
+site edge or centre for a long one. The distances follow from the rules, as
+the table below gives for a gate of length L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - neighbour
+     - least distance
+     - what a long gate costs
+   * - next gate across a shared contact
+     - L/2 + 0.355 um, plus half the other gate
+     - one site up to L = 0.73 um between two short gates, two above
+   * - side edge, through an end contact
+     - L/2 + 0.40 um
+     - one site up to L = 0.64 um, two above
+   * - next run on the same side, across a break
+     - both halves, both end contacts and difftap.3
+     - one site for a break between short gates
+
+Where two fingers of unequal width share a contact, the wider one stops
+0.075 um (poly.4) short of the narrower one's gate, which runs on past it
+into the gap, and the contact stack keeps to the common height.
 
 Diffusion contacts stack from the rail side inwards, 0.34 um apart. The stack
-stops before a contact would come within 0.09 um of npc (licon.4), or its li1
+stops before a contact would come within 0.09 um of npc (licon.13), or its li1
 strap within 0.17 um of another net's gate pad (li.3).
 
 4. Gate contacts
 ----------------
 
-Gate contacts lie in the gap between the N and P diffusions. The router picks
-each contact's height among the legal ones: at least 0.19 um from N diffusion
-(licon.14), 0.235 um from P diffusion (licon.9 with psdm.5a) and, for the poly
-pad, 0.075 um from any diffusion (poly.4). It prefers heights whose li1 pad
-covers an li1 track, so that the pin is on the routing grid. With the largest
-fingers of both kinds only 1.40 um is legal. inv_1, with 0.74 um and 1.335 um
-fingers, may take any height from 1.29 um to 1.40 um and has its contact at
-1.29 um.
+Gate contacts lie in the gap between the N and P diffusions. For each contact
+the router picks a height and a sideways offset from its gate, and joins an
+offset pad to its gate with a poly stub 0.15 um tall. A legal contact keeps
+0.19 um from N diffusion (licon.14), 0.235 um from P diffusion (licon.9 with
+psdm.5a) and, for its poly, 0.075 um from any diffusion (poly.4) and 0.21 um
+from the other gates (poly.2). Its npc, poly and li1 keep half of npc.2,
+poly.2 and li.3 from the side edges, so that any neighbour can stand beside
+it in either orientation.
 
-A shared column's poly pad stands upright, 0.27 um wide and 0.33 um tall, so
-that pads in neighbouring columns keep poly.2 at any height. A split column's
-two pads lie flat, 0.33 um wide and 0.27 um tall, and stand 0.48 um apart, so
-that 0.21 um of poly stays between them (design review finding R7). Each poly
-contact has npc 0.10 um around it, and npc pieces closer than npc.2 are joined.
+The offsets tried are the gate itself, the two ends of the room beside it,
+and each position whose li1 pad covers an li1 x track. A pad of a signal port
+may also stretch its li1 over a second y track. The search takes the nets in
+order, outputs and storage nodes first, and tries the contacts of each net's
+own pads, never every combination of all pads. Each attempt stacks every
+diffusion contact and routes every net. It keeps the contact that gives up the
+smallest share of any diffusion stack, then the one that leaves most room to
+the pads still to place, then the shortest li1. Where a later pad finds no
+place, the search steps back to an earlier one. It stops after 600 attempts
+and names the net that could not be completed.
 
-5. li1 routing
---------------
+inv_1 puts its contact at x = 0.325 um, 0.155 um left of its gate, so that the
+output strap at x = 0.695 um crosses the gap beside it (design review finding
+T1). The contact's li1 reaches the track points (0.24, 1.295) and
+(0.24, 1.665), which costs the lowest of the four VPWR source contacts.
+
+A shared column's poly pad stands upright, 0.27 um wide and 0.33 um tall. A
+split column's two pads lie flat, 0.33 um wide and 0.27 um tall, and stand
+0.48 um apart, so that 0.21 um of poly stays between them (design review
+finding R7). Each poly contact has npc 0.10 um around it, and npc pieces closer
+than npc.2 are joined.
+
+5. li1 routing and pins
+-----------------------
 
 Signal nets route in li1 with a maze router over the li1 tracks and the lines
 just clear of each fixed shape. Storage and output nets route first. Gaps under
-li.3 between two shapes of one net are filled. A met1 strap is a normal part
-of the template where li1 and poly cannot complete a net. It is drawn as an
-obstruction in the LEF and counted in the synthesis report. No cell needs one
-so far.
+li.3 between two shapes of one net are filled. The li1 rails are drawn once,
+from LI_RAIL_WIDTH, and the router routes against the same shapes.
 
-Each signal pin covers at least one li1 track point, and where a routed net
-covers none, the router adds a stub to the nearest one it can reach. Pins are
-li1 shapes labelled on li1 (67/5) at that point. The rails are labelled VPWR and
-VGND on met1 (68/5), the nwell VPB on 64/5 and the substrate VNB on 64/59.
+A port net is completed in li1 alone, so that its pin stays whole. Where li1
+cannot complete it, synthesis fails with the net and the shape in its way, and
+writes no GDS (design review finding T3). A met1 strap is a normal part of the
+template for an internal net that li1 cannot complete. It is drawn as an
+obstruction in the LEF and counted in the synthesis report. Straps are not
+built yet, so an internal net that li1 cannot complete also fails, with the
+pending row synth:met1_strap named.
+
+Each signal pin covers at least two li1 track points, so that one neighbouring
+wire cannot take its only access. Where the routed net covers fewer, the router
+adds a stub to the nearest track point that it can reach. The output strap of
+a contact column runs over the diffusion height, and inv_1's Y covers seven
+track points on x = 0.72 um, as many as the kit's hs inverter offers. Pins are li1 shapes labelled on li1 (67/5) at
+their lowest track point. The rails are labelled VPWR and VGND on met1 (68/5),
+the nwell VPB on 64/5 and the substrate VNB on 64/59.
 
 6. Tap and fill
 ---------------

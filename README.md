@@ -13,7 +13,7 @@ everything from a clean clone.
 | command      | what it does |
 |--------------|--------------|
 | `make`       | synthesises every cell into build/gds/ and writes its LEF abstract into build/lef/ |
-| `make check` | installs the Python packages that are missing, runs the unit tests and the rule probes, rebuilds every view, extracts each cell, runs the sign-off and prints signoff/pending |
+| `make check` | installs the Python packages that are missing, runs the unit tests and the rule probes, rebuilds every view, extracts each cell, runs the sign-off, prints signoff/pending and runs the synthesiser cases through drc and lvs |
 
 `.ci/run` is the CI entry. It makes a fresh virtual environment with an empty
 HOME, installs what it uses and calls `make check`.
@@ -68,7 +68,7 @@ signoff/pending until they are built.
 
 | cell   | function | size |
 |--------|----------|------|
-| inv_1  | Y = !A | 3 sites, 1.44 by 3.33 um |
+| inv_1  | Y = !A | 2 sites, 0.96 by 3.33 um |
 | tap_1  | ntap to VPWR, ptap to VGND | 1 site |
 | fill_1 | rails and wells only | 1 site |
 
@@ -84,8 +84,8 @@ The folders follow the flow.
 | lef/ | committed LEF views, refreshed by `make refresh`, and lef/site.lef |
 | benches/ | sign-off benches |
 | block/ | routing tracks of the row |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/) |
+| signoff/ | the sign-off configurations of the library and of the cases, the locked limits and the pending list |
+| tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
 | tools/ | the per-cell extraction |
 | doc/ | the template, the design review table and the CI budget |
 
