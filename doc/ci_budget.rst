@@ -9,9 +9,9 @@ CI budget
 ------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at
-commit 8cfec95, pinned to two cores with ``taskset -c 0,1`` and started with an
+commit 854e287, pinned to two cores with ``taskset -c 0,1`` and started with an
 empty HOME, on 2026-12-20. Each stage printed its own line through GNU time.
-The run took 78.8 s of wall time and 91.6 s of CPU time in all, against a
+The run took 133 s of wall time and 147 s of CPU time in all, against a
 budget of 60 minutes on two cores.
 
 2. Stages
@@ -32,28 +32,28 @@ target rows, one at each corner.
      - wall s
    * - set-up (venv and packages)
      - 3, with the unit tests
-     - 24.7
-     - 25.5
+     - 31.8
+     - 34.2
    * - unit tests
      -
-     - 4.1
-     - 4.0
+     - 18.7
+     - 19.1
    * - rule probes
      - 3
-     - 11.6
-     - 11.7
+     - 12.8
+     - 14.6
    * - synthesis of three cells
      - 2, with the next two
-     - 2.5
-     - 2.2
+     - 2.9
+     - 2.7
    * - abstract of three cells
      -
-     - 2.5
-     - 2.2
+     - 2.8
+     - 2.6
    * - extraction, a cell at a time
      -
-     - 8.7
-     - 8.7
+     - 7.8
+     - 8.3
    * - characterisation
      - 40
      - not built
@@ -68,17 +68,18 @@ target rows, one at each corner.
      -
    * - signoff run
      - 30
-     - 34.2
-     - 21.5
-   * - case suite
+     - 33.2
+     - 18.7
+   * - case suite, three cases (synthesis, abstract, drc and lvs)
      - 10
-     - not built
-     -
+     - 31.9
+     - 29.3
 
 3. Reading
 ----------
 
-Every stage built so far lies well inside its line. The signoff run is the
-largest. Its checks run side by side, and the longest were abutment (20 s of
-wall time), drc (14 s) and spec (10 s). The set-up is dominated by pip, which installs gdstk, networkx and
-pytest into a fresh environment.
+Every stage built so far lies well inside its line. The unit tests grew from
+4 s to 19 s with the contact search, which synthesises the cases several
+times. The case suite's synthesis is dominated by the contact search, about
+5 s for each three-column case. The signoff run is the largest stage, with
+abutment, drc and spec the longest of its checks.
