@@ -2,7 +2,8 @@
 # Makefile   build and sign-off of the shareddiff library
 # ==============================================================================
 
-PYTHON   ?= python3
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
 RULES    := rules/hs333.py
 CELLS    := inv_1 tap_1 fill_1
 CONFIG   := signoff/shareddiff.toml
@@ -11,17 +12,17 @@ LOCK     := ../shared/lock
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
+CASES    := long_l keeper_l07 nand2_stepped nand3b
+
 # Each stage prints its CPU and wall time on one line that starts with 'stage'.
 STAGE = /usr/bin/time -f "stage $(1): cpu %U+%S s, wall %e s" --append -o build/stages.txt
-
-CASES    := long_l keeper_l07 nand2_stepped
 
 SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 CASE_LEF := $(CASES:%=build/cases/%.lef)
 
-.PHONY: all gds lef extract install test probes signoff cases check lock refresh clean
+.PHONY: all gds lef extract install test probes signoff cases check char views block lock refresh clean
 
 all: gds lef
 
@@ -31,7 +32,7 @@ all: gds lef
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%.sp $(SOURCES) | build install
+build/gds/%.gds: cells/%.sp $(SOURCES) | build $(VENV)/installed
 	$(call STAGE,synth $*) $(PYTHON) -m shareddiff synth $< --rules $(RULES) -o build/gds
 
 lef: $(LEF)
@@ -41,7 +42,7 @@ build/lef/%.lef: build/gds/%.gds cells/%.sp | build
 	$(call STAGE,abstract $*) $(PYTHON) -m shareddiff abstract $< --rules $(RULES) --netlist cells/$*.sp > $@.part
 	mv $@.part $@
 
-build/cases/%.gds: tests/cases/%.sp $(SOURCES) | build install
+build/cases/%.gds: tests/cases/%.sp $(SOURCES) | build $(VENV)/installed
 	$(call STAGE,synth case $*) $(PYTHON) -m shareddiff synth $< --rules $(RULES) -o build/cases
 
 build/cases/%.lef: build/cases/%.gds tests/cases/%.sp
@@ -58,8 +59,13 @@ build:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-install:
-	$(PYTHON) -c "import gdstk, networkx, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e ".[test]"
+# The project's own environment, made once and renewed when pyproject.toml changes.
+$(VENV)/installed: pyproject.toml | build
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(call STAGE,set-up) $(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+install: $(VENV)/installed
 
 test: install | build
 	$(call STAGE,unit tests) $(PYTHON) -m pytest -q tests
@@ -72,6 +78,23 @@ signoff: all extract
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 .PRECIOUS: build/cases/%.gds
+
+# ------------------------------------------------------------------------------
+# Stages of the plan not built yet
+# ------------------------------------------------------------------------------
+
+char:
+	@echo "make char: the characteriser is not built yet (view:liberty in signoff/pending)" >&2; exit 1
+
+views:
+	@echo "make views: the Verilog and datasheet views are not built yet (view:verilog, view:datasheets)" >&2; exit 1
+
+block:
+	@echo "make block: the routed FIFO block is not built yet (block:fifo4 in signoff/pending)" >&2; exit 1
+
+# ------------------------------------------------------------------------------
+# Case suite
+# ------------------------------------------------------------------------------
 
 # The cases are no library cells, so only drc and lvs judge them.
 cases: $(CASE_LEF) build/gds/tap_1.gds

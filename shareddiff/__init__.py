@@ -3,23 +3,65 @@
 # ==============================================================================
 
 import importlib.util
+import traceback
 from pathlib import Path
 
 from . import fold, gds, netlist, order, place, route
+from .errors import SynthesisError
 from .netlist import NetlistError
 from .order import OrderError
 from .route import RouteError
 
-SynthesisError = (NetlistError, OrderError, RouteError)
+__version__ = "0.1.0"
+
+# Every name that the package reads from a rule table.
+RULE_NAMES = (
+    "CELL_HEIGHT", "DEVICES", "DEVICE_MIN_WIDTH", "DIFF_ENCLOSE_LICON", "DIFF_ENCLOSE_LICON_ONE",
+    "DIFF_LICON_NPC_SPACING", "DIFF_SPACING", "GATE_LENGTH", "GRID_UM", "IMPLANT_OVERHANG",
+    "KEEPER_MAX_LENGTH", "LAYERS", "LICON_GATE_SPACING", "LICON_SIZE", "LICON_SPACING",
+    "LI_ENCLOSE_LICON_ONE", "LI_RAIL_WIDTH", "LI_SPACING", "LI_TRACKS_X", "LI_TRACKS_Y", "LI_WIDTH",
+    "LVTN_TOP", "MCON_SIZE", "NDIFF_BOTTOM", "NFINGER_MAX", "NPC_ENCLOSE_PLICON", "NPC_SPACING",
+    "NSDM_SPACING", "NWELL_BOTTOM", "NWELL_ENCLOSE_NTAP", "NWELL_OVERHANG", "PDIFF_TOP", "PFINGER_MAX",
+    "PIN_TRACK_POINTS", "PLICON_DIFF_SPACING", "PLICON_PDIFF_SPACING", "POLY_DIFF_SPACING",
+    "POLY_ENCLOSE_LICON", "POLY_ENCLOSE_LICON_ONE", "POLY_EXTEND_GATE", "POLY_SPACING", "POLY_WIDTH",
+    "PSDM_ENCLOSE_DIFF", "PTAP_NWELL_SPACING", "RAIL_WIDTH", "SITE_WIDTH", "TAP_ENCLOSE_LICON_ONE",
+    "model_bin_fault", "nm",
+)
+
+
+class RulesError(SynthesisError):
+    pass
+
+
+class OutputError(SynthesisError):
+    pass
 
 
 def load_rules(path):
+    """The rule table as a module, or a RulesError with its file and line."""
     path = Path(path)
-    spec = importlib.util.spec_from_file_location(f"rules_{path.stem}", path)
-    if spec is None or not path.is_file():
-        raise FileNotFoundError(f"no rule table at {path}")
+    try:
+        source = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise RulesError(f"{path}: no rule table can be read there ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise RulesError(f"{path}: is not a Python text file") from None
+    try:
+        code = compile(source, str(path), "exec")
+    except SyntaxError as error:
+        raise RulesError(f"{path}:{error.lineno}: {error.msg}") from None
+    spec = importlib.util.spec_from_loader(f"rules_{path.stem}", loader=None, origin=str(path))
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module.__file__ = str(path)
+    try:
+        exec(code, module.__dict__)
+    except Exception as error:
+        line = next((frame.lineno for frame in reversed(traceback.extract_tb(error.__traceback__))
+                     if frame.filename == str(path)), None)
+        raise RulesError(f"{path}:{line}: {type(error).__name__}: {error}") from None
+    missing = [name for name in RULE_NAMES if not hasattr(module, name)]
+    if missing:
+        raise RulesError(f"{path}: the rule table lacks {', '.join(missing)}")
     return module
 
 
@@ -62,8 +104,7 @@ class Cell:
         if self.order is None:
             lines.append(f"template    {self.netlist.template}")
         else:
-            rows = self.order.rows()
-            lines += [f"P           {rows['P']}", f"N           {rows['N']}",
+            lines += [str(self.order),
                       f"fingers     {len(self.fingers)}",
                       f"breaks      {self.order.breaks}",
                       f"splits      {self.order.splits}",
@@ -78,9 +119,15 @@ class Cell:
     def gds_cell(self):
         return gds.build_cell(self.name, self.shapes, self.labels, self.rules)
 
+    def gds_bytes(self):
+        return gds.encoded(self.gds_cell())
+
     def write_gds(self, path):
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        gds.write(self.gds_cell(), path)
+        try:
+            Path(path).parent.mkdir(parents=True, exist_ok=True)
+            Path(path).write_bytes(self.gds_bytes())
+        except OSError as error:
+            raise OutputError(f"{path}: cannot be written ({error.strerror})") from None
 
 
 def synth(netlist_path, rules_path):

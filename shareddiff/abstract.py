@@ -2,11 +2,14 @@
 # abstract.py   LEF macro of a cell layout
 # ==============================================================================
 
+import contextlib
+import os
 from pathlib import Path
 
 import gdstk
 
 from . import load_rules
+from .errors import SynthesisError
 from .netlist import read as read_netlist
 
 RULES = Path("rules/hs333.py")
@@ -14,7 +17,7 @@ POWER = {"VPWR": "POWER", "VGND": "GROUND"}
 WELLS = {"nwell.label": ("VPB", "POWER", "nwell"), "pwell.label": ("VNB", "GROUND", "pwell")}
 
 
-class AbstractError(Exception):
+class AbstractError(SynthesisError):
     pass
 
 
@@ -49,12 +52,31 @@ def rectangles(polygon):
     return merged
 
 
+@contextlib.contextmanager
+def silent_stderr():
+    """gdstk prints its own line on the C stream before it raises, so that stream goes to /dev/null meanwhile."""
+    saved = os.dup(2)
+    try:
+        with open(os.devnull, "w") as sink:
+            os.dup2(sink.fileno(), 2)
+            yield
+    finally:
+        os.dup2(saved, 2)
+        os.close(saved)
+
+
 class Drawing:
     """The cell's shapes by layer name, and its nets traced through li1, licon and poly."""
 
     def __init__(self, path, rules):
         try:
-            library = gdstk.read_gds(str(path))
+            with open(path, "rb"):
+                pass
+        except OSError as error:
+            raise AbstractError(f"{path}: cannot be read ({error.strerror})") from None
+        try:
+            with silent_stderr():
+                library = gdstk.read_gds(str(path))
         except (OSError, RuntimeError) as error:
             raise AbstractError(f"{path}: cannot be read as GDS ({error})") from None
         tops = library.top_level()

@@ -3,43 +3,85 @@
 # ==============================================================================
 
 import argparse
+import os
 import sys
+import tempfile
 from pathlib import Path
 
-from . import SynthesisError, abstract, synth
+from . import OutputError, SynthesisError, __version__, abstract, synth
+
+RULES  = "rules/hs333.py"
+OUTPUT = "build/gds"
 
 
-def main(argv=None):
+def arguments_of(argv):
     parser = argparse.ArgumentParser(prog="shareddiff")
+    parser.add_argument("--version", action="version", version=f"shareddiff {__version__}")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("synth", help="draw a cell from its netlist")
     run.add_argument("netlist")
-    run.add_argument("--rules", required=True)
-    run.add_argument("-o", "--output", required=True, help="folder for CELL.gds and CELL.synth")
-    run.add_argument("--show-order", action="store_true")
+    run.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
+    run.add_argument("-o", "--output", default=OUTPUT, help=f"folder for CELL.gds and CELL.synth (default {OUTPUT})")
+    run.add_argument("--show-order", action="store_true", help="print the synthesis report")
     view = commands.add_parser("abstract", help="write the LEF macro of a cell GDS")
     view.add_argument("gds")
-    view.add_argument("--rules", default=None, help="rule table, for the layer numbers")
+    view.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
     view.add_argument("--netlist", default=None, help="the cell's netlist, whose every port needs a label")
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
-    if arguments.command == "synth":
-        try:
-            cell = synth(arguments.netlist, arguments.rules)
-        except SynthesisError as error:
-            print(f"shareddiff: {error}", file=sys.stderr)
-            return 1
-        folder = Path(arguments.output)
-        cell.write_gds(folder / f"{cell.name}.gds")
-        (folder / f"{cell.name}.synth").write_text(cell.report())
-        if arguments.show_order:
-            print(cell.report(), end="")
-        return 0
 
+def write_together(files):
+    """Write each (path, bytes) through a temporary file, and rename them all only once every one is written."""
+    for path, _ in files:
+        if path.is_dir():
+            raise OutputError(f"{path}: cannot be written (a folder stands there)")
+    parts, mask = [], os.umask(0)
+    os.umask(mask)
     try:
-        sys.stdout.write(abstract.lef(arguments.gds, arguments.rules, arguments.netlist))
-    except (abstract.AbstractError, *SynthesisError) as error:
+        for path, data in files:
+            handle, part = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            parts.append((part, path))
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(data)
+            # mkstemp makes the file private; the result takes the usual mode.
+            os.chmod(part, 0o666 & ~mask)
+        for part, path in parts:
+            os.replace(part, path)
+    except OSError as error:
+        for part, _ in parts:
+            Path(part).unlink(missing_ok=True)
+        raise OutputError(f"{error.filename or files[0][0]}: cannot be written ({error.strerror})") from None
+
+
+def synthesise(arguments):
+    folder = Path(arguments.output)
+    if folder.exists() and not folder.is_dir():
+        raise OutputError(f"{folder}: -o names a file; it takes a folder")
+    cell = synth(arguments.netlist, arguments.rules)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OutputError(f"{folder}: cannot be made ({error.strerror})") from None
+    report = cell.report()
+    write_together([(folder / f"{cell.name}.gds", cell.gds_bytes()), (folder / f"{cell.name}.synth", report.encode())])
+    if arguments.show_order:
+        sys.stdout.write(report)
+
+
+def main(argv=None):
+    arguments = arguments_of(argv)
+    subject = arguments.netlist if arguments.command == "synth" else arguments.gds
+    try:
+        if arguments.command == "synth":
+            synthesise(arguments)
+        else:
+            sys.stdout.write(abstract.lef(arguments.gds, arguments.rules, arguments.netlist))
+    except SynthesisError as error:
         print(f"shareddiff: {error}", file=sys.stderr)
+        return 1
+    # A fault of the tool itself still ends in one line, which names it as such.
+    except Exception as error:
+        print(f"shareddiff: {subject}: internal error, {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -4,6 +4,8 @@
 
 import datetime
 import itertools
+import tempfile
+from pathlib import Path
 
 import gdstk
 
@@ -148,3 +150,11 @@ def write(cell, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path), timestamp=STAMP)
+
+
+def encoded(cell):
+    """The GDS stream of one cell, as bytes."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "cell.gds"
+        write(cell, path)
+        return path.read_bytes()

@@ -6,12 +6,14 @@ import dataclasses
 import re
 from pathlib import Path
 
+from .errors import SynthesisError
+
 RAILS = {"VPWR": "VPB", "VGND": "VNB"}
 TEMPLATE_CELLS = {"tap": {"VGND", "VPWR"}, "fill": {"VGND", "VNB", "VPB", "VPWR"}}
 BODIES = {"p": "VPB", "n": "VNB"}
 
 
-class NetlistError(Exception):
+class NetlistError(SynthesisError):
     pass
 
 
@@ -39,6 +41,7 @@ class Netlist:
     storage: set
     path: str
     template: str = None
+    opened: int = 1
 
     @property
     def nets(self):
@@ -53,6 +56,8 @@ class Netlist:
 # ------------------------------------------------------------------------------
 
 SCALES = {"": 1.0, "u": 1.0, "n": 1e-3}
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NET = re.compile(r"[A-Za-z0-9_]+")
 
 
 def micrometres(text):
@@ -90,9 +95,17 @@ def logical_lines(text):
 def read(path, rules):
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except OSError as error:
         raise NetlistError(f"{path}: cannot be read ({error.strerror})") from None
+    if b"\0" in data:
+        line = data[:data.index(b"\0")].count(b"\n") + 1
+        raise NetlistError(f"{path}:{line}: is not a text netlist (a NUL byte)")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise NetlistError(f"{path}:{line}: is not a text netlist (a byte outside UTF-8)") from None
     return parse(text, str(path), rules)
 
 
@@ -129,6 +142,11 @@ def parse(text, path, rules):
             if len(words) < 2:
                 fail(number, ".subckt has no name")
             name, ports, opened = words[1], words[2:], number
+            if not IDENTIFIER.fullmatch(name):
+                fail(number, f"the cell name {name!r} is no plain identifier (letters, digits and underscores)")
+            for port in ports:
+                if not IDENTIFIER.fullmatch(port):
+                    fail(number, f"the port {port!r} is no plain identifier (letters, digits and underscores)")
             if len(set(ports)) != len(ports):
                 fail(number, "a port is listed twice")
         elif head == ".ends":
@@ -153,7 +171,7 @@ def parse(text, path, rules):
         raise NetlistError(f"{path}: {name} has no devices and no *.template line")
     if template and set(ports) != TEMPLATE_CELLS[template]:
         raise NetlistError(f"{path}: a {template} cell has the ports {' '.join(sorted(TEMPLATE_CELLS[template]))}")
-    netlist = Netlist(name, ports, devices, hints, storage, path, template)
+    netlist = Netlist(name, ports, devices, hints, storage, path, template, opened)
     check_nets(netlist, fail)
     return netlist
 
@@ -169,6 +187,11 @@ def device(words, number, fail, rules):
     if len(positional) != 5:
         fail(number, f"{label} needs drain, gate, source, body and model, and has {len(positional)} fields")
     drain, gate, source, body, model = positional
+    if not NET.fullmatch(label):
+        fail(number, f"the device name {label!r} is no plain identifier (letters, digits and underscores)")
+    for net in (drain, gate, source, body):
+        if not NET.fullmatch(net):
+            fail(number, f"{label} connects {net!r}, which is no plain net name (letters, digits and underscores)")
     if model not in rules.DEVICES:
         fail(number, f"{label} uses the unknown model {model}; allowed are {', '.join(sorted(rules.DEVICES))}")
     kind = rules.DEVICES[model]
@@ -178,11 +201,20 @@ def device(words, number, fail, rules):
     unknown = set(params) - {"w", "l", "m", "mult", "nf"}
     if unknown:
         fail(number, f"{label} has unsupported parameters {', '.join(sorted(unknown))}")
-    try:
-        width = nanometres_on_grid(micrometres(params["w"]), rules.nm(rules.GRID_UM))
-        length = nanometres_on_grid(micrometres(params["l"]), rules.nm(rules.GRID_UM))
-    except ValueError as error:
-        fail(number, f"{label} has an unreadable size: {error}")
+    sizes = {}
+    for key in ("w", "l"):
+        try:
+            value = micrometres(params[key])
+        except ValueError as error:
+            fail(number, f"{label} has an unreadable size: {error}")
+        if 0 < value < rules.GRID_UM:
+            fail(number, f"{label} has {key.upper()}={params[key]}, which reads as {value:g} um; sizes are in "
+                         f"micrometres, as in {key.upper()}={value * 1e6:g}")
+        try:
+            sizes[key] = nanometres_on_grid(value, rules.nm(rules.GRID_UM))
+        except ValueError as error:
+            fail(number, f"{label} has an unreadable size: {error}")
+    width, length = sizes["w"], sizes["l"]
     multiplier = params.get("m", params.get("mult", "1"))
     if not multiplier.isdigit() or int(multiplier) < 1:
         fail(number, f"{label} has an unreadable m={multiplier}")
@@ -192,7 +224,10 @@ def device(words, number, fail, rules):
     if not shortest <= length <= longest:
         fail(number, f"{label} has L={length / 1000:g} um, outside the {shortest / 1000:g} to {longest / 1000:g} um "
                      "that the template draws")
-    bin_fault = rules.model_bin_fault(model, width / 1000, length / 1000)
+    try:
+        bin_fault = rules.model_bin_fault(model, width / 1000, length / 1000)
+    except (RuntimeError, OSError) as error:
+        fail(number, f"{label}: {error}")
     if bin_fault:
         fail(number, f"{label} ({model} W={width / 1000:g} L={length / 1000:g}): {bin_fault}")
     if body != BODIES[kind]:
@@ -216,3 +251,17 @@ def check_nets(netlist, fail):
     for net in netlist.storage:
         if net not in netlist.nets:
             fail(1, f"*.storage names {net}, which no device uses")
+    if not netlist.devices:
+        return
+    used = {net for device in netlist.devices for net in (device.drain, device.gate, device.source, device.body)}
+    for port in netlist.ports:
+        if port not in used:
+            fail(netlist.opened, f"the port {port} is used by no device")
+    ends = [net for device in netlist.devices for net in (device.drain, device.source)]
+    gates = [device.gate for device in netlist.devices]
+    for device in netlist.devices:
+        for role, net in (("drain", device.drain), ("source", device.source)):
+            if net not in netlist.ports and ends.count(net) + gates.count(net) == 1:
+                fail(device.line, f"the {role} of {device.name}, {net}, goes to no other device and no port")
+        if device.gate not in netlist.ports and device.gate not in ends:
+            fail(device.line, f"the gate of {device.name}, {device.gate}, is driven by no device and is no port")

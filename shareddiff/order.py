@@ -6,6 +6,7 @@ import dataclasses
 import functools
 
 from . import graphs
+from .errors import SynthesisError
 
 STATE_LIMIT = 200_000
 
@@ -17,7 +18,7 @@ COST = {
 }
 
 
-class OrderError(Exception):
+class OrderError(SynthesisError):
     pass
 
 
@@ -72,6 +73,10 @@ class Order:
         width = [max(len(rows["P"][i]), len(rows["N"][i])) for i in range(len(self.columns))]
         return {side: "  ".join(text.ljust(size) for text, size in zip(cells, width)).rstrip()
                 for side, cells in rows.items()}
+
+    def __str__(self):
+        rows = self.rows()
+        return f"P           {rows['P']}\nN           {rows['N']}"
 
     def count(self, finger):
         return sum(1 for column in self.columns for placed in (column.p, column.n)

@@ -6,6 +6,7 @@ import dataclasses
 import heapq
 import itertools
 
+from .errors import SynthesisError
 from .graphs import RAIL_NETS
 from .place import Box, half_space
 
@@ -16,7 +17,7 @@ ATTEMPT_LIMIT       = 600
 HEIGHT_STEPS_APART  = 4
 
 
-class RouteError(Exception):
+class RouteError(SynthesisError):
     pass
 
 

@@ -19,6 +19,15 @@ GARBLED = {
     "unreadable_size.sp": (6, "XP1 has an unreadable size"),
     "off_grid.sp":        (6, "off the 5 nm grid"),
     "wrong_terminals.sp": (6, "XP1 needs drain, gate, source, body and model"),
+    "metres.sp":          (6, "XP1 has W=1.335e-6, which reads as 1.335e-06 um; sizes are in micrometres, as in W=1.335"),
+    "unused_port.sp":     (5, "the port B is used by no device"),
+    "dangling_drain.sp":  (8, "the drain of XN2, n5, goes to no other device and no port"),
+    "floating_gate.sp":   (7, "the gate of XN1, g, is driven by no device and is no port"),
+    "path_name.sp":       (5, "the cell name '../../x' is no plain identifier"),
+    "non_ascii_name.sp":  (5, "the cell name 'invé' is no plain identifier"),
+    "non_ascii_pin.sp":   (5, "the port 'Ÿ' is no plain identifier"),
+    "binary.sp":          (6, "is not a text netlist (a NUL byte)"),
+    "latin1.sp":          (5, "is not a text netlist (a byte outside UTF-8)"),
 }
 
 

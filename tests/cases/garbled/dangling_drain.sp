@@ -1,0 +1,9 @@
+* ==============================================================================
+* dangling_drain.sp   a drain that goes nowhere
+* ==============================================================================
+
+.subckt dangling_drain A VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15
+XN2 n5 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+.ends

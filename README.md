@@ -12,11 +12,17 @@ everything from a clean clone.
 
 | command      | what it does |
 |--------------|--------------|
-| `make`       | synthesises every cell into build/gds/ and writes its LEF abstract into build/lef/ |
-| `make check` | installs the Python packages that are missing, runs the unit tests and the rule probes, rebuilds every view, extracts each cell, runs the sign-off, prints signoff/pending and runs the synthesiser cases through drc and lvs |
+| `make`       | creates the project's virtual environment in .venv when it is missing, installs the package there, synthesises every cell into build/gds/ and writes its LEF abstract into build/lef/ |
+| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts each cell, runs the sign-off, prints signoff/pending and runs the synthesiser cases through drc and lvs |
 
-`.ci/run` is the CI entry. It makes a fresh virtual environment with an empty
-HOME, installs what it uses and calls `make check`.
+The `shareddiff` command lives in .venv/bin. Put it on PATH from the
+project's root with `export PATH="$PWD/.venv/bin:$PATH"`, after which the
+command lines of section 3 work as written. `.ci/run` is the CI entry. It
+starts with an empty HOME and no .venv, puts .venv/bin on PATH in the same
+way, installs the system packages it uses and calls `make check`.
+
+The stages that are not built yet, `make char`, `make views` and
+`make block`, stop with a line that says so.
 
 ## 2. Tools the project needs
 
@@ -34,16 +40,18 @@ The flow also needs the following tools on PATH and the SKY130 kit under
 | Magic      | the rule probes and extraction |
 | KLayout    | the rule probes, with the kit's sky130A_mr.drc deck |
 | ngspice    | benches |
-| Python 3.11 | the package, with gdstk and networkx from PyPI |
+| Python 3.11 with venv | the package, with gdstk, networkx and pytest from PyPI in .venv |
 | GNU time   | the CPU and wall time of each stage |
 
 ## 3. Synthesiser
 
 The command line draws one cell from its netlist and writes its abstract.
+`--rules` defaults to rules/hs333.py and `-o` to build/gds/, so from the
+project's root these two lines give the committed view of inv_1.
 
 ```
-shareddiff synth cells/inv_1.sp --rules rules/hs333.py -o build/gds/ --show-order
-shareddiff abstract build/gds/inv_1.gds --netlist cells/inv_1.sp > build/lef/inv_1.lef
+shareddiff synth cells/inv_1.sp --show-order
+shareddiff abstract build/gds/inv_1.gds > build/lef/inv_1.lef
 ```
 
 From Python the same synthesis is one call.
@@ -51,15 +59,18 @@ From Python the same synthesis is one call.
 ```python
 import shareddiff
 cell = shareddiff.synth("cells/inv_1.sp", "rules/hs333.py")
-print(cell.order.rows())
+print(cell.order)          # the P and N rows of --show-order
 cell.write_gds("build/gds/inv_1.gds")
 ```
 
 A netlist holds one `.subckt` with `X` devices of the kit's models
 sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt, bodies on VPB and
-VNB. Sizes are in micrometres. The reader refuses a garbled netlist with its
-file and line, and writes no GDS. The row template is described in
-doc/template.rst.
+VNB. Sizes are in micrometres. The cell name and the ports are plain
+identifiers, and the ports are listed in alphabetical order, as the LEF lists
+its pins. Every refusal, of a netlist, a rule table, a GDS or an output path,
+is one line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing
+is written. From Python every refusal is a `shareddiff.SynthesisError`. The
+row template is described in doc/template.rst.
 
 ## 4. Cells
 
