@@ -22,7 +22,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 CASE_LEF := $(CASES:%=build/cases/%.lef)
 
-.PHONY: all gds lef extract install test probes signoff cases check char views block lock refresh clean
+.PHONY: all gds lef extract install test char-tests probes signoff cases check char views block lock refresh clean
 
 all: gds lef
 
@@ -52,6 +52,16 @@ build/cases/%.lef: build/cases/%.gds tests/cases/%.sp
 extract: all
 	$(call STAGE,extract) $(PYTHON) tools/extract_cells.py $(CONFIG)
 
+# ------------------------------------------------------------------------------
+# Characterisation and views
+# ------------------------------------------------------------------------------
+
+char: extract
+	$(call STAGE,characterisation) $(PYTHON) -m shareddiff char --config $(CONFIG)
+
+views: char
+	$(call STAGE,views) $(PYTHON) -m shareddiff views --config $(CONFIG)
+
 build:
 	mkdir -p build
 
@@ -68,12 +78,16 @@ $(VENV)/installed: pyproject.toml | build
 install: $(VENV)/installed
 
 test: install | build
-	$(call STAGE,unit tests) $(PYTHON) -m pytest -q tests
+	$(call STAGE,unit tests) $(PYTHON) -m pytest -q -m "not extracted" tests
+
+# Tests that read build/extracted and build/lib; check runs them after the sign-off has built both.
+char-tests: | build
+	$(call STAGE,characterisation tests) $(PYTHON) -m pytest -q -m extracted tests
 
 probes: install | build
 	$(call STAGE,rule probes) $(PYTHON) tests/rules/probes.py build/rules
 
-signoff: all extract
+signoff: all extract char views
 	$(call STAGE,signoff) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -82,12 +96,6 @@ signoff: all extract
 # ------------------------------------------------------------------------------
 # Stages of the plan not built yet
 # ------------------------------------------------------------------------------
-
-char:
-	@echo "make char: the characteriser is not built yet (view:liberty in signoff/pending)" >&2; exit 1
-
-views:
-	@echo "make views: the Verilog and datasheet views are not built yet (view:verilog, view:datasheets)" >&2; exit 1
 
 block:
 	@echo "make block: the routed FIFO block is not built yet (block:fifo4 in signoff/pending)" >&2; exit 1
@@ -105,6 +113,7 @@ check: | build
 	$(MAKE) test
 	$(MAKE) probes
 	$(MAKE) signoff
+	$(MAKE) char-tests
 	$(MAKE) cases
 	@cat build/stages.txt
 
@@ -119,8 +128,11 @@ lock:
 	rsync -rl --exclude pending $(LOCK)/ .
 
 # Copy the built views over the committed ones once a change is accepted.
-refresh: lef
+refresh: lef views
 	cp $(LEF) lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/doc/*.rst doc/datasheets/
 
 clean:
 	rm -rf build

@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from shareddiff.char.decks import SPICEINIT, CharError, models
+
 ROOT      = Path(__file__).resolve().parent.parent
 PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -19,12 +21,10 @@ PORTS     = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 GDS       = FLOW_HOME / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
 LEF       = FLOW_HOME / "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
 MAGICRC   = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
-MODELS    = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 BENCH     = ROOT / "benches/targets.sp"
 LIMITS    = ROOT / "signoff/shareddiff.limits.toml"
 OUTPUT    = ROOT / "build/hs_reference"
 FIGURES   = ["inv_1_rise_ps", "inv_1_fall_ps", "inv_1_delay_ps"]
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
 MAGIC_SCRIPT = f"""\
 gds read {GDS}
@@ -96,28 +96,6 @@ def area():
 # Simulation
 # ------------------------------------------------------------------------------
 
-def models(section):
-    """The cards of one section of the model library, with whole paths.
-
-    The section is written out in place of a .lib card. For a .lib card ngspice
-    reads the files of every section, which took twenty times the CPU time.
-    """
-    body = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", MODELS.read_text())
-    if not body:
-        raise ReferenceFailed(f"{MODELS} has no section {section}")
-    cards = []
-    for line in body[1].splitlines():
-        words = line.split()
-        if words[:1] == [".include"]:
-            path = MODELS.parent / words[1].strip("\"'")
-            cards.append(f'.include "{path}"')
-        elif words[:1] == [".param"]:
-            cards.append(line)
-        elif line.startswith("."):
-            raise ReferenceFailed(f"section {section} of {MODELS} holds '{line}', which this script does not read")
-    return cards
-
-
 def simulate(corner, netlist, ports):
     """Run the target bench on the hs cell at one corner. Returns the figures and CPU seconds."""
     folder = OUTPUT / corner["name"]
@@ -163,7 +141,7 @@ def main():
         netlist, ports, magic_seconds = extract()
         width, height, size = area()
         results = [(corner, *simulate(corner, netlist, ports)) for corner in corners]
-    except ReferenceFailed as error:
+    except (ReferenceFailed, CharError) as error:
         print(f"hs_reference: {error}", file=sys.stderr)
         return 1
 

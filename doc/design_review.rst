@@ -53,13 +53,13 @@ The findings of the first review follow in their order.
    * - R5
      - A view that carries its commit can never equal its rebuild.
      - medium
-     - No view carries a hash or a date. The GDS writer stamps a fixed time so that two runs are byte-identical.
-     - The rebuilt check over lef/ in every CI run, and tests/test_synth.py, which compares two synthesis runs byte for byte. The datasheets come with issue 3.
+     - No view carries a hash or a date. The GDS writer stamps a fixed time so that two runs are byte-identical, and the Verilog models and datasheets name the make target and the files that made them.
+     - The rebuilt check over lef/, lib/, verilog/ and doc/datasheets/ in every CI run, tests/test_synth.py, which compares two synthesis runs byte for byte, tests/test_char.py, which writes one Liberty twice and checks a datasheet for a year or a commit.
    * - R6
      - Characterisation overruns the CI budget.
      - high
-     - One ngspice process a cell and corner, constraint searches of at most six steps.
-     - Not built yet (issue 3). Every stage of ``make check`` already prints its CPU and wall time, recorded in doc/ci_budget.rst.
+     - One ngspice process a cell and corner, with the model section written into the deck, every transient of the cell in that process through alterparam and reset, and constraint searches of at most six steps.
+     - The characterisation stage of ``make check``, whose CPU time and transient count doc/ci_budget.rst records. inv_1 takes 50 transients a corner. The constraint searches come with the sequential cells (``cell:dfrsq_1``, ``char:removal_search``).
    * - R7
      - Two gate contacts in one split poly column, 0.37 um apart, break poly.2.
      - high
@@ -76,10 +76,10 @@ The findings of the first review follow in their order.
      - The router chooses each gate contact's height and sideways offset in the gap and routes li1 around it. A met1 strap completes an internal net that li1 cannot, and is counted in the synthesis report.
      - tests/test_synth.py checks that inv_1's output keeps li.3 to its input pad, and the drc check passes on inv_1 and on the cases long_l, keeper_l07 and nand2_stepped. met1 straps are not built yet and are listed as ``synth:met1_strap``. The cases aoi21 and aoi211 do not route in li1 alone and are listed as ``suite:aoi21`` and ``suite:aoi211``. nor2_1 and dfrsq_1 come later.
    * - R10
-     - Internal energy subtracted the load's C V^2 on both edges, 3.8 times too low.
+     - Internal energy subtracted C V^2 on both edges, 3.8 times too low.
      - medium
      - Subtract the load's C V^2 only on the edge whose supply charges it.
-     - Not built yet. The characteriser of issue 3 and its hand calculation of inv_1's energy.
+     - tests/test_char.py on the energy function with a rising and a falling output, tests/test_char_runs.py, where inv_1's energy at 60 fF agreed within 0.3 % on both edges with the supply charge integrated by the test from its own transient, and the signoff run of issue 3, whose energy items gave 6.894 fJ from Liberty against 6.887 fJ from ngspice at tt.
    * - R11
      - celem2rn_1's recovery and removal were taken on an edge with no race.
      - medium

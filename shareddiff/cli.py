@@ -12,6 +12,7 @@ from . import OutputError, SynthesisError, __version__, abstract, synth
 
 RULES  = "rules/hs333.py"
 OUTPUT = "build/gds"
+CONFIG = "signoff/shareddiff.toml"
 
 
 def arguments_of(argv):
@@ -23,6 +24,10 @@ def arguments_of(argv):
     run.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
     run.add_argument("-o", "--output", default=OUTPUT, help=f"folder for CELL.gds and CELL.synth (default {OUTPUT})")
     run.add_argument("--show-order", action="store_true", help="print the synthesis report")
+    for name, text in (("char", "characterise every cell into build/lib/"),
+                       ("views", "write Verilog models and datasheets from build/lib/")):
+        stage = commands.add_parser(name, help=text)
+        stage.add_argument("--config", default=CONFIG, help=f"sign-off configuration (default {CONFIG})")
     view = commands.add_parser("abstract", help="write the LEF macro of a cell GDS")
     view.add_argument("gds")
     view.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
@@ -70,10 +75,18 @@ def synthesise(arguments):
 
 def main(argv=None):
     arguments = arguments_of(argv)
-    subject = arguments.netlist if arguments.command == "synth" else arguments.gds
+    subject = {"synth": getattr(arguments, "netlist", None), "abstract": getattr(arguments, "gds", None)}.get(
+        arguments.command) or getattr(arguments, "config", None)
     try:
         if arguments.command == "synth":
             synthesise(arguments)
+        elif arguments.command == "char":
+            from . import char
+            for path in char.characterise(arguments.config):
+                print(f"char: wrote {path}")
+        elif arguments.command == "views":
+            from . import views
+            print(f"views: wrote {len(views.generate(arguments.config))} files into build/verilog and build/doc")
         else:
             sys.stdout.write(abstract.lef(arguments.gds, arguments.rules, arguments.netlist))
     except SynthesisError as error:

@@ -6,6 +6,7 @@ import dataclasses
 import re
 from pathlib import Path
 
+from . import logic
 from .errors import SynthesisError
 
 RAILS = {"VPWR": "VPB", "VGND": "VNB"}
@@ -42,6 +43,7 @@ class Netlist:
     path: str
     template: str = None
     opened: int = 1
+    functions: dict = dataclasses.field(default_factory=dict)
 
     @property
     def nets(self):
@@ -114,6 +116,7 @@ def parse(text, path, rules):
         raise NetlistError(f"{path}:{number}: {message}")
 
     name, ports, devices, hints, storage, ended, opened, template = None, [], [], [], set(), False, 0, None
+    functions = {}
     for number, line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
@@ -128,6 +131,10 @@ def parse(text, path, rules):
                 if len(words) != 2 or words[1] not in TEMPLATE_CELLS:
                     fail(number, f"*.template takes one of {', '.join(TEMPLATE_CELLS)}")
                 template = words[1]
+            elif head == "*.function":
+                if len(words) < 3:
+                    fail(number, "*.function needs an output and its Liberty function")
+                functions[words[1]] = (" ".join(words[2:]), number)
             elif head == "*.hint":
                 if len(words) < 3:
                     fail(number, "*.hint needs a kind and its values")
@@ -171,7 +178,17 @@ def parse(text, path, rules):
         raise NetlistError(f"{path}: {name} has no devices and no *.template line")
     if template and set(ports) != TEMPLATE_CELLS[template]:
         raise NetlistError(f"{path}: a {template} cell has the ports {' '.join(sorted(TEMPLATE_CELLS[template]))}")
-    netlist = Netlist(name, ports, devices, hints, storage, path, template, opened)
+    for output, (function, number) in functions.items():
+        if output not in ports:
+            fail(number, f"*.function names {output}, which is no port")
+        try:
+            unknown = [pin for pin in logic.names(function) if pin not in ports or pin in RAILS or pin in RAILS.values()]
+        except logic.FunctionError as error:
+            fail(number, str(error))
+        if unknown:
+            fail(number, f"*.function of {output} reads {', '.join(unknown)}, which are no signal ports")
+    netlist = Netlist(name, ports, devices, hints, storage, path, template, opened,
+                      {output: function for output, (function, _) in functions.items()})
     check_nets(netlist, fail)
     return netlist
 

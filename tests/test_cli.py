@@ -93,7 +93,7 @@ def test_missing_rules_file_is_refused(project, capsys):
 def test_unset_pdk_root_is_refused_with_the_netlist_line(project, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert cli.main(["synth", "cells/inv_1.sp"]) == 1
-    assert "cells/inv_1.sp:6: XP1: PDK_ROOT is not set" in one_line(capsys.readouterr().err)
+    assert "cells/inv_1.sp:7: XP1: PDK_ROOT is not set" in one_line(capsys.readouterr().err)
     assert not (project / "build").exists()
 
 

@@ -28,12 +28,3 @@ def test_lef_without_the_cell_fails(reference, tmp_path, monkeypatch):
     monkeypatch.setattr(reference, "LEF", lef)
     with pytest.raises(reference.ReferenceFailed, match="has no SIZE"):
         reference.area()
-
-
-def test_missing_model_section_fails(reference, tmp_path, monkeypatch):
-    library = tmp_path / "models.lib.spice"
-    library.write_text(".lib tt\n.include \"tt.spice\"\n.endl\n")
-    monkeypatch.setattr(reference, "MODELS", library)
-    assert reference.models("tt") == [f'.include "{tmp_path / "tt.spice"}"']
-    with pytest.raises(reference.ReferenceFailed, match="no section ss"):
-        reference.models("ss")

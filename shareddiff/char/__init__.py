@@ -1,0 +1,163 @@
+# ==============================================================================
+# __init__.py   characterisation of the library cells with ngspice
+# ==============================================================================
+
+import itertools
+import multiprocessing
+import os
+import re
+import resource
+import tomllib
+from pathlib import Path
+
+from .. import load_rules, logic, netlist, pending
+from . import arcs, decks, liberty, measure
+from .decks import CharError
+
+RAILS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def lef_size(path, cell):
+    """Width and height of a macro from its LEF SIZE."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"{path}: cannot be read ({error.strerror})") from None
+    size = re.search(rf"(?ms)^MACRO {cell}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text)
+    if not size:
+        raise CharError(f"{path}: no SIZE for {cell}")
+    return float(size[1]), float(size[2])
+
+
+def when(state):
+    return "&".join(pin if value else f"!{pin}" for pin, value in state)
+
+
+def sense(cell_arcs, pin, output):
+    edges = {(arc.input_edge, arc.output_edge) for arc in cell_arcs
+             if arc.active_input == pin and arc.active_output == output}
+    if edges <= {("R", "R"), ("F", "F")}:
+        return "positive_unate"
+    if edges <= {("R", "F"), ("F", "R")}:
+        return "negative_unate"
+    return "non_unate"
+
+
+# ------------------------------------------------------------------------------
+# One cell at one corner
+# ------------------------------------------------------------------------------
+
+def characterise_cell(task):
+    """A CellView of one cell at one corner, the transient count and the CPU seconds of ngspice."""
+    name, corner, paths = task
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rules = load_rules(paths["rules"])
+    source = netlist.read(paths["schematic"], rules)
+    width, height = lef_size(paths["lef"], name)
+    area = round(width * height, 6)
+    if source.template:
+        return liberty.CellView(name, area, [port for port in RAILS if port in source.ports]), 0, 0.0
+    outputs = sorted(source.functions)
+    if not outputs:
+        raise CharError(f"{paths['schematic']}: {name} has no *.function line, so it has no output to characterise")
+    inputs = sorted(port for port in source.ports if port not in RAILS and port not in outputs)
+    cell_arcs = arcs.read(paths["arcs"], inputs, outputs)
+    ports = decks.subckt_ports(paths["extracted"], name)
+    cases = decks.points(cell_arcs, inputs)
+    states = [tuple(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    folder = Path(paths["folder"])
+    text = measure.run(decks.deck(name, corner, paths["extracted"], ports, inputs, outputs, cases, states), folder)
+    measured, printed = measure.parse(text, corner, [case.key for case in cases], states, outputs, f"{name} at {corner.name}")
+    vdd = corner.vdd
+
+    # Function and leakage in each static state
+    leaks = {}
+    for index, state in enumerate(states):
+        for output in outputs:
+            level = printed[index][f"v({output.lower()})"] / vdd
+            expected = logic.evaluate(source.functions[output], dict(state))
+            if not (level > 0.9 if expected else level < 0.1):
+                raise CharError(f"{name} at {corner.name}: with {when(state)} {output} settles at {level * vdd:.3g} V, "
+                                f"but its function {source.functions[output]} gives {expected}")
+        leaks[state] = measure.leakage(printed[index], vdd)
+    view = liberty.CellView(name, area, [port for port in RAILS if port in source.ports],
+                            leakage=[(when(state), leaks[state] * 1e9) for state in states])
+
+    # Delay, slew and energy, the slowest side state at each point
+    chosen = {}
+    for case in cases:
+        arc = case.arc
+        end = dict(case.sides) | {arc.active_input: 1 if arc.input_edge == "R" else 0}
+        leak = leaks[tuple((pin, end[pin]) for pin in inputs)]
+        joules = measure.energy(measured, case.key, vdd, case.load, arc.output_edge == "R", leak, case.window * 1e-9)
+        figure = (measured[f"delay_{case.key}"] * 1e9, measured[f"slew_{case.key}"] * 1e9, joules * 1e12)
+        key = (arc.active_input, arc.active_output, arc.output_edge, decks.SLEWS.index(case.slew), decks.LOADS.index(case.load))
+        chosen[key] = measure.slowest([chosen[key], figure] if key in chosen else [figure])
+
+    size = range(decks.POINTS)
+    for pin, output in sorted({(arc.active_input, arc.active_output) for arc in cell_arcs}):
+        def grid(edge, part):
+            if (pin, output, edge, 0, 0) not in chosen:
+                raise CharError(f"{paths['arcs']}: no arc of {pin} makes {output} {'rise' if edge == 'R' else 'fall'}")
+            return [[chosen[(pin, output, edge, i, j)][part] for j in size] for i in size]
+        view.timing.append({"pin": output, "related_pin": pin, "sense": sense(cell_arcs, pin, output),
+                            "cell_rise": grid("R", 0), "rise_transition": grid("R", 1),
+                            "cell_fall": grid("F", 0), "fall_transition": grid("F", 1)})
+        view.power.append({"pin": output, "related_pin": pin, "rise_power": grid("R", 2), "fall_power": grid("F", 2)})
+        view.pins.setdefault(output, {"direction": "output", "function": source.functions[output]})
+
+    # Pin capacitance, charge over swing at the middle point
+    for pin in inputs:
+        charges = {"R": [], "F": []}
+        for case in cases:
+            if case.arc.active_input == pin and case.slew == decks.SLEWS[decks.MIDDLE] and case.load == decks.LOADS[decks.MIDDLE]:
+                charges[case.arc.input_edge].append(abs(measure.input_charge(measured, case.key)) / vdd * 1e12)
+        if not charges["R"] or not charges["F"]:
+            raise CharError(f"{paths['arcs']}: {pin} needs a rising and a falling arc for its capacitance")
+        rise, fall = max(charges["R"]), max(charges["F"])
+        view.pins[pin] = {"direction": "input", "capacitance": (rise + fall) / 2,
+                          "rise_capacitance": rise, "fall_capacitance": fall}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return view, len(cases), after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
+
+def tasks_of(config, root, corners):
+    name, cells = pending.cells_of(root / config)
+    rows = pending.read_pending(root / "signoff" / "pending")
+    found = []
+    for cell in cells:
+        held = pending.layout_pending(cell, name, rows)
+        if held:
+            print(f"char: skipping {cell}, its layout is pending ({held[0]}: {held[1]})")
+            continue
+        paths = {"rules": str(root / "rules" / "hs333.py"), "schematic": str(root / "cells" / f"{cell}.sp"),
+                 "arcs": str(root / "cells" / f"{cell}.arcs"), "lef": str(root / "build" / "lef" / f"{cell}.lef"),
+                 "extracted": str(root / "build" / "extracted" / f"{cell}.spice")}
+        for corner in corners:
+            found.append((cell, corner, paths | {"folder": str(root / "build" / "char" / cell / corner.name)}))
+    return found
+
+
+def characterise(config, root=Path("."), jobs=None):
+    """Every cell at every corner of the locked limits, one ngspice process each; writes build/lib/."""
+    root = Path(root)
+    settings = tomllib.loads((root / config).read_text())
+    corners = decks.corners(root / settings["include"])
+    tasks = tasks_of(config, root, corners)
+    with multiprocessing.Pool(jobs or os.cpu_count()) as pool:
+        results = pool.map(characterise_cell, tasks)
+    for (cell, corner, _), (_, transients, seconds) in zip(tasks, results):
+        if transients:
+            print(f"char: {cell} at {corner.name}, {transients} transients, {seconds:.1f} s CPU in ngspice")
+    written = []
+    for corner in corners:
+        views = [view for (_, task_corner, _), (view, _, _) in zip(tasks, results) if task_corner == corner]
+        path = root / corner.lib
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.write(corner, views))
+        written.append(path)
+    return written

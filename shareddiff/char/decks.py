@@ -1,0 +1,242 @@
+# ==============================================================================
+# decks.py   corners, model cards and ngspice decks of one cell
+# ==============================================================================
+
+import dataclasses
+import itertools
+import os
+import re
+import tomllib
+from pathlib import Path
+
+from ..errors import SynthesisError
+
+MODELS     = "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+SPICEINIT  = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+
+POINTS         = 5
+SLEWS_NS       = (0.01, 1.5)
+LOADS_PF       = (0.0005, 0.06)
+START_NS       = 0.1
+SETTLE_NS      = 5.0
+STEPS_PER_RAMP = 25
+STEP_PS        = (0.5, 10.0)
+
+# A 20 to 80 % slew is 0.6 of a straight rail-to-rail ramp.
+RAMP_SHARE = 0.6
+
+
+class CharError(SynthesisError):
+    pass
+
+
+def geometric(low, high, count=POINTS):
+    """count values from low to high, evenly spaced on a log scale, to four significant digits."""
+    ratio = (high / low) ** (1 / (count - 1))
+    return tuple(float(f"{low * ratio ** index:.4g}") for index in range(count))
+
+
+SLEWS = geometric(*SLEWS_NS)
+LOADS = geometric(*LOADS_PF)
+MIDDLE = POINTS // 2
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    library: str
+    lib: str
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set, so the kit's models and Liberty headers cannot be read")
+    return Path(root)
+
+
+def kit_conditions(path):
+    """Voltage and temperature of the operating conditions in a kit Liberty header."""
+    try:
+        with open(path) as stream:
+            head = stream.read(20000)
+    except OSError as error:
+        raise CharError(f"{path}: cannot be read ({error.strerror})") from None
+    block = re.search(r'operating_conditions\s*\(\s*"?([^")]+)"?\s*\)\s*\{(.*?)\}', head, re.S)
+    if not block:
+        raise CharError(f"{path}: no operating_conditions in its header")
+    values = dict(re.findall(r"(\w+)\s*:\s*([-0-9.eE+]+)\s*;", block[2]))
+    if "voltage" not in values or "temperature" not in values:
+        raise CharError(f"{path}: its operating_conditions give no voltage or temperature")
+    return float(values["voltage"]), float(values["temperature"])
+
+
+def corners(limits):
+    """The corners of the locked limits, with voltage and temperature read from the kit's hd Liberty headers."""
+    try:
+        settings = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{limits}: cannot be read ({error})") from None
+    found = []
+    for entry in settings.get("corner", []):
+        libs = entry.get("lib", [])
+        match = re.fullmatch(r".*/(\w+?)__(\w+)\.lib", libs[0]) if len(libs) == 1 else None
+        if not match:
+            raise CharError(f"{limits}: corner {entry.get('name')} needs one lib named LIBRARY__CORNER.lib")
+        kit = pdk_root() / KIT_LIBERTY.format(corner=match[2])
+        vdd, temp = kit_conditions(kit)
+        if (entry.get("vdd"), entry.get("temp")) != (vdd, temp):
+            raise CharError(f"{limits}: corner {entry['name']} gives {entry.get('vdd')} V and {entry.get('temp')} C, "
+                            f"and {kit.name} gives {vdd:g} V and {temp:g} C")
+        found.append(Corner(entry["name"], entry["process"], vdd, temp, f"{match[1]}__{match[2]}", libs[0]))
+    if not found:
+        raise CharError(f"{limits}: names no corner")
+    return found
+
+
+def models(section):
+    """The cards of one section of the kit's combined model library, with whole paths.
+
+    The section is written out in place of a .lib card. For a .lib card ngspice
+    reads the files of every section, which took twenty times the CPU time.
+    """
+    path = pdk_root() / MODELS
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharError(f"{path}: cannot be read ({error.strerror})") from None
+    body = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", text)
+    if not body:
+        raise CharError(f"{path} has no section {section}")
+    cards = []
+    for line in body[1].splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            cards.append(f'.include "{path.parent / words[1].strip(chr(34) + chr(39))}"')
+        elif words[:1] == [".param"]:
+            cards.append(line)
+        elif line.startswith("."):
+            raise CharError(f"section {section} of {path} holds '{line}', which is not read here")
+    return cards
+
+
+# ------------------------------------------------------------------------------
+# Deck of a combinational cell
+# ------------------------------------------------------------------------------
+
+def subckt_ports(netlist, cell):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharError(f"{netlist}: cannot be read ({error.strerror})") from None
+    header = re.search(rf"(?mi)^\.subckt\s+{cell}\s+(.*)$", text)
+    if not header:
+        raise CharError(f"{netlist}: defines no subckt {cell}")
+    return header[1].split()
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """One transient: an arc at a slew and load, with its side inputs."""
+    key: str
+    arc: object
+    sides: tuple
+    slew: float
+    load: float
+
+    @property
+    def ramp(self):
+        return self.slew / RAMP_SHARE
+
+    @property
+    def window(self):
+        return self.ramp + SETTLE_NS
+
+    @property
+    def start(self):
+        return START_NS
+
+    @property
+    def stop(self):
+        return START_NS + self.window
+
+
+def side_states(arc, inputs):
+    """Every assignment of the side inputs that the vector allows: 0 or 1 as given, both for *."""
+    sides = [pin for pin in inputs if pin != arc.active_input]
+    choices = [("0", "1") if arc.value(pin) == "*" else (arc.value(pin),) for pin in sides]
+    return [tuple(zip(sides, values)) for values in itertools.product(*choices)]
+
+
+def points(arcs, inputs):
+    """Transients of a cell: one for each arc, side state, slew and load, in a fixed order."""
+    found = []
+    for index, arc in enumerate(arcs):
+        for state, sides in enumerate(side_states(arc, inputs)):
+            for i, slew in enumerate(SLEWS):
+                for j, load in enumerate(LOADS):
+                    found.append(Point(f"a{index}s{state}_{i}_{j}", arc, sides, slew, load))
+    return found
+
+
+def deck(cell, corner, netlist, ports, inputs, outputs, cases, states):
+    """One deck for a cell at a corner: every transient, then an operating point in each static state.
+
+    Each input is a straight ramp from its low to its high level and back,
+    set through parameters, so that alterparam and reset move from one
+    transient to the next in the same ngspice process.
+    """
+    vdd = corner.vdd
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    nodes = {port: port.lower() for port in ports}
+    names = {pin: pin.lower() for pin in inputs}
+    lines = [f"* {cell} at {corner.name}, {vdd:g} V, {corner.temp:g} C", *models(corner.process),
+             f".temp {corner.temp:g}", f'.include "{Path(netlist).resolve()}"',
+             f"Vvpwr {nodes.get('VPWR', 'vpwr')} 0 {vdd:g}", f"Vvpb {nodes.get('VPB', 'vpb')} 0 {vdd:g}",
+             f"Vvgnd {nodes.get('VGND', 'vgnd')} 0 0", f"Vvnb {nodes.get('VNB', 'vnb')} 0 0",
+             f".param load=1f ramp=0.1n start={START_NS:g}n "
+             + " ".join(f"{name}_low=0 {name}_high=0" for name in names.values())]
+    for pin, name in names.items():
+        lines.append(f"V{name} {nodes[pin]} 0 pwl(0 {{{name}_low}} {{start}} {{{name}_low}} {{start+ramp}} {{{name}_high}})")
+    for pin in outputs:
+        lines.append(f"Cload_{pin.lower()} {nodes[pin]} 0 {{load}}")
+    lines += [f"Xdut {' '.join(nodes[port] for port in ports)} {cell}", ".control"]
+    for point in cases:
+        active, output = point.arc.active_input, nodes[point.arc.active_output]
+        step = min(max(point.ramp * 1000 / STEPS_PER_RAMP, STEP_PS[0]), STEP_PS[1])
+        levels = {active: (0, vdd) if point.arc.input_edge == "R" else (vdd, 0)}
+        levels.update({pin: (vdd * (value == "1"),) * 2 for pin, value in point.sides})
+        lines += [f"alterparam load={point.load:g}p", f"alterparam ramp={point.ramp:.6g}n"]
+        for pin, (start, end) in levels.items():
+            lines += [f"alterparam {names[pin]}_low={start:g}", f"alterparam {names[pin]}_high={end:g}"]
+        trig = "rise" if point.arc.input_edge == "R" else "fall"
+        targ = "rise" if point.arc.output_edge == "R" else "fall"
+        start, end = (low, high) if point.arc.output_edge == "R" else (high, low)
+        window = f"from={point.start:.6g}n to={point.stop:.6g}n"
+        lines += ["reset", f"tran {step:g}p {point.stop:.6g}n 0 {step:g}p",
+                  f"meas tran delay_{point.key} trig v({nodes[active]}) val={half:g} {trig}=1 "
+                  f"targ v({output}) val={half:g} {targ}=1",
+                  f"meas tran slew_{point.key} trig v({output}) val={start:g} {targ}=1 targ v({output}) val={end:g} {targ}=1",
+                  f"meas tran supply_{point.key} integ i(vvpwr) {window}",
+                  f"meas tran body_{point.key} integ i(vvpb) {window}",
+                  f"meas tran input_{point.key} integ i(v{names[active]}) {window}"]
+    lines.append("alterparam load=0")
+    for index, state in enumerate(states):
+        for pin, value in state:
+            lines += [f"alterparam {names[pin]}_low={vdd * value:g}", f"alterparam {names[pin]}_high={vdd * value:g}"]
+        lines += ["reset", "op", "print -i(vvpwr)", "print -i(vvpb)",
+                  *(f"print v({nodes[pin]})" for pin in outputs), f"echo state_{index} done"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)

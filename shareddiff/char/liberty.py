@@ -1,0 +1,254 @@
+# ==============================================================================
+# liberty.py   Liberty writer and reader of the library views
+# ==============================================================================
+
+import dataclasses
+import re
+
+from ..errors import SynthesisError
+from . import decks
+
+PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+BIAS     = {"VGND": "VNB", "VPWR": "VPB"}
+TABLES   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class LibertyError(SynthesisError):
+    pass
+
+
+@dataclasses.dataclass
+class CellView:
+    """One cell of a Liberty library: its pins, tables, energies and leakage."""
+    name: str
+    area: float
+    supplies: list
+    pins: dict = dataclasses.field(default_factory=dict)
+    timing: list = dataclasses.field(default_factory=list)
+    power: list = dataclasses.field(default_factory=list)
+    leakage: list = dataclasses.field(default_factory=list)
+
+
+# ------------------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def index(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def table(name, template, rows, indent):
+    lines = [f'{indent}{name} ("{template}") {{',
+             f"{indent}    index_1({index(decks.SLEWS)});",
+             f"{indent}    index_2({index(decks.LOADS)});",
+             f"{indent}    values({', '.join(index(row) for row in rows)});",
+             f"{indent}}}"]
+    return lines
+
+
+def header(corner):
+    vdd, temp = corner.vdd, corner.temp
+    conditions = corner.library.split("__", 1)[1]
+    lines = ["/* Written by `make char` (shareddiff/char/) from build/extracted/ and cells/. */",
+             f'library ("{corner.library}") {{',
+             '    technology ("cmos");',
+             '    delay_model : "table_lookup";',
+             '    time_unit : "1ns";',
+             '    voltage_unit : "1V";',
+             '    current_unit : "1mA";',
+             '    pulling_resistance_unit : "1kohm";',
+             '    leakage_power_unit : "1nW";',
+             '    capacitive_load_unit (1, "pf");',
+             f"    nom_process : 1;",
+             f"    nom_temperature : {number(temp)};",
+             f"    nom_voltage : {number(vdd)};",
+             f'    default_operating_conditions : "{conditions}";',
+             f'    operating_conditions ("{conditions}") {{',
+             f"        process : 1;",
+             f"        temperature : {number(temp)};",
+             f"        voltage : {number(vdd)};",
+             "    }",
+             *(f'    voltage_map ("{supply}", {number(vdd if supply in ("VPWR", "VPB") else 0)});'
+               for supply in ("VGND", "VNB", "VPB", "VPWR")),
+             "    input_threshold_pct_rise : 50;",
+             "    input_threshold_pct_fall : 50;",
+             "    output_threshold_pct_rise : 50;",
+             "    output_threshold_pct_fall : 50;",
+             "    slew_lower_threshold_pct_rise : 20;",
+             "    slew_lower_threshold_pct_fall : 20;",
+             "    slew_upper_threshold_pct_rise : 80;",
+             "    slew_upper_threshold_pct_fall : 80;",
+             "    slew_derate_from_library : 1;",
+             f"    default_max_transition : {number(decks.SLEWS[-1])};",
+             '    lu_table_template ("delay_5x5") {',
+             '        variable_1 : input_net_transition;',
+             '        variable_2 : total_output_net_capacitance;',
+             f"        index_1({index(decks.SLEWS)});",
+             f"        index_2({index(decks.LOADS)});",
+             "    }",
+             '    power_lut_template ("energy_5x5") {',
+             '        variable_1 : input_transition_time;',
+             '        variable_2 : total_output_net_capacitance;',
+             f"        index_1({index(decks.SLEWS)});",
+             f"        index_2({index(decks.LOADS)});",
+             "    }"]
+    return lines
+
+
+def cell_lines(cell):
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {number(cell.area)};"]
+    if cell.leakage:
+        lines.append(f"        cell_leakage_power : {number(sum(value for _, value in cell.leakage) / len(cell.leakage))};")
+        for when, value in cell.leakage:
+            lines += ["        leakage_power () {", f'            when : "{when}";', f"            value : {number(value)};",
+                      "        }"]
+    for supply in cell.supplies:
+        lines += [f'        pg_pin ("{supply}") {{', f'            voltage_name : "{supply}";',
+                  f'            pg_type : "{PG_TYPES[supply]}";']
+        if supply in BIAS and BIAS[supply] in cell.supplies:
+            lines.append(f'            related_bias_pin : "{BIAS[supply]}";')
+        if supply in ("VPB", "VNB"):
+            lines.append('            physical_connection : "device_layer";')
+        lines.append("        }")
+    for name, pin in sorted(cell.pins.items()):
+        lines += [f'        pin ("{name}") {{', f'            direction : "{pin["direction"]}";',
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if pin["direction"] == "input":
+            lines += [f"            capacitance : {number(pin['capacitance'])};",
+                      f"            rise_capacitance : {number(pin['rise_capacitance'])};",
+                      f"            fall_capacitance : {number(pin['fall_capacitance'])};",
+                      f"            max_transition : {number(decks.SLEWS[-1])};"]
+        else:
+            lines += [f'            function : "{pin["function"]}";',
+                      f"            max_capacitance : {number(decks.LOADS[-1])};"]
+            for arc in (arc for arc in cell.timing if arc["pin"] == name):
+                lines += ["            timing () {", f'                related_pin : "{arc["related_pin"]}";',
+                          f'                timing_sense : "{arc["sense"]}";']
+                for kind in TABLES:
+                    lines += table(kind, "delay_5x5", arc[kind], "                ")
+                lines.append("            }")
+            for arc in (arc for arc in cell.power if arc["pin"] == name):
+                lines += ["            internal_power () {", f'                related_pin : "{arc["related_pin"]}";']
+                for kind in ("rise_power", "fall_power"):
+                    lines += table(kind, "energy_5x5", arc[kind], "                ")
+                lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def write(corner, cells):
+    """The text of one corner's library, cells in name order."""
+    lines = header(corner)
+    for cell in sorted(cells, key=lambda cell: cell.name):
+        lines += cell_lines(cell)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+LEXEME = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+@dataclasses.dataclass
+class Group:
+    kind: str
+    arguments: list
+    attributes: dict
+    groups: list
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def one(self, kind, name=None):
+        found = [group for group in self.all(kind) if name is None or group.arguments[:1] == [name]]
+        if len(found) != 1:
+            raise LibertyError(f"{self.kind} {' '.join(self.arguments)}: {len(found)} {kind} groups"
+                               + (f" named {name}" if name else "") + ", not one")
+        return found[0]
+
+
+def lexemes(text):
+    found, position = [], 0
+    text = text.replace("\\\n", " ")
+    while position < len(text):
+        match = LEXEME.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip():
+                raise LibertyError(f"unreadable Liberty near '{text[position:position + 30]}'")
+            break
+        position = match.end()
+        comment, quoted, mark, word = match.groups()
+        if quoted:
+            found.append(("text", quoted[1:-1]))
+        elif mark:
+            found.append(("mark", mark))
+        elif word:
+            found.append(("text", word))
+    return found
+
+
+def parse(text):
+    """The library group of a Liberty text."""
+    items = lexemes(text)
+    position = [0]
+
+    def take(expected=None):
+        if position[0] >= len(items):
+            raise LibertyError("the Liberty text ends inside a group")
+        item = items[position[0]]
+        position[0] += 1
+        if expected and item != ("mark", expected):
+            raise LibertyError(f"'{expected}' expected, found '{item[1]}'")
+        return item
+
+    def group(kind, arguments):
+        found = Group(kind, arguments, {}, [])
+        while True:
+            item = take()
+            if item == ("mark", "}"):
+                return found
+            name = item[1]
+            mark = take()
+            if mark == ("mark", ":"):
+                value = take()[1]
+                take(";")
+                found.attributes[name] = value
+            elif mark == ("mark", "("):
+                values = []
+                while (item := take()) != ("mark", ")"):
+                    if item != ("mark", ","):
+                        values.append(item[1])
+                after = take()
+                if after == ("mark", "{"):
+                    found.groups.append(group(name, values))
+                elif after == ("mark", ";"):
+                    found.attributes.setdefault(name, []).append(values)
+                else:
+                    raise LibertyError(f"'{name}(...)' is followed by '{after[1]}'")
+            else:
+                raise LibertyError(f"'{name}' is followed by '{mark[1]}'")
+
+    kind = take()[1]
+    take("(")
+    arguments = []
+    while (item := take()) != ("mark", ")"):
+        if item != ("mark", ","):
+            arguments.append(item[1])
+    take("{")
+    return group(kind, arguments)
+
+
+def values(group):
+    """The rows of a table group as floats."""
+    rows = group.attributes.get("values")
+    if not rows:
+        raise LibertyError(f"{group.kind}: no values")
+    return [[float(value) for value in row.split(",")] for row in rows[0]]

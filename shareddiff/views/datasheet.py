@@ -1,0 +1,148 @@
+# ==============================================================================
+# datasheet.py   one-page datasheet of a cell
+# ==============================================================================
+
+import re
+
+from .. import logic
+from ..char import decks, liberty
+
+# Grid points shown: the fastest corner of the table, the middle and the slowest.
+SHOWN = ((0, 0), (decks.MIDDLE, decks.MIDDLE), (decks.POINTS - 1, decks.POINTS - 1))
+
+
+def rule(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return lines + [""]
+
+
+def description(schematic_text, name):
+    banner = re.search(rf"^\*\s*{name}\.sp\s+(.+)$", schematic_text, re.M)
+    return banner[1].strip() if banner else name
+
+
+def straps(report_text):
+    found = re.search(r"^met1 straps\s+(\d+)", report_text, re.M)
+    return int(found[1]) if found else None
+
+
+def spec_rows(settings, name):
+    return [row for row in settings.get("spec", []) if row.get("figure", "").startswith(f"targets.{name}_")
+            or row.get("figure", "").startswith(f"{name}.")]
+
+
+def sheet(name, corners, size, site, schematic_text, report_text, settings, sources):
+    """The text of one cell's datasheet. corners: [(Corner, cell group)] with the typical corner first."""
+    width, height = size
+    cell = corners[0][1]
+    pins = {group.arguments[0]: group for group in cell.all("pin")}
+    inputs = sorted(pin for pin, group in pins.items() if group.attributes.get("direction") == "input")
+    outputs = sorted(pin for pin, group in pins.items() if group.attributes.get("direction") == "output")
+    supplies = sorted(group.arguments[0] for group in cell.all("pg_pin"))
+    lines = [f".. {'=' * 78}", f".. {name}.rst   datasheet of {name}", f".. {'=' * 78}",
+             ".. Written by `make views` (shareddiff/views/datasheet.py) from",
+             *(f".. {source}" for source in sources), ""]
+    lines += rule(name, "=")
+    lines.append(f"This sheet describes {name}, {description(schematic_text, name)}, a cell of the shareddiff "
+                 "library on the hs333 row.")
+    lines.append("")
+
+    # Function
+    lines += rule("1. Function", "-")
+    if outputs:
+        functions = {output: pins[output].attributes["function"] for output in outputs}
+        lines += [f"The Liberty function is {', '.join(f'{output} = {text}' for output, text in functions.items())}. "
+                  "The truth table follows.", ""]
+        rows = []
+        for assignment, _ in logic.truth_table(functions[outputs[0]], inputs):
+            rows.append([*(str(assignment[pin]) for pin in inputs),
+                         *(str(logic.evaluate(functions[output], assignment)) for output in outputs)])
+        lines += list_table([*inputs, *outputs], rows)
+    else:
+        lines += [f"{name} has no logic. It holds only {', '.join(supplies)}.", ""]
+
+    # Pins
+    lines += rule("2. Pins", "-")
+    lines += ["The pins of the cell follow, with each input's capacitance at both corners.", ""]
+    rows = []
+    for pin in sorted(pins):
+        group = pins[pin]
+        capacitance = ""
+        if group.attributes.get("direction") == "input":
+            capacitance = ", ".join(
+                f"{float(corner_cell.one('pin', pin).attributes['capacitance']) * 1000:.2f} fF at {corner.name}"
+                for corner, corner_cell in corners)
+        rows.append([pin, group.attributes.get("direction", ""), capacitance])
+    rows += [[supply, "supply", ""] for supply in supplies]
+    lines += list_table(["pin", "direction", "capacitance"], rows, [15, 15, 70])
+
+    # Size
+    lines += rule("3. Size", "-")
+    sites = round(width / site)
+    strap_count = straps(report_text)
+    lines += [f"The cell is {width:.2f} um wide and {height:.2f} um tall, {sites} site{'s' * (sites != 1)} of hs333, "
+              f"{width * height:.4f} um2. Its layout has {strap_count} met1 strap{'s' * (strap_count != 1)}."
+              if strap_count is not None else
+              f"The cell is {width:.2f} um wide and {height:.2f} um tall, {sites} site{'s' * (sites != 1)} of hs333, "
+              f"{width * height:.4f} um2.", ""]
+
+    # Delay, transition and energy
+    if outputs:
+        lines += rule("4. Delay and energy", "-")
+        lines += ["The table gives each arc at three points of the Liberty grid at both corners: the fastest "
+                  "input slew with the least load, the middle point and the slowest slew with the largest load. "
+                  "Slews are 20 % to 80 %, delays are taken at 50 %, and energy is the internal energy of the "
+                  "output transition.", ""]
+        rows = []
+        for corner, corner_cell in corners:
+            for output in outputs:
+                for timing in corner_cell.one("pin", output).all("timing"):
+                    related = timing.attributes["related_pin"]
+                    power = next(group for group in corner_cell.one("pin", output).all("internal_power")
+                                 if group.attributes["related_pin"] == related)
+                    tables = {kind: liberty.values(timing.one(kind)) for kind in liberty.TABLES}
+                    tables |= {kind: liberty.values(power.one(kind)) for kind in ("rise_power", "fall_power")}
+                    for i, j in SHOWN:
+                        rows.append([corner.name, f"{related} to {output}",
+                                     f"{decks.SLEWS[i] * 1000:g} ps, {decks.LOADS[j] * 1000:g} fF",
+                                     f"{tables['cell_rise'][i][j] * 1000:.1f} / {tables['cell_fall'][i][j] * 1000:.1f}",
+                                     f"{tables['rise_transition'][i][j] * 1000:.1f} / "
+                                     f"{tables['fall_transition'][i][j] * 1000:.1f}",
+                                     f"{tables['rise_power'][i][j] * 1000:.2f} / {tables['fall_power'][i][j] * 1000:.2f}"])
+        lines += list_table(["corner", "arc", "slew, load", "delay rise / fall, ps", "transition rise / fall, ps",
+                             "energy rise / fall, fJ"], rows)
+
+    # Leakage
+    lines += rule(f"{5 if outputs else 4}. Leakage", "-")
+    leakage = [(corner, group) for corner, corner_cell in corners for group in corner_cell.all("leakage_power")]
+    if leakage:
+        lines += ["Leakage is the power drawn from VPWR and VPB in each static state.", ""]
+        lines += list_table(["corner", "state", "leakage, nW"],
+                            [[corner.name, group.attributes["when"], f"{float(group.attributes['value']):.4g}"]
+                             for corner, group in leakage])
+    else:
+        lines += ["The cell holds no device and draws no leakage of its own.", ""]
+
+    # Specification
+    rows = spec_rows(settings, name)
+    lines += rule(f"{6 if outputs else 5}. Specification", "-")
+    if rows:
+        lines += ["The binding rows of signoff/shareddiff.toml that name the cell follow. The signoff run "
+                  "measures them on the extracted layout.", ""]
+        lines += list_table(["row", "limit", "corners", "about"],
+                            [[row["name"], f"{'at most' if 'max' in row else 'at least'} "
+                              f"{row.get('max', row.get('min'))} {row.get('unit', '')}".strip(),
+                              ", ".join(row.get("corners", ["all"])), row.get("about", "")] for row in rows])
+    else:
+        lines += ["No specification row of signoff/shareddiff.toml names the cell.", ""]
+    return "\n".join(lines).rstrip() + "\n"

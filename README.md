@@ -13,7 +13,7 @@ everything from a clean clone.
 | command      | what it does |
 |--------------|--------------|
 | `make`       | creates the project's virtual environment in .venv when it is missing, installs the package there, synthesises every cell into build/gds/ and writes its LEF abstract into build/lef/ |
-| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts each cell, runs the sign-off, prints signoff/pending and runs the synthesiser cases through drc and lvs |
+| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts and characterises each cell, writes the Verilog models and datasheets, runs the sign-off, prints signoff/pending, runs the tests that read the characterised views, and runs the synthesiser cases through drc and lvs |
 
 The `shareddiff` command lives in .venv/bin. Put it on PATH from the
 project's root with `export PATH="$PWD/.venv/bin:$PATH"`, after which the
@@ -21,8 +21,9 @@ command lines of section 3 work as written. `.ci/run` is the CI entry. It
 starts with an empty HOME and no .venv, puts .venv/bin on PATH in the same
 way, installs the system packages it uses and calls `make check`.
 
-The stages that are not built yet, `make char`, `make views` and
-`make block`, stop with a line that says so.
+`make char` characterises every cell into build/lib/ and `make views` writes
+the Verilog models and datasheets from it. `make block`, whose stage is not
+built yet, stops with a line that says so.
 
 ## 2. Tools the project needs
 
@@ -72,7 +73,28 @@ is one line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing
 is written. From Python every refusal is a `shareddiff.SynthesisError`. The
 row template is described in doc/template.rst.
 
-## 4. Cells
+## 4. Characterisation and views
+
+`shareddiff char` characterises each cell on the netlist that
+`signoff extract` wrote, at the corners of the locked limits, whose voltage
+and temperature it reads from the kit's sky130_fd_sc_hd Liberty headers. One
+ngspice process runs one cell at one corner, with one thread, in its own
+folder under build/char/, and a pool of `nproc` workers runs them all. The
+method is described in doc/characterisation.rst. A cell's netlist names each
+output's Liberty function in a `*.function` line, and its arc file cells/X.arcs
+gives the switching arcs in the vector notation of the paper on
+characterization of sequential self-timed elements (section 2.2), for example
+`A : Y [A=R, Y=F]`. The characteriser checks every static state against the
+function before it writes build/lib/shareddiff__tt_025C_1v80.lib and
+build/lib/shareddiff__ss_100C_1v60.lib.
+
+`shareddiff views` writes from those files a Verilog model of each cell, with a
+specify block at the middle grid point of the typical Liberty, into
+build/verilog/, and a one-page datasheet into build/doc/. The committed copies
+in lib/, verilog/ and doc/datasheets/ are compared with a fresh build by the
+sign-off's rebuilt check, and `make refresh` renews them.
+
+## 5. Cells
 
 The cells built so far follow. The plan's other cells are listed in
 signoff/pending until they are built.
@@ -83,7 +105,7 @@ signoff/pending until they are built.
 | tap_1  | ntap to VPWR, ptap to VGND | 1 site |
 | fill_1 | rails and wells only | 1 site |
 
-## 5. Repository
+## 6. Repository
 
 The folders follow the flow.
 
@@ -91,14 +113,16 @@ The folders follow the flow.
 |------|-------|
 | shareddiff/ | the package |
 | rules/hs333.py | the rule table and layers of the template |
-| cells/ | cell netlists |
+| cells/ | cell netlists and their arc files |
+| shareddiff/char/, shareddiff/views/ | the characteriser and the generators of the Verilog and datasheet views |
 | lef/ | committed LEF views, refreshed by `make refresh`, and lef/site.lef |
+| lib/, verilog/ | committed Liberty files and Verilog models, refreshed by `make refresh` |
 | benches/ | sign-off benches |
 | block/ | routing tracks of the row |
 | signoff/ | the sign-off configurations of the library and of the cases, the locked limits and the pending list |
 | tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
 | tools/ | the per-cell extraction |
-| doc/ | the template, the design review table and the CI budget |
+| doc/ | the template, the characterisation method, the design review table, the CI budget, and the cells' datasheets in doc/datasheets/ |
 
 The locked limits file signoff/shareddiff.limits.toml is copied from the
 project's shared lock by `make lock`, never by CI.
