@@ -9,18 +9,20 @@ CI budget
 ------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at
-commit 854e287, pinned to two cores with ``taskset -c 0,1`` and started with an
+commit b8b6642, pinned to two cores with ``taskset -c 0,1`` and started with an
 empty HOME, on 2026-12-20. Each stage printed its own line through GNU time.
-The run took 133 s of wall time and 147 s of CPU time in all, against a
+The run took 190 s of wall time and 246 s of CPU time in all, against a
 budget of 60 minutes on two cores.
 
 2. Stages
 ---------
 
 The table sets each stage of the plan's budget beside its measured CPU time.
-Stages whose parts are not built yet have no figure. No stage ran a transient
-of its own. The signoff stage ran its own ngspice transients for the two
-target rows, one at each corner.
+Stages whose parts are not built yet have no figure. The characterisation
+stage ran 100 transients, 50 for inv_1 at each corner, and an operating point
+in each of inv_1's two static states at each corner. The characterisation
+tests ran three more transients of their own. The signoff stage ran its own
+ngspice transients for the target rows and for the logic and arcs checks.
 
 .. list-table::
    :header-rows: 1
@@ -32,32 +34,40 @@ target rows, one at each corner.
      - wall s
    * - set-up (venv and packages)
      - 3, with the unit tests
-     - 31.8
-     - 34.2
+     - 23.3
+     - 25.2
    * - unit tests
      -
-     - 18.7
-     - 19.1
+     - 32.0
+     - 33.2
    * - rule probes
      - 3
-     - 12.8
+     - 13.7
      - 14.6
    * - synthesis of three cells
      - 2, with the next two
-     - 2.9
-     - 2.7
+     - 3.2
+     - 3.2
    * - abstract of three cells
      -
+     - 3.0
      - 2.8
-     - 2.6
    * - extraction, a cell at a time
      -
-     - 7.8
-     - 8.3
-   * - characterisation
+     - 9.9
+     - 11.0
+   * - characterisation, two corners
      - 40
-     - not built
+     - 14.7
+     - 8.1
+   * - views (Verilog and datasheets)
      -
+     - 1.0
+     - 0.9
+   * - characterisation tests
+     -
+     - 11.7
+     - 12.4
    * - study benches
      - 6
      - not built
@@ -68,18 +78,19 @@ target rows, one at each corner.
      -
    * - signoff run
      - 30
-     - 33.2
-     - 18.7
-   * - case suite, three cases (synthesis, abstract, drc and lvs)
+     - 42.1
+     - 24.9
+   * - case suite, four cases (synthesis, abstract, drc and lvs)
      - 10
-     - 31.9
-     - 29.3
+     - 47.8
+     - 45.2
 
 3. Reading
 ----------
 
-Every stage built so far lies well inside its line. The unit tests grew from
-4 s to 19 s with the contact search, which synthesises the cases several
-times. The case suite's synthesis is dominated by the contact search, about
-5 s for each three-column case. The signoff run is the largest stage, with
-abutment, drc and spec the longest of its checks.
+Every stage built so far lies well inside its line. Characterisation of
+inv_1 takes 7 s of ngspice CPU a corner, because the model section is written
+into the deck and every transient of the cell runs in one process. The unit
+tests grew to 32 s with the contact search, which synthesises the cases
+several times. The signoff run is the largest stage, with abutment, arcs,
+logic and drc the longest of its checks.
