@@ -74,7 +74,7 @@ The findings of the first review follow in their order.
      - A fixed contact row leaves no li1 track, and inv_1's output strap crowds its input pad.
      - medium
      - The router chooses each gate contact's height and sideways offset in the gap and routes li1 around it. A met1 strap completes an internal net that li1 cannot, and is counted in the synthesis report.
-     - tests/test_synth.py checks that inv_1's output keeps li.3 to its input pad, and the drc check passes on inv_1 and on the cases long_l, keeper_l07 and nand2_stepped. met1 straps are not built yet and are listed as ``synth:met1_strap``. The cases aoi21 and aoi211 do not route in li1 alone and are listed as ``suite:aoi21`` and ``suite:aoi211``. nor2_1 and dfrsq_1 come later.
+     - tests/test_synth.py checks that inv_1's output keeps li.3 to its input pad, and that aoi211's internal node gets one met1 strap. The drc check passes on inv_1 and on the cases that ``make cases`` runs. The cases that do not route yet are listed in signoff/pending under ``suite:``. nor2_1 and dfrsq_1 come later.
    * - R10
      - Internal energy subtracted C V^2 on both edges, 3.8 times too low.
      - medium
@@ -135,7 +135,7 @@ follow.
      - A flip-flop that needs a met1 strap could never leave the pending list, and would lose its Liberty as well.
      - medium
      - A met1 strap is a normal part of the template, drawn as OBS in the LEF and counted in the synthesis report, not listed as pending.
-     - Not built yet. The synthesis report prints the strap count, which stays 0 until straps exist, and an internal net that li1 cannot complete fails synthesis with ``synth:met1_strap`` named, which tests/test_synth.py checks.
+     - tests/test_synth.py synthesises aoi211, whose internal node p1 gets one strap, and finds the strap's met1 and mcon under OBS in its LEF. A scratch signoff run with aoi211 passed drc and lvs.
    * - C4
      - The speed and area targets of plan section 7.3 had no sign-off row, and no ss figure existed.
      - high

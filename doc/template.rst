@@ -163,11 +163,14 @@ from LI_RAIL_WIDTH, and the router routes against the same shapes.
 
 A port net is completed in li1 alone, so that its pin stays whole. Where li1
 cannot complete it, synthesis fails with the net and the shape in its way, and
-writes no GDS (design review finding T3). A met1 strap is a normal part of the
-template for an internal net that li1 cannot complete. It is drawn as an
-obstruction in the LEF and counted in the synthesis report. Straps are not
-built yet, so an internal net that li1 cannot complete also fails, with the
-pending row synth:met1_strap named.
+writes no GDS (design review finding T3). Where li1 cannot join two parts of an
+internal net, a met1 strap joins them, as a normal part of the template. Each
+end of a strap is an mcon on the net's own li1 under a met1 pad 0.29 um
+square, and the strap routes on a met1 grid that keeps m1.2 from the rails and
+from other straps. Straps are drawn as obstructions in the LEF, counted in the
+synthesis report and named in the datasheet. aoi211 of the case suite joins
+the two P contacts of its internal node p1 with one strap, because the VPWR
+contact between them reaches from the rail to the diffusion.
 
 Each signal pin covers at least two li1 track points, so that one neighbouring
 wire cannot take its only access. Where the routed net covers fewer, the router

@@ -79,6 +79,25 @@ def sizes(rules):
         "edge_npc":       half_space(rules.NPC_SPACING, rules),
         "edge_poly":      half_space(rules.POLY_SPACING, rules),
         "edge_li":        half_space(rules.LI_SPACING, rules),
+        "mcon":           to_nm(rules.MCON_SIZE.um),
+        "met1":           to_nm(rules.MET1_WIDTH.um),
+        "met1_space":     to_nm(rules.MET1_SPACING.um),
+        "met1_pad":       to_nm(rules.MCON_SIZE.um) // 2 + to_nm(rules.MET1_ENCLOSE_MCON_ONE.um),
+        "met1_tracks":    tuple(to_nm(value) for value in rules.MET1_TRACKS),
+        "edge_met1":      half_space(rules.MET1_SPACING, rules),
+    }
+
+
+def layers(placement, size):
+    """The routing parameters of li1 and of the met1 straps, whose pads keep m1.2 from the rails."""
+    rail = placement.rails[("met1", "VGND")].top + size["met1_space"] + size["met1_pad"]
+    return {
+        "li1":  {"width": size["li"], "space": size["li_space"], "edge": size["edge_li"],
+                 "track_x": size["track_x"], "track_y": size["track_y"], "low": 0, "high": placement.height},
+        "met1": {"width": size["met1"], "space": size["met1_space"],
+                 "edge": size["edge_met1"] + size["met1_pad"] - size["met1"] // 2,
+                 "track_x": size["met1_tracks"], "track_y": size["met1_tracks"],
+                 "low": rail, "high": placement.height - rail},
     }
 
 
@@ -357,30 +376,51 @@ def stack(junction, placement, size, keep_out, pad_li):
 # ------------------------------------------------------------------------------
 
 class Grid:
-    def __init__(self, placement, fixed, size):
-        self.placement, self.fixed, self.size = placement, fixed, size
-        half = size["li"] // 2
-        track_x, track_y = size["track_x"], size["track_y"]
-        xs = set(range(track_x[0] % (track_x[1] // 2), placement.width, track_x[1] // 2))
+    BUCKET = 400
+
+    def __init__(self, placement, fixed, layer, extra=((), ())):
+        self.placement, self.layer = placement, layer
+        self.fixed, self.buckets = [], {}
+        for net, box in fixed:
+            self.add(net, box)
+        half = layer["width"] // 2
+        track_x, track_y = layer["track_x"], layer["track_y"]
+        xs = set(range(track_x[0] % (track_x[1] // 2), placement.width, track_x[1] // 2)) | set(extra[0])
         xs |= {box.center[0] for _, box in fixed}
-        ys = set(range(track_y[0], placement.height, track_y[1]))
+        ys = set(range(track_y[0], placement.height, track_y[1])) | set(extra[1])
         # Besides the tracks, wires may run just clear of each fixed shape.
-        clear = size["li_space"] + half
+        clear = layer["space"] + half
         for _, box in fixed:
             ys |= {box.center[1], box.bottom - clear, box.top + clear}
             xs |= {box.left - clear, box.right + clear}
-            if box.top - box.bottom > 2 * size["li"]:
+            if box.top - box.bottom > 2 * layer["width"]:
                 ys |= {box.bottom + half, box.top - half}
-        margin = half + size["edge_li"]
+        margin = half + layer["edge"]
         self.xs = sorted(x for x in xs if margin <= x <= placement.width - margin)
-        self.ys = sorted(y for y in ys if 0 < y < placement.height)
+        self.ys = sorted(y for y in ys if layer["low"] < y < layer["high"])
         self.column = {x: index for index, x in enumerate(self.xs)}
         self.row = {y: index for index, y in enumerate(self.ys)}
+        self.adjacent = {}
+
+    def cells(self, box, margin=0):
+        size = self.BUCKET
+        for i in range((box.left - margin) // size, (box.right + margin) // size + 1):
+            for j in range((box.bottom - margin) // size, (box.top + margin) // size + 1):
+                yield i, j
+
+    def add(self, net, box):
+        self.fixed.append((net, box))
+        for cell in self.cells(box):
+            self.buckets.setdefault(cell, []).append((net, box))
 
     def crowding(self, net, box):
-        """The first shape of another net closer than li.3 to box, or None."""
-        return next(((other, shape) for other, shape in self.fixed
-                     if other != net and box.distance(shape) < self.size["li_space"]), None)
+        """The first shape of another net closer than the layer's spacing to box, or None."""
+        space = self.layer["space"]
+        for cell in self.cells(box, space):
+            for other, shape in self.buckets.get(cell, ()):
+                if other != net and box.distance(shape) < space:
+                    return other, shape
+        return None
 
     def legal(self, net, box):
         return self.crowding(net, box) is None
@@ -390,27 +430,30 @@ class Grid:
         for _ in range(len(self.fixed) ** 2):
             own = [shape for other, shape in self.fixed if other == net]
             gap = next((filler for a, b in itertools.combinations(own, 2)
-                        if 0 < a.distance(b) < self.size["li_space"] and uncovered(filler := between(a, b), own)), None)
+                        if 0 < a.distance(b) < self.layer["space"] and uncovered(filler := between(a, b), own)), None)
             if gap is None:
                 return None
             crowded = self.crowding(net, gap)
             if crowded:
                 return crowded
-            self.fixed.append((net, gap))
+            self.add(net, gap)
         return (net, own[0])
 
     def segment(self, a, b):
-        half = self.size["li"] // 2
+        half = self.layer["width"] // 2
         return Box(min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
 
     def neighbours(self, node):
-        i, j = self.column[node[0]], self.row[node[1]]
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            if 0 <= i + di < len(self.xs) and 0 <= j + dj < len(self.ys):
-                yield (self.xs[i + di], self.ys[j + dj]), (di, dj)
+        found = self.adjacent.get(node)
+        if found is None:
+            i, j = self.column[node[0]], self.row[node[1]]
+            found = [((self.xs[i + di], self.ys[j + dj]), (di, dj)) for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))
+                     if 0 <= i + di < len(self.xs) and 0 <= j + dj < len(self.ys)]
+            self.adjacent[node] = found
+        return found
 
     def nodes_in(self, box):
-        half = self.size["li"] // 2
+        half = self.layer["width"] // 2
         return [(x, y) for x in self.xs for y in self.ys
                 if box.left + half <= x <= box.right - half and box.bottom + half <= y <= box.top - half]
 
@@ -419,19 +462,19 @@ class Grid:
         targets = set(targets)
         if sources & targets:
             return []
-        tx = [x for x, _ in targets]
-        ty = [y for _, y in targets]
-        bend = self.size["li"]
+        low_x, high_x = min(x for x, _ in targets), max(x for x, _ in targets)
+        low_y, high_y = min(y for _, y in targets), max(y for _, y in targets)
+        bend = self.layer["width"]
 
         def guess(node):
-            dx = max(0, min(tx) - node[0], node[0] - max(tx))
-            dy = max(0, min(ty) - node[1], node[1] - max(ty))
-            return dx + dy
+            x, y = node
+            return (low_x - x if x < low_x else x - high_x if x > high_x else 0) + \
+                   (low_y - y if y < low_y else y - high_y if y > high_y else 0)
 
         counter = itertools.count()
         queue = [(guess(node), next(counter), 0, node, None) for node in sorted(sources)]
         heapq.heapify(queue)
-        came, best = {}, {(node, None): 0 for node in sources}
+        came, best, open_edges = {}, {(node, None): 0 for node in sources}, {}
         while queue:
             _, _, cost, node, heading = heapq.heappop(queue)
             if node in targets:
@@ -444,8 +487,12 @@ class Grid:
             if cost > best.get((node, heading), cost):
                 continue
             for after, direction in self.neighbours(node):
-                if obstacles and not self.legal(net, self.segment(node, after)):
-                    continue
+                if obstacles:
+                    edge = (node, after) if node < after else (after, node)
+                    if edge not in open_edges:
+                        open_edges[edge] = self.legal(net, self.segment(node, after))
+                    if not open_edges[edge]:
+                        continue
                 step = abs(after[0] - node[0]) + abs(after[1] - node[1])
                 step += bend if heading not in (None, direction) else 0
                 key = (after, direction)
@@ -479,12 +526,40 @@ def on_track(boxes, points):
                    if box.left <= point[0] <= box.right and box.bottom <= point[1] <= box.top})
 
 
+def strap(metal, net, tree, target, size):
+    """A met1 strap from an li1 node of the tree to one of the target, each end an mcon under a pad, or None."""
+    pad, half = size["met1_pad"], size["mcon"] // 2
+
+    def landings(nodes):
+        return {node for node in nodes if node[0] in metal.column and node[1] in metal.row
+                and metal.legal(net, square(*node, pad))}
+
+    sources, targets = landings(tree), landings(target)
+    path = metal.route(net, sources, targets) if sources and targets else None
+    if not path:
+        return None
+    shapes = []
+    corners = runs(path)
+    for a, b in zip(corners, corners[1:]):
+        box = metal.segment(a, b)
+        metal.add(net, box)
+        shapes.append(("met1", net, box))
+    for node in (path[0], path[-1]):
+        metal.add(net, square(*node, pad))
+        shapes += [("met1", net, square(*node, pad)), ("mcon", net, square(*node, half))]
+    return shapes
+
+
 def route_nets(placement, fixed, nets, pins, size):
     """li1 wires that join each net's terminals and give each pin its track points.
 
-    Returns ([(net, Box)], length), or a Failure.
+    Where li1 cannot join two parts of an internal net, a met1 strap joins
+    them. Returns ([(net, Box)] on li1, [(layer, net, Box)] of the straps, the
+    strap count, the li1 length), or a Failure.
     """
-    grid = Grid(placement, list(fixed), size)
+    layer = layers(placement, size)
+    grid = Grid(placement, list(fixed), layer["li1"])
+    metal, straps, count = None, [], 0
     points = track_points(placement, size)
     reachable = {point for point in points if point[0] in grid.column and point[1] in grid.row}
     wires, length = [], 0
@@ -495,7 +570,7 @@ def route_nets(placement, fixed, nets, pins, size):
         for a, b in zip(corners, corners[1:]):
             box = grid.segment(a, b)
             wires.append((net, box))
-            grid.fixed.append((net, box))
+            grid.add(net, box)
             length += abs(a[0] - b[0]) + abs(a[1] - b[1])
 
     for progress, net in enumerate(nets):
@@ -509,10 +584,22 @@ def route_nets(placement, fixed, nets, pins, size):
             left.sort(key=lambda group: min(abs(a[0] - b[0]) + abs(a[1] - b[1]) for a in group for b in tree))
             target = left.pop(0)
             path = grid.route(net, tree, target)
-            if path is None:
-                return Failure(net, grid.blocker(net, tree, target), progress)
-            lay(net, path)
-            tree |= set(path) | target
+            if path is not None:
+                lay(net, path)
+                tree |= set(path) | target
+                continue
+            blocked = grid.blocker(net, tree, target)
+            if net in pins:
+                return Failure(net, blocked, progress)
+            if metal is None:
+                rails = [(other, box) for (kind, other), box in placement.rails.items() if kind == "met1"]
+                metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys))
+            joined = strap(metal, net, tree, target, size)
+            if joined is None:
+                return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress)
+            straps += joined
+            count += 1
+            tree |= target
         if net in pins and tree:
             while True:
                 covered = set(on_track([box for other, box in grid.fixed if other == net], points))
@@ -528,7 +615,7 @@ def route_nets(placement, fixed, nets, pins, size):
         if crowded:
             return Failure(net, f"a notch filler would crowd {describe(*crowded)}", progress)
         wires += grid.fixed[before:]
-    return wires, length
+    return wires, straps, count, length
 
 
 # ------------------------------------------------------------------------------
@@ -542,8 +629,8 @@ def net_order(placement, netlist):
     return sorted(nets - RAIL_NETS, key=critical)
 
 
-def attempt(placement, contacts, nets, pins, size):
-    """Contacts, diffusion stacks and li1 wires for the given contacts and nets, or a Failure."""
+def prepare(placement, contacts, size):
+    """Contact shapes, diffusion stacks and the fixed li1 of the given contacts, or a Failure."""
     contact_shapes = [contact_boxes(contact, size) for contact in contacts]
     npc = npc_boxes(contact_shapes, size)
     pad_li = [(contact.pad.net, shapes["li1"]) for contact, shapes in zip(contacts, contact_shapes)]
@@ -562,18 +649,16 @@ def attempt(placement, contacts, nets, pins, size):
         gap = box_a.distance(box_b)
         if gap < size["li_space"] and (net_a != net_b or gap > 0):
             return Failure(net_a, f"{describe(net_b, box_b)} is closer than li.3", -1)
-    routed = route_nets(placement, fixed, nets, pins, size)
-    if isinstance(routed, Failure):
-        return routed
-    wires, length = routed
-    return contact_shapes, npc, licons, fixed, wires, (lost, length)
+    return contact_shapes, npc, licons, fixed, lost
 
 
 def route(placement, netlist, rules):
     """Gate contacts placed net by net, in the order of net_order, each pad trying its own positions.
 
-    The search goes depth first over the pads and steps back to an earlier pad
-    when a later one finds no position, within ATTEMPT_LIMIT routing attempts.
+    The search goes depth first over the pads. Each pad's legal contacts are
+    ranked by what they cost without routing, and routed in that order until
+    one lets every net complete; where a later pad finds none, the search steps
+    back to an earlier one, within ATTEMPT_LIMIT routing attempts.
     """
     size = sizes(rules)
     pins = set(placement.ports) - RAIL_NETS
@@ -587,44 +672,52 @@ def route(placement, netlist, rules):
                              f"every one breaks {fault}")
     attempts, deepest = [0], [None]
 
-    def tried(contacts):
+    def note(failure, depth):
+        key = (depth, failure.progress)
+        if deepest[0] is None or key > deepest[1]:
+            deepest[0], deepest[1:] = failure, [key]
+
+    def tried(contacts, prepared):
         attempts[0] += 1
         if attempts[0] > ATTEMPT_LIMIT:
             raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {ATTEMPT_LIMIT} attempts; "
                              + fail_text(placement, deepest[0], pins).split(": ", 1)[1])
-        result = attempt(placement, contacts, nets, pins, size)
-        if isinstance(result, Failure):
-            key = (len(contacts), result.progress)
-            if deepest[0] is None or key > deepest[1]:
-                deepest[0], deepest[1:] = result, [key]
-        return result
+        routed = route_nets(placement, prepared[3], nets, pins, size)
+        if isinstance(routed, Failure):
+            note(routed, len(contacts))
+            return None
+        return (*prepared[:4], *routed)
 
     def blocked(contact, later):
         return sum(1 for pad in later for other in options[pad] if contacts_clash([contact, other], size))
 
     def search(position, placed):
         if position == len(pads):
-            result = tried(placed)
-            return None if isinstance(result, Failure) else (placed, result)
+            prepared = prepare(placement, placed, size)
+            if isinstance(prepared, Failure):
+                note(prepared, len(placed))
+                return None
+            result = tried(placed, prepared)
+            return result and (placed, result)
         pad = pads[position]
         later = pads[position + 1:]
-        scored = []
-        for contact in options[pad]:
-            if len(scored) == CANDIDATES_PER_PAD:
-                break
+        ranked = []
+        for index, contact in enumerate(options[pad]):
             clash = contacts_clash(placed + [contact], size)
             if clash:
-                if deepest[0] is None:
-                    deepest[0], deepest[1:] = Failure(pad.net, clash, -1), [(len(placed), -1)]
+                note(Failure(pad.net, clash, -1), len(placed))
                 continue
-            result = tried(placed + [contact])
-            if not isinstance(result, Failure):
-                lost, length = result[-1]
-                # Fewest diffusion contacts lost, as a share of each stack, then
-                # the least room taken from pads still to place, then the
-                # shortest li1.
-                scored.append(((lost, blocked(contact, later), length), len(scored), contact))
-        for _, _, contact in sorted(scored):
+            prepared = prepare(placement, placed + [contact], size)
+            if isinstance(prepared, Failure):
+                note(prepared, len(placed) + 1)
+                continue
+            # Fewest diffusion contacts lost, as a share of each stack, then
+            # the least room taken from pads still to place, then the least
+            # offset from the gate.
+            ranked.append(((prepared[-1], blocked(contact, later), abs(contact.x - pad.x)), index, contact, prepared))
+        for _, _, contact, prepared in sorted(ranked, key=lambda item: item[:2])[:CANDIDATES_PER_PAD]:
+            if not tried(placed + [contact], prepared):
+                continue
             found = search(position + 1, placed + [contact])
             if found:
                 return found
@@ -638,14 +731,13 @@ def route(placement, netlist, rules):
 
 def fail_text(placement, failure, pins):
     if failure.net in pins:
-        tail = "a port net is completed in li1 alone, so that its pin stays whole"
-    else:
-        tail = "met1 straps for internal nets are not built yet (synth:met1_strap in signoff/pending)"
-    return f"{placement.cell}: the net {failure.net} cannot be completed in li1: {failure.blocker}; {tail}"
+        return (f"{placement.cell}: the net {failure.net} cannot be completed in li1: {failure.blocker}; "
+                "a port net is completed in li1 alone, so that its pin stays whole")
+    return f"{placement.cell}: the internal net {failure.net} cannot be completed: {failure.blocker}"
 
 
 def finish(placement, contacts, result, size, attempts):
-    contact_shapes, npc, licons, fixed, wires, (_, length) = result
+    contact_shapes, npc, licons, fixed, wires, straps, count, length = result
     shapes = list(licons)
     rails = set(placement.rails.values())
 
@@ -660,8 +752,9 @@ def finish(placement, contacts, result, size, attempts):
         shapes.append(("licon1", contact.pad.net, boxes["licon1"]))
     shapes += [("npc", None, box) for box in npc]
     shapes += [("li1", net, box) for net, box in fixed + wires if box not in rails]
+    shapes += straps
     labels = port_labels(placement, shapes, size)
-    return Routed(placement.cell, placement.width, placement.height, shapes, labels, contacts, length, 0, attempts)
+    return Routed(placement.cell, placement.width, placement.height, shapes, labels, contacts, length, count, attempts)
 
 
 def port_labels(placement, shapes, size):

@@ -68,8 +68,8 @@ def test_one_base_class_and_a_version(root):
 
 def test_rule_names_cover_every_name_the_package_reads(root):
     used = set()
-    for path in (root / "shareddiff").glob("*.py"):
-        used |= set(re.findall(r"\brules\.([A-Za-z_]+)", path.read_text()))
+    for path in (root / "shareddiff").rglob("*.py"):
+        used |= set(re.findall(r"\brules\.([A-Za-z_][A-Za-z0-9_]*)", path.read_text()))
     assert used <= set(shareddiff.RULE_NAMES)
 
 

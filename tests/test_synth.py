@@ -5,7 +5,7 @@
 import pytest
 
 import shareddiff
-from shareddiff import cli, route
+from shareddiff import abstract, cli, route
 
 CASES = ("long_l", "keeper_l07", "nand2_stepped")
 
@@ -177,12 +177,17 @@ def test_output_that_li1_cannot_complete_fails_with_its_net_and_writes_nothing(r
     assert not list(tmp_path.iterdir())
 
 
-def test_internal_net_that_li1_cannot_complete_names_the_missing_strap(root, rules, tmp_path):
-    text = (root / "tests" / "cases" / "unroutable" / "crossed_outputs.sp").read_text()
-    path = tmp_path / "crossed_outputs.sp"
-    path.write_text(text.replace(" X Y\n", " Y\n", 1))
-    with pytest.raises(route.RouteError, match=r"the net X cannot be completed in li1.*synth:met1_strap"):
-        shareddiff.synth(path, rules)
+def test_internal_net_that_li1_cannot_complete_gets_a_met1_strap(root, rules, tmp_path):
+    """aoi211's p1 must pass the VPWR strap between its two P contacts; a met1 strap joins them."""
+    cell = synth(root, rules, "tests/cases/aoi211.sp")
+    assert cell.met1_straps == 1 and "met1 straps 1" in cell.report()
+    metal = [(layer, net) for layer, net, box in cell.shapes if layer in ("met1", "mcon") and net not in ("VGND", "VPWR")]
+    assert sorted(metal) == [("mcon", "p1"), ("mcon", "p1"), ("met1", "p1"), ("met1", "p1"), ("met1", "p1")]
+    path = tmp_path / "aoi211.gds"
+    cell.write_gds(path)
+    lef = abstract.lef(path, root / "rules" / "hs333.py")
+    obstructions = lef[lef.index("  OBS"):]
+    assert "LAYER met1 ;" in obstructions and "LAYER mcon ;" in obstructions
 
 
 # ------------------------------------------------------------------------------
