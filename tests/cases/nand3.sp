@@ -1,0 +1,12 @@
+* ==============================================================================
+* nand3.sp   three-input NAND
+* ==============================================================================
+
+.subckt nand3 A B C VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XP3 Y C VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15
+XN2 n2 B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15
+XN3 Y C n2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15
+.ends
