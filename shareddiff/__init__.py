@@ -113,7 +113,8 @@ class Cell:
                       "contacts    " + ", ".join(f"{contact.pad.net} column {contact.pad.column} at "
                                                    f"({contact.x / 1000:g}, {contact.y / 1000:g}) um"
                                                    for contact in self.routed.contacts),
-                      f"li1 length  {self.routed.wire_length / 1000:g} um"]
+                      f"li1 length  {self.routed.wire_length / 1000:g} um",
+                      f"search      {self.routed.attempts} routing attempts"]
         lines.append(f"met1 straps {self.met1_straps}")
         return "\n".join(lines) + "\n"
 

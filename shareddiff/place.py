@@ -43,13 +43,20 @@ class Junction:
 
 @dataclasses.dataclass(frozen=True)
 class GatePad:
-    """A gate contact in the gap. kind is shared, n (below a cut) or p (above one)."""
+    """A gate contact in the gap. kind is shared, n (below a cut) or p (above one).
+
+    columns holds every column whose gate the contact serves: neighbouring
+    columns of one gate net are joined by a poly bar between their gate lines,
+    from span[0] to span[1], and share one contact in the column given.
+    """
     column: int
     x: int
     net: str
     kind: str
     line_left: int
     line_right: int
+    columns: tuple = ()
+    span: tuple = None
 
 
 @dataclasses.dataclass
@@ -165,6 +172,32 @@ def gate_positions(columns, frame):
     return gates
 
 
+def joined(pads, columns):
+    """Runs of neighbouring columns with one gate net, each as one pad that serves them all."""
+    runs = []
+    for pad in pads:
+        last = runs[-1][-1] if runs else None
+        if (last and last.net == pad.net and pad.column == last.column + 1
+                and not columns[pad.column].split and not columns[last.column].split):
+            runs[-1].append(pad)
+        else:
+            runs.append([pad])
+    found = []
+    for run in runs:
+        kind = "shared" if len(run) > 1 and any(pad.kind == "shared" for pad in run) else run[0].kind
+        span = (run[0].line_left, run[-1].line_right) if len(run) > 1 else None
+        found.append(dataclasses.replace(run[0], kind=kind, columns=tuple(pad.column for pad in run), span=span))
+    return found
+
+
+def hosts(pad, placement):
+    """The pad placed in each of the columns that it serves."""
+    return [dataclasses.replace(pad, column=column, x=placement.gates[column], line_left=line.left, line_right=line.right)
+            for column in pad.columns
+            for line in [max((line for index, _, line in placement.poly if index == column),
+                             key=lambda line: line.right - line.left)]]
+
+
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
@@ -254,5 +287,5 @@ def place(netlist, fingers, order, rules):
 
     right_edge = max(box.right for boxes in diffusion.values() for _, box in boxes) + frame["edge"]
     width = -(-right_edge // frame["site"]) * frame["site"]
-    return Placement(netlist.name, width, frame["height"], gates, diffusion, junctions, poly, pads,
+    return Placement(netlist.name, width, frame["height"], gates, diffusion, junctions, poly, joined(pads, columns),
                      list(netlist.ports), rail_boxes(width, rules))

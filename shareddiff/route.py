@@ -8,13 +8,16 @@ import itertools
 
 from .errors import SynthesisError
 from .graphs import RAIL_NETS
-from .place import Box, half_space
+
+RAILS = {"n": "VGND", "p": "VPWR"}
+from .place import Box, half_space, hosts
 
 HEIGHTS_PER_OFFSET  = 4
 OFFSETS_PER_PAD     = 4
 CANDIDATES_PER_PAD  = 24
 ATTEMPT_LIMIT       = 600
 HEIGHT_STEPS_APART  = 4
+MODES = (("high", ()), ("low", ()), ("high", ("n",)), ("low", ("p",)), ("high", ("n", "p")))
 
 
 class RouteError(SynthesisError):
@@ -36,20 +39,26 @@ class Routed:
 
 @dataclasses.dataclass(frozen=True)
 class Contact:
-    """A gate contact as placed: its pad, licon centre, and the li1 reach below and above the licon."""
+    """A gate contact as placed: its pad, licon centre, the li1 reach below and above the licon, and pin access li1."""
     pad: object
     x: int
     y: int
     low: int
     high: int
+    access: tuple = ()
 
 
 @dataclasses.dataclass
 class Failure:
-    """Why one attempt did not route: the net, the shape in its way, and how far the attempt got."""
+    """Why one attempt did not route: the net, the shape in its way, and how far the attempt got.
+
+    culprits names the nets whose gate contacts are to blame, or is None where
+    any contact may be.
+    """
     net: str
     blocker: str
     progress: int
+    culprits: frozenset = None
 
 
 def sizes(rules):
@@ -172,23 +181,51 @@ def contact_boxes(contact, size):
     half = size["licon"] // 2
     li_across, li_along = (half + size["li_end"], half) if flat else (half, half + size["li_end"])
     poly = [Box(x - across, y - along, x + across, y + along)]
+    stub = size["poly_width"] // 2
     if x != pad.x:
-        stub = size["poly_width"] // 2
         poly.append(Box(min(x, pad.x), y - stub, max(x, pad.x), y + stub))
+    if pad.span:
+        poly.append(Box(pad.span[0], y - stub, pad.span[1], y + stub))
     return {
         "poly":   poly,
         "licon1": square(x, y, half),
         "li1":    Box(x - li_across, min(y - li_along, contact.low), x + li_across, max(y + li_along, contact.high)),
+        "access": list(contact.access),
         "npc":    square(x, y, half + size["npc_grow"]),
     }
 
 
-def gate_lines(placement, column):
-    """Poly lines of the other columns, with open ends taken across the whole gap."""
+def gate_lines(placement, columns):
+    """Poly lines of the columns not given, with open ends taken across the whole gap."""
     low = min(box.bottom for boxes in placement.diffusion.values() for _, box in boxes)
     high = max(box.top for boxes in placement.diffusion.values() for _, box in boxes)
     return [Box(line.left, low if line.bottom is None else line.bottom, line.right, high if line.top is None else line.top)
-            for index, _, line in placement.poly if index != column]
+            for index, _, line in placement.poly if index not in columns]
+
+
+def open_ends(placement, contact, space):
+    """The part of each open-ended gate line of the contact's column between the contact and its diffusion.
+
+    Each part stops the spacing short of the diffusion that the gate enters,
+    and comes with the boxes of that diffusion.
+    """
+    pad, found = contact.pad, []
+    for index, net, line in placement.poly:
+        if index not in pad.columns or net != pad.net or (line.bottom is not None and line.top is not None):
+            continue
+        side = "p" if line.bottom is None else "n"
+        own = [box for _, box in placement.diffusion[side] if box.left < line.right and line.left < box.right]
+        if not own:
+            continue
+        if side == "p":
+            end = min(box.bottom for box in own) - space
+            if contact.y < end:
+                found.append((Box(line.left, contact.y, line.right, end), own))
+        else:
+            end = max(box.top for box in own) + space
+            if contact.y > end:
+                found.append((Box(line.left, end, line.right, contact.y), own))
+    return found
 
 
 def contact_fault(placement, contact, size, lines):
@@ -199,7 +236,7 @@ def contact_fault(placement, contact, size, lines):
         return "npc.2 against a neighbour's npc across the side edge"
     if any(part.left < size["edge_poly"] or part.right > width - size["edge_poly"] for part in boxes["poly"]):
         return "poly.2 against a neighbour's poly across the side edge"
-    if boxes["li1"].left < size["edge_li"] or boxes["li1"].right > width - size["edge_li"]:
+    if any(li.left < size["edge_li"] or li.right > width - size["edge_li"] for li in [boxes["li1"], *boxes["access"]]):
         return "li.3 against a neighbour's li1 across the side edge"
     for _, box in placement.diffusion["n"]:
         if boxes["licon1"].distance(box) < size["pc_ndiff"]:
@@ -211,6 +248,11 @@ def contact_fault(placement, contact, size, lines):
         for _, box in placement.diffusion[side]:
             if any(part.distance(box) < size["poly_diff"] for part in boxes["poly"]):
                 return f"poly.4 to diffusion at {box.micrometres()}"
+    for segment, own in open_ends(placement, contact, size["poly_diff"]):
+        for side in ("n", "p"):
+            for _, box in placement.diffusion[side]:
+                if box not in own and segment.distance(box) < size["poly_diff"]:
+                    return f"poly.4 from the gate's reach to its contact to diffusion at {box.micrometres()}"
     for line in lines:
         if any(part.distance(line) < size["poly_space"] for part in boxes["poly"]):
             return f"poly.2 to the gate at {line.micrometres()}"
@@ -223,7 +265,7 @@ def offsets(placement, pad, size):
     across = size["poly_side"] if pad.kind == "shared" else size["poly_end"]
     low = max(size["edge_npc"] + half + size["npc_grow"], pad.line_left - across)
     high = min(placement.width - size["edge_npc"] - half - size["npc_grow"], pad.line_right + across)
-    lines = gate_lines(placement, pad.column)
+    lines = gate_lines(placement, pad.columns)
     for line in lines:
         if line.right <= pad.line_left:
             low = max(low, line.right + size["poly_space"] + across)
@@ -260,26 +302,71 @@ def spread(heights, size):
     return sorted(chosen, key=lambda y: (not covers(y), y))[:HEIGHTS_PER_OFFSET]
 
 
-def reaches(contact, size):
-    """The contact as it is, and for a pin with too few track points, its li1 stretched over two y tracks."""
+def reaches(contact, size, width):
+    """The contact as it is, and for a pin with too few track points, the same with li1 that reaches more.
+
+    A pad on an x track stretches over a second y track. Otherwise an li1 bar
+    on a y track runs to both neighbouring contact columns, or to one of them
+    and on along it to the next y track.
+    """
     boxes = contact_boxes(contact, size)
     li = boxes["li1"]
     (x_offset, x_pitch), (y_offset, y_pitch) = size["track_x"], size["track_y"]
-    if not track_values(x_offset, x_pitch, li.left, li.right):
-        return [contact]
     half = size["li"] // 2
+    columns = track_values(x_offset, x_pitch, li.left, li.right)
     covered = track_values(y_offset, y_pitch, li.bottom, li.top)
-    if len(covered) >= size["pin_points"]:
+    if len(columns) * len(covered) >= size["pin_points"]:
         return [contact]
     found = [contact]
-    nearest = track_values(y_offset, y_pitch, contact.y - y_pitch, contact.y + y_pitch)
-    for low, high in zip(nearest, nearest[1:]):
-        found.append(dataclasses.replace(contact, low=min(contact.low, low - half), high=max(contact.high, high + half)))
+    if columns:
+        nearest = track_values(y_offset, y_pitch, contact.y - y_pitch, contact.y + y_pitch)
+        for low, high in zip(nearest, nearest[1:]):
+            found.append(dataclasses.replace(contact, low=min(contact.low, low - half), high=max(contact.high, high + half)))
+        return found
+    left = track_values(x_offset, x_pitch, li.left - x_pitch, li.left)
+    right = track_values(x_offset, x_pitch, li.right, li.right + x_pitch)
+    left, right = (left[-1] if left else None), (right[0] if right else None)
+    for row in track_values(y_offset, y_pitch, li.bottom - half, li.top + half):
+        shapes = []
+        if left is not None and right is not None and left - half >= 0 and right + half <= width:
+            shapes.append((Box(left - half, row - half, right + half, row + half),))
+        for side in (left, right):
+            if side is None:
+                continue
+            bar = Box(min(side, li.left) - half if side < li.left else li.left, row - half,
+                      max(side + half, li.right), row + half)
+            for other in (row - y_pitch, row + y_pitch):
+                shapes.append((bar, Box(side - half, min(row, other) - half, side + half, max(row, other) + half)))
+        found += [dataclasses.replace(contact, access=access) for access in shapes]
     return found
 
 
+def access_points(contact, size):
+    boxes = contact_boxes(contact, size)
+    return len(on_track([boxes["li1"], *boxes["access"]], track_points_within(boxes, size)))
+
+
+def track_points_within(boxes, size):
+    (x0, dx), (y0, dy) = size["track_x"], size["track_y"]
+    shapes = [boxes["li1"], *boxes["access"]]
+    left, right = min(box.left for box in shapes), max(box.right for box in shapes)
+    bottom, top = min(box.bottom for box in shapes), max(box.top for box in shapes)
+    return [(x, y) for x in track_values(x0, dx, left, right) for y in track_values(y0, dy, bottom, top)]
+
+
 def contact_options(placement, pad, pins, size):
-    """Legal contacts of one pad, most promising first, or ([], the rule that stopped every one)."""
+    """Legal contacts of one pad in any column that it serves, or ([], the rule that stopped every one)."""
+    found, faults = [], []
+    for host in hosts(pad, placement):
+        more, fault = host_options(placement, host, pins, size)
+        found += more
+        faults += [fault] if fault else []
+    if not found:
+        return [], max(set(faults), key=faults.count)
+    return found, None
+
+
+def host_options(placement, pad, pins, size):
     xs, lines = offsets(placement, pad, size)
     found, faults = [], []
     gap_low = min(box.top for _, box in placement.diffusion["n"]) if placement.diffusion["n"] else 0
@@ -294,7 +381,7 @@ def contact_options(placement, pad, pins, size):
                 legal.append(y)
         for y in spread(legal, size) if legal else []:
             base = Contact(pad, x, y, y, y)
-            found += reaches(base, size) if pad.net in pins else [base]
+            found += reaches(base, size, placement.width) if pad.net in pins else [base]
     if not found:
         common = max(set(faults), key=faults.count) if faults else "no room between the diffusions"
         return [], common
@@ -310,7 +397,8 @@ def contacts_clash(contacts, size):
         if not same_column or pad_a.kind != "shared":
             if any(p.distance(q) < size["poly_space"] for p in box_a["poly"] for q in box_b["poly"]):
                 return f"poly.2 between the gate contacts of {pad_a.net} and {pad_b.net}"
-        if pad_a.net != pad_b.net and box_a["li1"].distance(box_b["li1"]) < size["li_space"]:
+        if pad_a.net != pad_b.net and any(p.distance(q) < size["li_space"] for p in [box_a["li1"], *box_a["access"]]
+                                          for q in [box_b["li1"], *box_b["access"]]):
             return f"li.3 between the gate contacts of {pad_a.net} and {pad_b.net}"
         if same_column and {pad_a.kind, pad_b.kind} == {"n", "p"}:
             lower, upper = (a, b) if pad_a.kind == "n" else (b, a)
@@ -333,22 +421,27 @@ def npc_boxes(contact_shapes, size):
 # Diffusion contacts
 # ------------------------------------------------------------------------------
 
-def stack(junction, placement, size, keep_out, pad_li):
-    """Licons of one contact column, from the rail side inwards, and the li1 strap over them."""
+def stack(junction, placement, size, keep_out, pad_li, channel=False):
+    """Licons of one contact column, from the rail side inwards, and the li1 strap over them.
+
+    With a channel, the stack keeps at least one licon and stops short of the
+    diffusion's inner edge by enough for an li1 wire to pass over it.
+    """
     half = size["licon"] // 2
     step = size["licon"] + size["licon_space"]
     diffusion = junction.diffusion
+    depth = size["diff_end"] + (size["li"] + size["li_space"] if channel else 0)
     licons = []
     for level in itertools.count():
         if junction.side == "n":
             bottom = diffusion.bottom + size["diff_end"] + level * step
             box = Box(junction.x - half, bottom, junction.x + half, bottom + size["licon"])
-            if box.top > diffusion.top - size["diff_end"]:
+            if box.top > diffusion.top - (depth if licons else size["diff_end"]):
                 break
         else:
             top = diffusion.top - size["diff_end"] - level * step
             box = Box(junction.x - half, top - size["licon"], junction.x + half, top)
-            if box.bottom < diffusion.bottom + size["diff_end"]:
+            if box.bottom < diffusion.bottom + (depth if licons else size["diff_end"]):
                 break
         strap = Box(box.left, box.bottom - size["li_end"], box.right, box.top + size["li_end"])
         if any(box.distance(npc) < size["npc_licon"] for npc in keep_out):
@@ -503,13 +596,13 @@ class Grid:
         return None
 
     def blocker(self, net, sources, targets):
-        """The shape that stands in the way: the first one crowded by the path that ignores other nets."""
+        """The shape that stands in the way, the first one crowded by the path that ignores other nets, or None."""
         path = self.route(net, sources, targets, obstacles=False) or []
         for a, b in zip(path, path[1:]):
             crowded = self.crowding(net, self.segment(a, b))
             if crowded:
-                return describe(*crowded)
-        return "no path on the li1 grid"
+                return crowded
+        return None
 
 
 def describe(net, box):
@@ -550,7 +643,15 @@ def strap(metal, net, tree, target, size):
     return shapes
 
 
-def route_nets(placement, fixed, nets, pins, size):
+def blame(crowded, net, pad_shapes):
+    """The description of a blocking shape, and the nets to blame: its contact's and the net's own."""
+    if crowded is None:
+        return "no path on the grid", None
+    other = pad_shapes.get(crowded[1])
+    return describe(*crowded), (frozenset({other, net}) if other else None)
+
+
+def route_nets(placement, fixed, nets, pins, size, pad_shapes=None):
     """li1 wires that join each net's terminals and give each pin its track points.
 
     Where li1 cannot join two parts of an internal net, a met1 strap joins
@@ -588,15 +689,15 @@ def route_nets(placement, fixed, nets, pins, size):
                 lay(net, path)
                 tree |= set(path) | target
                 continue
-            blocked = grid.blocker(net, tree, target)
+            blocked, culprits = blame(grid.blocker(net, tree, target), net, pad_shapes or {})
             if net in pins:
-                return Failure(net, blocked, progress)
+                return Failure(net, blocked, progress, culprits)
             if metal is None:
                 rails = [(other, box) for (kind, other), box in placement.rails.items() if kind == "met1"]
                 metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys))
             joined = strap(metal, net, tree, target, size)
             if joined is None:
-                return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress)
+                return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress, culprits)
             straps += joined
             count += 1
             tree |= target
@@ -629,18 +730,23 @@ def net_order(placement, netlist):
     return sorted(nets - RAIL_NETS, key=critical)
 
 
-def prepare(placement, contacts, size):
-    """Contact shapes, diffusion stacks and the fixed li1 of the given contacts, or a Failure."""
+def prepare(placement, contacts, size, channels=()):
+    """Contact shapes, diffusion stacks and the fixed li1 of the given contacts, or a Failure.
+
+    channels names the sides, n or p, whose rail stacks leave a channel over the diffusion.
+    """
     contact_shapes = [contact_boxes(contact, size) for contact in contacts]
     npc = npc_boxes(contact_shapes, size)
-    pad_li = [(contact.pad.net, shapes["li1"]) for contact, shapes in zip(contacts, contact_shapes)]
+    pad_li = [(contact.pad.net, box) for contact, shapes in zip(contacts, contact_shapes)
+              for box in [shapes["li1"], *shapes["access"]]]
     licons, fixed, lost = [], list(pad_li), 0.0
     for junction in placement.junctions:
-        cuts, strap = stack(junction, placement, size, npc, pad_li)
+        channel = junction.side in channels and junction.net == RAILS[junction.side]
+        cuts, strap = stack(junction, placement, size, npc, pad_li, channel)
         if cuts is None:
             near = min(pad_li, key=lambda item: item[1].distance(junction.diffusion), default=None)
             reason = f"its contact at x={junction.x / 1000:g} um has no room next to " + (describe(*near) if near else "npc")
-            return Failure(junction.net, reason, -1)
+            return Failure(junction.net, reason, -1, frozenset({near[0]}) if near else None)
         licons += [("licon1", junction.net, box) for box in cuts]
         fixed.append((junction.net, strap))
         lost += 1 - len(cuts) / len(stack(junction, placement, size, [], [])[0])
@@ -648,8 +754,10 @@ def prepare(placement, contacts, size):
     for (net_a, box_a), (net_b, box_b) in itertools.combinations(fixed, 2):
         gap = box_a.distance(box_b)
         if gap < size["li_space"] and (net_a != net_b or gap > 0):
-            return Failure(net_a, f"{describe(net_b, box_b)} is closer than li.3", -1)
-    return contact_shapes, npc, licons, fixed, lost
+            pads = {box: net for net, box in pad_li}
+            culprits = frozenset(pads[box] for box in (box_a, box_b) if box in pads) or None
+            return Failure(net_a, f"{describe(net_b, box_b)} is closer than li.3", -1, culprits)
+    return contact_shapes, npc, licons, fixed, {box: net for net, box in pad_li}, lost
 
 
 def route(placement, netlist, rules):
@@ -670,7 +778,9 @@ def route(placement, netlist, rules):
         if not options[pad]:
             raise RouteError(f"{placement.cell}: the gate contact of {pad.net} in column {pad.column} has no legal place; "
                              f"every one breaks {fault}")
-    attempts, deepest = [0], [None]
+    attempts, deepest, band, budget, channels = [0], [None], ["high"], [ATTEMPT_LIMIT], [()]
+    gap_low = min((box.top for _, box in placement.diffusion["n"]), default=0)
+    gap_high = max((box.bottom for _, box in placement.diffusion["p"]), default=placement.height)
 
     def note(failure, depth):
         key = (depth, failure.progress)
@@ -679,52 +789,83 @@ def route(placement, netlist, rules):
 
     def tried(contacts, prepared):
         attempts[0] += 1
-        if attempts[0] > ATTEMPT_LIMIT:
+        if attempts[0] > budget[0]:
             raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {ATTEMPT_LIMIT} attempts; "
                              + fail_text(placement, deepest[0], pins).split(": ", 1)[1])
-        routed = route_nets(placement, prepared[3], nets, pins, size)
+        routed = route_nets(placement, prepared[3], nets, pins, size, prepared[4])
         if isinstance(routed, Failure):
             note(routed, len(contacts))
-            return None
+            return routed
         return (*prepared[:4], *routed)
 
     def blocked(contact, later):
         return sum(1 for pad in later for other in options[pad] if contacts_clash([contact, other], size))
 
+    def merge(conflicts, culprits):
+        return None if conflicts is None or culprits is None else conflicts | culprits
+
     def search(position, placed):
+        """The placed contacts and their routing, or the nets to blame for the failure (None for any)."""
         if position == len(pads):
-            prepared = prepare(placement, placed, size)
+            prepared = prepare(placement, placed, size, channels[0])
             if isinstance(prepared, Failure):
                 note(prepared, len(placed))
-                return None
+                return prepared.culprits
             result = tried(placed, prepared)
-            return result and (placed, result)
+            return result.culprits if isinstance(result, Failure) else (placed, result)
         pad = pads[position]
         later = pads[position + 1:]
-        ranked = []
+        ranked, conflicts = [], frozenset()
         for index, contact in enumerate(options[pad]):
-            clash = contacts_clash(placed + [contact], size)
+            clash = next((other for other in placed if contacts_clash([other, contact], size)), None)
             if clash:
-                note(Failure(pad.net, clash, -1), len(placed))
+                note(Failure(pad.net, contacts_clash([clash, contact], size), -1), len(placed))
+                conflicts = merge(conflicts, frozenset({clash.pad.net}))
                 continue
-            prepared = prepare(placement, placed + [contact], size)
+            prepared = prepare(placement, placed + [contact], size, channels[0])
             if isinstance(prepared, Failure):
                 note(prepared, len(placed) + 1)
+                conflicts = merge(conflicts, prepared.culprits)
                 continue
-            # Fewest diffusion contacts lost, as a share of each stack, then
-            # the least room taken from pads still to place, then the least
-            # offset from the gate.
-            ranked.append(((prepared[-1], blocked(contact, later), abs(contact.x - pad.x)), index, contact, prepared))
+            # Fewest track points short of a pin's two, fewest diffusion
+            # contacts lost as a share of each stack, the least room taken
+            # from pads still to place, the nearest to the band's edge, then
+            # the least offset from the gate.
+            short = max(0, size["pin_points"] - access_points(contact, size)) if pad.net in pins else 0
+            edge = gap_high - contact.y if band[0] == "high" else contact.y - gap_low
+            ranked.append(((short, prepared[-1], blocked(contact, later), edge, abs(contact.x - pad.x)), index,
+                           contact, prepared))
         for _, _, contact, prepared in sorted(ranked, key=lambda item: item[:2])[:CANDIDATES_PER_PAD]:
-            if not tried(placed + [contact], prepared):
+            result = tried(placed + [contact], prepared)
+            if isinstance(result, Failure):
+                conflicts = merge(conflicts, result.culprits)
                 continue
             found = search(position + 1, placed + [contact])
-            if found:
+            if isinstance(found, tuple):
                 return found
-        return None
+            # A failure further on that no choice of this pad can mend goes
+            # straight back to the pad to blame.
+            if found is not None and pad.net not in found:
+                return found
+            conflicts = merge(conflicts, found)
+        return None if conflicts is None else conflicts - {pad.net}
 
-    found = search(0, [])
-    if found is None:
+    # No wire crosses the gap between two pads, so horizontal runs need a
+    # channel. Pads high leave one over the N stacks and pads low one under
+    # the P stacks; failing both, the rail stacks of a side give up their
+    # inner licons for a channel over the diffusion. Each mode has its share
+    # of the attempts.
+    found = None
+    for index, (band[0], channels[0]) in enumerate(MODES):
+        budget[0] = ATTEMPT_LIMIT * (index + 1) // len(MODES)
+        try:
+            found = search(0, [])
+        except RouteError:
+            if index == len(MODES) - 1:
+                raise
+        if isinstance(found, tuple):
+            break
+    if not isinstance(found, tuple):
         raise RouteError(fail_text(placement, deepest[0], pins))
     return finish(placement, *found, size, attempts[0])
 
@@ -743,7 +884,7 @@ def finish(placement, contacts, result, size, attempts):
 
     # Poly lines reach their contacts
     for index, net, line in placement.poly:
-        ends = [contact.y for contact in contacts if contact.pad.column == index and contact.pad.net == net]
+        ends = [contact.y for contact in contacts if index in contact.pad.columns and contact.pad.net == net]
         bottom = line.bottom if line.bottom is not None else min(ends)
         top = line.top if line.top is not None else max(ends)
         shapes.append(("poly", net, Box(line.left, bottom, line.right, top)))
