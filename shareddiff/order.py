@@ -3,19 +3,26 @@
 # ==============================================================================
 
 import dataclasses
-import functools
+import math
 
 from . import graphs
 from .errors import SynthesisError
 
 STATE_LIMIT = 200_000
 
+# Weights of the cost terms, lowest total wins. Lengths count half columns,
+# 0.24 um from a gate to the contact column beside it.
 COST = {
-    "break":      1000,
-    "split":       100,
-    "unpaired":    100,
-    "misaligned":    1,
+    "break":      1000,     # each column that starts new diffusion after a finger
+    "split":       600,     # each column with different gate nets on P and N
+    "unpaired":    600,     # each column with a finger on one side only
+    "area":        100,     # each diffusion region on a storage or output node
+    "loop":         10,     # each half column spanned by a feedback loop
+    "wire":          1,     # each half column spanned by a signal net
 }
+
+INFINITE = math.inf
+FOREIGN = "*"
 
 
 class OrderError(SynthesisError):
@@ -52,6 +59,7 @@ class Order:
     columns: list
     cost: int
     states: int = 0
+    stage_states: list = dataclasses.field(default_factory=list)
 
     @property
     def breaks(self):
@@ -84,14 +92,8 @@ class Order:
 
 
 # ------------------------------------------------------------------------------
-# Search
+# Columns
 # ------------------------------------------------------------------------------
-
-def orientations(finger):
-    yield Placed(finger, finger.source, finger.drain)
-    if finger.source != finger.drain:
-        yield Placed(finger, finger.drain, finger.source)
-
 
 def joined(previous, placed):
     """Whether a finger breaks the diffusion after the previous end net, and the row's new end net."""
@@ -115,89 +117,672 @@ def mirror(columns):
     return restitch([Column(flip(column.p), flip(column.n)) for column in reversed(columns)], (None, None))[0]
 
 
-def search(cell, stage_index, p_fingers, n_fingers, start):
-    """The cheapest column sequence of one stage from the given end nets, exact within STATE_LIMIT."""
-    p_fingers = sorted(p_fingers, key=lambda finger: finger.label)
-    n_fingers = sorted(n_fingers, key=lambda finger: finger.label)
-    visited = [0]
+def renumbered(columns):
+    """The columns with each device's fingers handed out again in index order, left to right."""
+    spare = {}
+    for column in columns:
+        for placed in (column.p, column.n):
+            if placed:
+                spare.setdefault(placed.finger.device, []).append(placed.finger)
+    for fingers in spare.values():
+        fingers.sort(key=lambda finger: finger.index, reverse=True)
+    swap = lambda placed: placed and Placed(spare[placed.finger.device].pop(), placed.left, placed.right)
+    return [Column(swap(column.p), swap(column.n), column.break_p, column.break_n) for column in columns]
 
-    def choices(used_p, used_n):
-        free_p = [i for i in range(len(p_fingers)) if not used_p >> i & 1]
-        free_n = [i for i in range(len(n_fingers)) if not used_n >> i & 1]
-        gates_p = {p_fingers[i].gate for i in free_p}
-        gates_n = {n_fingers[i].gate for i in free_n}
-        for i in free_p:
-            partners = [j for j in free_n if n_fingers[j].gate == p_fingers[i].gate]
-            for j in partners:
-                yield i, j
-            if not partners:
-                yield i, None
-                for j in free_n:
-                    if n_fingers[j].gate not in gates_p:
-                        yield i, j
-        for j in free_n:
-            if n_fingers[j].gate not in gates_p:
-                yield None, j
 
-    @functools.lru_cache(maxsize=None)
-    def best(used_p, used_n, end_p, end_n):
-        visited[0] += 1
-        if visited[0] > STATE_LIMIT:
-            raise OrderError(f"{cell}: the order search of stage {stage_index} reached its limit of "
-                             f"{STATE_LIMIT} states without an answer")
-        if used_p == (1 << len(p_fingers)) - 1 and used_n == (1 << len(n_fingers)) - 1:
-            return 0, ()
-        found = None
-        for i, j in choices(used_p, used_n):
-            for placed_p in orientations(p_fingers[i]) if i is not None else [None]:
-                for placed_n in orientations(n_fingers[j]) if j is not None else [None]:
-                    break_p, next_p = joined(end_p, placed_p)
-                    break_n, next_n = joined(end_n, placed_n)
-                    column = Column(placed_p, placed_n, break_p, break_n)
-                    step = COST["break"] * column.broken
-                    step += COST["split"] * column.split + COST["unpaired"] * (placed_p is None or placed_n is None)
-                    step += COST["misaligned"] * misaligned(end_p, end_n, placed_p, placed_n, column)
-                    rest, tail = best(used_p | (1 << i if i is not None else 0),
-                                      used_n | (1 << j if j is not None else 0), next_p, next_n)
-                    if found is None or step + rest < found[0]:
-                        found = (step + rest, (column,) + tail)
+def reading(columns):
+    """The gates of a row, P then N, and then its left ends with rails first, for choosing between equal rows."""
+    sides = ([column.p for column in columns], [column.n for column in columns])
+    gates = [[placed.finger.gate if placed else "" for placed in side] for side in sides]
+    ends = [[(placed.left not in graphs.RAIL_NETS, placed.left) if placed else (False, "") for placed in side]
+            for side in sides]
+    return gates, ends
+
+
+# ------------------------------------------------------------------------------
+# Outlines
+# ------------------------------------------------------------------------------
+#
+# An outline is what a neighbouring stage sees of a row end on one side: no
+# finger (None), a rail by name, or any other net (FOREIGN). Two stages share
+# no other net, so a junction breaks unless a side is empty or both are the
+# same rail.
+
+def outline(net):
+    if net is None or net in graphs.RAIL_NETS:
+        return net
+    return FOREIGN
+
+
+def outlines_of(columns):
+    """The outlines of the first column's left ends and of the last column's right ends."""
+    first, last = columns[0], columns[-1]
+    return ((outline(first.p and first.p.left), outline(first.n and first.n.left)),
+            (outline(last.p and last.p.right), outline(last.n and last.n.right)))
+
+
+def junction_breaks(end, start):
+    """Whether a stage whose row starts with one outline pair breaks after one that ends with another."""
+    return any(before is not None and after is not None and (before == FOREIGN or before != after)
+               for before, after in zip(end, start))
+
+
+def covers(wider, narrower):
+    """Whether one outline pair breaks at a junction no more often than another."""
+    return all(first is None or first == second or second == FOREIGN for first, second in zip(wider, narrower))
+
+
+def flexibility(pair):
+    return sum({None: 2, FOREIGN: 0}.get(side, 1) for side in pair)
+
+
+def outline_key(side):
+    return (side is not None, side == FOREIGN, side or "")
+
+
+def pair_key(pairs):
+    return [outline_key(side) for pair in pairs for side in pair]
+
+
+# ------------------------------------------------------------------------------
+# Cost
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Facts:
+    """What the cost reads of a cell: watched nodes, and the nets and loops whose span it counts.
+
+    Nets and loops are items, each with one bit, so that a set of them is an int.
+    """
+    watched: frozenset
+    items: tuple
+    weights: tuple
+    net_bits: dict
+    device_bits: dict
+    net_mask: int
+
+    @classmethod
+    def of(cls, netlist, fingers):
+        watched = frozenset(graphs.storage_nodes(netlist, fingers) | graphs.output_nodes(netlist, fingers))
+        nets = sorted({net for finger in fingers for net in (finger.drain, finger.gate, finger.source)}
+                      - graphs.RAIL_NETS)
+        loops = sorted(graphs.feedback_loops(fingers), key=lambda loop: loop.devices)
+        weights = tuple([COST["wire"]] * len(nets) + [COST["loop"]] * len(loops))
+        device_bits = {}
+        for index, loop in enumerate(loops, len(nets)):
+            for device in loop.devices:
+                device_bits[device] = device_bits.get(device, 0) | 1 << index
+        return cls(watched, tuple(nets) + tuple(loops), weights, {net: 1 << index for index, net in enumerate(nets)},
+                   device_bits, (1 << len(nets)) - 1)
+
+    def bits(self, *nets):
+        found = 0
+        for net in nets:
+            found |= self.net_bits.get(net, 0)
         return found
 
-    cost, columns = best(0, 0, *start)
-    return cost, columns, visited[0]
+    def length(self, bits):
+        """The weighted count of the items in a set."""
+        return (bits & self.net_mask).bit_count() * COST["wire"] + (bits & ~self.net_mask).bit_count() * COST["loop"]
+
+    def terminals(self, columns):
+        """Each item's first and last position in half columns: left contact 2c, gate 2c + 1, right contact 2c + 2."""
+        found = {}
+        for index, column in enumerate(columns):
+            for placed in (column.p, column.n):
+                if placed is None:
+                    continue
+                finger = placed.finger
+                for bits, position in ((self.bits(placed.left), 2 * index),
+                                       (self.bits(finger.gate) | self.device_bits.get(finger.device, 0), 2 * index + 1),
+                                       (self.bits(placed.right), 2 * index + 2)):
+                    for item in range(len(self.items)):
+                        if bits >> item & 1:
+                            low, high = found.get(item, (position, position))
+                            found[item] = (min(low, position), max(high, position))
+        return found
 
 
-def misaligned(end_p, end_n, placed_p, placed_n, column):
-    """Contact columns whose P and N nets are different signals, a proxy for li1 length."""
-    count = 0
-    if placed_p and placed_n:
-        left_p = placed_p.left if (column.break_p or end_p is None) else end_p
-        left_n = placed_n.left if (column.break_n or end_n is None) else end_n
-        for p_net, n_net in ((left_p, left_n), (placed_p.right, placed_n.right)):
-            count += p_net != n_net and p_net not in graphs.RAIL_NETS and n_net not in graphs.RAIL_NETS
-    return count
+def evaluate(columns, facts):
+    """The cost of a whole row, each term counted from the columns alone."""
+    columns, _ = restitch(columns, (None, None))
+    total = COST["break"] * sum(column.broken for column in columns)
+    total += COST["split"] * sum(column.split for column in columns)
+    total += COST["unpaired"] * sum((column.p is None) != (column.n is None) for column in columns)
+    for side in ("p", "n"):
+        end = None
+        for column in columns:
+            placed = getattr(column, side)
+            if placed is None:
+                end = None
+                continue
+            if end is None or end != placed.left:
+                total += COST["area"] * (placed.left in facts.watched)
+            total += COST["area"] * (placed.right in facts.watched)
+            end = placed.right
+    for item, (low, high) in facts.terminals(columns).items():
+        total += facts.weights[item] * (high - low)
+    return total
 
+
+# ------------------------------------------------------------------------------
+# Stage search
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True, eq=False)
+class Way:
+    """A group's finger laid with one end on the left."""
+    number: int
+    group: int
+    step: int
+    left: str
+    right: str
+    gate: str
+    left_bits: int
+    gate_bits: int
+    right_bits: int
+    left_watched: int
+    right_watched: int
+
+
+@dataclasses.dataclass
+class Group:
+    """Interchangeable fingers: one device's, with one gate and one pair of ends."""
+    fingers: list
+    ways: list
+    bits: int
+    gate: str
+    step: int
+
+
+@dataclasses.dataclass
+class Arrangement:
+    start: tuple
+    end: tuple
+    cost: int
+    columns: list
+    spans: dict
+
+
+class StageSearch:
+    """The cheapest rows of one stage, for the outlines of their two ends.
+
+    A state between columns is (P code, N code, P end net, N end net). A code
+    counts the fingers still to place in each group as the digits of a
+    mixed-radix number, so that identical fingers never multiply the states.
+    Each column is chosen in two steps, its P finger and then its N finger,
+    and the state between them adds the number of the P way (-1 for none).
+    """
+
+    def __init__(self, cell, index, fingers, facts):
+        self.cell, self.index, self.facts = cell, index, facts
+        self.ways = []
+        self.sides = {kind: self.groups([finger for finger in fingers if finger.kind == kind]) for kind in "pn"}
+        self.gates = sorted({group.gate for groups in self.sides.values() for group in groups})
+        self.full = {kind: sum(len(group.fingers) * group.step for group in groups) for kind, groups in self.sides.items()}
+        self.memo, self.visits = {}, 0
+        self.caches = {name: {} for name in ("counts", "side", "runs", "profile", "pairing", "spread", "bound",
+                                             "state", "steps", "moves")}
+
+    def groups(self, fingers):
+        by_device = {}
+        for finger in fingers:
+            by_device.setdefault(finger.device, []).append(finger)
+        found, step = [], 1
+        for device in sorted(by_device):
+            members = sorted(by_device[device], key=lambda finger: finger.index)
+            first = members[0]
+            ends = [(first.source, first.drain)] + ([(first.drain, first.source)] if first.drain != first.source else [])
+            loop = self.facts.device_bits.get(device, 0)
+            ways = []
+            for left, right in ends:
+                ways.append(Way(len(self.ways), len(found), step, left, right, first.gate, self.facts.bits(left),
+                                self.facts.bits(first.gate) | loop, self.facts.bits(right),
+                                int(left in self.facts.watched), int(right in self.facts.watched)))
+                self.ways.append(ways[-1])
+            found.append(Group(members, ways, self.facts.bits(first.drain, first.gate, first.source) | loop,
+                               first.gate, step))
+            step *= len(members) + 1
+        return found
+
+    def counts(self, kind, code):
+        cache = self.caches["counts"]
+        if (kind, code) not in cache:
+            cache[(kind, code)] = tuple(code // group.step % (len(group.fingers) + 1) for group in self.sides[kind])
+        return cache[(kind, code)]
+
+    # Bounds
+
+    def side_facts(self, kind, code):
+        """Trails needed by the remaining fingers of one side, their nets, and their ends on watched nodes."""
+        cache = self.caches["side"]
+        if (kind, code) not in cache:
+            remaining = [finger for group, count in zip(self.sides[kind], self.counts(kind, code))
+                         for finger in group.fingers[:count]]
+            trails, nets = graphs.trails_needed(graphs.diffusion_graph(remaining, kind))
+            watched = {}
+            for finger in remaining:
+                for net in (finger.source, finger.drain):
+                    if net in self.facts.watched:
+                        watched[net] = watched.get(net, 0) + 1
+            cache[(kind, code)] = (trails, nets, watched)
+        return cache[(kind, code)]
+
+    def runs(self, kind, code, end, free):
+        """Run starts that one side still owes a break or an empty column, and regions owed on watched nodes."""
+        cache = self.caches["runs"]
+        key = (kind, code, end, free)
+        if key not in cache:
+            trails, nets, watched = self.side_facts(kind, code)
+            free = free or end is None or end in nets
+            area = sum(-(-max(0, count - (net == end)) // 2) for net, count in watched.items())
+            cache[key] = (max(0, trails - free) if trails else 0, area)
+        return cache[key]
+
+    def profile(self, kind, code):
+        """Of the remaining fingers of one side: counts by gate, by item touched and by item at the gate,
+        and the items of the used and of the remaining fingers."""
+        cache = self.caches["profile"]
+        if (kind, code) not in cache:
+            gates, reach, gated = [0] * len(self.gates), [0] * len(self.facts.items), [0] * len(self.facts.items)
+            used = left = 0
+            for group, count in zip(self.sides[kind], self.counts(kind, code)):
+                gates[self.gates.index(group.gate)] += count
+                if count < len(group.fingers):
+                    used |= group.bits
+                if count:
+                    left |= group.bits
+                    for item in range(len(reach)):
+                        reach[item] += count * (group.bits >> item & 1)
+                        gated[item] += count * (group.ways[0].gate_bits >> item & 1)
+            cache[(kind, code)] = (tuple(gates), tuple(reach), tuple(gated), used, left)
+        return cache[(kind, code)]
+
+    def masks(self, code_p, code_n):
+        """The items of the fingers used so far and of the fingers still to place."""
+        used_p, left_p = self.profile("p", code_p)[3:]
+        used_n, left_n = self.profile("n", code_n)[3:]
+        return used_p | used_n, left_p | left_n
+
+    def pairing(self, code_p, code_n):
+        """The least count of columns that cannot pair equal gates, and the N fingers less the P fingers."""
+        cache = self.caches["pairing"]
+        if (code_p, code_n) not in cache:
+            gates_p, gates_n = self.profile("p", code_p)[0], self.profile("n", code_n)[0]
+            excess_p = sum(max(0, p - n) for p, n in zip(gates_p, gates_n))
+            excess_n = sum(max(0, n - p) for p, n in zip(gates_p, gates_n))
+            cache[(code_p, code_n)] = (max(excess_p, excess_n), sum(gates_n) - sum(gates_p))
+        return cache[(code_p, code_n)]
+
+    def spread(self, code_p, code_n, before_p, before_n):
+        """A lower bound of the wire and loop length still to come.
+
+        An item on m remaining fingers of one side spans m columns. Seen
+        before, it stays open from the next column to the left contact of the
+        last, 2m - 2 half columns, and else it spans at least 2m - 4 from
+        contact to contact. On g gates it spans 2g - 1 and 2g - 2.
+        """
+        cache = self.caches["spread"]
+        key = (code_p, code_n, before_p, before_n)
+        if key not in cache:
+            seen, _ = self.masks(before_p, before_n)
+            _, reach_p, gated_p, _, _ = self.profile("p", code_p)
+            _, reach_n, gated_n, _, _ = self.profile("n", code_n)
+            total = 0
+            for item, weight in enumerate(self.facts.weights):
+                columns, gates = max(reach_p[item], reach_n[item]), max(gated_p[item], gated_n[item])
+                if columns:
+                    before = seen >> item & 1
+                    total += weight * max(0, 2 * columns - 4 + 2 * before, 2 * gates - 2 + before)
+            cache[key] = total
+        return cache[key]
+
+    def bound(self, runs_p, runs_n, pairing, tail):
+        """A lower bound of the break, pairing and area cost still to come, towards the given empty last sides.
+
+        Columns with a finger on one side only satisfy N-only less P-only
+        = #N - #P. A run that starts after a column empty on its side owes no
+        break, and a last column empty on one side starts no run, so each
+        owed start costs a break or one more such column.
+        """
+        cache = self.caches["bound"]
+        key = (runs_p, runs_n, pairing, tail)
+        if key not in cache:
+            (starts_p, area_p), (starts_n, area_n), (mismatch, difference) = runs_p, runs_n, pairing
+            last_n, last_p = tail or (False, False)
+            least = INFINITE
+            for breaks in range(max(starts_p, starts_n) + 1):
+                resets_p, resets_n = max(0, starts_p - breaks), max(0, starts_n - breaks)
+                p_only = max(0, -difference, resets_n + last_p, resets_p + last_n - difference)
+                lone = max(mismatch, 2 * p_only + difference)
+                least = min(least, COST["break"] * breaks + min(COST["split"], COST["unpaired"]) * lone)
+            cache[key] = least + COST["area"] * (area_p + area_n)
+        return cache[key]
+
+    def state_bound(self, key, tail):
+        code_p, code_n, end_p, end_n = key
+        if not code_p and not code_n:
+            return 0
+        cache = self.caches["state"]
+        if (key, tail) not in cache:
+            cache[(key, tail)] = (self.bound(self.runs("p", code_p, end_p, False), self.runs("n", code_n, end_n, False),
+                                             self.pairing(code_p, code_n), tail)
+                                  + self.spread(code_p, code_n, code_p, code_n))
+        return cache[(key, tail)]
+
+    def half_bound(self, key, tail):
+        """The bound between the two steps of a column, its N side counted as still to come."""
+        code_p, code_n, end_p, end_n, number = key
+        if number < 0:
+            return self.state_bound((code_p, code_n, None, end_n), tail)
+        way = self.ways[number]
+        broke = end_p is not None and end_p != way.left
+        return (self.bound(self.runs("p", code_p - way.step, way.right, False), self.runs("n", code_n, end_n, broke),
+                           self.pairing(code_p, code_n), tail)
+                + self.spread(code_p - way.step, code_n, code_p, code_n))
+
+    # Moves
+
+    def steps(self, key):
+        """Every next step from a state, as (rank, step cost, way, next state).
+
+        The first step of a column pays for its P regions and break, the
+        second for its N regions and break, the pair and the column's wire.
+        """
+        cache = self.caches["steps"]
+        if key in cache:
+            return cache[key]
+        found = []
+        if len(key) == 4:
+            code_p, code_n, end_p, end_n = key
+            options = [None] if code_n else []
+            options += [way for group, count in zip(self.sides["p"], self.counts("p", code_p)) if count
+                        for way in group.ways]
+            for rank, way in enumerate(options):
+                cost = 0
+                if way:
+                    shared = end_p is not None and end_p == way.left
+                    cost = (COST["area"] * ((not shared and way.left_watched) + way.right_watched)
+                            + COST["break"] * (end_p is not None and not shared))
+                found.append((rank, cost, way, key + (way.number if way else -1,)))
+            cache[key] = found
+            return found
+        code_p, code_n, end_p, end_n, number = key
+        way_p = self.ways[number] if number >= 0 else None
+        used, _ = self.masks(code_p, code_n)
+        next_p = code_p - (way_p.step if way_p else 0)
+        later_p = self.profile("p", next_p)[4]
+        broke_p = way_p is not None and end_p is not None and end_p != way_p.left
+        options = [None] if way_p else []
+        options += [way for group, count in zip(self.sides["n"], self.counts("n", code_n)) if count
+                    for way in group.ways]
+        for rank, way in enumerate(options):
+            next_n = code_n - (way.step if way else 0)
+            later = later_p | self.profile("n", next_n)[4]
+            lefts = gates = rights = cost = 0
+            if way:
+                shared = end_n is not None and end_n == way.left
+                cost += COST["area"] * ((not shared and way.left_watched) + way.right_watched)
+                cost += COST["break"] * (end_n is not None and not shared and not broke_p)
+                lefts, gates, rights = way.left_bits, way.gate_bits, way.right_bits
+            if way_p and way:
+                cost += COST["split"] * (way_p.gate != way.gate)
+            else:
+                cost += COST["unpaired"]
+            if way_p:
+                lefts, gates, rights = lefts | way_p.left_bits, gates | way_p.gate_bits, rights | way_p.right_bits
+            cost += self.facts.length((used | lefts) & (gates | rights | later))
+            cost += self.facts.length((used | lefts | gates) & (rights | later))
+            found.append((rank, cost, way, (next_p, next_n, way_p.right if way_p else None, way.right if way else None)))
+        cache[key] = found
+        return found
+
+    def moves(self, key, tail):
+        """The next steps that can still reach the end, as (estimate, rank, step cost, way, next state), best first."""
+        cache = self.caches["moves"]
+        if (key, tail) not in cache:
+            if len(key) == 4:
+                found = [(step + self.half_bound(following, tail), rank, step, way, following)
+                         for rank, step, way, following in self.steps(key)]
+            else:
+                found = [(step + self.state_bound(following, tail), rank, step, way, following)
+                         for rank, step, way, following in self.steps(key) if not stranded(following, tail)]
+            found.sort(key=lambda move: move[:2])
+            cache[(key, tail)] = found
+        return cache[(key, tail)]
+
+    # Search
+
+    def solve(self, key, target, limit):
+        """(value, exact, choice): the least cost to the target end if under limit, else a bound at or over it.
+
+        A bound found under one limit answers any lower limit, and an exact
+        value answers every limit, so a state is searched again only when
+        a caller raises its limit.
+        """
+        entry = self.memo.get((key, target))
+        if entry is not None and (entry[1] or entry[0] >= limit):
+            return entry
+        self.visits += 1
+        if self.visits > STATE_LIMIT:
+            raise OrderError(f"{self.cell}: the order search of stage {self.index} reached its limit of "
+                             f"{STATE_LIMIT} states without an answer")
+        if len(key) == 4 and not key[0] and not key[1]:
+            entry = (0 if target is None or (outline(key[2]), outline(key[3])) == target else INFINITE, True, None)
+        else:
+            best, choice, lower = INFINITE, None, INFINITE
+            for estimate, _, step, way, following in self.moves(key, tail_of(target)):
+                ceiling = min(limit, best)
+                if estimate >= ceiling:
+                    lower = min(lower, estimate)
+                    break
+                value, exact, _ = self.solve(following, target, ceiling - step)
+                if exact and step + value < best:
+                    best, choice = step + value, (way, following)
+                elif not exact:
+                    lower = min(lower, step + value)
+            entry = (best, True, choice) if best < limit else (min(best, lower), False, None)
+        self.memo[(key, target)] = entry
+        return entry
+
+    def cheapest(self, start, end, limit):
+        """The cheapest row under limit that starts and ends with the given outline pairs (None for any)."""
+        root = (self.full["p"], self.full["n"], None, None)
+        tail = tail_of(end)
+        best, choice = limit, None
+        for _, _, step_p, way_p, half in self.moves(root, tail):
+            if start is not None and outline(way_p and way_p.left) != start[0]:
+                continue
+            for estimate, _, step_n, way_n, following in self.moves(half, tail):
+                if start is not None and outline(way_n and way_n.left) != start[1]:
+                    continue
+                if step_p + estimate >= best:
+                    break
+                value, exact, _ = self.solve(following, end, best - step_p - step_n)
+                if exact and step_p + step_n + value < best:
+                    best, choice = step_p + step_n + value, (way_p, way_n, following)
+        if choice is None:
+            return None
+        columns = self.columns(*choice, end)
+        return Arrangement(*outlines_of(columns), best, columns, self.facts.terminals(columns))
+
+    def columns(self, way_p, way_n, following, target):
+        """The columns along the recorded choices, each group handing out its fingers in index order."""
+        handed = {"p": [0] * len(self.sides["p"]), "n": [0] * len(self.sides["n"])}
+        columns = []
+        while True:
+            placed = []
+            for kind, way in (("p", way_p), ("n", way_n)):
+                if way is None:
+                    placed.append(None)
+                    continue
+                placed.append(Placed(self.sides[kind][way.group].fingers[handed[kind][way.group]], way.left, way.right))
+                handed[kind][way.group] += 1
+            columns.append(Column(*placed))
+            choice = self.memo[(following, target)][2]
+            if choice is None:
+                return restitch(columns, (None, None))[0]
+            way_p, half = choice
+            way_n, following = self.memo[(half, target)][2]
+
+    def mirrored(self, arrangement):
+        columns = renumbered(mirror(arrangement.columns))
+        return Arrangement(arrangement.end, arrangement.start, arrangement.cost, columns, self.facts.terminals(columns))
+
+    def outlines(self):
+        """The outline pairs that a first or last column may show."""
+        sides = []
+        for kind, other in (("p", "n"), ("n", "p")):
+            if not self.sides[kind]:
+                sides.append([None])
+                continue
+            found = {outline(net) for group in self.sides[kind] for way in group.ways for net in (way.left, way.right)}
+            if self.sides[other]:
+                found.add(None)
+            sides.append(sorted(found, key=outline_key))
+        pairs = [(p, n) for p in sides[0] for n in sides[1] if (p, n) != (None, None)]
+        return sorted(pairs, key=lambda pair: (-flexibility(pair), pair_key([pair])))
+
+    def arrangements(self):
+        """The cheapest row, and the cheapest for each other outline pair that could save a break at a junction.
+
+        A row is kept only if it costs less than every kept one whose
+        outlines cover its own, plus a break for each end they do not cover,
+        which is all a better outline can save. A mirrored row costs the
+        same, so the cheapest row that starts with an outline pair also
+        bounds every row that ends with it.
+        """
+        known, least = {}, {}
+
+        def keep(arrangement):
+            for found in (arrangement, self.mirrored(arrangement)):
+                known.setdefault((found.start, found.end), found)
+
+        def ceiling(start, end):
+            return min(found.cost + COST["break"] * ((start is not None and not covers(found.start, start))
+                                                     + (end is not None and not covers(found.end, end)))
+                       for found in known.values())
+
+        keep(self.cheapest(None, None, INFINITE))
+        outlines = self.outlines()
+
+        # Each start, any end
+        for start in outlines:
+            limit = ceiling(start, None)
+            arrangement = self.cheapest(start, None, limit)
+            if arrangement:
+                keep(arrangement)
+            least[start] = arrangement.cost if arrangement else limit
+
+        # Pairs that neither bound rules out
+        searched = set()
+        for start, end in sorted(((start, end) for start in outlines for end in outlines),
+                                 key=lambda pair: (-flexibility(pair[0]) - flexibility(pair[1]), pair_key(pair))):
+            if (start, end) in known or (end, start) in searched:
+                continue
+            searched.add((start, end))
+            limit = ceiling(start, end)
+            if max(least[start], least[end]) < limit:
+                arrangement = self.cheapest(start, end, limit)
+                if arrangement:
+                    keep(arrangement)
+        return [known[pair] for pair in sorted(known, key=pair_key)]
+
+
+def tail_of(target):
+    """Which sides the last column leaves empty, or None where any end will do."""
+    return target and (target[0] is None, target[1] is None)
+
+
+def stranded(key, tail):
+    """Whether a state can no longer end as required: a used-up side would end empty."""
+    code_p, code_n, _, _ = key
+    if tail is None or not code_p and not code_n:
+        return False
+    return (not code_p and not tail[0]) or (not code_n and not tail[1])
+
+
+# ------------------------------------------------------------------------------
+# Stage order
+# ------------------------------------------------------------------------------
 
 def order(netlist, fingers):
-    """Each stage's cheapest sequence, then each stage as found or mirrored, whichever joins its neighbours best."""
-    found, states = [], 0
-    for index, stage in enumerate(graphs.stages(fingers)):
-        cost, columns, visited = search(netlist.name, index, [finger for finger in stage if finger.kind == "p"],
-                                        [finger for finger in stage if finger.kind == "n"], (None, None))
-        found.append((cost, list(columns)))
-        states = max(states, visited)
-    # Viterbi over the two ways of each stage; a junction costs its breaks.
-    best = {way: (found[0][0], ways) for way, ways in ((0, [found[0][1]]), (1, [mirror(found[0][1])]))}
-    for cost, columns in found[1:]:
-        step = {}
-        for way, candidate in ((0, columns), (1, mirror(columns))):
-            options = []
-            for total, chosen in best.values():
-                tail = restitch([column for part in chosen for column in part], (None, None))[1]
-                junction = restitch(candidate, tail)[0][0]
-                options.append((total + cost + COST["break"] * junction.broken, chosen + [candidate]))
-            step[way] = min(options, key=lambda option: option[0])
-        best = step
-    total, chosen = min(best.values(), key=lambda option: option[0])
-    columns = restitch([column for part in chosen for column in part], (None, None))[0]
-    return Order(netlist.name, columns, total, states)
+    """Each stage's cheapest rows, then the stages in the order and way round that cost least in all.
+
+    The stages are ordered by dynamic programming over the set of stages
+    placed and the outline at the right end. A stage pays its own cost, a
+    break where it meets the one before, and the span of its nets and loops
+    towards the stages on either side.
+    """
+    facts = Facts.of(netlist, fingers)
+    stages = graphs.stages(fingers)
+    everything = (1 << len(stages)) - 1
+    found, visits = [], []
+    for index, stage in enumerate(stages):
+        search = StageSearch(netlist.name, index, stage, facts)
+        found.append(search.arrangements())
+        visits.append(search.visits)
+
+    # Stages of each item
+    reach = [0] * len(facts.items)
+    for index, arrangements in enumerate(found):
+        for item in arrangements[0].spans:
+            reach[item] |= 1 << index
+
+    crossings = {}
+
+    def crossing(placed, stage):
+        """The weight of the items that reach both sides of a stage and have no terminal in it."""
+        if (placed, stage) not in crossings:
+            right = everything & ~placed & ~(1 << stage)
+            crossings[(placed, stage)] = sum(facts.weights[item] for item, stages_of in enumerate(reach)
+                                             if not stages_of >> stage & 1 and stages_of & placed and stages_of & right)
+        return crossings[(placed, stage)]
+
+    def outer(arrangement, placed, stage):
+        """The span inside a stage of the items that reach the stages on either side."""
+        right = everything & ~placed & ~(1 << stage)
+        width = 2 * len(arrangement.columns)
+        total = width * crossing(placed, stage)
+        for item, (low, high) in arrangement.spans.items():
+            total += facts.weights[item] * (low * bool(reach[item] & placed) + (width - high) * bool(reach[item] & right))
+        return total
+
+    # Subsets in increasing order
+    best = [{} for _ in range(everything + 1)]
+    best[0][(None, None)] = (0, None)
+    states = 1
+    for placed, ends in enumerate(best):
+        for end in sorted(ends, key=lambda pair: pair_key([pair])):
+            cost = ends[end][0]
+            for stage, arrangements in enumerate(found):
+                if placed >> stage & 1:
+                    continue
+                reached = best[placed | 1 << stage]
+                for choice, arrangement in enumerate(arrangements):
+                    total = (cost + COST["break"] * junction_breaks(end, arrangement.start) + arrangement.cost
+                             + outer(arrangement, placed, stage))
+                    if arrangement.end not in reached:
+                        states += 1
+                        if states > STATE_LIMIT:
+                            raise OrderError(f"{netlist.name}: the stage order search reached its limit of "
+                                             f"{STATE_LIMIT} states without an answer")
+                    elif total >= reached[arrangement.end][0]:
+                        continue
+                    reached[arrangement.end] = (total, (placed, end, stage, choice))
+
+    # Path back from the cheapest end
+    finals = best[everything]
+    end = min(sorted(finals, key=lambda pair: pair_key([pair])), key=lambda pair: finals[pair][0])
+    total, chosen, placed = finals[end][0], [], everything
+    while best[placed][end][1] is not None:
+        placed, end, stage, choice = best[placed][end][1]
+        chosen.append(found[stage][choice])
+    columns = restitch([column for arrangement in reversed(chosen) for column in arrangement.columns], (None, None))[0]
+
+    # A row and its mirror image cost the same. The one whose gates read
+    # first in name order is taken, and then the one with rails on the left.
+    flipped = renumbered(mirror(columns))
+    if reading(flipped) < reading(columns) and evaluate(flipped, facts) == evaluate(columns, facts):
+        columns = flipped
+    return Order(netlist.name, renumbered(columns), total, max(visits + [states]), visits)

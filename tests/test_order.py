@@ -1,12 +1,16 @@
 # ==============================================================================
-# test_order.py   gate order search and its state limit
+# test_order.py   gate order search, its cost and its state limit
 # ==============================================================================
 
+import itertools
 import random
+import time
 
 import pytest
 
 from shareddiff import fold, graphs, netlist, order
+
+CASES = ("tests", "cases", "order")
 
 
 def ordered(path, rules, text=None):
@@ -14,52 +18,217 @@ def ordered(path, rules, text=None):
     return order.order(cell, fold.fold(cell, rules))
 
 
-def test_nand2_shares_all_diffusion(root, rules):
-    result = ordered(root / "tests" / "cases" / "order" / "nand2.sp", rules)
-    assert result.breaks == 0 and result.splits == 0
-    assert result.rows() == {"P": "A  B", "N": "A  B"}
+def case(root, name):
+    return root.joinpath(*CASES, name)
 
 
-def test_buffer_stages_join_at_the_rails(root, rules):
-    cell = netlist.read(root / "tests" / "cases" / "order" / "buffer.sp", rules)
-    assert len(graphs.stages(fold.fold(cell, rules))) == 2
-    result = ordered(root / "tests" / "cases" / "order" / "buffer.sp", rules)
-    assert result.breaks == 0
+def facts_of(path, rules):
+    cell = netlist.read(path, rules)
+    fingers = fold.fold(cell, rules)
+    return cell, fingers, order.Facts.of(cell, fingers)
 
+
+def shuffled(text, seed):
+    """The netlist with its device lines in another order."""
+    lines = text.splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    random.Random(seed).shuffle(devices)
+    return "\n".join(devices.pop(0) if line.startswith("X") else line for line in lines) + "\n"
+
+
+def paired_orders(fingers):
+    """Every row in which each column pairs one P and one N finger, both ways round."""
+    p_fingers = [finger for finger in fingers if finger.kind == "p"]
+    n_fingers = [finger for finger in fingers if finger.kind == "n"]
+    ways = lambda finger: [order.Placed(finger, finger.source, finger.drain), order.Placed(finger, finger.drain, finger.source)]
+    for p_row in itertools.permutations(p_fingers):
+        for n_row in itertools.permutations(n_fingers):
+            for placed_p in itertools.product(*map(ways, p_row)):
+                for placed_n in itertools.product(*map(ways, n_row)):
+                    yield [order.Column(p, n) for p, n in zip(placed_p, placed_n)]
+
+
+def collapsed(row):
+    """The gate names of a row with repeats of one gate and empty places left out."""
+    names = [word.split("[")[0] for word in row.replace("|", " ").split() if word != "."]
+    return [name for index, name in enumerate(names) if not index or names[index - 1] != name]
+
+
+# ------------------------------------------------------------------------------
+# Known best orders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name,rows,cost", [
+    ("nand2.sp", {"P": "A  B", "N": "A  B"}, 202),
+    ("nor2.sp", {"P": "A  B", "N": "A  B"}, 202),
+    ("buffer.sp", {"P": "A  MID", "N": "A  MID"}, 203),
+])
+def test_small_cells_take_their_best_order(root, rules, name, rows, cost):
+    """The output on one contact on each side (2 x 100), and Y over two half columns or MID over three."""
+    result = ordered(case(root, name), rules)
+    assert (result.rows(), result.cost, result.breaks, result.splits) == (rows, cost, 0, 0)
+
+
+def test_aoi21_shares_all_diffusion(root, rules):
+    result = ordered(root / "tests" / "cases" / "aoi21.sp", rules)
+    assert result.rows() == {"P": "A1  A2  B1", "N": "A1  A2  B1"}
+    assert (result.breaks, result.splits, result.cost) == (0, 0, 206)
+
+
+@pytest.mark.parametrize("path", ["tests/cases/order/nand2.sp", "tests/cases/order/nor2.sp",
+                                  "tests/cases/aoi21.sp", "tests/cases/order/buffer.sp"])
+def test_cost_is_the_least_of_every_paired_row(root, rules, path):
+    """An unpaired column costs more than any of these rows, so the least paired row is the least of all."""
+    cell, fingers, facts = facts_of(root / path, rules)
+    costs = sorted({order.evaluate(columns, facts) for columns in paired_orders(fingers)})
+    result = order.order(cell, fingers)
+    assert result.cost == costs[0] == order.evaluate(result.columns, facts)
+    assert costs[0] < order.COST["unpaired"]
+
+
+def test_two_stages_join_at_the_rails(root, rules):
+    cell, fingers, _ = facts_of(case(root, "buffer.sp"), rules)
+    assert len(graphs.stages(fingers)) == 2
+    columns = order.order(cell, fingers).columns
+    assert columns[0].p.right == "VPWR" == columns[1].p.left
+    assert columns[0].n.right == "VGND" == columns[1].n.left
+
+
+def test_folded_output_stands_on_one_contact_between_its_fingers(root, rules):
+    text = """.subckt inv2 A VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=2.0 L=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.2 L=0.15
+.ends
+"""
+    result = ordered("inv2.sp", rules, text)
+    assert [(column.p.left, column.p.right) for column in result.columns] == [("VPWR", "Y"), ("Y", "VPWR")]
+    assert [(column.n.left, column.n.right) for column in result.columns] == [("VGND", "Y"), ("Y", "VGND")]
+
+
+def test_keeper_stands_next_to_the_inverter_it_closes_a_loop_with(root, rules):
+    cell, fingers, facts = facts_of(case(root, "celem2.sp"), rules)
+    assert [loop.nodes for loop in graphs.feedback_loops(fingers)] == [("Q", "X")]
+    assert {"Q", "X"} <= facts.watched
+    columns = order.order(cell, fingers).columns
+    keeper = [index for index, column in enumerate(columns) if column.p.finger.device == "XPK"]
+    inverter = [index for index, column in enumerate(columns) if column.p.finger.device == "XP3"]
+    assert abs(keeper[0] - inverter[0]) == 1
+
+
+def test_storage_comment_marks_a_node(rules):
+    text = """.subckt hold A VGND VNB VPB VPWR Y
+*.storage m
+XP1 m A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XN1 m A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+XP2 Y m VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XN2 Y m VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+.ends
+"""
+    cell = netlist.parse(text, "hold.sp", rules)
+    assert order.Facts.of(cell, fold.fold(cell, rules)).watched == {"m", "Y"}
+
+
+# ------------------------------------------------------------------------------
+# Breaks
+# ------------------------------------------------------------------------------
+
+def test_no_common_trail_takes_the_least_breaks(root, rules):
+    """Six odd vertices in the P graph need three trails, so two breaks and no more."""
+    cell, fingers, _ = facts_of(case(root, "star.sp"), rules)
+    trails, _ = graphs.trails_needed(graphs.diffusion_graph(fingers, "p"))
+    result = order.order(cell, fingers)
+    assert trails == 3
+    assert result.breaks == trails - 1 and result.splits == 0
+    assert result.rows()["P"].count("|") == 2
+
+
+def test_diffusion_graph_labels_fingers_with_their_gates(root, rules):
+    _, fingers, _ = facts_of(case(root, "nand2.sp"), rules)
+    graph = graphs.diffusion_graph(fingers, "n")
+    assert sorted((*sorted(ends), gate) for *ends, gate in graph.edges(data="gate")) == [("MID", "VGND", "B"),
+                                                                                       ("MID", "Y", "A")]
+
+
+# ------------------------------------------------------------------------------
+# Folded devices
+# ------------------------------------------------------------------------------
+
+def test_eight_fingers_take_the_order_of_one(root, rules):
+    path = case(root, "nand2_folded.sp")
+    folded = ordered(path, rules)
+    single = ordered(path, rules, path.read_text().replace("W=10.0", "W=1.0"))
+    assert sum(1 for column in folded.columns if column.p and column.p.finger.device == "XP1") == 8
+    assert {side: collapsed(row) for side, row in folded.rows().items()} == \
+           {side: collapsed(row) for side, row in single.rows().items()} == {"P": ["A", "B"], "N": ["A", "B"]}
+    assert folded.breaks == single.breaks == 0
+    assert folded.states < order.STATE_LIMIT
+
+
+def test_twenty_micrometre_devices_order_in_well_under_a_second(root, rules):
+    path = case(root, "inv_wide.sp")
+    cell = netlist.read(path, rules)
+    fingers = fold.fold(cell, rules)
+    start = time.perf_counter()
+    result = order.order(cell, fingers)
+    assert time.perf_counter() - start < 1.0
+    assert (len(fingers), result.breaks, result.splits) == (39, 0, 0)
+
+
+# ------------------------------------------------------------------------------
+# Netlist order and state limit
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_shuffled_device_lines_give_the_same_order(root, rules, seed):
-    path = root / "tests" / "cases" / "order" / "nand2.sp"
-    lines = path.read_text().splitlines()
-    devices = [line for line in lines if line.startswith("X")]
-    shuffled = devices[:]
-    random.Random(seed).shuffle(shuffled)
-    text = "\n".join(line if not line.startswith("X") else shuffled.pop(0) for line in lines) + "\n"
-    assert text != path.read_text() or seed == 0
+    path = case(root, "dffr.sp")
+    text = shuffled(path.read_text(), seed)
+    assert text != path.read_text()
     first, second = ordered(path, rules), ordered(path, rules, text)
     assert (first.rows(), first.cost) == (second.rows(), second.cost)
+    assert first.cost == order.evaluate(first.columns, facts_of(path, rules)[2])
+    assert first.breaks == 0 and first.states < order.STATE_LIMIT
 
 
 def test_state_limit_holds_at_the_count_and_fails_one_under(root, rules, monkeypatch):
-    path = root / "tests" / "cases" / "order" / "nand2.sp"
+    path = case(root, "nand2.sp")
     needed = ordered(path, rules).states
     monkeypatch.setattr(order, "STATE_LIMIT", needed)
     assert ordered(path, rules).states == needed
     monkeypatch.setattr(order, "STATE_LIMIT", needed - 1)
-    with pytest.raises(order.OrderError, match="nand2: the order search of stage 0 reached its limit"):
+    with pytest.raises(order.OrderError, match=f"^nand2: the order search of stage 0 reached its limit of "
+                                               f"{needed - 1} states without an answer$"):
         ordered(path, rules)
 
 
-def test_unequal_costs_pick_the_cheaper_in_either_order(rules):
-    """Two orders of one stage that differ only by a break: the search keeps the one without, whichever it meets first."""
-    text = """.subckt pair A B VGND VNB VPB VPWR Y Z
-XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15
-XP2 Z B Y VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-XN2 Z B Y VNB sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15
-.ends
-"""
-    swapped = text.replace("XP1", "XQ9").replace("XN1", "XM9")
-    for source in (text, swapped):
-        result = ordered("pair.sp", rules, source)
-        assert result.breaks == 0
+def test_state_limit_names_the_stage_that_reached_it(root, rules, monkeypatch):
+    path = root / "tests" / "cases" / "nand3b.sp"
+    counts = ordered(path, rules).stage_states
+    assert counts[1] > counts[0]
+    monkeypatch.setattr(order, "STATE_LIMIT", counts[1] - 1)
+    with pytest.raises(order.OrderError, match="nand3b: the order search of stage 1 reached its limit"):
+        ordered(path, rules)
+
+
+def test_stage_order_search_has_the_same_limit(root, rules, monkeypatch):
+    """Two inverters take few states each, and the order of the two stages takes more."""
+    path = case(root, "buffer.sp")
+    result = ordered(path, rules)
+    assert result.states > max(result.stage_states)
+    monkeypatch.setattr(order, "STATE_LIMIT", result.states - 1)
+    with pytest.raises(order.OrderError, match="^buffer: the stage order search reached its limit of "):
+        ordered(path, rules)
+
+
+def test_unequal_costs_pick_the_cheaper_in_either_order(root, rules):
+    """Renaming the devices makes the search meet the rows of AOI21 in the other order."""
+    path = root / "tests" / "cases" / "aoi21.sp"
+    text = path.read_text()
+    renamed = text
+    for first, second in (("XP1", "XP3"), ("XN1", "XN3")):
+        renamed = renamed.replace(first, "SWAP").replace(second, first).replace("SWAP", second)
+    cell, fingers, facts = facts_of(path, rules)
+    costs = sorted({order.evaluate(columns, facts) for columns in paired_orders(fingers)})
+    assert costs[0] < costs[1]
+    results = [ordered(path, rules, source) for source in (text, renamed)]
+    assert [result.cost for result in results] == [costs[0], costs[0]]
+    assert results[0].rows() == results[1].rows()
