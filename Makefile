@@ -12,7 +12,7 @@ LOCK     := ../shared/lock
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CASES    := long_l keeper_l07 nand2_stepped nand3b
+CASES    := $(wildcard tests/cases/*.sp)
 
 # Each stage prints its CPU and wall time on one line that starts with 'stage'.
 STAGE = /usr/bin/time -f "stage $(1): cpu %U+%S s, wall %e s" --append -o build/stages.txt
@@ -20,7 +20,6 @@ STAGE = /usr/bin/time -f "stage $(1): cpu %U+%S s, wall %e s" --append -o build/
 SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
-CASE_LEF := $(CASES:%=build/cases/%.lef)
 
 .PHONY: all gds lef extract install test char-tests probes signoff cases check char views block lock refresh clean
 
@@ -40,13 +39,6 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds cells/%.sp | build
 	@mkdir -p build/lef
 	$(call STAGE,abstract $*) $(PYTHON) -m shareddiff abstract $< --rules $(RULES) --netlist cells/$*.sp > $@.part
-	mv $@.part $@
-
-build/cases/%.gds: tests/cases/%.sp $(SOURCES) | build $(VENV)/installed
-	$(call STAGE,synth case $*) $(PYTHON) -m shareddiff synth $< --rules $(RULES) -o build/cases
-
-build/cases/%.lef: build/cases/%.gds tests/cases/%.sp
-	$(call STAGE,abstract case $*) $(PYTHON) -m shareddiff abstract $< --rules $(RULES) --netlist tests/cases/$*.sp > $@.part
 	mv $@.part $@
 
 extract: all
@@ -91,8 +83,6 @@ signoff: all extract char views
 	$(call STAGE,signoff) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-.PRECIOUS: build/cases/%.gds
-
 # ------------------------------------------------------------------------------
 # Stages of the plan not built yet
 # ------------------------------------------------------------------------------
@@ -104,9 +94,14 @@ block:
 # Case suite
 # ------------------------------------------------------------------------------
 
-# The cases are no library cells, so only drc and lvs judge them.
-cases: $(CASE_LEF) build/gds/tap_1.gds
-	$(call STAGE,case suite) signoff run signoff/cases.toml --only drc,lvs
+# The cases are no library cells, so only drc and lvs judge them, with the
+# planted faults. case_score prints the suite's score; its gate of 27 clean
+# cases is not met yet, which signoff/pending lists as suite:thirty_cases, so
+# its status does not stop the run.
+cases: build/gds/tap_1.gds build/lef/tap_1.lef | build
+	$(call STAGE,case synthesis) $(PYTHON) tools/synth_cases.py build/cases $(CASES)
+	$(call STAGE,case suite) signoff run signoff/cases.toml --only drc,lvs,faults
+	-$(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases --least 27
 
 check: | build
 	rm -f build/stages.txt

@@ -101,9 +101,9 @@ library ("shareddiff__ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00296532;
-            rise_capacitance : 0.00296588;
-            fall_capacitance : 0.00296476;
+            capacitance : 0.00295437;
+            rise_capacitance : 0.00295491;
+            fall_capacitance : 0.00295383;
             max_transition : 1.5;
         }
         pin ("Y") {
@@ -118,22 +118,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.023966, 0.0315826, 0.054972, 0.129653, 0.374996", "0.0334295, 0.0407145, 0.0641344, 0.139267, 0.384923", "0.0558733, 0.0689276, 0.0992481, 0.174146, 0.420059", "0.0898548, 0.114106, 0.173567, 0.293621, 0.545162", "0.151359, 0.190578, 0.292004, 0.519212, 0.951626");
+                    values("0.0238948, 0.0315073, 0.0548935, 0.129573, 0.374915", "0.0333674, 0.0406496, 0.064064, 0.139192, 0.384845", "0.0557939, 0.0688556, 0.099182, 0.174077, 0.419984", "0.0897714, 0.114024, 0.173491, 0.293554, 0.545093", "0.151263, 0.190488, 0.291922, 0.519136, 0.951557");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0194269, 0.0294611, 0.0627858, 0.173091, 0.538047", "0.0209073, 0.0296634, 0.0627995, 0.173099, 0.538055", "0.042121, 0.051093, 0.0739216, 0.173219, 0.538074", "0.0836499, 0.101995, 0.144178, 0.228405, 0.541431", "0.176144, 0.207273, 0.288145, 0.456898, 0.756594");
+                    values("0.0194096, 0.0294435, 0.0627664, 0.173072, 0.538027", "0.0209001, 0.0296497, 0.0627795, 0.173079, 0.538035", "0.0420871, 0.0510735, 0.073919, 0.173204, 0.538054", "0.0836126, 0.101948, 0.14415, 0.228398, 0.541414", "0.176083, 0.207215, 0.288098, 0.456868, 0.756582");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0181836, 0.0230433, 0.037969, 0.0857981, 0.243126", "0.0265308, 0.0317488, 0.0469305, 0.0951047, 0.252603", "0.0413391, 0.0514751, 0.0759659, 0.128243, 0.285977", "0.0598033, 0.0786935, 0.124528, 0.220414, 0.40398", "0.0676481, 0.101939, 0.186085, 0.364077, 0.707436");
+                    values("0.0181715, 0.0230303, 0.0379537, 0.0857811, 0.243108", "0.0265173, 0.0317373, 0.0469166, 0.0950886, 0.252585", "0.0413175, 0.051456, 0.0759503, 0.128229, 0.285961", "0.0597644, 0.0786614, 0.124504, 0.220396, 0.403966", "0.0675793, 0.101881, 0.186044, 0.36405, 0.707417");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0113606, 0.0171488, 0.0364603, 0.100588, 0.31289", "0.0137691, 0.018393, 0.0364679, 0.1006, 0.312897", "0.0290056, 0.0355818, 0.0518951, 0.103827, 0.312915", "0.0622846, 0.0743711, 0.103735, 0.166946, 0.331475", "0.15035, 0.171952, 0.224334, 0.335587, 0.559362");
+                    values("0.011354, 0.0171423, 0.0364541, 0.100582, 0.312884", "0.0137654, 0.018391, 0.0364618, 0.100594, 0.312891", "0.0290011, 0.0355796, 0.0518959, 0.103825, 0.312909", "0.0622771, 0.0743646, 0.103732, 0.166947, 0.331474", "0.150325, 0.171933, 0.224323, 0.335584, 0.559363");
                 }
             }
             internal_power () {
@@ -141,12 +141,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.00683807, 0.00700016, 0.00718918, 0.00729709, 0.00733814", "0.00658698, 0.00670069, 0.00693233, 0.00716956, 0.00728983", "0.00668933, 0.00668617, 0.00673005, 0.00693573, 0.00716311", "0.00788781, 0.00774337, 0.0074802, 0.0071956, 0.00713314", "0.013321, 0.0128826, 0.0119747, 0.0105785, 0.00898927");
+                    values("0.00682664, 0.00698804, 0.00717646, 0.00728416, 0.00732494", "0.00657777, 0.00669081, 0.00692122, 0.00715732, 0.00727823", "0.00668107, 0.00667777, 0.00672083, 0.00692491, 0.00715149", "0.00788066, 0.0077359, 0.00747227, 0.00718671, 0.00712154", "0.013315, 0.0128763, 0.0119677, 0.0105706, 0.00898087");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("-0.000820044, -0.000688578, -0.000544709, -0.000468713, -0.000442386", "-0.00120251, -0.0010413, -0.000777283, -0.000565957, -0.000474643", "-0.00138254, -0.00131339, -0.0011168, -0.000794528, -0.000566536", "-0.000470553, -0.000639174, -0.000855829, -0.000887512, -0.000685537", "0.00477197, 0.00420708, 0.00299624, 0.00136269, 0.000234363");
+                    values("-0.000819439, -0.000688429, -0.000545281, -0.000469791, -0.000443657", "-0.00120145, -0.00104042, -0.000777285, -0.000566718, -0.000475746", "-0.0013806, -0.00131172, -0.00111579, -0.000794562, -0.000567335", "-0.000468328, -0.000637077, -0.000853963, -0.000886366, -0.000685558", "0.00477482, 0.0042097, 0.00299856, 0.00136465, 0.000235583");
                 }
             }
         }

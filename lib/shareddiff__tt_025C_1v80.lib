@@ -101,9 +101,9 @@ library ("shareddiff__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00300821;
-            rise_capacitance : 0.00301072;
-            fall_capacitance : 0.00300571;
+            capacitance : 0.00299722;
+            rise_capacitance : 0.00299969;
+            fall_capacitance : 0.00299475;
             max_transition : 1.5;
         }
         pin ("Y") {
@@ -118,22 +118,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0187729, 0.0249216, 0.0438806, 0.103884, 0.300252", "0.0281906, 0.0341026, 0.0526208, 0.112874, 0.309616", "0.0470711, 0.0583803, 0.0853812, 0.146597, 0.34308", "0.0895405, 0.107143, 0.153171, 0.255623, 0.464515", "0.207842, 0.234672, 0.305046, 0.472471, 0.832919");
+                    values("0.0187131, 0.0248591, 0.0438143, 0.103816, 0.300182", "0.028134, 0.0340506, 0.0525636, 0.112811, 0.309549", "0.0470144, 0.0583259, 0.0853271, 0.146543, 0.343018", "0.0894918, 0.107093, 0.153118, 0.255569, 0.46446", "0.207787, 0.23462, 0.304998, 0.47242, 0.832865");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0146901, 0.0228073, 0.0497126, 0.138696, 0.433055", "0.0181751, 0.0245113, 0.049724, 0.138705, 0.433063", "0.0358672, 0.0447569, 0.065558, 0.140711, 0.433072", "0.0683203, 0.0831883, 0.122237, 0.204215, 0.44498", "0.160363, 0.180123, 0.23753, 0.382301, 0.674095");
+                    values("0.0146761, 0.0227936, 0.0496978, 0.13868, 0.433038", "0.0181632, 0.0245039, 0.0497066, 0.138688, 0.433047", "0.0358489, 0.0447388, 0.0655437, 0.1407, 0.433057", "0.0682823, 0.0831566, 0.122204, 0.204197, 0.444966", "0.16033, 0.180086, 0.237497, 0.382267, 0.674073");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0128189, 0.0161671, 0.0263962, 0.0590127, 0.166179", "0.0180734, 0.0228437, 0.0341415, 0.0669493, 0.174232", "0.0205366, 0.0293549, 0.0508081, 0.0950221, 0.202686", "0.00649365, 0.0217851, 0.0596322, 0.141164, 0.299635", "-0.0799957, -0.0541505, 0.0110397, 0.154064, 0.44229");
+                    values("0.0128152, 0.016163, 0.0263909, 0.0590061, 0.166171", "0.0180656, 0.0228371, 0.0341368, 0.0669433, 0.174225", "0.0205206, 0.0293422, 0.0507997, 0.0950165, 0.20268", "0.00646381, 0.0217617, 0.0596161, 0.141155, 0.299629", "-0.0800421, -0.0541893, 0.011011, 0.154046, 0.44228");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.00730232, 0.0112306, 0.0242594, 0.0674597, 0.210483", "0.0119691, 0.0151816, 0.0255758, 0.0674788, 0.210491", "0.0249255, 0.0312254, 0.0452571, 0.0783074, 0.210554", "0.056762, 0.066591, 0.0908163, 0.145151, 0.257851", "0.147377, 0.163316, 0.204702, 0.295776, 0.486036");
+                    values("0.00729774, 0.0112266, 0.0242557, 0.0674563, 0.21048", "0.0119644, 0.0151807, 0.0255743, 0.0674754, 0.210488", "0.0249258, 0.0312217, 0.045257, 0.0783078, 0.210551", "0.0567524, 0.0665832, 0.090811, 0.145151, 0.257853", "0.147356, 0.1633, 0.204693, 0.295771, 0.486037");
                 }
             }
             internal_power () {
@@ -141,12 +141,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.00825906, 0.00849272, 0.008838, 0.0090801, 0.0091811", "0.00808637, 0.00817398, 0.00842771, 0.0088135, 0.00907233", "0.00878537, 0.00871074, 0.00856304, 0.008595, 0.00886282", "0.0125316, 0.0121424, 0.0114117, 0.0103744, 0.00948799", "0.0277582, 0.0268297, 0.0247333, 0.0213912, 0.0170194");
+                    values("0.00824585, 0.00847831, 0.00882241, 0.00906391, 0.00916462", "0.00807638, 0.00816316, 0.00841519, 0.00879882, 0.00905583", "0.00877737, 0.00870186, 0.00855323, 0.00858318, 0.00884811", "0.0125252, 0.0121355, 0.0114037, 0.0103651, 0.0094769", "0.0277535, 0.0268244, 0.0247271, 0.0213834, 0.0170101");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("-0.00136513, -0.00118814, -0.000979829, -0.000863925, -0.000820598", "-0.00177163, -0.00160541, -0.00128772, -0.00100214, -0.000868285", "-0.00163414, -0.00164889, -0.00156289, -0.00125388, -0.000980316", "0.00174211, 0.00114708, 7.38678e-05, -0.000749288, -0.000888758", "0.0167939, 0.0155534, 0.0125281, 0.00723795, 0.00260267");
+                    values("-0.00136454, -0.00118789, -0.000980358, -0.000865166, -0.000822133", "-0.00177097, -0.00160486, -0.00128773, -0.00100302, -0.000869613", "-0.00163301, -0.00164782, -0.00156205, -0.00125393, -0.000981282", "0.00174369, 0.00114846, 7.51368e-05, -0.000748315, -0.000888826", "0.0167963, 0.0155555, 0.0125298, 0.00723928, 0.00260371");
                 }
             }
         }

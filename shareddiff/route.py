@@ -17,7 +17,17 @@ OFFSETS_PER_PAD     = 4
 CANDIDATES_PER_PAD  = 24
 ATTEMPT_LIMIT       = 600
 HEIGHT_STEPS_APART  = 4
-MODES = (("high", ()), ("low", ()), ("high", ("n",)), ("low", ("p",)), ("high", ("n", "p")))
+# Search modes: the band of the pads, the sides whose rail stacks leave a
+# channel, and the share of ATTEMPT_LIMIT that the search may have used by the
+# end of the mode.
+MODES = (
+    ("high", (),          4),
+    ("low",  (),          5),
+    ("high", ("n",),      6),
+    ("low",  ("p",),      7),
+    ("high", ("n", "p"),  8),
+)
+MODE_EIGHTHS = 8
 
 
 class RouteError(SynthesisError):
@@ -619,15 +629,31 @@ def on_track(boxes, points):
                    if box.left <= point[0] <= box.right and box.bottom <= point[1] <= box.top})
 
 
-def strap(metal, net, tree, target, size):
-    """A met1 strap from an li1 node of the tree to one of the target, each end an mcon under a pad, or None."""
+def strap(metal, grid, net, tree, target, size, lay):
+    """A met1 strap from an li1 node of the tree to one of the target, each end an mcon under a pad, or None.
+
+    Where one side has no node on which a pad keeps m1.2 from the rails, that
+    side first reaches one in li1.
+    """
     pad, half = size["met1_pad"], size["mcon"] // 2
 
     def landings(nodes):
         return {node for node in nodes if node[0] in metal.column and node[1] in metal.row
                 and metal.legal(net, square(*node, pad))}
 
-    sources, targets = landings(tree), landings(target)
+    def reach(nodes):
+        found = landings(nodes)
+        if found:
+            return found
+        legal = landings({(x, y) for x in grid.xs for y in grid.ys})
+        path = grid.route(net, nodes, legal) if legal else None
+        if not path:
+            return set()
+        lay(net, path)
+        nodes |= set(path)
+        return landings(set(path))
+
+    sources, targets = reach(tree), reach(target)
     path = metal.route(net, sources, targets) if sources and targets else None
     if not path:
         return None
@@ -695,7 +721,7 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None):
             if metal is None:
                 rails = [(other, box) for (kind, other), box in placement.rails.items() if kind == "met1"]
                 metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys))
-            joined = strap(metal, net, tree, target, size)
+            joined = strap(metal, grid, net, tree, target, size, lay)
             if joined is None:
                 return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress, culprits)
             straps += joined
@@ -856,8 +882,8 @@ def route(placement, netlist, rules):
     # inner licons for a channel over the diffusion. Each mode has its share
     # of the attempts.
     found = None
-    for index, (band[0], channels[0]) in enumerate(MODES):
-        budget[0] = ATTEMPT_LIMIT * (index + 1) // len(MODES)
+    for index, (band[0], channels[0], share) in enumerate(MODES):
+        budget[0] = ATTEMPT_LIMIT * share // MODE_EIGHTHS if index < len(MODES) - 1 else ATTEMPT_LIMIT
         try:
             found = search(0, [])
         except RouteError:

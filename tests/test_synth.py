@@ -5,7 +5,7 @@
 import pytest
 
 import shareddiff
-from shareddiff import abstract, cli, route
+from shareddiff import abstract, cli, fold, netlist, order, place, route
 
 CASES = ("long_l", "keeper_l07", "nand2_stepped")
 
@@ -104,12 +104,16 @@ def test_long_gate_is_drawn_at_its_netlist_length(root, rules):
 
 
 def test_keeper_length_gate_between_short_gates_costs_one_site(root, rules, tmp_path):
+    """The width is the placer's; the cell at 0.15 um is placed and not routed."""
     source = root / "tests" / "cases" / "keeper_l07.sp"
     short = tmp_path / "keeper_l07.sp"
     short.write_text(source.read_text().replace("L=0.7", "L=0.15"))
-    long_cell, short_cell = synth(root, rules, source), fresh(root, rules, short)
+    long_cell = synth(root, rules, source)
+    cell = netlist.read(short, rules)
+    fingers = fold.fold(cell, rules)
+    short_width = place.place(cell, fingers, order.order(cell, fingers), rules).width
     assert gate_lengths(long_cell) == {150, 700}
-    assert long_cell.sites == short_cell.sites + 1
+    assert long_cell.width == short_width + rules.nm(rules.SITE_WIDTH)
 
 
 def test_wider_finger_stops_poly4_short_of_the_next_gate(root, rules):
@@ -159,6 +163,8 @@ def test_contact_search_gives_up_the_smaller_share_of_a_stack_in_either_order(ro
 
 
 def test_contact_search_holds_at_its_attempt_count_and_fails_one_under(root, rules, monkeypatch):
+    """With one mode, whose share is the whole limit."""
+    monkeypatch.setattr(route, "MODES", route.MODES[:1])
     needed = fresh(root, rules, "cells/inv_1.sp").routed.attempts
     monkeypatch.setattr(route, "ATTEMPT_LIMIT", needed)
     assert fresh(root, rules, "cells/inv_1.sp").routed.attempts == needed
@@ -178,12 +184,12 @@ def test_output_that_li1_cannot_complete_fails_with_its_net_and_writes_nothing(r
 
 
 def test_internal_net_that_li1_cannot_complete_gets_a_met1_strap(root, rules, tmp_path):
-    """aoi211's p1 must pass the VPWR strap between its two P contacts; a met1 strap joins them."""
-    cell = synth(root, rules, "tests/cases/aoi211.sp")
+    """aoi21's p1 must pass the VPWR contact between its two P contacts; a met1 strap joins them."""
+    cell = synth(root, rules, "tests/cases/aoi21.sp")
     assert cell.met1_straps == 1 and "met1 straps 1" in cell.report()
     metal = [(layer, net) for layer, net, box in cell.shapes if layer in ("met1", "mcon") and net not in ("VGND", "VPWR")]
     assert sorted(metal) == [("mcon", "p1"), ("mcon", "p1"), ("met1", "p1"), ("met1", "p1"), ("met1", "p1")]
-    path = tmp_path / "aoi211.gds"
+    path = tmp_path / "aoi21.gds"
     cell.write_gds(path)
     lef = abstract.lef(path, root / "rules" / "hs333.py")
     obstructions = lef[lef.index("  OBS"):]

@@ -34,7 +34,7 @@ module inv_1 (
 `endif
     inv_1_Y y_function (Y, A);
     specify
-        (A => Y) = (0.085381, 0.050808);
+        (A => Y) = (0.085327, 0.050800);
     endspecify
 endmodule
 `endcelldefine

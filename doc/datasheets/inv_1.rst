@@ -43,7 +43,7 @@ The pins of the cell follow, with each input's capacitance at both corners.
      - capacitance
    * - A
      - input
-     - 3.01 fF at tt, 2.97 fF at ss
+     - 3.00 fF at tt, 2.95 fF at ss
    * - Y
      - output
      -
@@ -82,39 +82,39 @@ The table gives each arc at three points of the Liberty grid at both corners: th
    * - tt
      - A to Y
      - 10 ps, 0.5 fF
-     - 18.8 / 12.8
+     - 18.7 / 12.8
      - 14.7 / 7.3
-     - 8.26 / -1.37
+     - 8.25 / -1.36
    * - tt
      - A to Y
      - 122.5 ps, 5.477 fF
-     - 85.4 / 50.8
-     - 65.6 / 45.3
-     - 8.56 / -1.56
+     - 85.3 / 50.8
+     - 65.5 / 45.3
+     - 8.55 / -1.56
    * - tt
      - A to Y
      - 1500 ps, 60 fF
      - 832.9 / 442.3
      - 674.1 / 486.0
-     - 17.02 / 2.60
+     - 17.01 / 2.60
    * - ss
      - A to Y
      - 10 ps, 0.5 fF
-     - 24.0 / 18.2
+     - 23.9 / 18.2
      - 19.4 / 11.4
-     - 6.84 / -0.82
+     - 6.83 / -0.82
    * - ss
      - A to Y
      - 122.5 ps, 5.477 fF
      - 99.2 / 76.0
      - 73.9 / 51.9
-     - 6.73 / -1.12
+     - 6.72 / -1.12
    * - ss
      - A to Y
      - 1500 ps, 60 fF
      - 951.6 / 707.4
      - 756.6 / 559.4
-     - 8.99 / 0.23
+     - 8.98 / 0.24
 
 5. Leakage
 ----------
