@@ -18,8 +18,8 @@ CANDIDATES_PER_PAD  = 24
 ATTEMPT_LIMIT       = 600
 HEIGHT_STEPS_APART  = 4
 # Search modes: the band of the pads, the sides whose rail stacks leave a
-# channel, and the share of ATTEMPT_LIMIT that the search may have used by the
-# end of the mode.
+# channel, and the eighths of ATTEMPT_LIMIT that the search may have used by
+# the end of the mode.
 MODES = (
     ("high", (),          4),
     ("low",  (),          5),
