@@ -68,8 +68,8 @@ The findings of the first review follow in their order.
    * - R8
      - The order search over a flip-flop needs millions of states, and a capped search returns the netlist's order.
      - high
-     - Channel-connected stages, an exact search a stage with a limit of 200,000 states that fails with the cell and stage named, and no partial best.
-     - tests/test_order.py: a stage past the limit fails with its cell and stage named, and a shuffled netlist gives the same order. The dynamic programme over stages comes with issue 4 (``synth:euler``).
+     - Channel-connected stages, each searched exactly with the fingers of one device counted rather than told apart, the stages ordered by a search over subsets, a break only where no common trail exists, and a limit of 200,000 states a search that fails with the cell and stage named, never a partial best.
+     - tests/test_order.py: known best orders, a graph with no common trail that gets exactly its least number of breaks, a device folded into eight fingers that orders as one finger does, a five-stage flip-flop within the limit, the limit held at the needed count and failing one under, and netlists with their device lines shuffled under fixed seeds.
    * - R9
      - A fixed contact row leaves no li1 track, and inv_1's output strap crowds its input pad.
      - medium
@@ -93,8 +93,8 @@ The findings of the first review follow in their order.
    * - R13
      - Equal finger counts push N fingers under 0.42 um.
      - medium
-     - Each device gets its own finger count, and a device with no legal fold is refused by name.
-     - tests/test_netlist.py folds the widest single finger and one grid step past it. The 2.0 um over 0.64 um case comes with the case suite of issue 4.
+     - Each device gets its own finger count, unpaired fingers are costed like split columns, and a device with no legal fold is refused by name.
+     - tests/test_fold.py folds a 2.0 um P device over a 0.64 um N device into two P fingers over one N finger, and the case unequal_fold draws that pair clean through drc and lvs. With the largest N finger at 0.85 um every width from 0.42 um has a legal fold, so the refusal is tested on a copy of the rule table whose largest N finger is 0.75 um, where a 0.80 um device has none.
    * - R14
      - The kit's models hold no nfet_01v8_lvt under 0.42 um.
      - medium

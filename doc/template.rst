@@ -132,15 +132,64 @@ poly.2 and li.3 from the side edges, so that any neighbour can stand beside
 it in either orientation.
 
 The offsets tried are the gate itself, the two ends of the room beside it,
-and each position whose li1 pad covers an li1 x track. A pad of a signal port
-may also stretch its li1 over a second y track. The search takes the nets in
-order, outputs and storage nodes first, and tries the contacts of each net's
-own pads, never every combination of all pads. Each attempt stacks every
-diffusion contact and routes every net. It keeps the contact that gives up the
-smallest share of any diffusion stack, then the one that leaves most room to
-the pads still to place, then the shortest li1. Where a later pad finds no
-place, the search steps back to an earlier one. It stops after 600 attempts
-and names the net that could not be completed.
+and each position whose li1 pad covers an li1 x track. The x tracks run on the
+contact columns and the pads stand on the gate columns, so a pin's contact
+also carries the li1 that gives it two track points. A pad on an x track
+stretches over a second y track. Otherwise an li1 bar on a y track runs to
+both neighbouring contact columns, or to one of them and on along it to the
+next y track. Other nets' diffusion stacks give way to these shapes as they do
+to pads.
+
+Neighbouring columns of one gate net are served by one contact. A poly bar
+0.15 um tall joins their gate lines at the contact's height, so that li1
+crosses it freely and a folded device needs one pin.
+
+A contact moves at most 0.06 um towards a neighbouring gate before its poly
+breaks poly.2, so no li1 wire crosses the gap between two pads. A net that
+joins the N and P sides in li1 crosses at a cell end, and any other
+horizontal run needs a channel beside the band of pads. The search therefore
+runs in modes, as the table below gives, each with its share of the attempts.
+A channel over the diffusion costs the inner licons of the rail stacks that
+it passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - pads
+     - channel
+     - attempts by its end
+   * - 1
+     - high in the gap
+     - over the N stacks, in the gap
+     - 4/8 of 600
+   * - 2
+     - low in the gap
+     - under the P stacks, in the gap
+     - 5/8
+   * - 3
+     - high
+     - over the N diffusion, VGND stacks stopped 0.40 um short
+     - 6/8
+   * - 4
+     - low
+     - under the P diffusion, VPWR stacks stopped 0.40 um short
+     - 7/8
+   * - 5
+     - high
+     - over both diffusions
+     - 8/8
+
+Inside a mode the search takes the nets in order, outputs and storage nodes
+first, and tries the contacts of each net's own pads, never every
+combination of all pads. Each pad's candidates are ranked without routing:
+fewest track points short of a pin's two, then the smallest share of any
+diffusion stack given up, then the least room taken from the pads still to
+place, then the nearest to the mode's band, then the least offset. They are
+routed in that order until one lets every net complete. Where a later pad
+finds no place, the search steps back to the pad whose shape stood in the
+way, or to the one before where no pad is to blame. It stops after 600
+attempts in all and names the net that could not be completed.
 
 inv_1 puts its contact at x = 0.325 um, 0.155 um left of its gate, so that the
 output strap at x = 0.695 um crosses the gap beside it (design review finding
@@ -167,10 +216,12 @@ writes no GDS (design review finding T3). Where li1 cannot join two parts of an
 internal net, a met1 strap joins them, as a normal part of the template. Each
 end of a strap is an mcon on the net's own li1 under a met1 pad 0.29 um
 square, and the strap routes on a met1 grid that keeps m1.2 from the rails and
-from other straps. Straps are drawn as obstructions in the LEF, counted in the
-synthesis report and named in the datasheet. aoi211 of the case suite joins
-the two P contacts of its internal node p1 with one strap, because the VPWR
-contact between them reaches from the rail to the diffusion.
+from other straps. Where a part of the net has no node on which a pad keeps
+m1.2 from the rails, it first reaches one in li1. Straps are drawn as
+obstructions in the LEF, counted in the synthesis report and named in the
+datasheet. aoi21 of the case suite joins the two P contacts of its internal
+node p1 with one strap, because the VPWR contact between them reaches from
+the rail to the diffusion.
 
 Each signal pin covers at least two li1 track points, so that one neighbouring
 wire cannot take its only access. Where the routed net covers fewer, the router

@@ -114,7 +114,7 @@ class Cell:
                                                    f"({contact.x / 1000:g}, {contact.y / 1000:g}) um"
                                                    for contact in self.routed.contacts),
                       f"li1 length  {self.routed.wire_length / 1000:g} um",
-                      f"search      {self.routed.attempts} routing attempts"]
+                      f"search      {self.routed.attempts} routing attempts, {self.routed.steps} maze steps"]
         lines.append(f"met1 straps {self.met1_straps}")
         return "\n".join(lines) + "\n"
 

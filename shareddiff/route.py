@@ -16,6 +16,8 @@ HEIGHTS_PER_OFFSET  = 4
 OFFSETS_PER_PAD     = 4
 CANDIDATES_PER_PAD  = 24
 ATTEMPT_LIMIT       = 600
+STEP_LIMIT          = 2_000_000
+NEAR_COLUMNS        = 3
 HEIGHT_STEPS_APART  = 4
 # Search modes: the band of the pads, the sides whose rail stacks leave a
 # channel, and the eighths of ATTEMPT_LIMIT that the search may have used by
@@ -34,6 +36,10 @@ class RouteError(SynthesisError):
     pass
 
 
+class StepLimit(Exception):
+    """The maze steps of one contact search passed STEP_LIMIT."""
+
+
 @dataclasses.dataclass
 class Routed:
     cell: str
@@ -45,6 +51,7 @@ class Routed:
     wire_length: int
     met1_straps: int
     attempts: int
+    steps: int
 
 
 @dataclasses.dataclass(frozen=True)
@@ -481,8 +488,8 @@ def stack(junction, placement, size, keep_out, pad_li, channel=False):
 class Grid:
     BUCKET = 400
 
-    def __init__(self, placement, fixed, layer, extra=((), ())):
-        self.placement, self.layer = placement, layer
+    def __init__(self, placement, fixed, layer, extra=((), ()), steps=None):
+        self.placement, self.layer, self.steps = placement, layer, steps if steps is not None else [0]
         self.fixed, self.buckets = [], {}
         for net, box in fixed:
             self.add(net, box)
@@ -529,17 +536,27 @@ class Grid:
         return self.crowding(net, box) is None
 
     def fill_notches(self, net):
-        """Fill each gap under li.3 between two shapes of one net; return the shape that a filler would crowd, or None."""
-        for _ in range(len(self.fixed) ** 2):
-            own = [shape for other, shape in self.fixed if other == net]
-            gap = next((filler for a, b in itertools.combinations(own, 2)
-                        if 0 < a.distance(b) < self.layer["space"] and uncovered(filler := between(a, b), own)), None)
-            if gap is None:
+        """Fill each gap under li.3 between two shapes of one net; return the shape that a filler would crowd, or None.
+
+        Each pass fills the gaps of the shapes that it starts with, and a
+        further pass looks at the fillers too, until one adds nothing.
+        """
+        own = [shape for other, shape in self.fixed if other == net]
+        for _ in range(len(own) + 1):
+            close = [(a, b) for a, b in itertools.combinations(own, 2) if 0 < a.distance(b) < self.layer["space"]]
+            added = False
+            for a, b in close:
+                filler = between(a, b)
+                if not uncovered(filler, own):
+                    continue
+                crowded = self.crowding(net, filler)
+                if crowded:
+                    return crowded
+                self.add(net, filler)
+                own.append(filler)
+                added = True
+            if not added:
                 return None
-            crowded = self.crowding(net, gap)
-            if crowded:
-                return crowded
-            self.add(net, gap)
         return (net, own[0])
 
     def segment(self, a, b):
@@ -580,6 +597,9 @@ class Grid:
         came, best, open_edges = {}, {(node, None): 0 for node in sources}, {}
         while queue:
             _, _, cost, node, heading = heapq.heappop(queue)
+            self.steps[0] += 1
+            if self.steps[0] > STEP_LIMIT:
+                raise StepLimit()
             if node in targets:
                 path = [node]
                 key = (node, heading)
@@ -677,7 +697,7 @@ def blame(crowded, net, pad_shapes):
     return describe(*crowded), (frozenset({other, net}) if other else None)
 
 
-def route_nets(placement, fixed, nets, pins, size, pad_shapes=None):
+def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
     """li1 wires that join each net's terminals and give each pin its track points.
 
     Where li1 cannot join two parts of an internal net, a met1 strap joins
@@ -685,7 +705,7 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None):
     strap count, the li1 length), or a Failure.
     """
     layer = layers(placement, size)
-    grid = Grid(placement, list(fixed), layer["li1"])
+    grid = Grid(placement, list(fixed), layer["li1"], steps=steps)
     metal, straps, count = None, [], 0
     points = track_points(placement, size)
     reachable = {point for point in points if point[0] in grid.column and point[1] in grid.row}
@@ -720,7 +740,7 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None):
                 return Failure(net, blocked, progress, culprits)
             if metal is None:
                 rails = [(other, box) for (kind, other), box in placement.rails.items() if kind == "met1"]
-                metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys))
+                metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys), grid.steps)
             joined = strap(metal, grid, net, tree, target, size, lay)
             if joined is None:
                 return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress, culprits)
@@ -804,7 +824,7 @@ def route(placement, netlist, rules):
         if not options[pad]:
             raise RouteError(f"{placement.cell}: the gate contact of {pad.net} in column {pad.column} has no legal place; "
                              f"every one breaks {fault}")
-    attempts, deepest, band, budget, channels = [0], [None], ["high"], [ATTEMPT_LIMIT], [()]
+    attempts, deepest, band, budget, channels, steps = [0], [None], ["high"], [ATTEMPT_LIMIT], [()], [0]
     gap_low = min((box.top for _, box in placement.diffusion["n"]), default=0)
     gap_high = max((box.bottom for _, box in placement.diffusion["p"]), default=placement.height)
 
@@ -818,14 +838,17 @@ def route(placement, netlist, rules):
         if attempts[0] > budget[0]:
             raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {ATTEMPT_LIMIT} attempts; "
                              + fail_text(placement, deepest[0], pins).split(": ", 1)[1])
-        routed = route_nets(placement, prepared[3], nets, pins, size, prepared[4])
+        routed = route_nets(placement, prepared[3], nets, pins, size, prepared[4], steps)
         if isinstance(routed, Failure):
             note(routed, len(contacts))
             return routed
         return (*prepared[:4], *routed)
 
     def blocked(contact, later):
-        return sum(1 for pad in later for other in options[pad] if contacts_clash([contact, other], size))
+        # Only pads within NEAR_COLUMNS columns can come within poly.2 or li.3.
+        near = [pad for pad in later
+                if min(abs(a - b) for a in pad.columns for b in contact.pad.columns) <= NEAR_COLUMNS]
+        return sum(1 for pad in near for other in options[pad] if contacts_clash([contact, other], size))
 
     def merge(conflicts, culprits):
         return None if conflicts is None or culprits is None else conflicts | culprits
@@ -886,6 +909,10 @@ def route(placement, netlist, rules):
         budget[0] = ATTEMPT_LIMIT * share // MODE_EIGHTHS if index < len(MODES) - 1 else ATTEMPT_LIMIT
         try:
             found = search(0, [])
+        except StepLimit:
+            raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {STEP_LIMIT} maze steps "
+                             f"in {attempts[0]} attempts; "
+                             + fail_text(placement, deepest[0], pins).split(": ", 1)[1]) from None
         except RouteError:
             if index == len(MODES) - 1:
                 raise
@@ -893,7 +920,7 @@ def route(placement, netlist, rules):
             break
     if not isinstance(found, tuple):
         raise RouteError(fail_text(placement, deepest[0], pins))
-    return finish(placement, *found, size, attempts[0])
+    return finish(placement, *found, size, attempts[0], steps[0])
 
 
 def fail_text(placement, failure, pins):
@@ -903,7 +930,7 @@ def fail_text(placement, failure, pins):
     return f"{placement.cell}: the internal net {failure.net} cannot be completed: {failure.blocker}"
 
 
-def finish(placement, contacts, result, size, attempts):
+def finish(placement, contacts, result, size, attempts, steps):
     contact_shapes, npc, licons, fixed, wires, straps, count, length = result
     shapes = list(licons)
     rails = set(placement.rails.values())
@@ -921,7 +948,8 @@ def finish(placement, contacts, result, size, attempts):
     shapes += [("li1", net, box) for net, box in fixed + wires if box not in rails]
     shapes += straps
     labels = port_labels(placement, shapes, size)
-    return Routed(placement.cell, placement.width, placement.height, shapes, labels, contacts, length, count, attempts)
+    return Routed(placement.cell, placement.width, placement.height, shapes, labels, contacts, length, count, attempts,
+                  steps)
 
 
 def port_labels(placement, shapes, size):

@@ -173,6 +173,15 @@ def test_contact_search_holds_at_its_attempt_count_and_fails_one_under(root, rul
         fresh(root, rules, "cells/inv_1.sp")
 
 
+def test_maze_steps_hold_at_their_count_and_fail_one_under(root, rules, monkeypatch):
+    needed = fresh(root, rules, "cells/inv_1.sp").routed.steps
+    monkeypatch.setattr(route, "STEP_LIMIT", needed)
+    assert fresh(root, rules, "cells/inv_1.sp").routed.steps == needed
+    monkeypatch.setattr(route, "STEP_LIMIT", needed - 1)
+    with pytest.raises(route.RouteError, match=f"inv_1: the gate contact search reached its limit of {needed - 1} maze"):
+        fresh(root, rules, "cells/inv_1.sp")
+
+
 def test_output_that_li1_cannot_complete_fails_with_its_net_and_writes_nothing(root, tmp_path, capsys):
     """Finding T3: a port net gets no met1 strap."""
     path = root / "tests" / "cases" / "unroutable" / "crossed_outputs.sp"

@@ -94,7 +94,17 @@ build/verilog/, and a one-page datasheet into build/doc/. The committed copies
 in lib/, verilog/ and doc/datasheets/ are compared with a fresh build by the
 sign-off's rebuilt check, and `make refresh` renews them.
 
-## 5. Cells
+## 5. Case suite
+
+The 30 top-level netlists of tests/cases/ are the synthesiser's case suite,
+written by the project without hints. `make cases` synthesises them with
+tools/synth_cases.py, which prints each case's CPU time and the median and
+maximum, runs signoff/cases.toml through drc, lvs and the planted fault of
+tests/faults/, and prints the score of tools/case_score.py. The suite's gate
+is 27 clean cases of 30. It is not met yet, and signoff/pending lists the
+cases that do not synthesise, each with its reason.
+
+## 6. Cells
 
 The cells built so far follow. The plan's other cells are listed in
 signoff/pending until they are built.
@@ -105,7 +115,7 @@ signoff/pending until they are built.
 | tap_1  | ntap to VPWR, ptap to VGND | 1 site |
 | fill_1 | rails and wells only | 1 site |
 
-## 6. Repository
+## 7. Repository
 
 The folders follow the flow.
 
@@ -121,7 +131,7 @@ The folders follow the flow.
 | block/ | routing tracks of the row |
 | signoff/ | the sign-off configurations of the library and of the cases, the locked limits and the pending list |
 | tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
-| tools/ | the per-cell extraction |
+| tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, and the suite's score |
 | doc/ | the template, the characterisation method, the design review table, the CI budget, and the cells' datasheets in doc/datasheets/ |
 
 The locked limits file signoff/shareddiff.limits.toml is copied from the
