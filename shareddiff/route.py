@@ -106,6 +106,7 @@ def sizes(rules):
         "edge_poly":      half_space(rules.POLY_SPACING, rules),
         "edge_li":        half_space(rules.LI_SPACING, rules),
         "mcon":           to_nm(rules.MCON_SIZE.um),
+        "mcon_space":     to_nm(rules.MCON_SPACING.um),
         "met1":           to_nm(rules.MET1_WIDTH.um),
         "met1_space":     to_nm(rules.MET1_SPACING.um),
         "met1_pad":       to_nm(rules.MCON_SIZE.um) // 2 + to_nm(rules.MET1_ENCLOSE_MCON_ONE.um),
@@ -118,9 +119,9 @@ def layers(placement, size):
     """The routing parameters of li1 and of the met1 straps, whose pads keep m1.2 from the rails."""
     rail = placement.rails[("met1", "VGND")].top + size["met1_space"] + size["met1_pad"]
     return {
-        "li1":  {"width": size["li"], "space": size["li_space"], "edge": size["edge_li"],
+        "li1":  {"width": size["li"], "space": size["li_space"], "edge": size["edge_li"], "grid": size["grid"],
                  "track_x": size["track_x"], "track_y": size["track_y"], "low": 0, "high": placement.height},
-        "met1": {"width": size["met1"], "space": size["met1_space"],
+        "met1": {"width": size["met1"], "space": size["met1_space"], "grid": size["grid"],
                  "edge": size["edge_met1"] + size["met1_pad"] - size["met1"] // 2,
                  "track_x": size["met1_tracks"], "track_y": size["met1_tracks"],
                  "low": rail, "high": placement.height - rail},
@@ -505,6 +506,9 @@ class Grid:
             xs |= {box.left - clear, box.right + clear}
             if box.top - box.bottom > 2 * layer["width"]:
                 ys |= {box.bottom + half, box.top - half}
+        # A centre of a box may fall between grid steps; every line snaps down to the grid.
+        grid = layer["grid"]
+        xs, ys = {x // grid * grid for x in xs}, {y // grid * grid for y in ys}
         margin = half + layer["edge"]
         self.xs = sorted(x for x in xs if margin <= x <= placement.width - margin)
         self.ys = sorted(y for y in ys if layer["low"] < y < layer["high"])
@@ -659,7 +663,9 @@ def strap(metal, grid, net, tree, target, size, lay):
 
     def landings(nodes):
         return {node for node in nodes if node[0] in metal.column and node[1] in metal.row
-                and metal.legal(net, square(*node, pad))}
+                and metal.legal(net, square(*node, pad))
+                and all(cut == square(*node, half) or cut.distance(square(*node, half)) >= size["mcon_space"]
+                        for cut in metal.cuts)}
 
     def reach(nodes):
         found = landings(nodes)
@@ -685,8 +691,12 @@ def strap(metal, grid, net, tree, target, size, lay):
         shapes.append(("met1", net, box))
     for node in (path[0], path[-1]):
         metal.add(net, square(*node, pad))
+        metal.cuts.append(square(*node, half))
         shapes += [("met1", net, square(*node, pad)), ("mcon", net, square(*node, half))]
-    return shapes
+    before = len(metal.fixed)
+    if metal.fill_notches(net):
+        return None
+    return shapes + [("met1", other, box) for other, box in metal.fixed[before:]]
 
 
 def blame(crowded, net, pad_shapes):
@@ -741,6 +751,7 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
             if metal is None:
                 rails = [(other, box) for (kind, other), box in placement.rails.items() if kind == "met1"]
                 metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys), grid.steps)
+                metal.cuts = []
             joined = strap(metal, grid, net, tree, target, size, lay)
             if joined is None:
                 return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress, culprits)

@@ -66,6 +66,18 @@ def test_side_edges_keep_half_of_each_spacing_rule(root, rules, path):
             assert box.left >= half_rule(rules, rule) and box.right <= cell.width - half_rule(rules, rule), (layer, net, box)
 
 
+@pytest.mark.parametrize("path", ["cells/inv_1.sp", "tests/cases/nand3b.sp", "tests/cases/aoi21.sp"])
+def test_every_shape_is_on_the_grid_and_mcons_do_not_merge(root, rules, path):
+    """nand3b's straps once landed between grid steps, and two of its mcons merged past ct.1."""
+    cell = synth(root, rules, path)
+    grid = rules.nm(rules.GRID_UM)
+    for layer, net, box in cell.shapes:
+        assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top)), (layer, net, box)
+    cuts = sorted({box for layer, _, box in cell.shapes if layer == "mcon"}, key=lambda box: (box.left, box.bottom))
+    for index, cut in enumerate(cuts):
+        assert all(not cut.overlaps(other) for other in cuts[index + 1:]), cut
+
+
 def test_li1_rails_are_drawn_once(root, rules):
     cell = synth(root, rules, "cells/inv_1.sp")
     rails = [box for layer, net, box in cell.shapes if layer == "li1" and box in cell.placement.rails.values()]
