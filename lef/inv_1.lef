@@ -15,7 +15,7 @@ MACRO inv_1
     ANTENNAGATEAREA 0.3113 ;
     PORT
       LAYER li1 ;
-        RECT 0.240 1.205 0.410 1.750 ;
+        RECT 0.240 1.210 0.410 1.750 ;
     END
   END A
   PIN VGND

@@ -101,9 +101,9 @@ library ("shareddiff__ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00295437;
-            rise_capacitance : 0.00295491;
-            fall_capacitance : 0.00295383;
+            capacitance : 0.00295329;
+            rise_capacitance : 0.00295379;
+            fall_capacitance : 0.00295278;
             max_transition : 1.5;
         }
         pin ("Y") {
@@ -118,22 +118,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0238948, 0.0315073, 0.0548935, 0.129573, 0.374915", "0.0333674, 0.0406496, 0.064064, 0.139192, 0.384845", "0.0557939, 0.0688556, 0.099182, 0.174077, 0.419984", "0.0897714, 0.114024, 0.173491, 0.293554, 0.545093", "0.151263, 0.190488, 0.291922, 0.519136, 0.951557");
+                    values("0.0238901, 0.0315024, 0.0548889, 0.129569, 0.374912", "0.033365, 0.0406468, 0.0640606, 0.139188, 0.384841", "0.055793, 0.068854, 0.0991794, 0.174074, 0.419981", "0.0897779, 0.114028, 0.173492, 0.293552, 0.545091", "0.151279, 0.190501, 0.291929, 0.519138, 0.951556");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0194096, 0.0294435, 0.0627664, 0.173072, 0.538027", "0.0209001, 0.0296497, 0.0627795, 0.173079, 0.538035", "0.0420871, 0.0510735, 0.073919, 0.173204, 0.538054", "0.0836126, 0.101948, 0.14415, 0.228398, 0.541414", "0.176083, 0.207215, 0.288098, 0.456868, 0.756582");
+                    values("0.0194096, 0.0294432, 0.0627658, 0.173071, 0.538026", "0.0209017, 0.0296511, 0.0627788, 0.173078, 0.538034", "0.0420841, 0.0510714, 0.0739187, 0.173204, 0.538053", "0.0836055, 0.101942, 0.144145, 0.228396, 0.541414", "0.17608, 0.207211, 0.288091, 0.456862, 0.756579");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0181715, 0.0230303, 0.0379537, 0.0857811, 0.243108", "0.0265173, 0.0317373, 0.0469166, 0.0950886, 0.252585", "0.0413175, 0.051456, 0.0759503, 0.128229, 0.285961", "0.0597644, 0.0786614, 0.124504, 0.220396, 0.403966", "0.0675793, 0.101881, 0.186044, 0.36405, 0.707417");
+                    values("0.018198, 0.0230565, 0.0379792, 0.0858064, 0.243133", "0.0265416, 0.0317609, 0.0469407, 0.0951121, 0.252609", "0.0413427, 0.0514812, 0.0759743, 0.128252, 0.285984", "0.059791, 0.0786874, 0.12453, 0.220421, 0.403989", "0.0676081, 0.10191, 0.186071, 0.364076, 0.707442");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.011354, 0.0171423, 0.0364541, 0.100582, 0.312884", "0.0137654, 0.018391, 0.0364618, 0.100594, 0.312891", "0.0290011, 0.0355796, 0.0518959, 0.103825, 0.312909", "0.0622771, 0.0743646, 0.103732, 0.166947, 0.331474", "0.150325, 0.171933, 0.224323, 0.335584, 0.559363");
+                    values("0.0113566, 0.0171452, 0.0364573, 0.100585, 0.312888", "0.0137692, 0.0183914, 0.0364654, 0.100598, 0.312895", "0.0290035, 0.0355807, 0.051896, 0.103828, 0.312913", "0.0622809, 0.0743692, 0.103737, 0.16695, 0.331477", "0.150334, 0.171941, 0.224331, 0.335589, 0.559367");
                 }
             }
             internal_power () {
@@ -141,12 +141,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.00682664, 0.00698804, 0.00717646, 0.00728416, 0.00732494", "0.00657777, 0.00669081, 0.00692122, 0.00715732, 0.00727823", "0.00668107, 0.00667777, 0.00672083, 0.00692491, 0.00715149", "0.00788066, 0.0077359, 0.00747227, 0.00718671, 0.00712154", "0.013315, 0.0128763, 0.0119677, 0.0105706, 0.00898087");
+                    values("0.00682543, 0.00698683, 0.00717539, 0.00728341, 0.00732387", "0.00657745, 0.00669033, 0.00692049, 0.00715658, 0.00727717", "0.00668114, 0.00667777, 0.00672057, 0.00692449, 0.00715043", "0.00788108, 0.00773623, 0.00747233, 0.00718661, 0.00712207", "0.0133158, 0.012877, 0.0119681, 0.0105708, 0.00897981");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("-0.000819439, -0.000688429, -0.000545281, -0.000469791, -0.000443657", "-0.00120145, -0.00104042, -0.000777285, -0.000566718, -0.000475746", "-0.0013806, -0.00131172, -0.00111579, -0.000794562, -0.000567335", "-0.000468328, -0.000637077, -0.000853963, -0.000886366, -0.000685558", "0.00477482, 0.0042097, 0.00299856, 0.00136465, 0.000235583");
+                    values("-0.000819903, -0.000688905, -0.000545836, -0.000470378, -0.000444357", "-0.00120213, -0.00104108, -0.000777886, -0.000567376, -0.00047644", "-0.00138143, -0.00131224, -0.00111644, -0.000795207, -0.000568023", "-0.000469099, -0.000637819, -0.000854629, -0.000887001, -0.000686208", "0.0047739, 0.00420883, 0.00299776, 0.00136396, 0.000234955");
                 }
             }
         }

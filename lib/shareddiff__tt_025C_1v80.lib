@@ -101,9 +101,9 @@ library ("shareddiff__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00299722;
-            rise_capacitance : 0.00299969;
-            fall_capacitance : 0.00299475;
+            capacitance : 0.00299607;
+            rise_capacitance : 0.00299844;
+            fall_capacitance : 0.00299369;
             max_transition : 1.5;
         }
         pin ("Y") {
@@ -118,22 +118,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0187131, 0.0248591, 0.0438143, 0.103816, 0.300182", "0.028134, 0.0340506, 0.0525636, 0.112811, 0.309549", "0.0470144, 0.0583259, 0.0853271, 0.146543, 0.343018", "0.0894918, 0.107093, 0.153118, 0.255569, 0.46446", "0.207787, 0.23462, 0.304998, 0.47242, 0.832865");
+                    values("0.0187103, 0.0248557, 0.0438109, 0.103813, 0.30018", "0.028133, 0.0340499, 0.052562, 0.112809, 0.309547", "0.0470203, 0.0583293, 0.0853277, 0.146542, 0.343016", "0.0895087, 0.107106, 0.153125, 0.255571, 0.464459", "0.207814, 0.234644, 0.305016, 0.472429, 0.832868");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0146761, 0.0227936, 0.0496978, 0.13868, 0.433038", "0.0181632, 0.0245039, 0.0497066, 0.138688, 0.433047", "0.0358489, 0.0447388, 0.0655437, 0.1407, 0.433057", "0.0682823, 0.0831566, 0.122204, 0.204197, 0.444966", "0.16033, 0.180086, 0.237497, 0.382267, 0.674073");
+                    values("0.0146765, 0.0227937, 0.0496975, 0.13868, 0.433038", "0.0181636, 0.0245046, 0.0497062, 0.138688, 0.433047", "0.0358427, 0.0447339, 0.0655412, 0.1407, 0.433056", "0.0682814, 0.0831515, 0.122197, 0.204192, 0.444965", "0.160336, 0.180091, 0.237495, 0.38226, 0.674068");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0128152, 0.016163, 0.0263909, 0.0590061, 0.166171", "0.0180656, 0.0228371, 0.0341368, 0.0669433, 0.174225", "0.0205206, 0.0293422, 0.0507997, 0.0950165, 0.20268", "0.00646381, 0.0217617, 0.0596161, 0.141155, 0.299629", "-0.0800421, -0.0541893, 0.011011, 0.154046, 0.44228");
+                    values("0.0128413, 0.0161893, 0.0264168, 0.0590319, 0.166197", "0.0180922, 0.0228629, 0.0341611, 0.0669677, 0.174249", "0.0205478, 0.0293693, 0.050825, 0.0950407, 0.202704", "0.00649393, 0.0217895, 0.0596425, 0.14118, 0.299653", "-0.0800089, -0.0541583, 0.01104, 0.154073, 0.442306");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.00729774, 0.0112266, 0.0242557, 0.0674563, 0.21048", "0.0119644, 0.0151807, 0.0255743, 0.0674754, 0.210488", "0.0249258, 0.0312217, 0.045257, 0.0783078, 0.210551", "0.0567524, 0.0665832, 0.090811, 0.145151, 0.257853", "0.147356, 0.1633, 0.204693, 0.295771, 0.486037");
+                    values("0.00730278, 0.0112301, 0.0242593, 0.0674599, 0.210483", "0.0119696, 0.015181, 0.0255779, 0.0674793, 0.210492", "0.024921, 0.0312268, 0.0452586, 0.0783114, 0.210554", "0.0567575, 0.0665883, 0.0908179, 0.145154, 0.257855", "0.147368, 0.163309, 0.204698, 0.295776, 0.48604");
                 }
             }
             internal_power () {
@@ -141,12 +141,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.00824585, 0.00847831, 0.00882241, 0.00906391, 0.00916462", "0.00807638, 0.00816316, 0.00841519, 0.00879882, 0.00905583", "0.00877737, 0.00870186, 0.00855323, 0.00858318, 0.00884811", "0.0125252, 0.0121355, 0.0114037, 0.0103651, 0.0094769", "0.0277535, 0.0268244, 0.0247271, 0.0213834, 0.0170101");
+                    values("0.00824448, 0.00847675, 0.00882093, 0.00906261, 0.00916349", "0.0080765, 0.008163, 0.00841462, 0.00879807, 0.00905473", "0.00877844, 0.00870257, 0.00855371, 0.00858296, 0.00884879", "0.0125271, 0.012137, 0.0114047, 0.0103656, 0.00947759", "0.0277561, 0.0268269, 0.024729, 0.0213846, 0.0170108");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("-0.00136454, -0.00118789, -0.000980358, -0.000865166, -0.000822133", "-0.00177097, -0.00160486, -0.00128773, -0.00100302, -0.000869613", "-0.00163301, -0.00164782, -0.00156205, -0.00125393, -0.000981282", "0.00174369, 0.00114846, 7.51368e-05, -0.000748315, -0.000888826", "0.0167963, 0.0155555, 0.0125298, 0.00723928, 0.00260371");
+                    values("-0.00136543, -0.00118863, -0.000981082, -0.000865985, -0.000823017", "-0.00177221, -0.00160595, -0.00128862, -0.00100389, -0.00087049", "-0.00163463, -0.00164908, -0.00156314, -0.00125486, -0.000982188", "0.00174172, 0.00114668, 7.36266e-05, -0.00074944, -0.000889795", "0.0167939, 0.0155532, 0.0125278, 0.0072377, 0.00260256");
                 }
             }
         }

@@ -12,9 +12,9 @@ from .graphs import RAIL_NETS
 RAILS = {"n": "VGND", "p": "VPWR"}
 from .place import Box, half_space, hosts
 
-HEIGHTS_PER_OFFSET  = 4
+HEIGHTS_PER_OFFSET  = 6
 OFFSETS_PER_PAD     = 4
-CANDIDATES_PER_PAD  = 24
+CANDIDATES_PER_PAD  = 32
 ATTEMPT_LIMIT       = 600
 STEP_LIMIT          = 2_000_000
 NEAR_COLUMNS        = 3

@@ -34,7 +34,7 @@ module inv_1 (
 `endif
     inv_1_Y y_function (Y, A);
     specify
-        (A => Y) = (0.085327, 0.050800);
+        (A => Y) = (0.085328, 0.050825);
     endspecify
 endmodule
 `endcelldefine

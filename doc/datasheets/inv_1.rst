@@ -84,7 +84,7 @@ The table gives each arc at three points of the Liberty grid at both corners: th
      - 10 ps, 0.5 fF
      - 18.7 / 12.8
      - 14.7 / 7.3
-     - 8.25 / -1.36
+     - 8.24 / -1.37
    * - tt
      - A to Y
      - 122.5 ps, 5.477 fF
@@ -114,7 +114,7 @@ The table gives each arc at three points of the Liberty grid at both corners: th
      - 1500 ps, 60 fF
      - 951.6 / 707.4
      - 756.6 / 559.4
-     - 8.98 / 0.24
+     - 8.98 / 0.23
 
 5. Leakage
 ----------
