@@ -149,8 +149,8 @@ breaks poly.2, so no li1 wire crosses the gap between two pads. A net that
 joins the N and P sides in li1 crosses at a cell end, and any other
 horizontal run needs a channel beside the band of pads. The search therefore
 runs in modes, as the table below gives, each with its share of the attempts.
-A channel over the diffusion costs the inner licons of the rail stacks that
-it passes.
+A channel over the diffusion costs the inner licons of the stacks that it
+passes, each of which keeps at least one.
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +169,11 @@ it passes.
      - 5/8
    * - 3
      - high
-     - over the N diffusion, VGND stacks stopped 0.40 um short
+     - over the N diffusion, N stacks stopped 0.40 um short
      - 6/8
    * - 4
      - low
-     - under the P diffusion, VPWR stacks stopped 0.40 um short
+     - under the P diffusion, P stacks stopped 0.40 um short
      - 7/8
    * - 5
      - high

@@ -8,8 +8,6 @@ import itertools
 
 from .errors import SynthesisError
 from .graphs import RAIL_NETS
-
-RAILS = {"n": "VGND", "p": "VPWR"}
 from .place import Box, half_space, hosts
 
 HEIGHTS_PER_OFFSET  = 6
@@ -790,7 +788,7 @@ def net_order(placement, netlist):
 def prepare(placement, contacts, size, channels=()):
     """Contact shapes, diffusion stacks and the fixed li1 of the given contacts, or a Failure.
 
-    channels names the sides, n or p, whose rail stacks leave a channel over the diffusion.
+    channels names the sides, n or p, whose stacks leave a channel over the diffusion.
     """
     contact_shapes = [contact_boxes(contact, size) for contact in contacts]
     npc = npc_boxes(contact_shapes, size)
@@ -798,7 +796,7 @@ def prepare(placement, contacts, size, channels=()):
               for box in [shapes["li1"], *shapes["access"]]]
     licons, fixed, lost = [], list(pad_li), 0.0
     for junction in placement.junctions:
-        channel = junction.side in channels and junction.net == RAILS[junction.side]
+        channel = junction.side in channels
         cuts, strap = stack(junction, placement, size, npc, pad_li, channel)
         if cuts is None:
             near = min(pad_li, key=lambda item: item[1].distance(junction.diffusion), default=None)
@@ -912,9 +910,9 @@ def route(placement, netlist, rules):
 
     # No wire crosses the gap between two pads, so horizontal runs need a
     # channel. Pads high leave one over the N stacks and pads low one under
-    # the P stacks; failing both, the rail stacks of a side give up their
-    # inner licons for a channel over the diffusion. Each mode has its share
-    # of the attempts.
+    # the P stacks; failing both, the stacks of a side give up their inner
+    # licons for a channel over the diffusion. Each mode has its share of the
+    # attempts.
     found = None
     for index, (band[0], channels[0], share) in enumerate(MODES):
         budget[0] = ATTEMPT_LIMIT * share // MODE_EIGHTHS if index < len(MODES) - 1 else ATTEMPT_LIMIT
