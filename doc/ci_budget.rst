@@ -9,9 +9,9 @@ CI budget
 ------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at
-commit b8b6642, pinned to two cores with ``taskset -c 0,1`` and started with an
+commit 6c8bbf1, pinned to two cores with ``taskset -c 0,1`` and started with an
 empty HOME, on 2026-12-20. Each stage printed its own line through GNU time.
-The run took 190 s of wall time and 246 s of CPU time in all, against a
+The run took 701 s of wall time and 953 s of CPU time in all, against a
 budget of 60 minutes on two cores.
 
 2. Stages
@@ -34,40 +34,40 @@ ngspice transients for the target rows and for the logic and arcs checks.
      - wall s
    * - set-up (venv and packages)
      - 3, with the unit tests
-     - 23.3
-     - 25.2
+     - 20.9
+     - 22.0
    * - unit tests
      -
-     - 32.0
-     - 33.2
+     - 38.1
+     - 38.2
    * - rule probes
      - 3
-     - 13.7
-     - 14.6
+     - 12.0
+     - 12.6
    * - synthesis of three cells
      - 2, with the next two
-     - 3.2
-     - 3.2
+     - 2.8
+     - 2.4
    * - abstract of three cells
      -
-     - 3.0
-     - 2.8
+     - 2.9
+     - 2.5
    * - extraction, a cell at a time
      -
-     - 9.9
-     - 11.0
+     - 8.8
+     - 8.9
    * - characterisation, two corners
      - 40
-     - 14.7
-     - 8.1
+     - 13.8
+     - 7.6
    * - views (Verilog and datasheets)
      -
      - 1.0
-     - 0.9
+     - 0.8
    * - characterisation tests
      -
-     - 11.7
-     - 12.4
+     - 11.3
+     - 11.5
    * - study benches
      - 6
      - not built
@@ -78,19 +78,27 @@ ngspice transients for the target rows and for the logic and arcs checks.
      -
    * - signoff run
      - 30
-     - 42.1
-     - 24.9
-   * - case suite, four cases (synthesis, abstract, drc and lvs)
-     - 10
-     - 47.8
-     - 45.2
+     - 37.5
+     - 20.9
+   * - case suite, synthesis of 30 cases
+     - 10, with the next line
+     - 753.0
+     - 532.1
+   * - case suite, drc, lvs and the planted fault
+     -
+     - 52.6
+     - 31.6
 
 3. Reading
 ----------
 
-Every stage built so far lies well inside its line. Characterisation of
-inv_1 takes 7 s of ngspice CPU a corner, because the model section is written
-into the deck and every transient of the cell runs in one process. The unit
-tests grew to 32 s with the contact search, which synthesises the cases
-several times. The signoff run is the largest stage, with abutment, arcs,
-logic and drc the longest of its checks.
+The case suite outgrows its line of 10 CPU minutes. Its synthesis took 753 s
+of CPU time, and its drc, lvs and fault check 53 s more, against 600 s. One
+case, fa_mirror, spent 376 s of it before the contact search stopped at its
+limit of 600 attempts. The 21 cases that draw took 4.4 s at the median. The
+whole run stays well inside its budget of 60 minutes on two cores, at 12
+minutes of wall time. The plan's line is kept while the router's cost for
+cells it cannot route is reduced. Every other stage lies inside its line.
+Characterisation of inv_1 takes 7 s of ngspice CPU a corner, because the
+model section is written into the deck and every transient of the cell runs
+in one process.

@@ -189,7 +189,10 @@ place, then the nearest to the mode's band, then the least offset. They are
 routed in that order until one lets every net complete. Where a later pad
 finds no place, the search steps back to the pad whose shape stood in the
 way, or to the one before where no pad is to blame. It stops after 600
-attempts in all and names the net that could not be completed.
+routing attempts, 2,000,000 maze steps (queue steps and spacing checks) or
+10,000 candidate contacts, whichever comes first, and names the net that
+could not be completed. The cells of the case suite that draw need at most
+414 attempts, 670,700 steps and 2,310 candidates.
 
 inv_1 puts its contact at x = 0.325 um, 0.155 um left of its gate, so that the
 output strap at x = 0.695 um crosses the gap beside it (design review finding

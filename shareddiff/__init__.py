@@ -114,7 +114,8 @@ class Cell:
                                                    f"({contact.x / 1000:g}, {contact.y / 1000:g}) um"
                                                    for contact in self.routed.contacts),
                       f"li1 length  {self.routed.wire_length / 1000:g} um",
-                      f"search      {self.routed.attempts} routing attempts, {self.routed.steps} maze steps"]
+                      f"search      {self.routed.attempts} routing attempts, {self.routed.steps} maze steps, "
+                      f"{self.routed.candidates} candidate contacts"]
         lines.append(f"met1 straps {self.met1_straps}")
         return "\n".join(lines) + "\n"
 

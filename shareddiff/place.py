@@ -194,7 +194,7 @@ def hosts(pad, placement):
     """The pad placed in each of the columns that it serves."""
     return [dataclasses.replace(pad, column=column, x=placement.gates[column], line_left=line.left, line_right=line.right)
             for column in pad.columns
-            for line in [max((line for index, _, line in placement.poly if index == column),
+            for line in [max((line for index, net, line in placement.poly if index == column and net == pad.net),
                              key=lambda line: line.right - line.left)]]
 
 

@@ -16,6 +16,7 @@ CANDIDATES_PER_PAD  = 32
 ATTEMPT_LIMIT       = 600
 STEP_LIMIT          = 2_000_000
 NEAR_COLUMNS        = 3
+CANDIDATE_LIMIT     = 10_000
 HEIGHT_STEPS_APART  = 4
 # Search modes: the band of the pads, the sides whose rail stacks leave a
 # channel, and the eighths of ATTEMPT_LIMIT that the search may have used by
@@ -35,7 +36,11 @@ class RouteError(SynthesisError):
 
 
 class StepLimit(Exception):
-    """The maze steps of one contact search passed STEP_LIMIT."""
+    """The maze steps of one contact search, queue steps and spacing checks, passed STEP_LIMIT."""
+
+
+class CandidateLimit(Exception):
+    """The candidate contacts weighed by one contact search passed CANDIDATE_LIMIT."""
 
 
 @dataclasses.dataclass
@@ -50,6 +55,7 @@ class Routed:
     met1_straps: int
     attempts: int
     steps: int
+    candidates: int
 
 
 @dataclasses.dataclass(frozen=True)
@@ -527,6 +533,9 @@ class Grid:
 
     def crowding(self, net, box):
         """The first shape of another net closer than the layer's spacing to box, or None."""
+        self.steps[0] += 1
+        if self.steps[0] > STEP_LIMIT:
+            raise StepLimit()
         space = self.layer["space"]
         for cell in self.cells(box, space):
             for other, shape in self.buckets.get(cell, ()):
@@ -785,6 +794,16 @@ def net_order(placement, netlist):
     return sorted(nets - RAIL_NETS, key=critical)
 
 
+def near_pairs(shapes, space):
+    """Pairs of (net, Box) whose boxes come within space of each other in x, found by a sweep from the left."""
+    ordered = sorted(shapes, key=lambda item: item[1].left)
+    for index, (net, box) in enumerate(ordered):
+        for other in ordered[index + 1:]:
+            if other[1].left >= box.right + space:
+                break
+            yield (net, box), other
+
+
 def prepare(placement, contacts, size, channels=()):
     """Contact shapes, diffusion stacks and the fixed li1 of the given contacts, or a Failure.
 
@@ -806,7 +825,7 @@ def prepare(placement, contacts, size, channels=()):
         fixed.append((junction.net, strap))
         lost += 1 - len(cuts) / len(stack(junction, placement, size, [], [])[0])
     fixed += [(net, box) for (layer, net), box in placement.rails.items() if layer == "li1"]
-    for (net_a, box_a), (net_b, box_b) in itertools.combinations(fixed, 2):
+    for (net_a, box_a), (net_b, box_b) in near_pairs(fixed, size["li_space"]):
         gap = box_a.distance(box_b)
         if gap < size["li_space"] and (net_a != net_b or gap > 0):
             pads = {box: net for net, box in pad_li}
@@ -833,7 +852,7 @@ def route(placement, netlist, rules):
         if not options[pad]:
             raise RouteError(f"{placement.cell}: the gate contact of {pad.net} in column {pad.column} has no legal place; "
                              f"every one breaks {fault}")
-    attempts, deepest, band, budget, channels, steps = [0], [None], ["high"], [ATTEMPT_LIMIT], [()], [0]
+    attempts, deepest, band, budget, channels, steps, weighed = [0], [None], ["high"], [ATTEMPT_LIMIT], [()], [0], [0]
     gap_low = min((box.top for _, box in placement.diffusion["n"]), default=0)
     gap_high = max((box.bottom for _, box in placement.diffusion["p"]), default=placement.height)
 
@@ -880,6 +899,11 @@ def route(placement, netlist, rules):
                 note(Failure(pad.net, contacts_clash([clash, contact], size), -1), len(placed))
                 conflicts = merge(conflicts, frozenset({clash.pad.net}))
                 continue
+            weighed[0] += 1
+            if weighed[0] > CANDIDATE_LIMIT:
+                raise CandidateLimit(f"{placement.cell}: the gate contact search reached its limit of {CANDIDATE_LIMIT} "
+                                 f"candidate contacts in {attempts[0]} attempts; "
+                                 + fail_text(placement, deepest[0], pins).split(": ", 1)[1])
             prepared = prepare(placement, placed + [contact], size, channels[0])
             if isinstance(prepared, Failure):
                 note(prepared, len(placed) + 1)
@@ -922,6 +946,8 @@ def route(placement, netlist, rules):
             raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {STEP_LIMIT} maze steps "
                              f"in {attempts[0]} attempts; "
                              + fail_text(placement, deepest[0], pins).split(": ", 1)[1]) from None
+        except CandidateLimit as error:
+            raise RouteError(str(error)) from None
         except RouteError:
             if index == len(MODES) - 1:
                 raise
@@ -929,7 +955,7 @@ def route(placement, netlist, rules):
             break
     if not isinstance(found, tuple):
         raise RouteError(fail_text(placement, deepest[0], pins))
-    return finish(placement, *found, size, attempts[0], steps[0])
+    return finish(placement, *found, size, attempts[0], steps[0], weighed[0])
 
 
 def fail_text(placement, failure, pins):
@@ -939,7 +965,7 @@ def fail_text(placement, failure, pins):
     return f"{placement.cell}: the internal net {failure.net} cannot be completed: {failure.blocker}"
 
 
-def finish(placement, contacts, result, size, attempts, steps):
+def finish(placement, contacts, result, size, attempts, steps, weighed):
     contact_shapes, npc, licons, fixed, wires, straps, count, length = result
     shapes = list(licons)
     rails = set(placement.rails.values())
@@ -958,7 +984,7 @@ def finish(placement, contacts, result, size, attempts, steps):
     shapes += straps
     labels = port_labels(placement, shapes, size)
     return Routed(placement.cell, placement.width, placement.height, shapes, labels, contacts, length, count, attempts,
-                  steps)
+                  steps, weighed)
 
 
 def port_labels(placement, shapes, size):

@@ -194,6 +194,16 @@ def test_maze_steps_hold_at_their_count_and_fail_one_under(root, rules, monkeypa
         fresh(root, rules, "cells/inv_1.sp")
 
 
+def test_candidate_contacts_hold_at_their_count_and_fail_one_under(root, rules, monkeypatch):
+    monkeypatch.setattr(route, "MODES", route.MODES[:1])
+    needed = fresh(root, rules, "cells/inv_1.sp").routed.candidates
+    monkeypatch.setattr(route, "CANDIDATE_LIMIT", needed)
+    assert fresh(root, rules, "cells/inv_1.sp").routed.candidates == needed
+    monkeypatch.setattr(route, "CANDIDATE_LIMIT", needed - 1)
+    with pytest.raises(route.RouteError, match=f"inv_1: the gate contact search reached its limit of {needed - 1} cand"):
+        fresh(root, rules, "cells/inv_1.sp")
+
+
 def test_output_that_li1_cannot_complete_fails_with_its_net_and_writes_nothing(root, tmp_path, capsys):
     """Finding T3: a port net gets no met1 strap."""
     path = root / "tests" / "cases" / "unroutable" / "crossed_outputs.sp"
