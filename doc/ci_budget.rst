@@ -97,8 +97,9 @@ of CPU time, and its drc, lvs and fault check 53 s more, against 600 s. One
 case, fa_mirror, spent 376 s of it before the contact search stopped at its
 limit of 600 attempts. The 21 cases that draw took 4.4 s at the median. The
 whole run stays well inside its budget of 60 minutes on two cores, at 12
-minutes of wall time. The plan's line is kept while the router's cost for
-cells it cannot route is reduced. Every other stage lies inside its line.
+minutes of wall time. The stage is reported here, as the plan
+asks of a stage that outgrows its line. Every other stage lies inside its
+line.
 Characterisation of inv_1 takes 7 s of ngspice CPU a corner, because the
 model section is written into the deck and every transient of the cell runs
 in one process.
