@@ -174,33 +174,17 @@ def test_contact_search_gives_up_the_smaller_share_of_a_stack_in_either_order(ro
     assert counts["VGND"] == 2 and counts["VPWR"] == 3
 
 
-def test_contact_search_holds_at_its_attempt_count_and_fails_one_under(root, rules, monkeypatch):
-    """With one mode, whose share is the whole limit."""
+@pytest.mark.parametrize("figure,limit,words", [("attempts", "ATTEMPT_LIMIT", "attempts"),
+                                                ("steps", "STEP_LIMIT", "maze steps"),
+                                                ("candidates", "CANDIDATE_LIMIT", "candidate contacts")])
+def test_contact_search_holds_at_each_count_and_fails_one_under(root, rules, monkeypatch, figure, limit, words):
+    """With one mode, whose share is the whole attempt limit."""
     monkeypatch.setattr(route, "MODES", route.MODES[:1])
-    needed = fresh(root, rules, "cells/inv_1.sp").routed.attempts
-    monkeypatch.setattr(route, "ATTEMPT_LIMIT", needed)
-    assert fresh(root, rules, "cells/inv_1.sp").routed.attempts == needed
-    monkeypatch.setattr(route, "ATTEMPT_LIMIT", needed - 1)
-    with pytest.raises(route.RouteError, match="inv_1: the gate contact search reached its limit"):
-        fresh(root, rules, "cells/inv_1.sp")
-
-
-def test_maze_steps_hold_at_their_count_and_fail_one_under(root, rules, monkeypatch):
-    needed = fresh(root, rules, "cells/inv_1.sp").routed.steps
-    monkeypatch.setattr(route, "STEP_LIMIT", needed)
-    assert fresh(root, rules, "cells/inv_1.sp").routed.steps == needed
-    monkeypatch.setattr(route, "STEP_LIMIT", needed - 1)
-    with pytest.raises(route.RouteError, match=f"inv_1: the gate contact search reached its limit of {needed - 1} maze"):
-        fresh(root, rules, "cells/inv_1.sp")
-
-
-def test_candidate_contacts_hold_at_their_count_and_fail_one_under(root, rules, monkeypatch):
-    monkeypatch.setattr(route, "MODES", route.MODES[:1])
-    needed = fresh(root, rules, "cells/inv_1.sp").routed.candidates
-    monkeypatch.setattr(route, "CANDIDATE_LIMIT", needed)
-    assert fresh(root, rules, "cells/inv_1.sp").routed.candidates == needed
-    monkeypatch.setattr(route, "CANDIDATE_LIMIT", needed - 1)
-    with pytest.raises(route.RouteError, match=f"inv_1: the gate contact search reached its limit of {needed - 1} cand"):
+    needed = getattr(fresh(root, rules, "cells/inv_1.sp").routed, figure)
+    monkeypatch.setattr(route, limit, needed)
+    assert getattr(fresh(root, rules, "cells/inv_1.sp").routed, figure) == needed
+    monkeypatch.setattr(route, limit, needed - 1)
+    with pytest.raises(route.RouteError, match=f"inv_1: the gate contact search reached its limit of {needed - 1} {words}"):
         fresh(root, rules, "cells/inv_1.sp")
 
 
