@@ -75,8 +75,7 @@ def synthesise(arguments):
 
 def main(argv=None):
     arguments = arguments_of(argv)
-    subject = {"synth": getattr(arguments, "netlist", None), "abstract": getattr(arguments, "gds", None)}.get(
-        arguments.command) or getattr(arguments, "config", None)
+    subject = getattr(arguments, "netlist", None) or getattr(arguments, "gds", None) or arguments.config
     try:
         if arguments.command == "synth":
             synthesise(arguments)

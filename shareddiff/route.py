@@ -837,10 +837,12 @@ def prepare(placement, contacts, size, channels=()):
 def route(placement, netlist, rules):
     """Gate contacts placed net by net, in the order of net_order, each pad trying its own positions.
 
-    The search goes depth first over the pads. Each pad's legal contacts are
-    ranked by what they cost without routing, and routed in that order until
-    one lets every net complete; where a later pad finds none, the search steps
-    back to an earlier one, within ATTEMPT_LIMIT routing attempts.
+    The search runs in the MODES in turn and goes depth first over the pads.
+    Each pad's legal contacts are ranked by what they cost without routing,
+    and routed in that order until one lets every net complete; where a later
+    pad finds none, the search steps back to the pad to blame. It stops at
+    ATTEMPT_LIMIT routing attempts, STEP_LIMIT maze steps or CANDIDATE_LIMIT
+    candidate contacts.
     """
     size = sizes(rules)
     pins = set(placement.ports) - RAIL_NETS
