@@ -95,13 +95,11 @@ block:
 # ------------------------------------------------------------------------------
 
 # The cases are no library cells, so only drc and lvs judge them, with the
-# planted faults. case_score prints the suite's score; its gate of 27 clean
-# cases is not met yet, which signoff/pending lists as suite:thirty_cases, so
-# its status does not stop the run.
+# planted faults. case_score fails the run below 27 clean cases.
 cases: build/gds/tap_1.gds build/lef/tap_1.lef | build
 	$(call STAGE,case synthesis) $(PYTHON) tools/synth_cases.py build/cases $(CASES)
 	$(call STAGE,case suite) signoff run signoff/cases.toml --only drc,lvs,faults
-	-$(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases --least 27
+	$(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases --least 27
 
 check: | build
 	rm -f build/stages.txt

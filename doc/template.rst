@@ -86,8 +86,19 @@ between two short gates lie on the site centres, which are the li1 x tracks.
 A cell of n short gate columns is n + 1 sites wide. A run of diffusion ends in
 a contact 0.215 um from its gate, the least distance that licon.11 allows,
 which leaves the diffusion 0.14 um from the side edge, just over half of
-difftap.3. A diffusion break and a split column each cost one site more. A
+difftap.3. A diffusion break and a split column each cost one site more, and
+so does a spare site where the least width does not route (section 4). A
 shared junction that joins only two fingers of a series stack gets no contact.
+
+The order of the columns is the cheapest that the order search finds. Among
+rows of the same cost it takes the one with the fewest tangles, trying the
+stages in every order and each way round while that makes at most 4,096 rows.
+A tangle is a pair of gate nets whose column spans overlap without one holding
+the other, or a port net joining the N and P diffusions whose contacts all lie
+inside the span of a port's gate pads. No li1 wire passes between two pads
+(section 4), so each tangle asks for a horizontal run past a pad that another
+row would not need. xor2 and xnor2 of the case suite take the inverter of B
+first for this reason.
 
 Each column stands at the least distance that the rules allow from the one
 before it, rounded up to the next site edge for a short gate and to the next
@@ -193,6 +204,19 @@ routing attempts, 2,000,000 maze steps (queue steps and spacing checks) or
 10,000 candidate contacts, whichever comes first, and names the net that
 could not be completed. The cells of the case suite that draw need at most
 414 attempts, 670,700 steps and 2,310 candidates.
+
+Where the search fails at the least width, the cell is placed again with a
+spare site. The four boundaries nearest the shape or pad named by the failure
+take one spare site each in turn, nearest first, and then the nearest takes
+one together with each of the other three. The boundaries are the two cell ends and the middle between each two
+neighbouring columns. A spare site between two columns keeps their diffusion
+whole and puts the shared contact in the middle, 0.48 um from each gate. Each
+pad beside it can then move 0.155 um away from its gate, as inv_1's does, so
+that a drain strap crosses the gap on the pad's other side, and a pin finds
+room for its track points. Each search with spare sites has a quarter of the
+limits above. The synthesis report gives the number of spare sites, where
+they stand and how many placements before them did not route. Its search
+figures are those of the search that drew the cell.
 
 inv_1 puts its contact at x = 0.325 um, 0.155 um left of its gate, so that the
 output strap at x = 0.695 um crosses the gap beside it (design review finding

@@ -14,6 +14,10 @@ from .route import RouteError
 
 __version__ = "0.1.0"
 
+# Spare sites: boundaries tried, and each search's share of the limits
+SPARE_PLACES = 4
+SPARE_SHARE  = 0.25
+
 # Every name that the package reads from a rule table.
 RULE_NAMES = (
     "CELL_HEIGHT", "DEVICES", "DEVICE_MIN_WIDTH", "DIFF_ENCLOSE_LICON", "DIFF_ENCLOSE_LICON_ONE",
@@ -72,7 +76,7 @@ class Cell:
     def __init__(self, source, rules):
         self.rules = rules
         self.netlist = source
-        self.fingers, self.order, self.placement, self.routed = [], None, None, None
+        self.fingers, self.order, self.placement, self.routed, self.unrouted = [], None, None, None, 0
         if source.template == "tap":
             self.width, self.shapes, self.labels = gds.tap_shapes(rules)
         elif source.template == "fill":
@@ -80,8 +84,7 @@ class Cell:
         else:
             self.fingers = fold.fold(source, rules)
             self.order = order.order(source, self.fingers)
-            self.placement = place.place(source, self.fingers, self.order, rules)
-            self.routed = route.route(self.placement, source, rules)
+            self.placement, self.routed, self.unrouted = lay_out(source, self.fingers, self.order, rules)
             self.width = self.placement.width
             self.shapes, self.labels = gds.logic_shapes(self.placement, self.routed, rules)
 
@@ -115,9 +118,19 @@ class Cell:
                                                    for contact in self.routed.contacts),
                       f"li1 length  {self.routed.wire_length / 1000:g} um",
                       f"search      {self.routed.attempts} routing attempts, {self.routed.steps} maze steps, "
-                      f"{self.routed.candidates} candidate contacts"]
+                      f"{self.routed.candidates} candidate contacts",
+                      f"spare sites {self.spare_text()}"]
         lines.append(f"met1 straps {self.met1_straps}")
         return "\n".join(lines) + "\n"
+
+    def spare_text(self):
+        spare, last = self.placement.spare, len(self.order.columns)
+        where = lambda boundary: ("at the left end" if boundary == 0 else "at the right end" if boundary == last
+                                  else f"between columns {boundary - 1} and {boundary}")
+        text = ", ".join([str(len(spare)), *map(where, spare)])
+        if self.unrouted:
+            text += f"; {self.unrouted} placement{'s' * (self.unrouted > 1)} before it did not route"
+        return text
 
     def gds_cell(self):
         return gds.build_cell(self.name, self.shapes, self.labels, self.rules)
@@ -131,6 +144,36 @@ class Cell:
             Path(path).write_bytes(self.gds_bytes())
         except OSError as error:
             raise OutputError(f"{path}: cannot be written ({error.strerror})") from None
+
+
+def lay_out(source, fingers, cell_order, rules):
+    """Placement and routing at the least width, or with spare sites where that does not route.
+
+    The SPARE_PLACES boundaries nearest the shape or pad that stopped the
+    first routing take one spare site each in turn, nearest first, and then
+    the nearest takes one together with each of the others. Each routing
+    with spare sites has SPARE_SHARE of the search's limits. Returns the
+    placement, its routing and the number of placements that did not route.
+    """
+    placement = place.place(source, fingers, cell_order, rules)
+    try:
+        return placement, route.route(placement, source, rules), 0
+    except RouteError as error:
+        first = error
+    if first.where is None:
+        raise first
+    boundaries = placement.boundaries()
+    nearest = sorted(range(len(boundaries)), key=lambda index: (abs(boundaries[index] - first.where), index))
+    tried = nearest[:SPARE_PLACES]
+    spares = [(boundary,) for boundary in tried] + [tuple(sorted((tried[0], other))) for other in tried[1:]]
+    for failed, spare in enumerate(spares, 1):
+        spread = place.place(source, fingers, cell_order, rules, spare)
+        try:
+            return spread, route.route(spread, source, rules, SPARE_SHARE), failed
+        except RouteError:
+            continue
+    places = ", ".join(f"{boundaries[index] / 1000:g}" for index in tried)
+    raise RouteError(f"{first}; nor does it route with one or two spare sites at x = {places} um") from None
 
 
 def synth(netlist_path, rules_path):

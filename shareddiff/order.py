@@ -3,12 +3,14 @@
 # ==============================================================================
 
 import dataclasses
+import itertools
 import math
 
 from . import graphs
 from .errors import SynthesisError
 
 STATE_LIMIT = 200_000
+TANGLE_LIMIT = 4096       # rows tried in search of fewer tangles
 
 # Weights of the cost terms, lowest total wins. Lengths count half columns,
 # 0.24 um from a gate to the contact column beside it.
@@ -128,6 +130,75 @@ def renumbered(columns):
         fingers.sort(key=lambda finger: finger.index, reverse=True)
     swap = lambda placed: placed and Placed(spare[placed.finger.device].pop(), placed.left, placed.right)
     return [Column(swap(column.p), swap(column.n), column.break_p, column.break_n) for column in columns]
+
+
+def interleaved(columns):
+    """The pairs of gate nets whose column spans overlap without one holding the other.
+
+    Each net of such a pair has a pad inside the other's span, so both need a
+    horizontal li1 run past the other's pad.
+    """
+    spans = {}
+    for index, column in enumerate(columns):
+        for placed in (column.p, column.n):
+            if placed:
+                low, high = spans.get(placed.finger.gate, (index, index))
+                spans[placed.finger.gate] = (min(low, index), max(high, index))
+    ordered = sorted(spans.values())
+    return sum(1 for (low, high), (other_low, other_high) in itertools.combinations(ordered, 2)
+               if low < other_low < high < other_high)
+
+
+def enclosed(columns, ports):
+    """The port nets that join P and N diffusion with every contact inside the span of a port's gate pads.
+
+    Such a net must cross between the N and P rows within that span, where
+    its li1 cuts the port's own run from pad to pad.
+    """
+    spans, ends = {}, {}
+    for index, column in enumerate(columns):
+        for side, placed in (("p", column.p), ("n", column.n)):
+            if placed:
+                low, high = spans.get(placed.finger.gate, (2 * index + 1, 2 * index + 1))
+                spans[placed.finger.gate] = (min(low, 2 * index + 1), max(high, 2 * index + 1))
+                for net, position in ((placed.left, 2 * index), (placed.right, 2 * index + 2)):
+                    ends.setdefault(net, {}).setdefault(side, []).append(position)
+    count = 0
+    for net, sides in ends.items():
+        if net not in ports or net in graphs.RAIL_NETS or len(sides) < 2:
+            continue
+        first, last = min(min(found) for found in sides.values()), max(max(found) for found in sides.values())
+        count += sum(1 for gate, (low, high) in spans.items() if gate in ports and low < first and last < high)
+    return count
+
+
+def untangled(stages, facts, ports=()):
+    """The row of the stages with the fewest tangles among those of the same cost.
+
+    A tangle is a pair of interleaved gate nets or an enclosed crossing. The
+    stages are tried in every order and each way round where that makes at
+    most TANGLE_LIMIT rows, else each way round in their own order, else the
+    row is left as it is.
+    """
+    count = len(stages)
+    joined = lambda sequence, turns: restitch([column for index, turn in zip(sequence, turns)
+                                               for column in (mirror(stages[index]) if turn else stages[index])],
+                                              (None, None))[0]
+    tangles = lambda columns: interleaved(columns) + enclosed(columns, ports)
+    best = joined(range(count), [False] * count)
+    if math.factorial(count) * 2 ** count <= TANGLE_LIMIT:
+        sequences = itertools.permutations(range(count))
+    elif 2 ** count <= TANGLE_LIMIT:
+        sequences = [tuple(range(count))]
+    else:
+        return best
+    cost, tangle = evaluate(best, facts), tangles(best)
+    for sequence in sequences:
+        for turns in itertools.product((False, True), repeat=count):
+            columns = joined(sequence, turns)
+            if tangle and evaluate(columns, facts) == cost and tangles(columns) < tangle:
+                best, tangle = columns, tangles(columns)
+    return best
 
 
 def reading(columns):
@@ -778,7 +849,7 @@ def order(netlist, fingers):
     while best[placed][end][1] is not None:
         placed, end, stage, choice = best[placed][end][1]
         chosen.append(found[stage][choice])
-    columns = restitch([column for arrangement in reversed(chosen) for column in arrangement.columns], (None, None))[0]
+    columns = untangled([arrangement.columns for arrangement in reversed(chosen)], facts, set(netlist.ports))
 
     # A row and its mirror image cost the same. The one whose gates read
     # first in name order is taken, and then the one with rails on the left.

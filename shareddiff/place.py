@@ -71,6 +71,12 @@ class Placement:
     pads: list
     ports: list
     rails: dict
+    spare: tuple = ()
+
+    def boundaries(self):
+        """The x of each place where a spare site can go: the left end, between each two columns, the right end."""
+        middles = [(left + right) // 2 for left, right in zip(self.gates, self.gates[1:])]
+        return [0, *middles, self.width]
 
 
 def template(rules):
@@ -136,7 +142,7 @@ def column_halves(column, frame):
     return halves(max(lengths), frame["grid"])
 
 
-def gate_positions(columns, frame):
+def gate_positions(columns, frame, spare=()):
     """Each column's gate centre: short gates on the site edges, long ones on a site edge or centre.
 
     A shared contact needs licon.11 on both sides, a diffusion end needs its
@@ -163,6 +169,7 @@ def gate_positions(columns, frame):
             least = max(least, gates[-1] + site)
             if column.split:
                 least += site
+        least += site * spare.count(index)
         step = site if left_half + right_half <= frame["short"] else site // 2
         x = -(-least // step) * step
         gates.append(x)
@@ -202,14 +209,18 @@ def hosts(pad, placement):
 # Placement
 # ------------------------------------------------------------------------------
 
-def place(netlist, fingers, order, rules):
+def place(netlist, fingers, order, rules, spare=()):
+    """Columns, diffusion, poly and gate pads; spare holds a boundary index for each spare site.
+
+    Boundary k lies before column k, and the number of columns is the right end.
+    """
     frame = template(rules)
     half_contact = frame["licon"] // 2
     half_diff = half_contact + frame["enclosure"]
     reach = frame["gate_gap"] + half_contact
     uses = terminals(fingers)
     columns = order.columns
-    gates = gate_positions(columns, frame)
+    gates = gate_positions(columns, frame, spare)
     extents = [column_halves(column, frame) for column in columns]
 
     def external(net, pair):
@@ -286,6 +297,6 @@ def place(netlist, fingers, order, rules):
             pads.append(GatePad(index, gate, column.p.finger.gate, "p", left_edge, right_edge))
 
     right_edge = max(box.right for boxes in diffusion.values() for _, box in boxes) + frame["edge"]
-    width = -(-right_edge // frame["site"]) * frame["site"]
+    width = -(-right_edge // frame["site"]) * frame["site"] + frame["site"] * spare.count(len(columns))
     return Placement(netlist.name, width, frame["height"], gates, diffusion, junctions, poly, joined(pads, columns),
-                     list(netlist.ports), rail_boxes(width, rules))
+                     list(netlist.ports), rail_boxes(width, rules), tuple(spare))

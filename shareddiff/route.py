@@ -32,11 +32,15 @@ MODE_EIGHTHS = 8
 
 
 class RouteError(SynthesisError):
-    pass
+    """A routing failure; where is the x in nm of the shape or pad that it names, or None."""
+
+    def __init__(self, message, where=None):
+        super().__init__(message)
+        self.where = where
 
 
 class StepLimit(Exception):
-    """The maze steps of one contact search, queue steps and spacing checks, passed STEP_LIMIT."""
+    """The maze steps of one contact search, queue steps and spacing checks, passed their limit."""
 
 
 class CandidateLimit(Exception):
@@ -80,6 +84,7 @@ class Failure:
     blocker: str
     progress: int
     culprits: frozenset = None
+    where: int = None
 
 
 def sizes(rules):
@@ -410,9 +415,12 @@ def host_options(placement, pad, pins, size):
     return found, None
 
 
-def contacts_clash(contacts, size):
-    """The first pair of contacts that break poly.2, li.3 or a split column's order, as text, or None."""
-    boxes = [contact_boxes(contact, size) for contact in contacts]
+def contacts_clash(contacts, size, shapes=None):
+    """The first pair of contacts that break poly.2, li.3 or a split column's order, as text, or None.
+
+    shapes, where given, returns a contact's boxes in place of contact_boxes.
+    """
+    boxes = [shapes(contact) if shapes else contact_boxes(contact, size) for contact in contacts]
     for (a, box_a), (b, box_b) in itertools.combinations(enumerate(boxes), 2):
         pad_a, pad_b = contacts[a].pad, contacts[b].pad
         same_column = pad_a.column == pad_b.column
@@ -494,7 +502,8 @@ class Grid:
     BUCKET = 400
 
     def __init__(self, placement, fixed, layer, extra=((), ()), steps=None):
-        self.placement, self.layer, self.steps = placement, layer, steps if steps is not None else [0]
+        # steps holds the count and its limit, shared by every grid of one search
+        self.placement, self.layer, self.steps = placement, layer, steps if steps is not None else [0, STEP_LIMIT]
         self.fixed, self.buckets = [], {}
         for net, box in fixed:
             self.add(net, box)
@@ -534,7 +543,7 @@ class Grid:
     def crowding(self, net, box):
         """The first shape of another net closer than the layer's spacing to box, or None."""
         self.steps[0] += 1
-        if self.steps[0] > STEP_LIMIT:
+        if self.steps[0] > self.steps[1]:
             raise StepLimit()
         space = self.layer["space"]
         for cell in self.cells(box, space):
@@ -609,7 +618,7 @@ class Grid:
         while queue:
             _, _, cost, node, heading = heapq.heappop(queue)
             self.steps[0] += 1
-            if self.steps[0] > STEP_LIMIT:
+            if self.steps[0] > self.steps[1]:
                 raise StepLimit()
             if node in targets:
                 path = [node]
@@ -707,11 +716,11 @@ def strap(metal, grid, net, tree, target, size, lay):
 
 
 def blame(crowded, net, pad_shapes):
-    """The description of a blocking shape, and the nets to blame: its contact's and the net's own."""
+    """The description of a blocking shape, the nets to blame (its contact's and the net's own) and its x."""
     if crowded is None:
-        return "no path on the grid", None
+        return "no path on the grid", None, None
     other = pad_shapes.get(crowded[1])
-    return describe(*crowded), (frozenset({other, net}) if other else None)
+    return describe(*crowded), (frozenset({other, net}) if other else None), crowded[1].center[0]
 
 
 def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
@@ -752,16 +761,16 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
                 lay(net, path)
                 tree |= set(path) | target
                 continue
-            blocked, culprits = blame(grid.blocker(net, tree, target), net, pad_shapes or {})
+            blocked, culprits, where = blame(grid.blocker(net, tree, target), net, pad_shapes or {})
             if net in pins:
-                return Failure(net, blocked, progress, culprits)
+                return Failure(net, blocked, progress, culprits, where)
             if metal is None:
                 rails = [(other, box) for (kind, other), box in placement.rails.items() if kind == "met1"]
                 metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys), grid.steps)
                 metal.cuts = []
             joined = strap(metal, grid, net, tree, target, size, lay)
             if joined is None:
-                return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress, culprits)
+                return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress, culprits, where)
             straps += joined
             count += 1
             tree |= target
@@ -772,7 +781,8 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
                     break
                 path = grid.route(net, tree, reachable - covered)
                 if not path:
-                    return Failure(net, f"it covers {len(covered)} li1 track points and can reach no more", progress)
+                    return Failure(net, f"it covers {len(covered)} li1 track points and can reach no more", progress,
+                                   where=min(x for x, _ in tree))
                 lay(net, path)
                 tree |= set(path)
         before = len(grid.fixed)
@@ -804,26 +814,39 @@ def near_pairs(shapes, space):
             yield (net, box), other
 
 
-def prepare(placement, contacts, size, channels=()):
+def prepare(placement, contacts, size, channels=(), shapes=None, stacks=None):
     """Contact shapes, diffusion stacks and the fixed li1 of the given contacts, or a Failure.
 
-    channels names the sides, n or p, whose stacks leave a channel over the diffusion.
+    channels names the sides, n or p, whose stacks leave a channel over the
+    diffusion. shapes is as for contacts_clash, and stacks, where given, is a
+    dictionary that keeps each stack for the shapes near it.
     """
-    contact_shapes = [contact_boxes(contact, size) for contact in contacts]
+    stacks = {} if stacks is None else stacks
+    reach = size["licon"] // 2 + max(size["npc_licon"], size["li_space"]) + size["grid"]
+    contact_shapes = [shapes(contact) if shapes else contact_boxes(contact, size) for contact in contacts]
     npc = npc_boxes(contact_shapes, size)
-    pad_li = [(contact.pad.net, box) for contact, shapes in zip(contacts, contact_shapes)
-              for box in [shapes["li1"], *shapes["access"]]]
+    pad_li = [(contact.pad.net, box) for contact, boxes in zip(contacts, contact_shapes)
+              for box in [boxes["li1"], *boxes["access"]]]
     licons, fixed, lost = [], list(pad_li), 0.0
-    for junction in placement.junctions:
+    for index, junction in enumerate(placement.junctions):
         channel = junction.side in channels
-        cuts, strap = stack(junction, placement, size, npc, pad_li, channel)
+        # A stack depends only on the shapes within reach of its column.
+        near = lambda box: box.right > junction.x - reach and box.left < junction.x + reach
+        near_npc = tuple(box for box in npc if near(box))
+        near_li = tuple(item for item in pad_li if near(item[1]))
+        key = (index, channel, near_npc, near_li)
+        if key not in stacks:
+            stacks[key] = stack(junction, placement, size, near_npc, near_li, channel)
+        if (index, "free") not in stacks:
+            stacks[(index, "free")] = len(stack(junction, placement, size, [], [])[0])
+        cuts, strap = stacks[key]
         if cuts is None:
             near = min(pad_li, key=lambda item: item[1].distance(junction.diffusion), default=None)
             reason = f"its contact at x={junction.x / 1000:g} um has no room next to " + (describe(*near) if near else "npc")
             return Failure(junction.net, reason, -1, frozenset({near[0]}) if near else None)
         licons += [("licon1", junction.net, box) for box in cuts]
         fixed.append((junction.net, strap))
-        lost += 1 - len(cuts) / len(stack(junction, placement, size, [], [])[0])
+        lost += 1 - len(cuts) / stacks[(index, "free")]
     fixed += [(net, box) for (layer, net), box in placement.rails.items() if layer == "li1"]
     for (net_a, box_a), (net_b, box_b) in near_pairs(fixed, size["li_space"]):
         gap = box_a.distance(box_b)
@@ -834,7 +857,7 @@ def prepare(placement, contacts, size, channels=()):
     return contact_shapes, npc, licons, fixed, {box: net for net, box in pad_li}, lost
 
 
-def route(placement, netlist, rules):
+def route(placement, netlist, rules, share=1):
     """Gate contacts placed net by net, in the order of net_order, each pad trying its own positions.
 
     The search runs in the MODES in turn and goes depth first over the pads.
@@ -842,8 +865,10 @@ def route(placement, netlist, rules):
     and routed in that order until one lets every net complete; where a later
     pad finds none, the search steps back to the pad to blame. It stops at
     ATTEMPT_LIMIT routing attempts, STEP_LIMIT maze steps or CANDIDATE_LIMIT
-    candidate contacts.
+    candidate contacts, each times share.
     """
+    limits = {name: max(1, int(value * share)) for name, value in
+              (("attempts", ATTEMPT_LIMIT), ("steps", STEP_LIMIT), ("candidates", CANDIDATE_LIMIT))}
     size = sizes(rules)
     pins = set(placement.ports) - RAIL_NETS
     nets = net_order(placement, netlist)
@@ -854,9 +879,30 @@ def route(placement, netlist, rules):
         if not options[pad]:
             raise RouteError(f"{placement.cell}: the gate contact of {pad.net} in column {pad.column} has no legal place; "
                              f"every one breaks {fault}")
-    attempts, deepest, band, budget, channels, steps, weighed = [0], [None], ["high"], [ATTEMPT_LIMIT], [()], [0], [0]
+    attempts, deepest, band, budget, channels, weighed = [0], [None], ["high"], [limits["attempts"]], [()], [0]
+    steps = [0, limits["steps"]]
     gap_low = min((box.top for _, box in placement.diffusion["n"]), default=0)
     gap_high = max((box.bottom for _, box in placement.diffusion["p"]), default=placement.height)
+
+    # Contact shapes, pair clashes and stacks, each worked out once a search
+    drawn, clashes, stacks = {}, {}, {}
+
+    def shapes(contact):
+        if contact not in drawn:
+            drawn[contact] = contact_boxes(contact, size)
+        return drawn[contact]
+
+    def clash(a, b):
+        if (a, b) not in clashes:
+            clashes[(a, b)] = contacts_clash([a, b], size, shapes)
+        return clashes[(a, b)]
+
+    def failed(limit):
+        """The RouteError of the deepest failure, after the limit that stopped the search, if one did."""
+        text = fail_text(placement, deepest[0], pins)
+        if limit:
+            text = f"{placement.cell}: the gate contact search reached its limit of {limit}; " + text.split(": ", 1)[1]
+        return RouteError(text, deepest[0].where)
 
     def note(failure, depth):
         key = (depth, failure.progress)
@@ -866,19 +912,23 @@ def route(placement, netlist, rules):
     def tried(contacts, prepared):
         attempts[0] += 1
         if attempts[0] > budget[0]:
-            raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {ATTEMPT_LIMIT} attempts; "
-                             + fail_text(placement, deepest[0], pins).split(": ", 1)[1])
+            raise failed(f"{limits['attempts']} attempts")
         routed = route_nets(placement, prepared[3], nets, pins, size, prepared[4], steps)
         if isinstance(routed, Failure):
             note(routed, len(contacts))
             return routed
         return (*prepared[:4], *routed)
 
-    def blocked(contact, later):
+    room = {}
+
+    def blocked(contact, position):
+        """The candidates of the pads after position that the contact rules out."""
         # Only pads within NEAR_COLUMNS columns can come within poly.2 or li.3.
-        near = [pad for pad in later
-                if min(abs(a - b) for a in pad.columns for b in contact.pad.columns) <= NEAR_COLUMNS]
-        return sum(1 for pad in near for other in options[pad] if contacts_clash([contact, other], size))
+        if (contact, position) not in room:
+            near = [pad for pad in pads[position + 1:]
+                    if min(abs(a - b) for a in pad.columns for b in contact.pad.columns) <= NEAR_COLUMNS]
+            room[(contact, position)] = sum(1 for pad in near for other in options[pad] if clash(contact, other))
+        return room[(contact, position)]
 
     def merge(conflicts, culprits):
         return None if conflicts is None or culprits is None else conflicts | culprits
@@ -886,27 +936,24 @@ def route(placement, netlist, rules):
     def search(position, placed):
         """The placed contacts and their routing, or the nets to blame for the failure (None for any)."""
         if position == len(pads):
-            prepared = prepare(placement, placed, size, channels[0])
+            prepared = prepare(placement, placed, size, channels[0], shapes, stacks)
             if isinstance(prepared, Failure):
                 note(prepared, len(placed))
                 return prepared.culprits
             result = tried(placed, prepared)
             return result.culprits if isinstance(result, Failure) else (placed, result)
         pad = pads[position]
-        later = pads[position + 1:]
         ranked, conflicts = [], frozenset()
         for index, contact in enumerate(options[pad]):
-            clash = next((other for other in placed if contacts_clash([other, contact], size)), None)
-            if clash:
-                note(Failure(pad.net, contacts_clash([clash, contact], size), -1), len(placed))
-                conflicts = merge(conflicts, frozenset({clash.pad.net}))
+            clashing = next((other for other in placed if clash(other, contact)), None)
+            if clashing:
+                note(Failure(pad.net, clash(clashing, contact), -1), len(placed))
+                conflicts = merge(conflicts, frozenset({clashing.pad.net}))
                 continue
             weighed[0] += 1
-            if weighed[0] > CANDIDATE_LIMIT:
-                raise CandidateLimit(f"{placement.cell}: the gate contact search reached its limit of {CANDIDATE_LIMIT} "
-                                 f"candidate contacts in {attempts[0]} attempts; "
-                                 + fail_text(placement, deepest[0], pins).split(": ", 1)[1])
-            prepared = prepare(placement, placed + [contact], size, channels[0])
+            if weighed[0] > limits["candidates"]:
+                raise CandidateLimit(f"{limits['candidates']} candidate contacts in {attempts[0]} attempts")
+            prepared = prepare(placement, placed + [contact], size, channels[0], shapes, stacks)
             if isinstance(prepared, Failure):
                 note(prepared, len(placed) + 1)
                 conflicts = merge(conflicts, prepared.culprits)
@@ -917,7 +964,7 @@ def route(placement, netlist, rules):
             # the least offset from the gate.
             short = max(0, size["pin_points"] - access_points(contact, size)) if pad.net in pins else 0
             edge = gap_high - contact.y if band[0] == "high" else contact.y - gap_low
-            ranked.append(((short, prepared[-1], blocked(contact, later), edge, abs(contact.x - pad.x)), index,
+            ranked.append(((short, prepared[-1], blocked(contact, position), edge, abs(contact.x - pad.x)), index,
                            contact, prepared))
         for _, _, contact, prepared in sorted(ranked, key=lambda item: item[:2])[:CANDIDATES_PER_PAD]:
             result = tried(placed + [contact], prepared)
@@ -940,23 +987,21 @@ def route(placement, netlist, rules):
     # licons for a channel over the diffusion. Each mode has its share of the
     # attempts.
     found = None
-    for index, (band[0], channels[0], share) in enumerate(MODES):
-        budget[0] = ATTEMPT_LIMIT * share // MODE_EIGHTHS if index < len(MODES) - 1 else ATTEMPT_LIMIT
+    for index, (band[0], channels[0], eighths) in enumerate(MODES):
+        budget[0] = limits["attempts"] * eighths // MODE_EIGHTHS if index < len(MODES) - 1 else limits["attempts"]
         try:
             found = search(0, [])
         except StepLimit:
-            raise RouteError(f"{placement.cell}: the gate contact search reached its limit of {STEP_LIMIT} maze steps "
-                             f"in {attempts[0]} attempts; "
-                             + fail_text(placement, deepest[0], pins).split(": ", 1)[1]) from None
+            raise failed(f"{limits['steps']} maze steps in {attempts[0]} attempts") from None
         except CandidateLimit as error:
-            raise RouteError(str(error)) from None
+            raise failed(str(error)) from None
         except RouteError:
             if index == len(MODES) - 1:
                 raise
         if isinstance(found, tuple):
             break
     if not isinstance(found, tuple):
-        raise RouteError(fail_text(placement, deepest[0], pins))
+        raise failed(None)
     return finish(placement, *found, size, attempts[0], steps[0], weighed[0])
 
 

@@ -4,6 +4,7 @@
 
 import itertools
 import random
+import types
 import time
 
 import pytest
@@ -232,3 +233,82 @@ def test_unequal_costs_pick_the_cheaper_in_either_order(root, rules):
     results = [ordered(path, rules, source) for source in (text, renamed)]
     assert [result.cost for result in results] == [costs[0], costs[0]]
     assert results[0].rows() == results[1].rows()
+
+
+# ------------------------------------------------------------------------------
+# Interleaved gate nets
+# ------------------------------------------------------------------------------
+
+def gate_row(*gates):
+    """Columns that hold only the given gate names, for counting interleaved spans."""
+    placed = lambda gate: types.SimpleNamespace(finger=types.SimpleNamespace(gate=gate))
+    return [order.Column(placed(gate), placed(gate)) for gate in gates]
+
+
+@pytest.mark.parametrize("gates,count", [(("A", "B", "A", "B"), 1), (("B", "A", "B", "A"), 1),
+                                         (("A", "B", "B", "A"), 0), (("B", "A", "A", "B"), 0),
+                                         (("A", "B", "C", "A", "C", "B"), 2), (("A", "A", "B", "B"), 0)])
+def test_interleaved_counts_spans_that_overlap_without_nesting(gates, count):
+    assert order.interleaved(gate_row(*gates)) == count
+
+
+def test_a_stage_turns_round_where_that_untangles_two_gate_nets(root, rules):
+    """xor2's inverters A and B meet the AOI22's A and B; one way round the spans nest."""
+    cell, fingers, facts = facts_of(root / "tests" / "cases" / "xor2.sp", rules)
+    result = order.order(cell, fingers)
+    assert order.interleaved(result.columns) == 0
+    cut = next(index for index, column in enumerate(result.columns) if column.broken)
+    stages = [result.columns[:cut], result.columns[cut:]]
+    tangled = order.restitch(stages[0] + order.mirror(stages[1]), (None, None))[0]
+    assert order.interleaved(tangled) == 1
+    assert order.evaluate(tangled, facts) == order.evaluate(result.columns, facts)
+    for given in ([stages[0], stages[1]], [stages[0], order.mirror(stages[1])]):
+        assert order.interleaved(order.untangled(given, facts)) == 0
+
+
+def tangles(columns, cell):
+    return order.interleaved(columns) + order.enclosed(columns, set(cell.ports))
+
+
+def test_stage_orders_are_tried_up_to_the_row_limit(root, rules, monkeypatch):
+    """xor2 in three stages, the inverters of A and B first: 3! orders, 2 ** 3 turnings."""
+    cell, fingers, facts = facts_of(root / "tests" / "cases" / "xor2.sp", rules)
+    columns = order.order(cell, fingers).columns
+    inverters = sorted(columns[:2], key=lambda column: column.p.finger.gate)
+    stages = [[inverters[0]], [inverters[1]], columns[2:]]
+    assert tangles(order.restitch([column for stage in stages for column in stage], (None, None))[0], cell) == 1
+    monkeypatch.setattr(order, "TANGLE_LIMIT", 48)
+    assert tangles(order.untangled(stages, facts, set(cell.ports)), cell) == 0
+    monkeypatch.setattr(order, "TANGLE_LIMIT", 47)
+    assert tangles(order.untangled(stages, facts, set(cell.ports)), cell) == 1
+
+
+def test_turnings_alone_are_tried_up_to_the_row_limit(root, rules, monkeypatch):
+    cell, fingers, facts = facts_of(root / "tests" / "cases" / "xor2.sp", rules)
+    columns = order.order(cell, fingers).columns
+    cut = next(index for index, column in enumerate(columns) if column.broken)
+    stages = [columns[:cut], order.mirror(columns[cut:])]
+    before = tangles(order.restitch(stages[0] + stages[1], (None, None))[0], cell)
+    monkeypatch.setattr(order, "TANGLE_LIMIT", 4)
+    assert tangles(order.untangled(stages, facts, set(cell.ports)), cell) == 0
+    monkeypatch.setattr(order, "TANGLE_LIMIT", 3)
+    assert tangles(order.untangled(stages, facts, set(cell.ports)), cell) == before > 0
+
+
+def crossing_row(p_ends, n_ends):
+    """Three columns gated A, B, A, whose P and N fingers have the given end nets."""
+    placed = lambda gate, ends: types.SimpleNamespace(finger=types.SimpleNamespace(gate=gate), left=ends[0],
+                                                      right=ends[1])
+    return [order.Column(placed(gate, p), placed(gate, n)) for gate, p, n in zip("ABA", p_ends, n_ends)]
+
+
+@pytest.mark.parametrize("n_ends,ports,count", [
+    ((("VGND", "m"), ("m", "Y"), ("Y", "k")), {"A", "B", "Y"}, 1),
+    ((("VGND", "m"), ("m", "k"), ("k", "Y")), {"A", "B", "Y"}, 0),
+    ((("VGND", "m"), ("m", "Y"), ("Y", "k")), {"A", "B"}, 0),
+    ((("VGND", "m"), ("m", "Y"), ("Y", "k")), {"B", "Y"}, 0),
+])
+def test_enclosed_counts_port_crossings_inside_a_port_gate_span(n_ends, ports, count):
+    """Y's P contact stands between the first two columns; A spans all three."""
+    p_ends = (("VPWR", "Y"), ("Y", "n"), ("n", "VPWR"))
+    assert order.enclosed(crossing_row(p_ends, n_ends), ports) == count

@@ -212,6 +212,88 @@ def test_internal_net_that_li1_cannot_complete_gets_a_met1_strap(root, rules, tm
 
 
 # ------------------------------------------------------------------------------
+# Spare sites
+# ------------------------------------------------------------------------------
+
+def routes_only_with(spare, where):
+    """A router that fails at where unless the placement holds the given spare sites."""
+    real = route.route
+
+    def fake(placement, source, rules, share=1):
+        if placement.spare != spare:
+            raise route.RouteError(f"{placement.cell}: blocked", where)
+        return real(placement, source, rules, share)
+    return fake
+
+
+@pytest.mark.parametrize("where,spare", [(40, (0,)), (1400, (2,))])
+def test_spare_site_goes_first_to_the_boundary_nearest_the_failure(root, rules, monkeypatch, where, spare):
+    """nand2_stepped's boundaries lie at x = 0, 0.72 and 1.44 um."""
+    monkeypatch.setattr(shareddiff, "SPARE_PLACES", 1)
+    monkeypatch.setattr(route, "route", routes_only_with(spare, where))
+    cell = fresh(root, rules, "tests/cases/nand2_stepped.sp")
+    assert cell.placement.spare == spare and cell.sites == 4
+    other = (2,) if spare == (0,) else (0,)
+    monkeypatch.setattr(route, "route", routes_only_with(other, where))
+    with pytest.raises(route.RouteError, match=f"one or two spare sites at x = {'0' if spare == (0,) else '1.44'} um$"):
+        fresh(root, rules, "tests/cases/nand2_stepped.sp")
+
+
+def test_spare_site_holds_at_the_count_of_places_and_fails_one_under(root, rules, monkeypatch):
+    monkeypatch.setattr(route, "route", routes_only_with((2,), 0))
+    monkeypatch.setattr(shareddiff, "SPARE_PLACES", 3)
+    assert fresh(root, rules, "tests/cases/nand2_stepped.sp").placement.spare == (2,)
+    monkeypatch.setattr(shareddiff, "SPARE_PLACES", 2)
+    with pytest.raises(route.RouteError, match=r"^nand2_stepped: blocked; nor does it route with one or two spare "
+                                               r"sites at x = 0, 0.72 um$"):
+        fresh(root, rules, "tests/cases/nand2_stepped.sp")
+
+
+def test_two_spare_sites_come_after_every_single_one_and_hold_the_nearest(root, rules, monkeypatch):
+    """The least width, three single places and the pair (0, 1) fail before the pair (0, 2) routes."""
+    monkeypatch.setattr(route, "route", routes_only_with((0, 2), 0))
+    monkeypatch.setattr(shareddiff, "SPARE_PLACES", 3)
+    cell = fresh(root, rules, "tests/cases/nand2_stepped.sp")
+    assert cell.placement.spare == (0, 2) and cell.sites == 5
+    assert "spare sites 2, at the left end, at the right end; 5 placements before it did not route\n" in cell.report()
+    monkeypatch.setattr(shareddiff, "SPARE_PLACES", 2)
+    with pytest.raises(route.RouteError, match="nor does it route"):
+        fresh(root, rules, "tests/cases/nand2_stepped.sp")
+    monkeypatch.setattr(shareddiff, "SPARE_PLACES", 3)
+    monkeypatch.setattr(route, "route", routes_only_with((1, 2), 0))
+    with pytest.raises(route.RouteError, match="nor does it route"):
+        fresh(root, rules, "tests/cases/nand2_stepped.sp")
+
+
+def test_failure_without_a_place_gets_no_spare_site(root, rules, monkeypatch):
+    monkeypatch.setattr(route, "route", routes_only_with((1,), None))
+    with pytest.raises(route.RouteError, match="^nand2_stepped: blocked$"):
+        fresh(root, rules, "tests/cases/nand2_stepped.sp")
+
+
+@pytest.mark.parametrize("spare,gates,words", [((1,), [480, 1440], "between columns 0 and 1; 1 placement"),
+                                               ((0,), [960, 1440], "at the left end; 2 placements"),
+                                               ((2,), [480, 960], "at the right end; 3 placements")])
+def test_spare_site_widens_the_cell_where_it_stands(root, rules, monkeypatch, spare, gates, words):
+    """The failure stands on boundary 1, and the two ends tie, the left end first."""
+    monkeypatch.setattr(route, "route", routes_only_with(spare, 720))
+    cell = fresh(root, rules, "tests/cases/nand2_stepped.sp")
+    assert cell.placement.gates == gates and cell.width == 1920
+    assert f"spare sites 1, {words} before it did not route\n" in cell.report()
+
+
+def test_spare_search_takes_its_share_of_the_attempt_limit(root, rules, monkeypatch):
+    monkeypatch.setattr(route, "MODES", route.MODES[:1])
+    cell = fresh(root, rules, "cells/inv_1.sp")
+    needed = cell.routed.attempts
+    monkeypatch.setattr(route, "ATTEMPT_LIMIT", 2 * needed)
+    assert route.route(cell.placement, cell.netlist, rules, 0.5).attempts == needed
+    monkeypatch.setattr(route, "ATTEMPT_LIMIT", 2 * needed - 1)
+    with pytest.raises(route.RouteError, match=f"limit of {needed - 1} attempts"):
+        route.route(cell.placement, cell.netlist, rules, 0.5)
+
+
+# ------------------------------------------------------------------------------
 # Pins and report
 # ------------------------------------------------------------------------------
 
@@ -231,3 +313,4 @@ def test_report_names_order_contacts_and_straps(root, rules):
     assert "P           A\n" in report and "N           A\n" in report
     assert "A column 0 at (0.325," in report
     assert "met1 straps" in report
+    assert "spare sites 0\n" in report
