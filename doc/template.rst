@@ -202,8 +202,9 @@ finds no place, the search steps back to the pad whose shape stood in the
 way, or to the one before where no pad is to blame. It stops after 600
 routing attempts, 2,000,000 maze steps (queue steps and spacing checks) or
 10,000 candidate contacts, whichever comes first, and names the net that
-could not be completed. The cells of the case suite that draw need at most
-414 attempts, 670,700 steps and 2,310 candidates.
+could not be completed. The searches that drew the cells of the case suite
+needed at most 414 attempts, 1,915,663 steps (xor2, close to the limit) and
+2,310 candidates.
 
 Where the search fails at the least width, the cell is placed again with a
 spare site. The four boundaries nearest the shape or pad named by the failure

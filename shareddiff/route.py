@@ -149,7 +149,7 @@ def between(a, b):
 def uncovered(box, others):
     """Whether some part of box lies outside every one of the others."""
     pieces = [box]
-    for other in others:
+    for other in [other for other in others if box.overlaps(other)]:
         pieces = [part for piece in pieces for part in subtract(piece, other)]
         if not pieces:
             return False
@@ -562,8 +562,14 @@ class Grid:
         further pass looks at the fillers too, until one adds nothing.
         """
         own = [shape for other, shape in self.fixed if other == net]
+        # A pair of shapes that a pass has seen is filled or covered for good,
+        # so each later pass looks only at pairs with a filler of the last one.
+        seen = 0
         for _ in range(len(own) + 1):
-            close = [(a, b) for a, b in itertools.combinations(own, 2) if 0 < a.distance(b) < self.layer["space"]]
+            count = len(own)
+            close = [(own[first], own[second]) for first in range(count) for second in range(max(first + 1, seen), count)
+                     if 0 < own[first].distance(own[second]) < self.layer["space"]]
+            seen = count
             added = False
             for a, b in close:
                 filler = between(a, b)
