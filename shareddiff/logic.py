@@ -94,3 +94,32 @@ def truth_table(text, inputs):
         assignment = dict(zip(inputs, bits))
         rows.append((assignment, evaluate(text, assignment)))
     return rows
+
+
+# ------------------------------------------------------------------------------
+# Next-state functions of state-holding outputs
+# ------------------------------------------------------------------------------
+
+HOLD = "N"
+
+
+def next_states(text, inputs, output):
+    """[(assignment, 0, 1 or HOLD)] over every assignment of the inputs, in binary order.
+
+    HOLD marks an assignment under which the output keeps its value. An output
+    that would invert itself has no stable state there, and is refused.
+    """
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        assignment = dict(zip(inputs, bits))
+        low, high = (evaluate(text, assignment | {output: state}) for state in (0, 1))
+        if (low, high) == (1, 0):
+            shown = ", ".join(f"{pin}={assignment[pin]}" for pin in inputs)
+            raise FunctionError(f"'{text}': with {shown} {output} inverts itself, so it has no stable state")
+        rows.append((assignment, HOLD if low != high else low))
+    return rows
+
+
+def next_state(text, assignment, output, state):
+    """The value that a state-holding output settles to from state under the assignment."""
+    return evaluate(text, dict(assignment) | {output: state})

@@ -44,6 +44,11 @@ class Netlist:
     template: str = None
     opened: int = 1
     functions: dict = dataclasses.field(default_factory=dict)
+    next_states: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def outputs(self):
+        return sorted({*self.functions, *self.next_states})
 
     @property
     def nets(self):
@@ -116,7 +121,7 @@ def parse(text, path, rules):
         raise NetlistError(f"{path}:{number}: {message}")
 
     name, ports, devices, hints, storage, ended, opened, template = None, [], [], [], set(), False, 0, None
-    functions = {}
+    functions, next_states = {}, {}
     for number, line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
@@ -134,7 +139,15 @@ def parse(text, path, rules):
             elif head == "*.function":
                 if len(words) < 3:
                     fail(number, "*.function needs an output and its Liberty function")
+                if words[1] in functions or words[1] in next_states:
+                    fail(number, f"{words[1]} has a second *.function or *.next_state line")
                 functions[words[1]] = (" ".join(words[2:]), number)
+            elif head == "*.next_state":
+                if len(words) < 3:
+                    fail(number, "*.next_state needs an output and its next value as a Liberty function")
+                if words[1] in functions or words[1] in next_states:
+                    fail(number, f"{words[1]} has a second *.function or *.next_state line")
+                next_states[words[1]] = (" ".join(words[2:]), number)
             elif head == "*.hint":
                 if len(words) < 3:
                     fail(number, "*.hint needs a kind and its values")
@@ -187,10 +200,39 @@ def parse(text, path, rules):
             fail(number, str(error))
         if unknown:
             fail(number, f"*.function of {output} reads {', '.join(unknown)}, which are no signal ports")
+    for output, (function, number) in next_states.items():
+        check_next_state(output, function, ports, fail, number)
+        others = [pin for pin in logic.names(function) if pin != output and (pin in functions or pin in next_states)]
+        if others:
+            fail(number, f"*.next_state of {output} reads the output {', '.join(others)}; it reads inputs and {output} only")
     netlist = Netlist(name, ports, devices, hints, storage, path, template, opened,
-                      {output: function for output, (function, _) in functions.items()})
+                      {output: function for output, (function, _) in functions.items()},
+                      {output: function for output, (function, _) in next_states.items()})
     check_nets(netlist, fail)
     return netlist
+
+
+def check_next_state(output, function, ports, fail, number):
+    """A next-state function reads the inputs and its own output, and can both set and clear it."""
+    if output not in ports or output in RAILS or output in RAILS.values():
+        fail(number, f"*.next_state names {output}, which is no signal port")
+    try:
+        read = logic.names(function)
+    except logic.FunctionError as error:
+        fail(number, str(error))
+    unknown = [pin for pin in read if pin not in ports or pin in RAILS or pin in RAILS.values()]
+    if unknown:
+        fail(number, f"*.next_state of {output} reads {', '.join(unknown)}, which are no signal ports")
+    if output not in read:
+        fail(number, f"*.next_state of {output} does not read {output}; a cell that holds no state takes *.function")
+    inputs = [pin for pin in read if pin != output]
+    try:
+        rows = logic.next_states(function, inputs, output)
+    except logic.FunctionError as error:
+        fail(number, str(error))
+    for value in (0, 1):
+        if all(row != value for _, row in rows):
+            fail(number, f"*.next_state of {output} never makes {output} {value}, so {output} cannot switch")
 
 
 def device(words, number, fail, rules):

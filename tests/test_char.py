@@ -2,13 +2,15 @@
 # test_char.py   characteriser parts that need no simulation
 # ==============================================================================
 
+import dataclasses
+import re
 import shutil
 import subprocess
 
 import pytest
 
 from shareddiff import logic
-from shareddiff.char import arcs, decks, liberty, measure
+from shareddiff.char import arcs, decks, liberty, measure, when
 from shareddiff.views import datasheet, verilog
 
 GARBLED_ARCS = {
@@ -236,3 +238,361 @@ def test_functions_evaluate(text, values, expected):
 def test_garbled_function_is_refused(text):
     with pytest.raises(logic.FunctionError):
         logic.evaluate(text, {"A": 0, "B": 1})
+
+
+# ------------------------------------------------------------------------------
+# State-holding cells
+# ------------------------------------------------------------------------------
+
+CELEM = arcs.Behaviour(("A", "B"), {}, {"Q": "(A&B) | (Q&(A|B))"})
+NAND = arcs.Behaviour(("A", "B"), {"Y": "!(A&B)"}, {})
+
+GARBLED_VECTORS = [
+    ("A : Q [A=R, B=0, Q=R]", CELEM, "cannot switch Q: from A=0, B=0 and Q=0, A rising leaves Q at 0"),
+    ("A : Q [A=R, B=1, Q=F]", CELEM, "cannot switch Q: from A=0, B=1 and Q=1, A rising leaves Q at 1"),
+    ("A : Q [A=R, B=0, Q=F]", CELEM, "cannot switch Q: with A=0, B=0 Q settles at 0, not at its initial 1"),
+    ("A : Q [A=F, B=*, Q=R]", CELEM, "cannot switch Q: from A=1, B=0 and Q=0, A falling leaves Q at 0"),
+    ("A : Y [A=R, B=1, Y=R]", NAND, "cannot switch Y: with A=0, B=1 Y settles at 1, not at its initial 0"),
+    ("A : Y [A=R, B=0, Y=F]", NAND, "cannot switch Y: from A=0, B=0 and Y=1, A rising leaves Y at 1"),
+]
+
+
+def test_c_element_arcs_give_the_initial_state(root):
+    found = arcs.read(root / "cells" / "celem2_1.arcs", ["A", "B"], ["Q"], CELEM)
+    assert [(arc.active_input, arc.input_edge, arc.initial) for arc in found] == [
+        ("A", "R", {"Q": 0}), ("A", "F", {"Q": 1}), ("B", "R", {"Q": 0}), ("B", "F", {"Q": 1})]
+
+
+@pytest.mark.parametrize("vector,behaviour,words", GARBLED_VECTORS)
+def test_vector_that_cannot_switch_is_refused_with_file_and_line(tmp_path, vector, behaviour, words):
+    path = tmp_path / "cell.arcs"
+    path.write_text(f"// a vector that cannot switch\n\n{vector}\n")
+    output = "Q" if behaviour is CELEM else "Y"
+    with pytest.raises(arcs.ArcError) as error:
+        arcs.read(path, ["A", "B"], [output], behaviour)
+    assert f"{path}:3: the vector {words}" in str(error.value)
+
+
+def test_initial_state_of_a_state_holding_output_must_be_given(tmp_path):
+    path = tmp_path / "cell.arcs"
+    path.write_text("A : Q [A=R, B=1, Q=R, Y=*]\nB : Y [A=1, B=R, Q=*, Y=F]\n")
+    behaviour = arcs.Behaviour(("A", "B"), {"Y": "!(A&B)"}, {"Q": "(A&B) | (Q&(A|B))"})
+    with pytest.raises(arcs.ArcError, match=rf"{path}:2: the initial state of Q must be 0 or 1, not \*"):
+        arcs.read(path, ["A", "B"], ["Q", "Y"], behaviour)
+
+
+def test_an_initial_state_that_no_sequence_reaches_is_refused(tmp_path):
+    """Q = 1 holds at A = B = C = 0, but every way there from A = B = C = 1 clears it first."""
+    behaviour = arcs.Behaviour(("A", "B", "C"), {}, {"Q": "(A&B&C) | (Q&!A&!B&!C)"})
+    path = tmp_path / "cell.arcs"
+    path.write_text("C : Q [A=0, B=0, C=R, Q=F]\n")
+    with pytest.raises(arcs.ArcError, match=f"{path}:1: the vector cannot switch Q: no input sequence reaches "
+                                            "A=0, B=0, C=0 while holding Q=1"):
+        arcs.read(path, ["A", "B", "C"], ["Q"], behaviour)
+
+
+def test_arcs_without_behaviour_are_read_as_before(tmp_path):
+    path = tmp_path / "cell.arcs"
+    path.write_text("A : Q [A=R, B=0, Q=R]\n")
+    assert len(arcs.read(path, ["A", "B"], ["Q"])) == 1
+
+
+@pytest.mark.parametrize("state,start,expected", [
+    (0, {"A": 0, "B": 1}, [{"A": 0, "B": 0}, {"A": 0, "B": 1}]),
+    (1, {"A": 0, "B": 1}, [{"A": 1, "B": 1}, {"A": 0, "B": 1}]),
+    (1, {"A": 1, "B": 0}, [{"A": 1, "B": 1}, {"A": 1, "B": 0}]),
+    (1, {"A": 0, "B": 0}, None),
+])
+def test_the_initial_state_is_set_by_the_shortest_holding_sequence(state, start, expected):
+    assert CELEM.establish({"Q": state}, start) == expected
+
+
+def test_sequence_is_the_same_for_any_order_of_the_forcing_assignments():
+    assert CELEM.forcing({"Q": 0}) == [{"A": 0, "B": 0}]
+    assert CELEM.forcing({"Q": 1}) == [{"A": 1, "B": 1}]
+    assert CELEM.establish({"Q": 0}, {"A": 0, "B": 0}) == [{"A": 0, "B": 0}]
+
+
+def test_only_side_states_that_switch_are_run(tmp_path):
+    path = tmp_path / "nand2.arcs"
+    path.write_text("A : Y [A=R, B=*, Y=F]\n")
+    arc, = arcs.read(path, ["A", "B"], ["Y"], NAND)
+    assert arcs.switching(arc, ["A", "B"], NAND) == [(("B", "1"),)]
+
+
+def test_c_element_points_establish_their_state_first(root):
+    found = arcs.read(root / "cells" / "celem2_1.arcs", ["A", "B"], ["Q"], CELEM)
+    cases = decks.points(found, ["A", "B"], CELEM, [(decks.MIDDLE, decks.MIDDLE)])
+    assert [case.key for case in cases] == ["a0s0_2_2", "a1s0_2_2", "a2s0_2_2", "a3s0_2_2"]
+    assert cases[0].stages == ((("A", 0), ("B", 0)), (("A", 0), ("B", 1)))
+    assert cases[3].stages == ((("A", 1), ("B", 1)), (("A", 0), ("B", 1))) and cases[3].state == (("Q", 1),)
+    assert cases[0].start == pytest.approx(decks.START_NS + decks.ESTABLISH_NS)
+    assert cases[0].stop == pytest.approx(cases[0].start + cases[0].ramp + decks.SETTLE_NS)
+
+
+def test_shorter_sequences_are_padded_at_their_start(tmp_path):
+    """B = 0 forces Q = 0, so the first arc starts at once, and its one stage is repeated to the second's two."""
+    behaviour = arcs.Behaviour(("A", "B"), {}, {"Q": "(A&B) | (Q&B)"})
+    path = tmp_path / "gate.arcs"
+    path.write_text("B : Q [A=1, B=R, Q=R]\nA : Q [A=R, B=1, Q=R]\n")
+    cases = decks.points(arcs.read(path, ["A", "B"], ["Q"], behaviour), ["A", "B"], behaviour, [(0, 0)])
+    assert [case.stages for case in cases] == [((("A", 1), ("B", 0)), (("A", 1), ("B", 0))),
+                                               ((("A", 0), ("B", 0)), (("A", 0), ("B", 1)))]
+    assert cases[0].start == cases[1].start
+
+
+def test_static_states_of_a_c_element_hold_both_values_where_the_inputs_differ():
+    from shareddiff.char import static_states
+    found = static_states(["A", "B"], CELEM)
+    assert [when(state) for state in found] == ["!A&!B&!Q", "!A&B&!Q", "!A&B&Q", "A&!B&!Q", "A&!B&Q", "A&B&Q"]
+    assert static_states(["A"], arcs.Behaviour(("A",), {"Y": "!A"}, {})) == [(("A", 0),), (("A", 1),)]
+
+
+def test_sequential_deck_sets_stages_and_nodesets(root, tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "models", lambda section: [f"* models of {section}"])
+    found = arcs.read(root / "cells" / "celem2_1.arcs", ["A", "B"], ["Q"], CELEM)
+    cases = decks.points(found, ["A", "B"], CELEM, [(0, 0)])
+    corner = decks.Corner("tt", "tt", 1.8, 25.0, "x__tt", "x.lib")
+    from shareddiff.char import static_states
+    text = decks.deck("celem2_1", corner, tmp_path / "celem2_1.sp", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+                      ["A", "B"], ["Q"], cases, static_states(["A", "B"], CELEM), ["Q"])
+    assert "Va a 0 pwl(0 {a_s0} 0.1n {a_s0} 0.15n {a_low} {start} {a_low} {start+ramp} {a_high})" in text
+    assert ".nodeset v(q)={q_state}" in text and "start=1.1n" in text
+    assert "td=1.1n" in text and "alterparam b_s0=1.8" in text
+    operating = text.split("alterparam load=0\n")[1]
+    assert operating.count("op\n") == 6 and "alterparam q_state=1.8" in operating
+
+
+def test_deck_refuses_transients_of_two_time_lines(root, tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "models", lambda section: [])
+    found = arcs.read(root / "cells" / "celem2_1.arcs", ["A", "B"], ["Q"], CELEM)
+    cases = decks.points(found, ["A", "B"], CELEM, [(0, 0)])
+    cases[1] = dataclasses.replace(cases[1], stages=cases[1].stages[1:])
+    corner = decks.Corner("tt", "tt", 1.8, 25.0, "x__tt", "x.lib")
+    with pytest.raises(decks.CharError, match="share their stages' time line"):
+        decks.deck("celem2_1", corner, tmp_path / "x.sp", ["A", "B", "Q"], ["A", "B"], ["Q"], cases, [], ["Q"])
+
+
+# ------------------------------------------------------------------------------
+# Liberty of state-holding cells
+# ------------------------------------------------------------------------------
+
+def committed_view(group):
+    """A CellView holding the figures of a cell group read from a committed library."""
+    pins = {pin.arguments[0]: pin for pin in group.all("pin")}
+    view = liberty.CellView(group.arguments[0], float(group.attributes["area"]),
+                            [pin.arguments[0] for pin in group.all("pg_pin")],
+                            leakage=[(power.attributes["when"], float(power.attributes["value"]))
+                                     for power in group.all("leakage_power")])
+    for name, pin in pins.items():
+        if pin.attributes["direction"] == "input":
+            view.pins[name] = {"direction": "input", **{key: float(pin.attributes[key]) for key in
+                                                        ("capacitance", "rise_capacitance", "fall_capacitance")}}
+            continue
+        view.pins[name] = {"direction": "output", "function": pin.attributes["function"]}
+        for timing in pin.all("timing"):
+            view.timing.append({"pin": name, "related_pin": timing.attributes["related_pin"],
+                                "sense": timing.attributes["timing_sense"],
+                                **{kind: liberty.values(timing.one(kind)) for kind in liberty.TABLES}})
+        for power in pin.all("internal_power"):
+            view.power.append({"pin": name, "related_pin": power.attributes["related_pin"],
+                               **{kind: liberty.values(power.one(kind)) for kind in ("rise_power", "fall_power")}})
+    return view
+
+
+@pytest.mark.parametrize("name", ["shareddiff__tt_025C_1v80", "shareddiff__ss_100C_1v60"])
+def test_writer_still_gives_the_committed_combinational_library(root, name):
+    """The statetable changes leave the text of inv_1, tap_1 and fill_1 as committed."""
+    text = (root / "lib" / f"{name}.lib").read_text()
+    library = liberty.parse(text)
+    corner = next(corner for corner in decks.corners(root / "signoff" / "shareddiff.limits.toml")
+                  if corner.library == name)
+    views = [committed_view(group) for group in library.all("cell")]
+    assert liberty.write(corner, views) == text
+
+
+def celem_library(function="(A&B) | (Q&(A|B))", inputs=("A", "B")):
+    corner = decks.Corner("tt", "tt", 1.8, 25.0, "shareddiff__tt_025C_1v80", "build/lib/x.lib")
+    grid = [[0.1 + 0.01 * i + 0.001 * j for j in range(decks.POINTS)] for i in range(decks.POINTS)]
+    view = liberty.CellView("celem2_1", 9.5904, ["VGND", "VNB", "VPB", "VPWR"],
+                            leakage=[("!A&!B&!Q", 0.3), ("!A&B&Q", 0.57), ("A&B&Q", 0.02)])
+    for pin in inputs:
+        view.pins[pin] = {"direction": "input", "capacitance": 0.0023, "rise_capacitance": 0.0024,
+                          "fall_capacitance": 0.0022}
+        view.timing.append({"pin": "Q", "related_pin": pin, "sense": "positive_unate", "cell_rise": grid,
+                            "rise_transition": grid, "cell_fall": [[value * 2 for value in row] for row in grid],
+                            "fall_transition": grid})
+        view.power.append({"pin": "Q", "related_pin": pin, "rise_power": grid, "fall_power": grid})
+    view.pins["Q"] = {"direction": "output", "state_function": liberty.node("Q")}
+    view.statetables.append(liberty.statetable("Q", function, list(inputs)))
+    return corner, liberty.write(corner, [view])
+
+
+def test_statetable_rows_follow_the_next_state():
+    assert liberty.statetable("Q", "(A&B) | (Q&(A|B))", ["A", "B", "C"]) == {
+        "inputs": ["A", "B"], "node": "IQ", "rows": [("L L", "L"), ("L H", "N"), ("H L", "N"), ("H H", "H")]}
+
+
+def test_statetable_of_an_output_that_inverts_itself_is_refused():
+    with pytest.raises(logic.FunctionError, match="inverts itself"):
+        liberty.statetable("Q", "(A&!Q) | (A&B)", ["A", "B"])
+
+
+def test_c_element_liberty_reads_back_with_its_statetable():
+    cell = liberty.parse(celem_library()[1]).one("cell", "celem2_1")
+    assert cell.one("statetable").arguments == ["A B", "IQ"]
+    assert cell.one("statetable").attributes["table"] == "L L : - : L, L H : - : N, H L : - : N, H H : - : H"
+    assert cell.one("pin", "Q").attributes["state_function"] == "IQ"
+    assert "function" not in cell.one("pin", "Q").attributes
+    assert cell.one("pin", "IQ").attributes == {"direction": "internal", "internal_node": "IQ",
+                                                "related_power_pin": "VPWR", "related_ground_pin": "VGND"}
+    assert [group.attributes["when"] for group in cell.all("leakage_power")] == ["!A&!B&!Q", "!A&B&Q", "A&B&Q"]
+
+
+def test_c_element_liberty_reads_in_opensta_without_a_warning(tmp_path):
+    path = tmp_path / "celem.lib"
+    path.write_text(celem_library()[1])
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\n'
+                      "report_lib_cell shareddiff__tt_025C_1v80/celem2_1\n")
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0, said
+    assert "CELLS 1" in said and "A -> Q" in said and "B -> Q" in said
+    assert not re.findall(r"(?im)^\[?(warning|error)", said), said
+
+
+def test_c_element_liberty_reads_in_yosys(tmp_path):
+    path = tmp_path / "celem.lib"
+    path.write_text(celem_library()[1])
+    done = subprocess.run(["yosys", "-p", f'read_liberty -lib "{path}"'], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    assert "Imported 1 cell types" in done.stdout
+    assert not re.findall(r"(?im)^(warning|error)", done.stdout + done.stderr)
+
+
+def test_garbled_c_element_liberty_fails_in_opensta(tmp_path):
+    """The same reading, on a table row cut short, must complain, or the test above proves nothing."""
+    path = tmp_path / "celem.lib"
+    path.write_text(celem_library()[1].replace("H H : - : H", "H H : -"))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    assert re.findall(r"(?im)^\[?(warning|error)", done.stdout + done.stderr)
+
+
+# ------------------------------------------------------------------------------
+# Verilog of state-holding cells
+# ------------------------------------------------------------------------------
+
+def test_sequential_udp_holds_its_state_and_resolves_x_where_it_can():
+    cell = liberty.parse(celem_library()[1]).one("cell", "celem2_1")
+    model = verilog.model(cell, "build/lib/x.lib")
+    rows = [line.strip() for line in model.splitlines() if re.fullmatch(r"\s+[01x ]+:.*;", line)]
+    assert rows == ["0 0 : ? : 0;", "0 1 : ? : -;", "0 x : 0 : 0;", "1 0 : ? : -;", "1 1 : ? : 1;",
+                    "1 x : 1 : 1;", "x 0 : 0 : 0;", "x 1 : 1 : 1;"]
+    assert "    reg Q;" in model and "celem2_1_Q q_function (Q, A, B);" in model
+    assert "(A => Q) = (0.122000, 0.244000);" in model and "(B => Q) = (0.122000, 0.244000);" in model
+
+
+def test_discipline_checks_only_inputs_that_set_and_clear():
+    """In an asymmetric C-element B only sets Q, so Q never follows its fall, and B gets no check."""
+    cell = liberty.parse(celem_library("(A&B) | (Q&A)")[1]).one("cell", "celem2_1")
+    model = verilog.model(cell, "build/lib/x.lib")
+    assert "always @(A) begin" in model and "always @(B) begin" not in model
+    both = verilog.model(liberty.parse(celem_library()[1]).one("cell", "celem2_1"), "build/lib/x.lib")
+    assert "always @(A) begin" in both and "always @(B) begin" in both
+
+
+@pytest.mark.parametrize("change,words", [
+    (("H H : - : H", "H H : - : X"), "cannot read the row 'H H : - : X'"),
+    (("H H : - : H", "H H : H : H"), "cannot read the row 'H H : H : H'"),
+    (("L L : - : L, ", ""), "no row for 0 0"),
+    (('state_function : "IQ"', 'state_function : "IQN"'), "the state_function of Q is IQN, which is no statetable node"),
+])
+def test_garbled_statetable_is_refused(change, words):
+    cell = liberty.parse(celem_library()[1].replace(*change)).one("cell", "celem2_1")
+    with pytest.raises(decks.CharError, match=re.escape(words)):
+        verilog.model(cell, "build/lib/x.lib")
+
+
+BENCH = """\
+`timescale 1ns / 1ps
+module bench;
+    reg A = 0, B = 0;
+    wire Q;
+    celem2_1 element (Q, A, B);
+    task check(input value, input flips);
+        if (Q !== value || element.notifier !== flips)
+            $display("MISMATCH at %t: Q=%b notifier=%b", $time, Q, element.notifier);
+    endtask
+    initial begin
+        #1 A = 1; #1 B = 1; #1 check(1, 0);
+        A = 0; #1 B = 0; #1 check(0, 0);
+        A = 1; #1 A = 0; #1 check(0, 1);
+        B = 1; #1 A = 1; #0.01 A = 0; #1 check(1, {flips});
+        $display("DONE");
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("timing,flips", [([], 1), (["-gspecify"], 0)])
+def test_c_element_model_follows_its_table_and_raises_the_notifier(tmp_path, timing, flips):
+    """A legal handshake leaves the notifier, and an input withdrawn before Q follows toggles it.
+
+    A pulse of 10 ps on A while B is high excites Q, which follows after the
+    specify delay (0.122 ns here), so with delays the pulse is a withdrawal
+    and toggles the notifier once more. Without delays Q has followed at once.
+    """
+    cell = liberty.parse(celem_library()[1]).one("cell", "celem2_1")
+    model = tmp_path / "celem2_1.v"
+    model.write_text(verilog.model(cell, "build/lib/x.lib"))
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH.format(flips=flips))
+    done = subprocess.run(["iverilog", "-g2012", *timing, "-o", str(tmp_path / "bench.vvp"), str(model), str(bench)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60)
+    assert "DONE" in ran.stdout and "MISMATCH" not in ran.stdout, ran.stdout
+
+
+def test_c_element_model_compiles_with_power_pins(tmp_path):
+    cell = liberty.parse(celem_library()[1]).one("cell", "celem2_1")
+    model = tmp_path / "celem2_1.v"
+    model.write_text(verilog.model(cell, "build/lib/x.lib"))
+    done = subprocess.run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", str(tmp_path / "out"), str(model)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Datasheet of state-holding cells
+# ------------------------------------------------------------------------------
+
+def test_c_element_datasheet_gives_symbol_state_table_and_arcs(root):
+    corner, text = celem_library()
+    cell = liberty.parse(text).one("cell", "celem2_1")
+    schematic = (root / "tests" / "cases" / "char" / "celem2_1.sp").read_text()
+    sheet = datasheet.sheet("celem2_1", [(corner, cell)], (2.88, 3.33), 0.48, schematic, "met1 straps 1\n", {},
+                            ["build/lib/x.lib"])
+    assert "   A ---|       |\n        |   C   |--- Q\n   B ---|       |" in sheet
+    assert "next state is Q+ = (A&B) | (Q&(A|B))" in sheet
+    table = sheet.split("The state table follows")[1].split("2. Pins")[0]
+    assert re.sub(r"\s+", " ", table).count("* - 0 - 1 - Q") == 1
+    assert re.sub(r"\s+", " ", table).count("* - 1 - 1 - 1") == 1
+    pins = sheet.split("2. Pins")[1].split("3. Size")[0]
+    assert "IQ" not in pins and "2.30 fF at tt" in pins
+    assert "A to Q" in sheet and "B to Q" in sheet and "122.0 / 244.0" in sheet
+    assert "6 sites of hs333, 9.5904 um2" in sheet and "1 met1 strap." in sheet
+    assert "!A&B&Q" in sheet
+
+
+def test_symbol_centres_the_shorter_side():
+    lines = datasheet.symbol(["A", "B", "CIN"], ["Y"], "cell")
+    assert lines[:3] == ["::", "", "          +--------+"]
+    assert lines[3:8] == ["     A ---|        |", "          |        |", "     B ---|  cell  |--- Y",
+                          "          |        |", "   CIN ---|        |"]
+    assert datasheet.symbol(["A"], ["Q", "QN"], "C")[3:6] == ["        |       |--- Q", "   A ---|   C   |",
+                                                               "        |       |--- QN"]

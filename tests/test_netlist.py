@@ -122,6 +122,52 @@ XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.78 L=0.15 m=2
     assert [(d.width, d.length, d.multiplier) for d in cell.devices] == [(1200, 150, 1), (780, 150, 2)]
 
 
+CELEM = """.subckt celem A B VGND VNB VPB VPWR Q
+{directives}
+XP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XP2 qn B p1 VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XN1 qn B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+XN2 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+XP3 Q qn VPWR VPB sky130_fd_pr__pfet_01v8 W=0.74 L=0.15
+XN3 Q qn VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+XP4 qn Q VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.73
+XN4 qn Q VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.73
+.ends
+"""
+
+
+def test_next_state_of_a_c_element_is_read(root, rules):
+    cell = netlist.read(root / "tests" / "cases" / "char" / "celem2_1.sp", rules)
+    assert cell.next_states == {"Q": "(A&B) | (Q&(A|B))"}
+    assert cell.functions == {} and cell.outputs == ["Q"] and cell.storage == {"qn"}
+
+
+@pytest.mark.parametrize("directives,words", [
+    ("*.next_state Q", "2: *.next_state needs an output and its next value"),
+    ("*.next_state X (A&B) | (X&(A|B))", "2: *.next_state names X, which is no signal port"),
+    ("*.next_state VPWR (A&B) | (VPWR&(A|B))", "2: *.next_state names VPWR, which is no signal port"),
+    ("*.next_state Q (A&B) | (Q&(A|VPWR))", "2: *.next_state of Q reads VPWR, which are no signal ports"),
+    ("*.next_state Q (A&B) | (Q&(A|", "2: '(A&B) | (Q&(A|': a name or '(' was expected"),
+    ("*.next_state Q (A&B)", "2: *.next_state of Q does not read Q; a cell that holds no state takes *.function"),
+    ("*.next_state Q (A&!Q) | (A&B)", "2: '(A&!Q) | (A&B)': with A=1, B=0 Q inverts itself"),
+    ("*.next_state Q Q&A", "2: *.next_state of Q never makes Q 1, so Q cannot switch"),
+    ("*.next_state Q Q|A", "2: *.next_state of Q never makes Q 0, so Q cannot switch"),
+    ("*.function Q (A&B)\n*.next_state Q (A&B) | (Q&(A|B))", "3: Q has a second *.function or *.next_state line"),
+    ("*.next_state Q (A&B) | (Q&(A|B))\n*.next_state Q (A&B) | (Q&(A|B))", "3: Q has a second *.function"),
+])
+def test_garbled_next_state_is_refused_with_file_and_line(rules, directives, words):
+    with pytest.raises(NetlistError) as error:
+        netlist.parse(CELEM.format(directives=directives), "celem.sp", rules)
+    assert f"celem.sp:{words}" in str(error.value)
+
+
+def test_next_state_may_not_read_another_output(rules):
+    text = CELEM.format(directives="*.function qn (!Q)\n*.next_state Q (A&B) | (qn&(A|B)) | (Q&A)")
+    text = text.replace("A B VGND", "A B qn VGND")
+    with pytest.raises(NetlistError, match=r"celem.sp:3: \*.next_state of Q reads the output qn"):
+        netlist.parse(text, "celem.sp", rules)
+
+
 def test_template_cells_take_no_devices(root, rules):
     assert netlist.read(root / "cells" / "tap_1.sp", rules).template == "tap"
     assert netlist.read(root / "cells" / "fill_1.sp", rules).template == "fill"

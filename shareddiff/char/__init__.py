@@ -2,6 +2,7 @@
 # __init__.py   characterisation of the library cells with ngspice
 # ==============================================================================
 
+import dataclasses
 import itertools
 import multiprocessing
 import os
@@ -47,52 +48,102 @@ def sense(cell_arcs, pin, output):
 # One cell at one corner
 # ------------------------------------------------------------------------------
 
-def characterise_cell(task):
-    """A CellView of one cell at one corner, the transient count and the CPU seconds of ngspice."""
-    name, corner, paths = task
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rules = load_rules(paths["rules"])
-    source = netlist.read(paths["schematic"], rules)
-    width, height = lef_size(paths["lef"], name)
-    area = round(width * height, 6)
-    if source.template:
-        return liberty.CellView(name, area, [port for port in RAILS if port in source.ports]), 0, 0.0
-    outputs = sorted(source.functions)
+def static_states(inputs, behaviour):
+    """Every static state: each input assignment, with each value that a state-holding output holds under it."""
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        assignment = tuple(zip(inputs, bits))
+        held = [[(output, value) for value in (0, 1)
+                 if logic.next_state(text, dict(assignment), output, value) == value]
+                for output, text in sorted(behaviour.next_states.items())]
+        found += [assignment + tuple(choice) for choice in itertools.product(*held)]
+    return found
+
+
+@dataclasses.dataclass
+class Figures:
+    """What one ngspice run of a cell gave: leakage by static state, and (delay, slew, energy) by arc and point."""
+    source: object
+    inputs: list
+    arcs: list
+    states: list
+    leaks: dict
+    chosen: dict
+    charges: dict
+    count: int
+
+
+def measure_cell(name, corner, paths, grid=None):
+    """Run one cell at one corner over every grid point, or the (slew, load) indices of grid, and its static states."""
+    source = netlist.read(paths["schematic"], load_rules(paths["rules"]))
+    outputs = source.outputs
     if not outputs:
-        raise CharError(f"{paths['schematic']}: {name} has no *.function line, so it has no output to characterise")
+        raise CharError(f"{paths['schematic']}: {name} has no *.function or *.next_state line, so it has no output "
+                        "to characterise")
     inputs = sorted(port for port in source.ports if port not in RAILS and port not in outputs)
-    cell_arcs = arcs.read(paths["arcs"], inputs, outputs)
+    behaviour = arcs.Behaviour(tuple(inputs), source.functions, source.next_states)
+    # Vectors of combinational outputs are held against the function only once
+    # the static states below have borne the function out, so that a wrong
+    # function is named as such rather than as a wrong vector.
+    cell_arcs = arcs.read(paths["arcs"], inputs, outputs, arcs.Behaviour(tuple(inputs), {}, source.next_states))
     ports = decks.subckt_ports(paths["extracted"], name)
-    cases = decks.points(cell_arcs, inputs)
-    states = [tuple(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-    folder = Path(paths["folder"])
-    text = measure.run(decks.deck(name, corner, paths["extracted"], ports, inputs, outputs, cases, states), folder)
+    cases = decks.points(cell_arcs, inputs, behaviour, grid)
+    states = static_states(inputs, behaviour)
+    held = sorted(source.next_states)
+    deck = decks.deck(name, corner, paths["extracted"], ports, inputs, outputs, cases, states, held)
+    text = measure.run(deck, Path(paths["folder"]))
     measured, printed = measure.parse(text, corner, [case.key for case in cases], states, outputs, f"{name} at {corner.name}")
     vdd = corner.vdd
 
     # Function and leakage in each static state
     leaks = {}
     for index, state in enumerate(states):
+        values = dict(state)
         for output in outputs:
             level = printed[index][f"v({output.lower()})"] / vdd
-            expected = logic.evaluate(source.functions[output], dict(state))
+            expected = behaviour.settles(output, values, values.get(output))
             if not (level > 0.9 if expected else level < 0.1):
+                rule = (f"its function {source.functions[output]}" if output in source.functions
+                        else f"its next state {source.next_states[output]}")
                 raise CharError(f"{name} at {corner.name}: with {when(state)} {output} settles at {level * vdd:.3g} V, "
-                                f"but its function {source.functions[output]} gives {expected}")
+                                f"but {rule} gives {expected}")
         leaks[state] = measure.leakage(printed[index], vdd)
-    view = liberty.CellView(name, area, [port for port in RAILS if port in source.ports],
-                            leakage=[(when(state), leaks[state] * 1e9) for state in states])
+    arcs.read(paths["arcs"], inputs, outputs, behaviour)
 
     # Delay, slew and energy, the slowest side state at each point
     chosen = {}
     for case in cases:
         arc = case.arc
         end = dict(case.sides) | {arc.active_input: 1 if arc.input_edge == "R" else 0}
-        leak = leaks[tuple((pin, end[pin]) for pin in inputs)]
-        joules = measure.energy(measured, case.key, vdd, case.load, arc.output_edge == "R", leak, case.window * 1e-9)
+        final = tuple((pin, int(end[pin])) for pin in inputs)
+        final += tuple((pin, 1 - value if pin == arc.active_output else value) for pin, value in case.state)
+        joules = measure.energy(measured, case.key, vdd, case.load, arc.output_edge == "R", leaks[final], case.window * 1e-9)
         figure = (measured[f"delay_{case.key}"] * 1e9, measured[f"slew_{case.key}"] * 1e9, joules * 1e12)
         key = (arc.active_input, arc.active_output, arc.output_edge, decks.SLEWS.index(case.slew), decks.LOADS.index(case.load))
         chosen[key] = measure.slowest([chosen[key], figure] if key in chosen else [figure])
+
+    # Input charge over swing at the middle point
+    charges = {}
+    for case in cases:
+        if case.slew == decks.SLEWS[decks.MIDDLE] and case.load == decks.LOADS[decks.MIDDLE]:
+            charges.setdefault((case.arc.active_input, case.arc.input_edge), []).append(
+                abs(measure.input_charge(measured, case.key)) / vdd * 1e12)
+    return Figures(source, inputs, cell_arcs, states, leaks, chosen, charges, len(cases))
+
+
+def characterise_cell(task):
+    """A CellView of one cell at one corner, the transient count and the CPU seconds of ngspice."""
+    name, corner, paths = task
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    source = netlist.read(paths["schematic"], load_rules(paths["rules"]))
+    width, height = lef_size(paths["lef"], name)
+    area = round(width * height, 6)
+    if source.template:
+        return liberty.CellView(name, area, [port for port in RAILS if port in source.ports]), 0, 0.0
+    figures = measure_cell(name, corner, paths)
+    view = liberty.CellView(name, area, [port for port in RAILS if port in source.ports],
+                            leakage=[(when(state), figures.leaks[state] * 1e9) for state in figures.states])
+    chosen, cell_arcs = figures.chosen, figures.arcs
 
     size = range(decks.POINTS)
     for pin, output in sorted({(arc.active_input, arc.active_output) for arc in cell_arcs}):
@@ -104,21 +155,23 @@ def characterise_cell(task):
                             "cell_rise": grid("R", 0), "rise_transition": grid("R", 1),
                             "cell_fall": grid("F", 0), "fall_transition": grid("F", 1)})
         view.power.append({"pin": output, "related_pin": pin, "rise_power": grid("R", 2), "fall_power": grid("F", 2)})
-        view.pins.setdefault(output, {"direction": "output", "function": source.functions[output]})
+        if output in source.next_states:
+            view.pins.setdefault(output, {"direction": "output", "state_function": liberty.node(output)})
+        else:
+            view.pins.setdefault(output, {"direction": "output", "function": source.functions[output]})
+    for output, text in sorted(source.next_states.items()):
+        view.statetables.append(liberty.statetable(output, text, figures.inputs))
 
     # Pin capacitance, charge over swing at the middle point
-    for pin in inputs:
-        charges = {"R": [], "F": []}
-        for case in cases:
-            if case.arc.active_input == pin and case.slew == decks.SLEWS[decks.MIDDLE] and case.load == decks.LOADS[decks.MIDDLE]:
-                charges[case.arc.input_edge].append(abs(measure.input_charge(measured, case.key)) / vdd * 1e12)
-        if not charges["R"] or not charges["F"]:
+    for pin in figures.inputs:
+        rises, falls = (figures.charges.get((pin, edge)) for edge in "RF")
+        if not rises or not falls:
             raise CharError(f"{paths['arcs']}: {pin} needs a rising and a falling arc for its capacitance")
-        rise, fall = max(charges["R"]), max(charges["F"])
+        rise, fall = max(rises), max(falls)
         view.pins[pin] = {"direction": "input", "capacitance": (rise + fall) / 2,
                           "rise_capacitance": rise, "fall_capacitance": fall}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return view, len(cases), after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return view, figures.count, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
 
 # ------------------------------------------------------------------------------

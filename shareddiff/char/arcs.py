@@ -2,14 +2,18 @@
 # arcs.py   reader of arc vectors in the self-timed notation
 # ==============================================================================
 
+import collections
 import dataclasses
+import itertools
 import re
 from pathlib import Path
 
+from .. import logic
 from ..errors import SynthesisError
 
 VALUES = {"0", "1", "R", "F", "*"}
 VECTOR = re.compile(r"^(\w+)\s*:\s*(\w+)\s*\[(.*)\]$")
+START  = {"0": 0, "1": 1, "R": 0, "F": 1}
 
 
 class ArcError(SynthesisError):
@@ -23,6 +27,7 @@ class Arc:
     active_output: str
     pins: tuple
     line: int
+    outputs: tuple = ()
 
     def value(self, pin):
         return dict(self.pins)[pin]
@@ -35,9 +40,120 @@ class Arc:
     def output_edge(self):
         return self.value(self.active_output)
 
+    @property
+    def initial(self):
+        """Each output's value before the active input moves: its static value, or where its edge starts."""
+        return {pin: START[value] for pin, value in self.pins if value in START and pin in self.outputs}
 
-def read(path, inputs, outputs):
-    """The arcs of a cell, each naming every one of its signal pins once."""
+
+@dataclasses.dataclass(frozen=True)
+class Behaviour:
+    """The combinational functions and next-state functions of a cell's outputs."""
+    inputs: tuple
+    functions: dict
+    next_states: dict
+
+    def knows(self, output):
+        return output in self.functions or output in self.next_states
+
+    def settles(self, output, assignment, state):
+        """The value that output takes under the assignment, from its present state where it holds one."""
+        if output in self.next_states:
+            return logic.next_state(self.next_states[output], assignment, output, state)
+        return logic.evaluate(self.functions[output], dict(assignment))
+
+    def holds(self, assignment, states):
+        return all(logic.next_state(self.next_states[output], assignment, output, value) == value
+                   for output, value in states.items())
+
+    def forcing(self, states):
+        """Input assignments that set each state-holding output to its value whatever it held before."""
+        found = []
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            assignment = dict(zip(self.inputs, bits))
+            if all(logic.next_state(self.next_states[output], assignment, output, before) == value
+                   for output, value in states.items() for before in (0, 1)):
+                found.append(assignment)
+        return found
+
+    def establish(self, states, goal):
+        """The shortest input sequence that sets the states and then reaches goal, one input at a time, holding them.
+
+        None where no sequence does. The search visits each assignment once, so
+        it ends within 2^n steps for n inputs.
+        """
+        key = tuple(goal[pin] for pin in self.inputs)
+        queue = collections.deque()
+        came = {}
+        for assignment in self.forcing(states):
+            bits = tuple(assignment[pin] for pin in self.inputs)
+            came[bits] = None
+            queue.append(bits)
+        while queue:
+            bits = queue.popleft()
+            if bits == key:
+                path = []
+                while bits is not None:
+                    path.append(dict(zip(self.inputs, bits)))
+                    bits = came[bits]
+                return path[::-1]
+            for index in range(len(self.inputs)):
+                moved = bits[:index] + (1 - bits[index],) + bits[index + 1:]
+                if moved not in came and self.holds(dict(zip(self.inputs, moved)), states):
+                    came[moved] = bits
+                    queue.append(moved)
+        return None
+
+
+def side_states(arc, inputs):
+    """Every assignment of the side inputs that the vector allows: 0 or 1 as given, both for *."""
+    sides = [pin for pin in inputs if pin != arc.active_input]
+    choices = [("0", "1") if arc.value(pin) == "*" else (arc.value(pin),) for pin in sides]
+    return [tuple(zip(sides, values)) for values in itertools.product(*choices)]
+
+
+def shown(assignment):
+    return ", ".join(f"{pin}={value}" for pin, value in assignment.items())
+
+
+def why_not(arc, sides, behaviour):
+    """Why the arc does not switch its output from these side inputs, or None where it does."""
+    start = {pin: int(value) for pin, value in sides} | {arc.active_input: START[arc.input_edge]}
+    start = {pin: start[pin] for pin in behaviour.inputs}
+    end = start | {arc.active_input: 1 - start[arc.active_input]}
+    initial = {pin: value for pin, value in arc.initial.items() if behaviour.knows(pin)}
+    states = {pin: initial[pin] for pin in behaviour.next_states}
+    for output, value in initial.items():
+        held = behaviour.settles(output, start, value)
+        if held != value:
+            return f"with {shown(start)} {output} settles at {held}, not at its initial {value}"
+    if states and behaviour.establish(states, start) is None:
+        return f"no input sequence reaches {shown(start)} while holding {shown(states)}"
+    for output, value in initial.items():
+        final = behaviour.settles(output, end, value)
+        wanted = 1 - value if output == arc.active_output else value
+        if final != wanted:
+            moved = "rising" if arc.input_edge == "R" else "falling"
+            return f"from {shown(start)} and {output}={value}, {arc.active_input} {moved} leaves {output} at {final}"
+    return None
+
+
+def switching(arc, inputs, behaviour):
+    """The side states from which the arc switches its output."""
+    return [sides for sides in side_states(arc, inputs) if why_not(arc, sides, behaviour) is None]
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+def read(path, inputs, outputs, behaviour=None):
+    """The arcs of a cell, each naming every one of its signal pins once.
+
+    Given the cell's behaviour, each arc must switch its output from at least
+    one of its side states, and the initial value of each state-holding output
+    must be given and reachable.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -66,7 +182,7 @@ def read(path, inputs, outputs):
             raise ArcError(f"{path}:{number}: the vector must give every pin once"
                            + (f"; missing {', '.join(missing)}" if missing else "")
                            + (f"; unknown {', '.join(extra)}" if extra else ""))
-        arc = Arc(active_input, active_output, tuple(values), number)
+        arc = Arc(active_input, active_output, tuple(values), number, tuple(outputs))
         if active_input not in inputs or active_output not in outputs:
             raise ArcError(f"{path}:{number}: {active_input} : {active_output} is not an input and an output of the cell")
         if arc.input_edge not in "RF" or arc.output_edge not in "RF":
@@ -74,6 +190,13 @@ def read(path, inputs, outputs):
         moving = [name for name, value in values if value in "RF" and name not in (active_input, active_output)]
         if moving:
             raise ArcError(f"{path}:{number}: only the active input and output switch, not {', '.join(moving)}")
+        if behaviour:
+            unset = [pin for pin in behaviour.next_states if pin not in arc.initial]
+            if unset:
+                raise ArcError(f"{path}:{number}: the initial state of {', '.join(unset)} must be 0 or 1, not *")
+            reasons = [why_not(arc, sides, behaviour) for sides in side_states(arc, inputs)]
+            if None not in reasons:
+                raise ArcError(f"{path}:{number}: the vector cannot switch {active_output}: {reasons[0]}")
         arcs.append(arc)
     if not arcs:
         raise ArcError(f"{path}: holds no arc")

@@ -3,13 +3,13 @@
 # ==============================================================================
 
 import dataclasses
-import itertools
 import os
 import re
 import tomllib
 from pathlib import Path
 
 from ..errors import SynthesisError
+from .arcs import side_states, switching
 
 MODELS     = "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
@@ -24,6 +24,8 @@ SLEWS_NS       = (0.01, 1.5)
 LOADS_PF       = (0.0005, 0.06)
 START_NS       = 0.1
 SETTLE_NS      = 5.0
+ESTABLISH_NS   = 1.0
+EDGE_NS        = 0.05
 STEPS_PER_RAMP = 25
 STEP_PS        = (0.5, 10.0)
 
@@ -149,12 +151,19 @@ def subckt_ports(netlist, cell):
 
 @dataclasses.dataclass(frozen=True)
 class Point:
-    """One transient: an arc at a slew and load, with its side inputs."""
+    """One transient: an arc at a slew and load, with its side inputs.
+
+    A state-holding output is first set by stages, input assignments of which
+    the first is the operating point and each later one holds ESTABLISH_NS.
+    The last is the arc's start, and state gives the outputs' values there.
+    """
     key: str
     arc: object
     sides: tuple
     slew: float
     load: float
+    stages: tuple = ()
+    state: tuple = ()
 
     @property
     def ramp(self):
@@ -166,52 +175,78 @@ class Point:
 
     @property
     def start(self):
-        return START_NS
+        return START_NS + ESTABLISH_NS * max(len(self.stages) - 1, 0)
 
     @property
     def stop(self):
-        return START_NS + self.window
+        return self.start + self.window
 
 
-def side_states(arc, inputs):
-    """Every assignment of the side inputs that the vector allows: 0 or 1 as given, both for *."""
-    sides = [pin for pin in inputs if pin != arc.active_input]
-    choices = [("0", "1") if arc.value(pin) == "*" else (arc.value(pin),) for pin in sides]
-    return [tuple(zip(sides, values)) for values in itertools.product(*choices)]
+def points(arcs, inputs, behaviour=None, grid=None):
+    """Transients of a cell: one for each arc, side state, slew and load, in a fixed order.
 
-
-def points(arcs, inputs):
-    """Transients of a cell: one for each arc, side state, slew and load, in a fixed order."""
-    found = []
+    Given the cell's behaviour, only side states that switch the output are
+    kept, and a state-holding output gets the input sequence that sets it.
+    Every sequence is padded at its start to the longest, so that all
+    transients of a deck share one time line. grid, where given, holds the
+    (slew, load) indices to run.
+    """
+    runs = []
     for index, arc in enumerate(arcs):
-        for state, sides in enumerate(side_states(arc, inputs)):
-            for i, slew in enumerate(SLEWS):
-                for j, load in enumerate(LOADS):
-                    found.append(Point(f"a{index}s{state}_{i}_{j}", arc, sides, slew, load))
+        choices = side_states(arc, inputs) if behaviour is None else switching(arc, inputs, behaviour)
+        held = {pin: arc.initial[pin] for pin in behaviour.next_states} if behaviour else {}
+        for state, sides in enumerate(choices):
+            start = {pin: int(value) for pin, value in sides} | {arc.active_input: 0 if arc.input_edge == "R" else 1}
+            stages = [tuple((pin, stage[pin]) for pin in inputs) for stage in behaviour.establish(held, start)] if held else []
+            runs.append((f"a{index}s{state}", arc, sides, stages, tuple(held.items())))
+    longest = max((len(stages) for *_, stages, _ in runs), default=0)
+    found = []
+    for name, arc, sides, stages, held in runs:
+        stages = tuple([stages[0]] * (longest - len(stages)) + stages) if stages else ()
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                if grid is None or (i, j) in grid:
+                    found.append(Point(f"{name}_{i}_{j}", arc, sides, slew, load, stages, held))
     return found
 
 
-def deck(cell, corner, netlist, ports, inputs, outputs, cases, states):
+def deck(cell, corner, netlist, ports, inputs, outputs, cases, states, held=()):
     """One deck for a cell at a corner: every transient, then an operating point in each static state.
 
     Each input is a straight ramp from its low to its high level and back,
     set through parameters, so that alterparam and reset move from one
-    transient to the next in the same ngspice process.
+    transient to the next in the same ngspice process. Before the ramp, each
+    input passes through the levels of the point's stages. A state-holding
+    output in held gets a nodeset, so that the operating point of a state in
+    which it holds either value lands on the one that the state names.
     """
     vdd = corner.vdd
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     nodes = {port: port.lower() for port in ports}
     names = {pin: pin.lower() for pin in inputs}
+    count = max((len(point.stages) for point in cases), default=0)
+    start = cases[0].start if cases else START_NS
+    if any(len(point.stages) != count or point.start != start for point in cases):
+        raise CharError(f"{cell}: the transients of one deck must share their stages' time line")
+    parameters = [f"{name}_s{index}" for name in names.values() for index in range(count - 1)]
     lines = [f"* {cell} at {corner.name}, {vdd:g} V, {corner.temp:g} C", *models(corner.process),
              f".temp {corner.temp:g}", f'.include "{Path(netlist).resolve()}"',
              f"Vvpwr {nodes.get('VPWR', 'vpwr')} 0 {vdd:g}", f"Vvpb {nodes.get('VPB', 'vpb')} 0 {vdd:g}",
              f"Vvgnd {nodes.get('VGND', 'vgnd')} 0 0", f"Vvnb {nodes.get('VNB', 'vnb')} 0 0",
-             f".param load=1f ramp=0.1n start={START_NS:g}n "
-             + " ".join(f"{name}_low=0 {name}_high=0" for name in names.values())]
+             f".param load=1f ramp=0.1n start={start:.6g}n "
+             + " ".join([*(f"{name}_low=0 {name}_high=0" for name in names.values()), *(f"{parameter}=0" for parameter in parameters),
+                         *(f"{pin.lower()}_state=0" for pin in held)])]
     for pin, name in names.items():
-        lines.append(f"V{name} {nodes[pin]} 0 pwl(0 {{{name}_low}} {{start}} {{{name}_low}} {{start+ramp}} {{{name}_high}})")
+        levels = [f"{{{name}_s{index}}}" for index in range(count - 1)] + [f"{{{name}_low}}"]
+        times = ["0"]
+        for index in range(1, len(levels)):
+            moved = START_NS + ESTABLISH_NS * (index - 1)
+            times += [f"{moved:.6g}n {levels[index - 1]}", f"{moved + EDGE_NS:.6g}n {levels[index]}"]
+        lines.append(f"V{name} {nodes[pin]} 0 pwl({times[0]} {levels[0]} {' '.join(times[1:])}"
+                     + (" " if len(times) > 1 else "") + f"{{start}} {{{name}_low}} {{start+ramp}} {{{name}_high}})")
     for pin in outputs:
         lines.append(f"Cload_{pin.lower()} {nodes[pin]} 0 {{load}}")
+    lines += [f".nodeset v({nodes[pin]})={{{pin.lower()}_state}}" for pin in held]
     lines += [f"Xdut {' '.join(nodes[port] for port in ports)} {cell}", ".control"]
     for point in cases:
         active, output = point.arc.active_input, nodes[point.arc.active_output]
@@ -219,23 +254,32 @@ def deck(cell, corner, netlist, ports, inputs, outputs, cases, states):
         levels = {active: (0, vdd) if point.arc.input_edge == "R" else (vdd, 0)}
         levels.update({pin: (vdd * (value == "1"),) * 2 for pin, value in point.sides})
         lines += [f"alterparam load={point.load:g}p", f"alterparam ramp={point.ramp:.6g}n"]
-        for pin, (start, end) in levels.items():
-            lines += [f"alterparam {names[pin]}_low={start:g}", f"alterparam {names[pin]}_high={end:g}"]
+        for pin, (begin, end) in levels.items():
+            lines += [f"alterparam {names[pin]}_low={begin:g}", f"alterparam {names[pin]}_high={end:g}"]
+        for index, stage in enumerate(point.stages[:-1]):
+            lines += [f"alterparam {names[pin]}_s{index}={vdd * value:g}" for pin, value in stage]
+        lines += [f"alterparam {pin.lower()}_state={vdd * value:g}" for pin, value in point.state]
         trig = "rise" if point.arc.input_edge == "R" else "fall"
         targ = "rise" if point.arc.output_edge == "R" else "fall"
-        start, end = (low, high) if point.arc.output_edge == "R" else (high, low)
+        begin, end = (low, high) if point.arc.output_edge == "R" else (high, low)
         window = f"from={point.start:.6g}n to={point.stop:.6g}n"
+        after = f"td={point.start:.6g}n"
         lines += ["reset", f"tran {step:g}p {point.stop:.6g}n 0 {step:g}p",
-                  f"meas tran delay_{point.key} trig v({nodes[active]}) val={half:g} {trig}=1 "
-                  f"targ v({output}) val={half:g} {targ}=1",
-                  f"meas tran slew_{point.key} trig v({output}) val={start:g} {targ}=1 targ v({output}) val={end:g} {targ}=1",
+                  f"meas tran delay_{point.key} trig v({nodes[active]}) val={half:g} {after} {trig}=1 "
+                  f"targ v({output}) val={half:g} {after} {targ}=1",
+                  f"meas tran slew_{point.key} trig v({output}) val={begin:g} {after} {targ}=1 "
+                  f"targ v({output}) val={end:g} {after} {targ}=1",
                   f"meas tran supply_{point.key} integ i(vvpwr) {window}",
                   f"meas tran body_{point.key} integ i(vvpb) {window}",
                   f"meas tran input_{point.key} integ i(v{names[active]}) {window}"]
     lines.append("alterparam load=0")
     for index, state in enumerate(states):
         for pin, value in state:
-            lines += [f"alterparam {names[pin]}_low={vdd * value:g}", f"alterparam {names[pin]}_high={vdd * value:g}"]
+            if pin in names:
+                lines += [f"alterparam {names[pin]}_low={vdd * value:g}", f"alterparam {names[pin]}_high={vdd * value:g}",
+                          *(f"alterparam {names[pin]}_s{stage}={vdd * value:g}" for stage in range(count - 1))]
+            else:
+                lines.append(f"alterparam {pin.lower()}_state={vdd * value:g}")
         lines += ["reset", "op", "print -i(vvpwr)", "print -i(vvpb)",
                   *(f"print v({nodes[pin]})" for pin in outputs), f"echo state_{index} done"]
     lines += [".endc", ".end", ""]

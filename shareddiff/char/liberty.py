@@ -5,6 +5,7 @@
 import dataclasses
 import re
 
+from .. import logic
 from ..errors import SynthesisError
 from . import decks
 
@@ -27,6 +28,28 @@ class CellView:
     timing: list = dataclasses.field(default_factory=list)
     power: list = dataclasses.field(default_factory=list)
     leakage: list = dataclasses.field(default_factory=list)
+    statetables: list = dataclasses.field(default_factory=list)
+
+
+# ------------------------------------------------------------------------------
+# State tables
+# ------------------------------------------------------------------------------
+
+LEVELS = {0: "L", 1: "H", logic.HOLD: "N"}
+
+
+def node(output):
+    """The internal node that holds a state-holding output, after the kit's IQ."""
+    return f"I{output}"
+
+
+def statetable(output, function, inputs):
+    """The statetable of an output from its next-state function: one row for each assignment of the inputs it reads."""
+    read = [pin for pin in inputs if pin in logic.names(function)]
+    rows = []
+    for assignment, value in logic.next_states(function, read, output):
+        rows.append((" ".join(LEVELS[assignment[pin]] for pin in read), LEVELS[value]))
+    return {"inputs": read, "node": node(output), "rows": rows}
 
 
 # ------------------------------------------------------------------------------
@@ -123,8 +146,11 @@ def cell_lines(cell):
                       f"            fall_capacitance : {number(pin['fall_capacitance'])};",
                       f"            max_transition : {number(decks.SLEWS[-1])};"]
         else:
-            lines += [f'            function : "{pin["function"]}";',
-                      f"            max_capacitance : {number(decks.LOADS[-1])};"]
+            if "state_function" in pin:
+                lines.append(f'            state_function : "{pin["state_function"]}";')
+            else:
+                lines.append(f'            function : "{pin["function"]}";')
+            lines.append(f"            max_capacitance : {number(decks.LOADS[-1])};")
             for arc in (arc for arc in cell.timing if arc["pin"] == name):
                 lines += ["            timing () {", f'                related_pin : "{arc["related_pin"]}";',
                           f'                timing_sense : "{arc["sense"]}";']
@@ -137,6 +163,14 @@ def cell_lines(cell):
                     lines += table(kind, "energy_5x5", arc[kind], "                ")
                 lines.append("            }")
         lines.append("        }")
+    for stored in cell.statetables:
+        lines += [f'        pin ("{stored["node"]}") {{', '            direction : "internal";',
+                  f'            internal_node : "{stored["node"]}";', '            related_power_pin : "VPWR";',
+                  '            related_ground_pin : "VGND";', "        }"]
+    for stored in cell.statetables:
+        rows = ", ".join(f"{levels} : - : {value}" for levels, value in stored["rows"])
+        lines += [f'        statetable ("{" ".join(stored["inputs"])}", "{stored["node"]}") {{',
+                  f'            table : "{rows}";', "        }"]
     lines.append("    }")
     return lines
 

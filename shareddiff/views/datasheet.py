@@ -6,6 +6,7 @@ import re
 
 from .. import logic
 from ..char import decks, liberty
+from . import verilog
 
 # Grid points shown: the fastest corner of the table, the middle and the slowest.
 SHOWN = ((0, 0), (decks.MIDDLE, decks.MIDDLE), (decks.POINTS - 1, decks.POINTS - 1))
@@ -29,6 +30,30 @@ def list_table(header, rows, widths=None):
 def description(schematic_text, name):
     banner = re.search(rf"^\*\s*{name}\.sp\s+(.+)$", schematic_text, re.M)
     return banner[1].strip() if banner else name
+
+
+def next_state_text(schematic_text, output):
+    found = re.search(rf"^\*\.next_state\s+{output}\s+(.+?)\s*$", schematic_text, re.M)
+    return found[1] if found else None
+
+
+def symbol(inputs, outputs, label):
+    """A box with the inputs on its left, the outputs on its right and the label inside, as a literal block."""
+    height = 2 * max(len(inputs), len(outputs), 1) - 1
+    inner = max(len(label) + 4, 7)
+    left = max((len(pin) for pin in inputs), default=0)
+    edge = " " * (left + 7) + "+" + "-" * inner + "+"
+    lines = ["::", "", edge]
+    for row in range(height):
+        side = []
+        for pins in (inputs, outputs):
+            at = row - (height - (2 * len(pins) - 1)) // 2
+            side.append(pins[at // 2] if at >= 0 and at % 2 == 0 and at // 2 < len(pins) else None)
+        start = f"   {side[0]:>{left}} ---|" if side[0] else " " * (left + 7) + "|"
+        middle = label.center(inner) if row == height // 2 else " " * inner
+        end = f"|--- {side[1]}" if side[1] else "|"
+        lines.append(f"{start}{middle}{end}")
+    return lines + [edge, ""]
 
 
 def straps(report_text):
@@ -57,25 +82,41 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
                  "library on the hs333 row.")
     lines.append("")
 
-    # Function
+    # Symbol and function
     lines += rule("1. Function", "-")
+    tables = {group.arguments[1]: verilog.state_rows(group) for group in cell.all("statetable")}
+    held = {output: pins[output].attributes["state_function"] for output in outputs
+            if "state_function" in pins[output].attributes}
+    functions = {output: pins[output].attributes["function"] for output in outputs if output not in held}
     if outputs:
-        functions = {output: pins[output].attributes["function"] for output in outputs}
+        element = held and all(verilog.moves(tables[node][1], tables[node][0], pin)
+                               for node in held.values() for pin in tables[node][0])
+        lines += ["The symbol of the cell follows.", "", *symbol(inputs, outputs, "C" if element else name)]
+    if functions:
         lines += [f"The Liberty function is {', '.join(f'{output} = {text}' for output, text in functions.items())}. "
                   "The truth table follows.", ""]
         rows = []
-        for assignment, _ in logic.truth_table(functions[outputs[0]], inputs):
+        for assignment, _ in logic.truth_table(next(iter(functions.values())), inputs):
             rows.append([*(str(assignment[pin]) for pin in inputs),
-                         *(str(logic.evaluate(functions[output], assignment)) for output in outputs)])
-        lines += list_table([*inputs, *outputs], rows)
-    else:
+                         *(str(logic.evaluate(functions[output], assignment)) for output in functions)])
+        lines += list_table([*inputs, *functions], rows)
+    for output, node in held.items():
+        table_inputs, rows = tables[node]
+        given = next_state_text(schematic_text, output)
+        lines += [f"{output} holds its state in the node {node} of the Liberty statetable"
+                  + (f", and its next state is {output}+ = {given}" if given else "")
+                  + f". The state table follows, in which {output} stands for the state held.", ""]
+        lines += list_table([*table_inputs, f"{output}+"],
+                            [[*(str(bit) for bit in bits), output if value == logic.HOLD else str(value)]
+                             for bits, value in rows.items()])
+    if not outputs:
         lines += [f"{name} has no logic. It holds only {', '.join(supplies)}.", ""]
 
     # Pins
     lines += rule("2. Pins", "-")
     lines += ["The pins of the cell follow, with each input's capacitance at both corners.", ""]
     rows = []
-    for pin in sorted(pins):
+    for pin in sorted(pin for pin in pins if pins[pin].attributes.get("direction") != "internal"):
         group = pins[pin]
         capacitance = ""
         if group.attributes.get("direction") == "input":
