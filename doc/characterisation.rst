@@ -10,10 +10,54 @@ Characterisation
 
 The characteriser reads, for each cell, the netlist that ``signoff extract``
 wrote into build/extracted/, the cell's netlist in cells/ for its ports and its
-``*.function`` lines, its arc file cells/X.arcs and its LEF in build/lef/ for
-the area. Cells whose layout rows are listed in signoff/pending are skipped,
-and the skip is printed. Template cells (tap_1 and fill_1) enter the Liberty
-with their area and supply pins only.
+functions, its arc file cells/X.arcs and its LEF in build/lef/ for the area.
+Cells whose layout rows are listed in signoff/pending are skipped, and the
+skip is printed. Template cells (tap_1 and fill_1) enter the Liberty with their
+area and supply pins only.
+
+A cell netlist states each output's behaviour in one comment line, as the
+table below gives. A state-holding output names its next value as a Liberty
+function of the inputs and of the output itself, as in the architecture's
+table of cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - line
+     - meaning
+   * - ``*.function Y (!A)``
+     - Y is combinational, with this Liberty function of the inputs
+   * - ``*.next_state Q (A&B) | (Q&(A|B))``
+     - Q holds a state, and settles to this function of the inputs and of its
+       present value
+
+The netlist reader refuses, with file and line, a ``*.next_state`` line that
+names no signal port, reads a rail or another output, does not read its own
+output, lets the output invert itself under some input assignment (it would
+have no stable state), or never sets or never clears the output. An output
+takes one such line.
+
+An arc file gives one vector a line, in the notation of the paper on
+characterization of sequential self-timed elements (section 2.2). Each vector
+names the active input and output and gives every pin as 0, 1, R, F or ``*``.
+An output's value is its initial state: R starts from 0 and F from 1. The
+two-input C-element has the four vectors below.
+
+.. code-block:: text
+
+   A : Q [A=R, B=1, Q=R]
+   A : Q [A=F, B=0, Q=F]
+   B : Q [A=1, B=R, Q=R]
+   B : Q [A=0, B=F, Q=F]
+
+The arc reader refuses a vector that cannot switch its output from any of its
+side states: the outputs must hold their initial values at the start, a
+state-holding output must be reachable there (see section 2), and the active
+input's edge must move the active output and leave the others. The initial
+state of a state-holding output must be 0 or 1, never ``*``. Vectors of
+combinational outputs are held against the function only after the static
+states have borne the function out, so that a wrong function is named as such.
 
 The corners are those of signoff/shareddiff.limits.toml. Their voltage and
 temperature are read from the operating conditions of the kit's
@@ -49,9 +93,51 @@ window has a fixed length, and no limit is set in seconds.
 Each transient is one arc of the arc file at one slew, one load and one side
 state. The active input is a straight ramp from rail to rail that lasts the
 slew over 0.6, so that its 20 % to 80 % time is the slew, and the transient
-lasts the ramp and 5 ns more. A side input given as ``*`` is run at 0 and at
-1, and where both make the output switch, the slower one is kept at each grid
-point.
+lasts the ramp and 5 ns more. A side input given as ``*`` is run at each value
+from which the output switches, and the slowest is kept at each grid point.
+
+A transient of a state-holding output first sets the arc's initial state by
+an input sequence, the way the cell is used, and then ramps the active input.
+The sequence starts from an input assignment that forces the output to its
+initial value whatever it held, taken at the operating point, and moves one
+input at a time to the arc's start, each step holding the output. The
+shortest such sequence is taken, by a search that visits each assignment once.
+Each later step lasts 1 ns, and sequences are padded at their start to the
+longest of the cell, so that every transient of a deck shares one time line.
+For the C-element the table below gives the sequence of each arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - operating point
+     - step at 0.1 ns
+     - ramp at 1.1 ns
+   * - A rising, Q rising
+     - A=0, B=0, Q=0
+     - B rises
+     - A rises
+   * - A falling, Q falling
+     - A=1, B=1, Q=1
+     - B falls
+     - A falls
+   * - B rising, Q rising
+     - A=0, B=0, Q=0
+     - A rises
+     - B rises
+   * - B falling, Q falling
+     - A=1, B=1, Q=1
+     - A falls
+     - B falls
+
+Delays and slews are measured from the start of the ramp on, and the energy
+and input charge over the ramp and the 5 ns after it, so that the sequence
+counts in neither.
+
+A cell with a state-holding output has two static states wherever its inputs
+let it hold either value, six for the C-element. Each operating point places
+the output with a ``.nodeset`` whose value is a parameter of the state, so
+that the cell settles in the state named.
 
 The grid has five slews and five loads, evenly spaced on a log scale, as the
 table below gives. The Liberty's max_transition and max_capacitance are the
@@ -88,20 +174,52 @@ capacitances in pF and leakage in nW, as the library header states.
    * - pin capacitance
      - the charge that the driver delivers into the input over its transition, over the swing, at the middle grid point; capacitance is the mean of rise and fall
    * - leakage
-     - the power drawn from VPWR and VPB at an operating point in each static state, with cell_leakage_power their mean
+     - the power drawn from VPWR and VPB at an operating point in each static state, with cell_leakage_power their mean; a state-holding output's value is part of the state and of its ``when``
    * - function
-     - each output in each static state must settle within 10 % of the rail that its ``*.function`` gives, or the run fails
+     - each output in each static state must settle within 10 % of the rail that its ``*.function`` gives, or the value that its ``*.next_state`` holds, or the run fails
 
 4. Views
 --------
 
+A state-holding output is written to the Liberty as a statetable group with
+one row for each assignment of the inputs that its next state reads, an
+internal pin for its node, named I and the output as in the kit's IQ, and a
+state_function on the output. The C-element's group follows. Its timing arcs
+from A and B are positive_unate and carry no ``when``, because the function
+allows one side state for each edge.
+
+.. code-block:: text
+
+   statetable ("A B", "IQ") {
+       table : "L L : - : L, L H : - : N, H L : - : N, H H : - : H";
+   }
+
 ``shareddiff views`` writes a Verilog model of each cell from the typical
 Liberty: a UDP for each output, built from the truth table of its function,
 and a specify block whose delays are the cell_rise and cell_fall tables at the
-middle grid point. It also writes a one-page datasheet from both Liberty files,
-the LEF, the synthesis report and the specification rows. No view carries a
-commit or a date, so a committed view equals its rebuild (design review
-finding R5).
+middle grid point. A state-holding output gets a sequential UDP built from the
+statetable, with the current state as a column. Its rows with an x input are
+written where every value of the x gives the same next state, so that A = 0
+with B unknown still holds Q = 0.
+
+The model of a state-holding cell carries the self-timed discipline check of
+the characterization paper (section 2.3): an input may move again only once
+the output has followed its last edge. An input that returns before the
+output has followed it toggles the reg notifier and prints one line. The
+paper writes the check as ``$nochange``, but Icarus Verilog does not run
+timing checks (with ``-gspecify`` it warns that they are not supported), so
+the check is plain behavioural code. It only raises the notifier and leaves the
+output as the table gives it, because an input withdrawn before it excited the
+output leaves the transistors in a defined state. An input that only sets or
+only clears the output, such as B of an asymmetric C-element, gets no check,
+because the output never follows one of its edges.
+
+``shareddiff views`` also writes a one-page datasheet from both Liberty files,
+the LEF, the synthesis report and the specification rows. It opens with the
+cell's symbol, a box marked C for a C-element and with the cell's name
+otherwise, and gives a state-holding output's state table with its next-state
+function. No view carries a commit or a date, so a committed view equals its
+rebuild (design review finding R5).
 
 5. Checks
 ---------

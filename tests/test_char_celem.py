@@ -76,6 +76,8 @@ def test_delay_and_energy_against_a_deck_written_here(root, tmp_path, typical, a
     delay, delivered = second_run(root, tmp_path, corner, active, edge)
     energy = delivered - (LOAD_PF * 1e-12 * corner.vdd ** 2 if edge == "R" else 0.0)
     figure = figures.chosen[(active, "Q", edge, decks.MIDDLE, decks.MIDDLE)]
+    print(f"{active} {edge}: delay {figure[0] * 1e3:.2f} ps against {delay * 1e12:.2f} ps, "
+          f"energy {figure[2] * 1e3:.3f} fJ against {energy * 1e15:.3f} fJ")
     assert figure[0] * 1e-9 == pytest.approx(delay, rel=0.02)
     assert figure[2] * 1e-12 == pytest.approx(energy, rel=0.03)
 

@@ -17,6 +17,14 @@ This sheet describes inv_1, inverter, drive 1, a cell of the shareddiff library 
 1. Function
 -----------
 
+The symbol of the cell follows.
+
+::
+
+        +---------+
+   A ---|  inv_1  |--- Y
+        +---------+
+
 The Liberty function is Y = (!A). The truth table follows.
 
 .. list-table::
