@@ -232,3 +232,31 @@ and its input capacitance agreed within 7 % with the time that a 20 kOhm
 resistor takes to charge the input to half the supply. Both figures come from
 the run of that test on this change, and both tests bound the agreement
 tightly enough to catch a factor of 2 or C V^2 taken off the wrong edge.
+
+tests/test_char_celem.py characterises the schematic celem2_1 of
+tests/cases/char at tt at the middle grid point (122.5 ps, 5.477 fF) and
+compares two arcs with a deck written in the test, on a time line of its own.
+The table below gives the run of ``pytest -s -m simulation
+tests/test_char_celem.py`` on commit 81b9372. The two edges of one input differ
+by more than a third in delay and by a factor of three in energy, and the test
+allows 2 % in delay and 3 % in energy, so it catches a swapped edge and a
+factor of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - delay, characteriser
+     - delay, own deck
+     - energy, characteriser
+     - energy, own supply charge
+   * - A rising, Q rising
+     - 132.77 ps
+     - 132.73 ps
+     - 10.695 fJ
+     - 10.671 fJ
+   * - B falling, Q falling
+     - 182.93 ps
+     - 183.16 ps
+     - 33.728 fJ
+     - 33.773 fJ
