@@ -307,10 +307,13 @@ def test_the_initial_state_is_set_by_the_shortest_holding_sequence(state, start,
     assert CELEM.establish({"Q": state}, start) == expected
 
 
-def test_sequence_is_the_same_for_any_order_of_the_forcing_assignments():
-    assert CELEM.forcing({"Q": 0}) == [{"A": 0, "B": 0}]
-    assert CELEM.forcing({"Q": 1}) == [{"A": 1, "B": 1}]
-    assert CELEM.establish({"Q": 0}, {"A": 0, "B": 0}) == [{"A": 0, "B": 0}]
+@pytest.mark.parametrize("inputs", [("A", "B"), ("B", "A")])
+def test_the_shortest_sequence_wins_whichever_forcing_assignment_comes_first(inputs):
+    """A = 1 forces Q = 1 with B at 0 or 1; only A = B = 1 is one step from the goal A = 0, B = 1."""
+    behaviour = arcs.Behaviour(inputs, {}, {"Q": "A | (Q&B)"})
+    assert len(behaviour.forcing({"Q": 1})) == 2
+    assert behaviour.establish({"Q": 1}, {"A": 0, "B": 1}) == [{"A": 1, "B": 1}, {"A": 0, "B": 1}]
+    assert behaviour.establish({"Q": 0}, {"A": 0, "B": 0}) == [{"A": 0, "B": 0}]
 
 
 def test_only_side_states_that_switch_are_run(tmp_path):
@@ -330,14 +333,16 @@ def test_c_element_points_establish_their_state_first(root):
     assert cases[0].stop == pytest.approx(cases[0].start + cases[0].ramp + decks.SETTLE_NS)
 
 
-def test_shorter_sequences_are_padded_at_their_start(tmp_path):
-    """B = 0 forces Q = 0, so the first arc starts at once, and its one stage is repeated to the second's two."""
+@pytest.mark.parametrize("order", [0, 1])
+def test_shorter_sequences_are_padded_at_their_start(tmp_path, order):
+    """B = 0 forces Q = 0, so the B arc starts at once, and its one stage is repeated to the A arc's two."""
     behaviour = arcs.Behaviour(("A", "B"), {}, {"Q": "(A&B) | (Q&B)"})
+    vectors = ["B : Q [A=1, B=R, Q=R]", "A : Q [A=R, B=1, Q=R]"][::1 - 2 * order]
     path = tmp_path / "gate.arcs"
-    path.write_text("B : Q [A=1, B=R, Q=R]\nA : Q [A=R, B=1, Q=R]\n")
+    path.write_text("\n".join(vectors) + "\n")
     cases = decks.points(arcs.read(path, ["A", "B"], ["Q"], behaviour), ["A", "B"], behaviour, [(0, 0)])
-    assert [case.stages for case in cases] == [((("A", 1), ("B", 0)), (("A", 1), ("B", 0))),
-                                               ((("A", 0), ("B", 0)), (("A", 0), ("B", 1)))]
+    stages = {case.arc.active_input: case.stages for case in cases}
+    assert stages == {"B": ((("A", 1), ("B", 0)), (("A", 1), ("B", 0))), "A": ((("A", 0), ("B", 0)), (("A", 0), ("B", 1)))}
     assert cases[0].start == cases[1].start
 
 
@@ -495,6 +500,14 @@ def test_sequential_udp_holds_its_state_and_resolves_x_where_it_can():
     assert "(A => Q) = (0.122000, 0.244000);" in model and "(B => Q) = (0.122000, 0.244000);" in model
 
 
+def test_statetable_rows_with_a_free_input_stand_for_both_levels():
+    """The kit's clock gate writes its table as L L, L H and H -."""
+    text = celem_library()[1].replace("L L : - : L, L H : - : N, H L : - : N, H H : - : H",
+                                      "L L : - : L, L H : - : N, H - : - : N")
+    inputs, rows = verilog.state_rows(liberty.parse(text).one("cell", "celem2_1").one("statetable"))
+    assert inputs == ["A", "B"] and rows == {(0, 0): 0, (0, 1): "N", (1, 0): "N", (1, 1): "N"}
+
+
 def test_discipline_checks_only_inputs_that_set_and_clear():
     """In an asymmetric C-element B only sets Q, so Q never follows its fall, and B gets no check."""
     cell = liberty.parse(celem_library("(A&B) | (Q&A)")[1]).one("cell", "celem2_1")
@@ -508,6 +521,7 @@ def test_discipline_checks_only_inputs_that_set_and_clear():
     (("H H : - : H", "H H : - : X"), "cannot read the row 'H H : - : X'"),
     (("H H : - : H", "H H : H : H"), "cannot read the row 'H H : H : H'"),
     (("L L : - : L, ", ""), "no row for 0 0"),
+    (("L L : - : L", "L L : - : L, L - : - : H"), "two rows give 0 0 different next states"),
     (('state_function : "IQ"', 'state_function : "IQN"'), "the state_function of Q is IQN, which is no statetable node"),
 ])
 def test_garbled_statetable_is_refused(change, words):

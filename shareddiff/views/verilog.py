@@ -30,18 +30,25 @@ def udp(name, output, inputs, function):
 # ------------------------------------------------------------------------------
 
 def state_rows(group):
-    """The inputs of a statetable group and its next value for each of their assignments, 0, 1 or HOLD."""
+    """The inputs of a statetable group and its next value for each of their assignments, 0, 1 or HOLD.
+
+    An input given as - in a row stands for both of its levels.
+    """
     inputs = group.arguments[0].split()
+    where = f"statetable {' '.join(group.arguments)}"
     rows = {}
     for row in group.attributes.get("table", "").split(","):
         parts = [part.split() for part in row.split(":")]
         if (len(parts) != 3 or len(parts[0]) != len(inputs) or parts[1] != ["-"] or len(parts[2]) != 1
-                or any(level not in "LH" for level in parts[0]) or parts[2][0] not in LEVELS):
-            raise CharError(f"statetable {' '.join(group.arguments)}: cannot read the row '{row.strip()}'")
-        rows[tuple(LEVELS[level] for level in parts[0])] = LEVELS[parts[2][0]]
+                or any(level not in ("L", "H", "-") for level in parts[0]) or parts[2][0] not in LEVELS):
+            raise CharError(f"{where}: cannot read the row '{row.strip()}'")
+        choices = [(0, 1) if level == "-" else (LEVELS[level],) for level in parts[0]]
+        for bits in itertools.product(*choices):
+            if rows.setdefault(bits, LEVELS[parts[2][0]]) != LEVELS[parts[2][0]]:
+                raise CharError(f"{where}: two rows give {' '.join(map(str, bits))} different next states")
     missing = [bits for bits in itertools.product((0, 1), repeat=len(inputs)) if bits not in rows]
     if missing:
-        raise CharError(f"statetable {' '.join(group.arguments)}: no row for {' '.join(map(str, missing[0]))}")
+        raise CharError(f"{where}: no row for {' '.join(map(str, missing[0]))}")
     return inputs, rows
 
 
