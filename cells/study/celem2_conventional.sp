@@ -1,0 +1,29 @@
+* ==============================================================================
+* celem2_conventional.sp   two-input C-element, conventional keeper
+* ==============================================================================
+*
+* Sizes from doc/study/celem2_sizing.rst. XN5 and XN6 are wider than one N
+* finger, because the keeper's input-gated N devices set V_TL and no narrower
+* pair held it 0.1 V under V_TH at both corners.
+
+.subckt celem2_conventional A B VGND VNB VPB VPWR Q
+*.storage qn
+
+* Input stage
+XP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XP2 qn B p1 VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XN1 qn B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+XN2 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+
+* Keeper, cut off when the inputs agree
+XP5 p2 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XP6 p2 B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XP4 qn Q p2 VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XN5 n2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.7 L=0.15
+XN6 n2 B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.7 L=0.15
+XN4 qn Q n2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+
+* Output inverter
+XP3 Q qn VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XN3 Q qn VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+.ends

@@ -1,0 +1,207 @@
+# ==============================================================================
+# slow_slope.py   slow-slope bench on schematic netlists
+# ==============================================================================
+#
+# signoff runs benches/slow_slope.sp on extracted netlists. This runner gives
+# the same deck the kit's models at one corner and a schematic netlist for
+# celem2_1, so that C-elements can be sized before they are drawn.
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from shareddiff.char import decks
+
+ROOT     = Path(__file__).resolve().parent.parent
+BENCH    = ROOT / "benches" / "slow_slope.sp"
+INVERTER = ROOT / "cells" / "inv_1.sp"
+LIMITS   = ROOT / "signoff" / "shareddiff.limits.toml"
+OUTPUT   = ROOT / "build" / "slow_slope"
+
+CELL           = "celem2_1"
+CELL_PORTS     = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+INVERTER_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+INPUTS         = ("a", "b")
+
+THRESHOLDS = [f"{pin}_{name}" for pin in INPUTS for name in ("vth", "vtl")]
+MARGINS    = [f"{pin}_{name}" for pin in INPUTS for name in ("th_over_tl", "ih_over_th", "tl_over_il")]
+FIGURES    = ["inv_1_vil", "inv_1_vih", *THRESHOLDS, *MARGINS]
+
+PROBLEMS = re.compile(r"(?im)^\s*(error.*|.*failed!.*|.*timestep too small.*|.*singular matrix.*)$")
+FIGURE   = re.compile(r"^\s*(\w+)\s*=\s*(\S*)")
+STEP     = re.compile(r"(?m)^\.param step\s*=\s*(\S+)\s*$")
+
+
+class SlowSlopeError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners and netlists
+# ------------------------------------------------------------------------------
+
+def corners(limits=LIMITS):
+    """The corners of the locked limits by name, voltage and temperature from the kit's hd Liberty headers."""
+    try:
+        return {corner.name: corner for corner in decks.corners(limits)}
+    except decks.CharError as error:
+        raise SlowSlopeError(str(error)) from None
+
+
+def subckt(netlist):
+    """Name and ports of the one .subckt of a netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SlowSlopeError(f"{netlist}: cannot be read ({error.strerror})") from None
+    headers = re.findall(r"(?mi)^\.subckt\s+(\S+)(.*)$", text)
+    if len(headers) != 1:
+        raise SlowSlopeError(f"{netlist}: holds {len(headers)} .subckt lines, not one")
+    return headers[0][0], headers[0][1].split()
+
+
+def wrapper(netlist):
+    """celem2_1 around the netlist's cell, its ports joined by name, or nothing when the cell is celem2_1."""
+    name, ports = subckt(netlist)
+    if sorted(ports) != sorted(CELL_PORTS):
+        raise SlowSlopeError(f"{netlist}: {name} has the ports {' '.join(ports)}, not {' '.join(CELL_PORTS)}")
+    if name == CELL:
+        return ""
+    return f".subckt {CELL} {' '.join(CELL_PORTS)}\nXcell {' '.join(ports)} {name}\n.ends\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def bench_text(bench=BENCH):
+    try:
+        return Path(bench).read_text()
+    except OSError as error:
+        raise SlowSlopeError(f"{bench}: cannot be read ({error.strerror})") from None
+
+
+def step_of(bench=BENCH):
+    """The bench's largest time step, as its '.param step' line gives it."""
+    found = STEP.findall(bench_text(bench))
+    if len(found) != 1:
+        raise SlowSlopeError(f"{bench}: has {len(found)} '.param step' lines, not one")
+    return found[0]
+
+
+def deck(corner, netlist, inverter=INVERTER, bench=BENCH, step=None):
+    """The bench at one corner with the kit's models, the netlist as celem2_1 and inv_1 from its own netlist."""
+    name, ports = subckt(inverter)
+    if name != "inv_1" or ports != INVERTER_PORTS:
+        raise SlowSlopeError(f"{inverter}: defines {name} {' '.join(ports)}, not inv_1 {' '.join(INVERTER_PORTS)}")
+    text = bench_text(bench)
+    if step is not None:
+        step_of(bench)
+        text = STEP.sub(f".param step = {step}", text)
+    return "\n".join([
+        f"* slow_slope of {Path(netlist).name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
+        *decks.models(corner.process),
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f'.include "{Path(netlist).resolve()}"',
+        f'.include "{Path(inverter).resolve()}"',
+        wrapper(netlist),
+        text,
+        ".end",
+        "",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Run and figures
+# ------------------------------------------------------------------------------
+
+def run(text, folder):
+    """Run a deck with ngspice in its own folder; returns the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(decks.SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    try:
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    except OSError as error:
+        raise SlowSlopeError(f"ngspice cannot be started ({error.strerror})") from None
+    log = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise SlowSlopeError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    return log
+
+
+def figures(log, corner, where="ngspice"):
+    """Each figure of the bench, printed once as a number, from a run at the corner's temperature."""
+    problem = PROBLEMS.search(log)
+    if problem:
+        raise SlowSlopeError(f"{where}: {problem[1].strip()}")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if temperatures != {corner.temp}:
+        raise SlowSlopeError(f"{where}: ran at {sorted(temperatures)} C, not {corner.temp:g} C")
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1] not in FIGURES:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SlowSlopeError(f"{where}: {match[1]} is printed as '{match[2]}', which is no number") from None
+        if not math.isfinite(value):
+            raise SlowSlopeError(f"{where}: {match[1]} is printed as {match[2]}")
+        if match[1] in found:
+            raise SlowSlopeError(f"{where}: {match[1]} is printed twice")
+        found[match[1]] = value
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise SlowSlopeError(f"{where}: printed no {', '.join(missing)}")
+    return found
+
+
+def measure(corner, netlist, folder, inverter=INVERTER, step=None):
+    """The bench's figures for a netlist at a corner, run in its own folder."""
+    log = run(deck(corner, netlist, inverter, step=step), folder)
+    return figures(log, corner, f"{Path(netlist).name} at {corner.name}, see {Path(folder) / 'run.log'}")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Slow-slope thresholds of a C-element netlist at schematic level")
+    parser.add_argument("netlist")
+    parser.add_argument("--corner", action="append", help="tt or ss; both when not given")
+    parser.add_argument("--inverter", default=str(INVERTER))
+    parser.add_argument("--folder", default=str(OUTPUT))
+    arguments = parser.parse_args(argv)
+    try:
+        known = corners()
+        chosen = arguments.corner or list(known)
+        unknown = [name for name in chosen if name not in known]
+        if unknown:
+            raise SlowSlopeError(f"no corner {', '.join(unknown)}; the limits name {', '.join(known)}")
+        results = []
+        for name in chosen:
+            folder = Path(arguments.folder) / Path(arguments.netlist).stem / name
+            results.append((known[name], measure(known[name], arguments.netlist, folder, arguments.inverter)))
+    except (SlowSlopeError, decks.CharError) as error:
+        print(f"slow_slope: {error}", file=sys.stderr)
+        return 1
+    for corner, found in results:
+        print(f"{Path(arguments.netlist).name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C")
+        for name in FIGURES:
+            print(f"    {name:<14}{found[name]:9.4f} V")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
