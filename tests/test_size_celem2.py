@@ -118,3 +118,10 @@ def test_a_missing_run_fails_the_claims():
 @pytest.mark.parametrize("value,text", [(1.0, "1.0"), (1.335, "1.335"), (0.42, "0.42"), (1.7, "1.7")])
 def test_sizes_are_written_as_the_netlists_write_them(value, text):
     assert size_celem2.um(value) == text
+
+
+def test_paragraphs_are_wrapped_and_tables_kept():
+    sentence = "word " * 40
+    assert all(len(line) <= 79 for line in size_celem2.wrapped(sentence).splitlines())
+    table = size_celem2.table(["a"], [["b" * 90]])
+    assert size_celem2.wrapped(table) == table

@@ -15,6 +15,7 @@ import resource
 import shlex
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
@@ -273,6 +274,13 @@ def um(value):
     return text + "0" if text.endswith(".") else text
 
 
+def wrapped(part):
+    """A sentence paragraph broken at 79 columns; comments, tables and titles as they are."""
+    if part.startswith("..") or "\n" in part or len(part) <= 79:
+        return part
+    return textwrap.fill(part, 79, break_long_words=False, break_on_hyphens=False)
+
+
 def spoken(step):
     return f"{step[:-1]} ns"
 
@@ -442,7 +450,7 @@ def document(sets, results, corners, seconds, wall, command, commit, workers):
                 value = figures[f"{pin}_th_over_tl"]
                 rows.append([sizes.label, name, pin.upper(), f"{value:.3f}", "fails" if value <= 0 else "holds"])
     out.append(table(["set", "corner", "input", "V_TH - V_TL", "row"], rows))
-    return "\n".join(out).rstrip() + "\n"
+    return "\n".join(wrapped(part) for part in out).rstrip() + "\n"
 
 
 # ------------------------------------------------------------------------------
