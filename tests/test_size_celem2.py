@@ -123,5 +123,6 @@ def test_sizes_are_written_as_the_netlists_write_them(value, text):
 def test_paragraphs_are_wrapped_and_tables_kept():
     sentence = "word " * 40
     assert all(len(line) <= 79 for line in size_celem2.wrapped(sentence).splitlines())
+    assert not any(line.startswith("-") for line in size_celem2.wrapped("V_TH - V_TL " * 20).splitlines())
     table = size_celem2.table(["a"], [["b" * 90]])
     assert size_celem2.wrapped(table) == table

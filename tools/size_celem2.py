@@ -278,7 +278,10 @@ def wrapped(part):
     """A sentence paragraph broken at 79 columns; comments, tables and titles as they are."""
     if part.startswith("..") or "\n" in part or len(part) <= 79:
         return part
-    return textwrap.fill(part, 79, break_long_words=False, break_on_hyphens=False)
+    # A line that starts with "- " would read as a list item, so the minus
+    # of a difference stays with both its terms.
+    text = textwrap.fill(part.replace(" - ", "\0-\0"), 79, break_long_words=False, break_on_hyphens=False)
+    return text.replace("\0", " ")
 
 
 def spoken(step):
@@ -362,7 +365,8 @@ def document(sets, results, corners, seconds, wall, command, commit, workers):
     out.append("2. Bench")
     out.append("--------")
     out.append("")
-    out.append("The C-element drives inv_1. For each input, both inputs are first set low, the other input is "
+    out.append("The C-element drives inv_1, both at schematic level (cells/inv_1.sp). For each input, both "
+               "inputs are first set low, the other input is "
                "raised and the measured input ramps up over 50 us, which gives V_TH where Q crosses VDD/2. The "
                "other input is then lowered and the measured input ramps down, which gives V_TL. A ramp on "
                "which Q does not cross VDD/2 reads VDD. V_IL and V_IH are the unity-gain points of a second "
