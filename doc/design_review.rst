@@ -39,17 +39,17 @@ The findings of the first review follow in their order.
      - The faster C-element is a conventional one whose thresholds are inverted.
      - high
      - Each structure is sized into the working zone at tt and ss before the speed comparison.
-     - Not built yet. The C-element study of issue 5 (``study:celem2``) will print V_TL and V_TH of both structures.
+     - Partly built. doc/study/celem2_sizing.rst, written by tools/size_celem2.py, sizes both structures at schematic level so that V_TL < V_TH and V_TH < V_IH hold at tt and ss. The study after extraction (``study:celem2``) is not built yet.
    * - R3
      - A 0.42 um keeper never resets, and a keeper fault aimed at the V_TH row is not caught.
      - high
      - Keeper and stack sized together, and the keeper fault names each V_TL < V_TH row.
-     - Not built yet. The fault ``fault:keeper_matches_stack`` comes with celem2_1.
+     - Partly built. Section 8 of doc/study/celem2_sizing.rst runs the keeper at the stack's size at schematic level and lists the V_TL < V_TH rows that fail. The fault ``fault:keeper_matches_stack`` comes with celem2_1.
    * - R4
      - V_IL < V_TL fails a normally sized C-element by about 0.25 V.
      - medium
      - V_IL < V_TL is a stretch row, and a ramp that never switches prints VDD.
-     - Not built yet. The slow-slope bench of issue 5 (``bench:slow_slope``).
+     - benches/slow_slope.sp, whose measures cannot fail. tests/test_slow_slope.py runs it on a C-element whose output never switches, which reads VDD for each threshold. The spec rows come with celem2_1.
    * - R5
      - A view that carries its commit can never equal its rebuild.
      - medium
