@@ -48,7 +48,7 @@ Vsweep  sweep  0  0
 * Cells
 * ------------------------------------------------------------------------------
 
-Xdut    a      b     vgnd  vnb  vpb  vpwr  q      celem2_1
+Xdut    a      b     q     vgnd  vnb  vpb  vpwr   celem2_1
 Xload   q      vgnd  vnb   vpb  vpwr qb    inv_1
 Xcurve  sweep  vgnd  vnb   vpb  vpwr curve inv_1
 

@@ -48,7 +48,7 @@ def value_at(rows, time):
 
 def test_a_vth_against_a_hand_reading_of_the_waveform(root, tmp_path, corners):
     corner = corners["tt"]
-    text = slow_slope.deck(corner, root / "cells" / "study" / "celem2_weak.sp")
+    text = slow_slope.deck(corner, root / "cells" / "celem2_1.sp")
     head, _, tail = text.rpartition(".endc")
     text = head + "wrdata ramp.txt v(a) v(q)\n.endc" + tail
     found = slow_slope.figures(slow_slope.run(text, tmp_path), corner)
@@ -76,7 +76,7 @@ def test_a_cell_that_never_switches_reads_vdd_and_fails_its_margins(root, tmp_pa
 
 def test_an_inverter_without_a_unity_gain_point_fails_both_margins(root, tmp_path, corners):
     corner = corners["tt"]
-    found = slow_slope.measure(corner, root / "cells" / "study" / "celem2_weak.sp", tmp_path,
+    found = slow_slope.measure(corner, root / "cells" / "celem2_1.sp", tmp_path,
                                root / CASES / "inv_1_tied.sp")
     assert found["inv_1_vil"] == pytest.approx(corner.vdd, abs=1e-6)
     assert found["inv_1_vih"] == pytest.approx(0, abs=1e-6)
@@ -112,14 +112,14 @@ def test_an_inverter_with_its_ports_in_another_order_is_refused(root, tmp_path, 
     inverter = tmp_path / "inv_1.sp"
     inverter.write_text(".subckt inv_1 Y A VGND VNB VPB VPWR\n.ends\n")
     with pytest.raises(slow_slope.SlowSlopeError, match="not inv_1 A VGND"):
-        slow_slope.deck(corners["tt"], root / "cells" / "study" / "celem2_weak.sp", inverter)
+        slow_slope.deck(corners["tt"], root / "cells" / "celem2_1.sp", inverter)
 
 
 def test_a_step_for_a_bench_without_a_step_line_is_refused(root, tmp_path, corners):
     bench = tmp_path / "bench.sp"
     bench.write_text("* bench\n.control\n.endc\n")
     with pytest.raises(slow_slope.SlowSlopeError, match="0 '.param step' lines"):
-        slow_slope.deck(corners["tt"], root / "cells" / "study" / "celem2_weak.sp", bench=bench, step="1n")
+        slow_slope.deck(corners["tt"], root / "cells" / "celem2_1.sp", bench=bench, step="1n")
 
 
 def test_a_wrapper_joins_the_ports_by_name(tmp_path):
@@ -129,7 +129,7 @@ def test_a_wrapper_joins_the_ports_by_name(tmp_path):
 
 
 def test_an_unknown_corner_name_fails_on_the_command_line(root, capsys):
-    assert slow_slope.main([str(root / "cells" / "study" / "celem2_weak.sp"), "--corner", "nokit"]) == 1
+    assert slow_slope.main([str(root / "cells" / "celem2_1.sp"), "--corner", "nokit"]) == 1
     assert "no corner nokit" in capsys.readouterr().err
 
 

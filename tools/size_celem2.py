@@ -4,7 +4,7 @@
 #
 # Writes doc/study/celem2_sizing.rst. Each size set is the study netlist with
 # the W and L of its device roles replaced, and the chosen set must equal the
-# committed netlist, so that the document and cells/study/ cannot drift apart.
+# committed netlist, so that the document and the netlists cannot drift apart.
 
 import argparse
 import dataclasses
@@ -63,7 +63,7 @@ class Sizes:
 
 
 WEAK = Structure(
-    "weak", "weak-feedback", ROOT / "cells" / "study" / "celem2_weak.sp",
+    "weak", "weak-feedback", ROOT / "cells" / "celem2_1.sp",
     (("P stack",  ("XP1", "XP2")),
      ("N stack",  ("XN1", "XN2")),
      ("P keeper", ("XP4",)),
@@ -347,7 +347,7 @@ def document(sets, results, corners, seconds, wall, command, commit, workers):
     out.append(".. " + "=" * 78)
     out.append(".. celem2_sizing.rst   slow-slope sizing of both C-element structures")
     out.append(".. " + "=" * 78)
-    out.append(".. Written by tools/size_celem2.py from cells/study/celem2_weak.sp,")
+    out.append(".. Written by tools/size_celem2.py from cells/celem2_1.sp,")
     out.append(".. cells/study/celem2_conventional.sp, cells/inv_1.sp and benches/slow_slope.sp.")
     out.append("")
     out.append("Sizing of the two C-element structures")
@@ -413,8 +413,8 @@ def document(sets, results, corners, seconds, wall, command, commit, workers):
                f"{CHOSEN['conventional']}. Its V_TL is set by the P stack against the input-gated N keeper, "
                "and only the least P stack against two N fingers on each of XN5 and XN6 meets the aim. The "
                "synthesiser folds each of XN5 and XN6 into two fingers of 0.85 um. The Q-gated XN4 barely "
-               "moves the thresholds, so it keeps one finger. The chosen sizes are those of cells/study/, as "
-               "the tables below give.")
+               "moves the thresholds, so it keeps one finger. The chosen sizes are those of the committed "
+               "netlists, as the tables below give.")
     out.append("")
     for name in ("weak", "conventional"):
         chosen = next(sizes for sizes in TRIED[name] if sizes.label == CHOSEN[name])

@@ -23,7 +23,7 @@ LIMITS   = ROOT / "signoff" / "shareddiff.limits.toml"
 OUTPUT   = ROOT / "build" / "slow_slope"
 
 CELL           = "celem2_1"
-CELL_PORTS     = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+CELL_PORTS     = ["A", "B", "Q", "VGND", "VNB", "VPB", "VPWR"]
 INVERTER_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 INPUTS         = ("a", "b")
 

@@ -1,10 +1,11 @@
 * ==============================================================================
-* celem2_weak.sp   two-input C-element, weak-feedback keeper
+* celem2_1.sp   two-input C-element, weak-feedback keeper
 * ==============================================================================
 *
 * Sizes from doc/study/celem2_sizing.rst.
 
-.subckt celem2_weak A B VGND VNB VPB VPWR Q
+.subckt celem2_1 A B Q VGND VNB VPB VPWR
+*.next_state Q (A&B) | (Q&(A|B))
 *.storage qn
 
 * Input stage
