@@ -5,7 +5,7 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RULES    := rules/hs333.py
-CELLS    := inv_1 tap_1 fill_1
+CELLS    := inv_1 celem2_1 tap_1 fill_1
 CONFIG   := signoff/shareddiff.toml
 LOCK     := ../shared/lock
 

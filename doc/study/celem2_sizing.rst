@@ -1,7 +1,7 @@
 .. ==============================================================================
 .. celem2_sizing.rst   slow-slope sizing of both C-element structures
 .. ==============================================================================
-.. Written by tools/size_celem2.py from cells/study/celem2_weak.sp,
+.. Written by tools/size_celem2.py from cells/celem2_1.sp,
 .. cells/study/celem2_conventional.sp, cells/inv_1.sp and benches/slow_slope.sp.
 
 Sizing of the two C-element structures
@@ -10,10 +10,10 @@ Sizing of the two C-element structures
 1. Run
 ------
 
-The figures below come from ``taskset -c 2,3,4 .venv/bin/python -m
-tools.size_celem2`` at commit 86586b8. The command made 33 ngspice runs of
-benches/slow_slope.sp through tools/slow_slope.py on 3 workers, which took 233
-s of ngspice CPU time and 88 s of wall time. Every run is at schematic level,
+The figures below come from ``taskset -c 2,3 .venv/bin/python -m
+tools.size_celem2`` at commit c1f9e88. The command made 33 ngspice runs of
+benches/slow_slope.sp through tools/slow_slope.py on 3 workers, which took 238
+s of ngspice CPU time and 128 s of wall time. Every run is at schematic level,
 with the kit's libs.tech/combined models and no wiring, so the thresholds after
 extraction will differ. No mismatch run and no delay run was made.
 
@@ -539,9 +539,9 @@ cell takes C7. Its V_TL is set by the P stack against the input-gated N keeper,
 and only the least P stack against two N fingers on each of XN5 and XN6 meets
 the aim. The synthesiser folds each of XN5 and XN6 into two fingers of 0.85 um.
 The Q-gated XN4 barely moves the thresholds, so it keeps one finger. The chosen
-sizes are those of cells/study/, as the tables below give.
+sizes are those of the committed netlists, as the tables below give.
 
-The weak-feedback cell, cells/study/celem2_weak.sp, set W4:
+The weak-feedback cell, cells/celem2_1.sp, set W4:
 
 .. list-table::
    :header-rows: 1

@@ -81,10 +81,13 @@ and temperature it reads from the kit's sky130_fd_sc_hd Liberty headers. One
 ngspice process runs one cell at one corner, with one thread, in its own
 folder under build/char/, and a pool of `nproc` workers runs them all. The
 method is described in doc/characterisation.rst. A cell's netlist names each
-output's Liberty function in a `*.function` line, and its arc file cells/X.arcs
-gives the switching arcs in the vector notation of the paper on
-characterization of sequential self-timed elements (section 2.2), for example
-`A : Y [A=R, Y=F]`. The characteriser checks every static state against the
+output's Liberty function in a `*.function` line, or for an output that holds
+a state its next value in a `*.next_state` line such as
+`*.next_state Q (A&B) | (Q&(A|B))`. Its arc file cells/X.arcs gives the
+switching arcs in the vector notation of the paper on characterization of
+sequential self-timed elements (section 2.2), for example `A : Y [A=R, Y=F]`.
+An output's value in a vector is its initial state, R starting from 0 and F
+from 1. The characteriser checks every static state against the
 function before it writes build/lib/shareddiff__tt_025C_1v80.lib and
 build/lib/shareddiff__ss_100C_1v60.lib.
 
@@ -111,11 +114,16 @@ that do not synthesise, each with its reason.
 The cells built so far follow. The plan's other cells are listed in
 signoff/pending until they are built.
 
-| cell   | function | size |
-|--------|----------|------|
-| inv_1  | Y = !A | 2 sites, 0.96 by 3.33 um |
-| tap_1  | ntap to VPWR, ptap to VGND | 1 site |
-| fill_1 | rails and wells only | 1 site |
+| cell     | function | size |
+|----------|----------|------|
+| inv_1    | Y = !A | 2 sites, 0.96 by 3.33 um |
+| celem2_1 | Q+ = A B + Q (A + B), weak-feedback keeper | 7 sites, 3.36 by 3.33 um |
+| tap_1    | ntap to VPWR, ptap to VGND | 1 site |
+| fill_1   | rails and wells only | 1 site |
+
+celem2_1 is the weak-feedback C-element of the C-element study. The
+conventional structure, cells/study/celem2_conventional.sp, does not route
+yet, so the study compares it at schematic level only.
 
 ## 7. Repository
 
@@ -125,16 +133,16 @@ The folders follow the flow.
 |------|-------|
 | shareddiff/ | the package |
 | rules/hs333.py | the rule table and layers of the template |
-| cells/ | cell netlists and their arc files |
+| cells/ | cell netlists and their arc files, and in cells/study/ the C-element structure that the study did not choose |
 | shareddiff/char/, shareddiff/views/ | the characteriser and the generators of the Verilog and datasheet views |
 | lef/ | committed LEF views, refreshed by `make refresh`, and lef/site.lef |
 | lib/, verilog/ | committed Liberty files and Verilog models, refreshed by `make refresh` |
-| benches/ | sign-off benches |
+| benches/ | sign-off benches, the slow-slope thresholds among them |
 | block/ | routing tracks of the row |
 | signoff/ | the sign-off configurations of the library and of the cases, the locked limits and the pending list |
 | tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
-| tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, and the suite's score |
-| doc/ | the template, the characterisation method, the design review table, the CI budget, and the cells' datasheets in doc/datasheets/ |
+| tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, the suite's score, the slow-slope runner and the C-element sizing sweep |
+| doc/ | the template, the characterisation method, the design review table, the CI budget, the cells' datasheets in doc/datasheets/ and the studies in doc/study/ |
 
 The locked limits file signoff/shareddiff.limits.toml is copied from the
 project's shared lock by `make lock`, never by CI.
