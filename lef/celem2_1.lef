@@ -15,7 +15,9 @@ MACRO celem2_1
     ANTENNAGATEAREA 0.3278 ;
     PORT
       LAYER li1 ;
-        RECT 0.240 1.210 0.410 1.750 ;
+        RECT 0.155 1.210 0.455 1.380 ;
+        RECT 0.455 1.210 0.625 1.565 ;
+        RECT 0.625 1.210 0.805 1.380 ;
     END
   END A
   PIN B
@@ -24,9 +26,7 @@ MACRO celem2_1
     ANTENNAGATEAREA 0.3277 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.210 0.875 1.380 ;
-        RECT 0.875 1.210 1.045 1.565 ;
-        RECT 1.045 1.210 1.285 1.380 ;
+        RECT 1.030 1.210 1.200 1.750 ;
     END
   END B
   PIN Q
@@ -36,13 +36,12 @@ MACRO celem2_1
     ANTENNADIFFAREA 0.4214 ;
     PORT
       LAYER li1 ;
-        RECT 1.595 1.950 1.765 2.575 ;
-        RECT 1.765 2.405 2.530 2.575 ;
-        RECT 2.530 0.255 2.700 0.925 ;
-        RECT 2.530 2.405 2.700 3.075 ;
-        RECT 2.700 0.755 2.810 0.925 ;
-        RECT 2.700 2.405 2.810 2.575 ;
-        RECT 2.810 0.755 2.980 2.575 ;
+        RECT 1.595 2.320 1.835 2.490 ;
+        RECT 1.835 2.150 2.005 2.490 ;
+        RECT 2.005 2.320 2.075 2.490 ;
+        RECT 2.075 2.320 2.245 2.575 ;
+        RECT 2.245 2.405 3.010 2.575 ;
+        RECT 3.010 0.255 3.180 3.075 ;
     END
   END Q
   PIN VGND
@@ -82,22 +81,19 @@ MACRO celem2_1
       RECT 0.000 -0.085 0.180 0.085 ;
       RECT 0.000 3.245 0.180 3.415 ;
       RECT 0.180 -0.085 0.350 0.925 ;
-      RECT 0.180 2.065 0.350 3.415 ;
-      RECT 0.350 -0.085 2.100 0.085 ;
-      RECT 0.350 3.245 2.100 3.415 ;
-      RECT 1.090 0.255 1.260 0.585 ;
-      RECT 1.090 2.745 1.215 3.075 ;
-      RECT 1.215 1.610 1.260 3.075 ;
-      RECT 1.260 0.415 1.455 0.585 ;
-      RECT 1.260 1.610 1.385 2.915 ;
-      RECT 1.385 1.610 1.455 1.780 ;
-      RECT 1.455 0.415 1.625 1.780 ;
-      RECT 1.625 1.610 2.470 1.780 ;
-      RECT 2.100 -0.085 2.270 0.585 ;
-      RECT 2.100 2.745 2.270 3.415 ;
-      RECT 2.270 -0.085 3.360 0.085 ;
-      RECT 2.270 3.245 3.360 3.415 ;
-      RECT 2.470 1.610 2.640 2.160 ;
+      RECT 0.180 1.725 0.350 3.415 ;
+      RECT 0.350 -0.085 2.460 0.085 ;
+      RECT 0.350 3.245 2.460 3.415 ;
+      RECT 1.210 0.255 1.370 0.585 ;
+      RECT 1.210 1.980 1.370 3.075 ;
+      RECT 1.370 0.255 1.380 3.075 ;
+      RECT 1.380 0.415 1.540 2.150 ;
+      RECT 1.540 1.810 2.640 1.980 ;
+      RECT 2.460 -0.085 2.630 0.585 ;
+      RECT 2.460 2.745 2.630 3.415 ;
+      RECT 2.630 -0.085 3.360 0.085 ;
+      RECT 2.630 3.245 3.360 3.415 ;
+      RECT 2.640 1.810 2.810 2.160 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.245 0.325 3.415 ;

@@ -45,30 +45,30 @@ library ("shareddiff__ss_100C_1v60") {
     }
     cell ("celem2_1") {
         area : 11.1888;
-        cell_leakage_power : 1.76997;
+        cell_leakage_power : 1.77119;
         leakage_power () {
             when : "!A&!B&!Q";
-            value : 1.88435;
+            value : 1.88596;
         }
         leakage_power () {
             when : "!A&B&!Q";
-            value : 1.9092;
+            value : 1.91079;
         }
         leakage_power () {
             when : "!A&B&Q";
-            value : 2.90307;
+            value : 2.9039;
         }
         leakage_power () {
             when : "A&!B&!Q";
-            value : 1.90802;
+            value : 1.90961;
         }
         leakage_power () {
             when : "A&!B&Q";
-            value : 1.76242;
+            value : 1.76335;
         }
         leakage_power () {
             when : "A&B&Q";
-            value : 0.252789;
+            value : 0.253544;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -94,18 +94,18 @@ library ("shareddiff__ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00282661;
-            rise_capacitance : 0.00287123;
-            fall_capacitance : 0.00278199;
+            capacitance : 0.00283403;
+            rise_capacitance : 0.00287905;
+            fall_capacitance : 0.00278901;
             max_transition : 1.5;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00303419;
-            rise_capacitance : 0.00304604;
-            fall_capacitance : 0.00302235;
+            capacitance : 0.00306923;
+            rise_capacitance : 0.00308032;
+            fall_capacitance : 0.00305814;
             max_transition : 1.5;
         }
         pin ("Q") {
@@ -120,22 +120,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.15245, 0.16718, 0.213439, 0.357179, 0.818055", "0.160542, 0.175214, 0.221344, 0.364921, 0.825618", "0.184505, 0.198985, 0.244868, 0.388755, 0.850035", "0.2392, 0.253555, 0.299091, 0.443026, 0.905444", "0.314829, 0.329794, 0.376088, 0.519934, 0.983934");
+                    values("0.153272, 0.16803, 0.21445, 0.358933, 0.82237", "0.161393, 0.176096, 0.222383, 0.366682, 0.829935", "0.185705, 0.200223, 0.246244, 0.390763, 0.85454", "0.24233, 0.256742, 0.30248, 0.447012, 0.911837", "0.321819, 0.337009, 0.383761, 0.528435, 0.994883");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.10715, 0.125249, 0.185782, 0.388226, 1.06067", "0.10696, 0.125031, 0.185497, 0.387886, 1.06037", "0.107058, 0.125063, 0.18545, 0.387714, 1.06011", "0.111415, 0.128838, 0.187926, 0.388482, 1.06003", "0.127248, 0.142807, 0.197754, 0.393387, 1.06248");
+                    values("0.106062, 0.124189, 0.184886, 0.388147, 1.06347", "0.105867, 0.123967, 0.184601, 0.387797, 1.06317", "0.105978, 0.124047, 0.184533, 0.387624, 1.06291", "0.110506, 0.127764, 0.187079, 0.388357, 1.06283", "0.126405, 0.14218, 0.197132, 0.393266, 1.06518");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.224855, 0.23357, 0.258548, 0.326032, 0.516624", "0.235197, 0.243914, 0.268888, 0.336355, 0.526899", "0.267563, 0.276394, 0.301658, 0.369487, 0.560211", "0.398302, 0.407682, 0.434482, 0.504614, 0.696649", "0.814982, 0.827444, 0.862809, 0.950839, 1.16589");
+                    values("0.227949, 0.236979, 0.262713, 0.331533, 0.524058", "0.238256, 0.247284, 0.273013, 0.341806, 0.534294", "0.270531, 0.279633, 0.305596, 0.374736, 0.56739", "0.400149, 0.409749, 0.437097, 0.508394, 0.702336", "0.813955, 0.826735, 0.862752, 0.952022, 1.16895");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0669774, 0.073082, 0.0926251, 0.153883, 0.35197", "0.0670056, 0.0731043, 0.0926309, 0.15386, 0.351909", "0.0674232, 0.0733089, 0.0929045, 0.154064, 0.351964", "0.0689822, 0.0748549, 0.0941526, 0.154674, 0.352078", "0.0848728, 0.090987, 0.110603, 0.170288, 0.361941");
+                    values("0.0662372, 0.0724691, 0.0923153, 0.154193, 0.353764", "0.0662668, 0.0725014, 0.0923253, 0.154178, 0.353704", "0.0665249, 0.0729306, 0.0926332, 0.154265, 0.353749", "0.0680744, 0.074353, 0.0937449, 0.154921, 0.353894", "0.0841368, 0.0902851, 0.110357, 0.170719, 0.363807");
                 }
             }
             timing () {
@@ -144,22 +144,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.155564, 0.170468, 0.217083, 0.360778, 0.820967", "0.164692, 0.179567, 0.226242, 0.370218, 0.830287", "0.19447, 0.208982, 0.255075, 0.399688, 0.861204", "0.258283, 0.272563, 0.318082, 0.462489, 0.925605", "0.344225, 0.358621, 0.403745, 0.546586, 1.01082");
+                    values("0.156433, 0.171356, 0.218148, 0.362734, 0.825671", "0.165607, 0.180504, 0.22733, 0.372135, 0.834951", "0.195897, 0.210448, 0.256678, 0.401933, 0.866024", "0.262452, 0.276783, 0.322539, 0.467542, 0.93307", "0.352919, 0.367582, 0.413242, 0.556993, 1.02383");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.107307, 0.125411, 0.185949, 0.388376, 1.06075", "0.107142, 0.125233, 0.185754, 0.388194, 1.06064", "0.107115, 0.125155, 0.185508, 0.387827, 1.06029", "0.111071, 0.12874, 0.188401, 0.388984, 1.05998", "0.126576, 0.141916, 0.196754, 0.393402, 1.06344");
+                    values("0.106191, 0.124322, 0.185031, 0.38828, 1.06354", "0.106026, 0.124144, 0.184832, 0.388093, 1.06343", "0.10605, 0.124109, 0.184632, 0.387749, 1.06308", "0.11026, 0.127706, 0.1876, 0.388867, 1.06278", "0.125963, 0.141391, 0.196183, 0.393329, 1.0663");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.220021, 0.228627, 0.25328, 0.320403, 0.511177", "0.227856, 0.236466, 0.261063, 0.327974, 0.518471", "0.260807, 0.269647, 0.294838, 0.362349, 0.552888", "0.418327, 0.427585, 0.454287, 0.524653, 0.716861", "0.958239, 0.970619, 1.00556, 1.09227, 1.30488");
+                    values("0.223711, 0.232676, 0.258174, 0.326663, 0.519247", "0.231503, 0.240471, 0.265926, 0.334229, 0.526584", "0.264229, 0.273365, 0.299322, 0.368202, 0.560626", "0.420319, 0.429793, 0.457031, 0.528546, 0.722648", "0.957223, 0.969916, 1.00563, 1.09372, 1.30829");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0670487, 0.0731542, 0.0927106, 0.154018, 0.352189", "0.0670162, 0.0731151, 0.0926611, 0.153928, 0.352022", "0.0673628, 0.073459, 0.0929289, 0.154074, 0.351986", "0.0679471, 0.0740556, 0.0936444, 0.15445, 0.352031", "0.0827942, 0.0885695, 0.106673, 0.165527, 0.358109");
+                    values("0.0662859, 0.072517, 0.0923741, 0.154295, 0.353943", "0.0662786, 0.0725069, 0.0923331, 0.154212, 0.353798", "0.0665463, 0.0728734, 0.0925174, 0.154343, 0.353771", "0.0672526, 0.0735718, 0.093268, 0.154706, 0.353839", "0.0824383, 0.0882421, 0.106684, 0.166062, 0.359983");
                 }
             }
             internal_power () {
@@ -167,12 +167,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0141307, 0.014361, 0.0149213, 0.01595, 0.0180305", "0.0138145, 0.014042, 0.0145967, 0.0156295, 0.0177175", "0.0135361, 0.01374, 0.0142777, 0.0153777, 0.0175805", "0.0137195, 0.0138804, 0.0143425, 0.015475, 0.0179024", "0.0153324, 0.0154566, 0.0158258, 0.0168243, 0.0193584");
+                    values("0.0141872, 0.0144122, 0.0149688, 0.0160116, 0.0181277", "0.0138752, 0.0140973, 0.0146487, 0.0156934, 0.0178158", "0.0136208, 0.0138194, 0.0143481, 0.0154476, 0.0176756", "0.0138481, 0.0140053, 0.0144586, 0.0155797, 0.0180189", "0.0154979, 0.0156205, 0.0159858, 0.0169768, 0.0195131");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.031406, 0.0318362, 0.0329619, 0.0355605, 0.0420489", "0.0313452, 0.0317744, 0.0328994, 0.0354959, 0.0419826", "0.0316101, 0.0320416, 0.033191, 0.035836, 0.0423606", "0.0354957, 0.0359475, 0.0372092, 0.0401354, 0.0469292", "0.0513911, 0.0519552, 0.0535399, 0.0573785, 0.0657846");
+                    values("0.0315807, 0.0320236, 0.0331838, 0.0358462, 0.0424093", "0.031511, 0.0319539, 0.0331125, 0.0357721, 0.0423336", "0.0317686, 0.0322105, 0.0333902, 0.0360915, 0.0426874", "0.0355644, 0.0360216, 0.0372981, 0.0402584, 0.0471057", "0.0512948, 0.0518672, 0.0534711, 0.0573411, 0.0657806");
                 }
             }
             internal_power () {
@@ -180,12 +180,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0160695, 0.0163209, 0.0169226, 0.0179249, 0.0198962", "0.0160278, 0.0162819, 0.0169064, 0.0179662, 0.0199313", "0.0157361, 0.0159426, 0.0165072, 0.0177087, 0.0199227", "0.015731, 0.0158834, 0.0163287, 0.0174776, 0.0200141", "0.0174299, 0.0175439, 0.0178854, 0.0188359, 0.0213456");
+                    values("0.0161241, 0.0163702, 0.0169718, 0.0180102, 0.0200435", "0.0160889, 0.0163363, 0.0169541, 0.0180377, 0.020064", "0.0158392, 0.0160407, 0.0165962, 0.0177961, 0.0200469", "0.015902, 0.0160503, 0.0164869, 0.0176264, 0.020176", "0.0176445, 0.0177571, 0.0180959, 0.0190413, 0.0215577");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0308151, 0.0312321, 0.0323102, 0.0348205, 0.0412603", "0.0306801, 0.0311017, 0.0321839, 0.0346782, 0.0410896", "0.0308142, 0.0312538, 0.0323988, 0.0349924, 0.0414396", "0.0359762, 0.0364158, 0.0376422, 0.0405811, 0.0473837", "0.0582478, 0.0587987, 0.0603681, 0.0641412, 0.0724079");
+                    values("0.0309842, 0.0314206, 0.0325501, 0.0351443, 0.0416627", "0.0308449, 0.0312863, 0.0324191, 0.034999, 0.0414942", "0.0309727, 0.031422, 0.0326053, 0.0352731, 0.0418039", "0.0360236, 0.0364664, 0.0377114, 0.0406909, 0.047562", "0.0581211, 0.0586823, 0.0602788, 0.0640965, 0.0724213");
                 }
             }
         }

@@ -45,30 +45,30 @@ library ("shareddiff__tt_025C_1v80") {
     }
     cell ("celem2_1") {
         area : 11.1888;
-        cell_leakage_power : 0.293505;
+        cell_leakage_power : 0.29371;
         leakage_power () {
             when : "!A&!B&!Q";
-            value : 0.301999;
+            value : 0.302255;
         }
         leakage_power () {
             when : "!A&B&!Q";
-            value : 0.310235;
+            value : 0.310543;
         }
         leakage_power () {
             when : "!A&B&Q";
-            value : 0.571158;
+            value : 0.571363;
         }
         leakage_power () {
             when : "A&!B&!Q";
-            value : 0.305682;
+            value : 0.305938;
         }
         leakage_power () {
             when : "A&!B&Q";
-            value : 0.249425;
+            value : 0.249527;
         }
         leakage_power () {
             when : "A&B&Q";
-            value : 0.0225315;
+            value : 0.0226342;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -94,18 +94,18 @@ library ("shareddiff__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00286813;
-            rise_capacitance : 0.00291493;
-            fall_capacitance : 0.00282133;
+            capacitance : 0.00287591;
+            rise_capacitance : 0.00292348;
+            fall_capacitance : 0.00282834;
             max_transition : 1.5;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00308507;
-            rise_capacitance : 0.00309321;
-            fall_capacitance : 0.00307694;
+            capacitance : 0.00311931;
+            rise_capacitance : 0.00312606;
+            fall_capacitance : 0.00311257;
             max_transition : 1.5;
         }
         pin ("Q") {
@@ -120,22 +120,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.108394, 0.119827, 0.15582, 0.267499, 0.624751", "0.114416, 0.12576, 0.161592, 0.273225, 0.63054", "0.129807, 0.140876, 0.176245, 0.288036, 0.646246", "0.145188, 0.156055, 0.190819, 0.302029, 0.6611", "0.0954825, 0.106872, 0.141988, 0.252103, 0.61111");
+                    values("0.108375, 0.119821, 0.155934, 0.268258, 0.627815", "0.11447, 0.125832, 0.161783, 0.274032, 0.633622", "0.130411, 0.141514, 0.176995, 0.289347, 0.649772", "0.147336, 0.158262, 0.193197, 0.304969, 0.666217", "0.100088, 0.111682, 0.147214, 0.258096, 0.619363");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0817991, 0.0959805, 0.143499, 0.302503, 0.830668", "0.0816695, 0.0958285, 0.143303, 0.302256, 0.830441", "0.0823438, 0.0962772, 0.143484, 0.302231, 0.830336", "0.0862474, 0.0996598, 0.145703, 0.303304, 0.830515", "0.101453, 0.113017, 0.154401, 0.30666, 0.832456");
+                    values("0.0809812, 0.095219, 0.14295, 0.302758, 0.833543", "0.0808825, 0.095083, 0.142764, 0.302506, 0.833318", "0.0815768, 0.0955359, 0.142939, 0.302471, 0.833208", "0.085531, 0.0990594, 0.145171, 0.303512, 0.833376", "0.101011, 0.112572, 0.154074, 0.306853, 0.83526");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.186126, 0.193561, 0.214631, 0.26993, 0.41995", "0.195964, 0.203404, 0.224497, 0.279814, 0.429833", "0.229957, 0.237577, 0.2591, 0.315057, 0.465434", "0.377463, 0.385768, 0.409278, 0.46889, 0.622291", "0.86131, 0.872747, 0.905164, 0.984743, 1.16778");
+                    values("0.185812, 0.19343, 0.214966, 0.27109, 0.42229", "0.195616, 0.203239, 0.224787, 0.280931, 0.43212", "0.22939, 0.237158, 0.259062, 0.315779, 0.467294", "0.375148, 0.383597, 0.40734, 0.467496, 0.621882", "0.852245, 0.863855, 0.896533, 0.976657, 1.16051");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0529214, 0.0574083, 0.0715886, 0.115318, 0.254575", "0.0529512, 0.0574381, 0.0716114, 0.115329, 0.254557", "0.053345, 0.0578586, 0.0719643, 0.115484, 0.254629", "0.0550736, 0.059486, 0.0731086, 0.116133, 0.254852", "0.0661968, 0.0707337, 0.0848479, 0.127579, 0.262143");
+                    values("0.0520921, 0.0566589, 0.0710735, 0.115318, 0.255953", "0.0521283, 0.0566919, 0.071096, 0.115327, 0.255943", "0.0524702, 0.057089, 0.0714504, 0.115527, 0.256046", "0.0547566, 0.0590432, 0.0728516, 0.116243, 0.256259", "0.0655634, 0.0702069, 0.0847622, 0.127886, 0.263808");
                 }
             }
             timing () {
@@ -144,22 +144,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.11017, 0.121727, 0.157985, 0.269631, 0.626316", "0.117828, 0.129272, 0.165393, 0.277309, 0.634184", "0.138325, 0.149387, 0.184781, 0.296904, 0.655354", "0.158366, 0.169138, 0.203793, 0.315183, 0.674786", "0.115305, 0.126205, 0.160336, 0.269621, 0.628444");
+                    values("0.110142, 0.121707, 0.158101, 0.270503, 0.629622", "0.117879, 0.129342, 0.165593, 0.27819, 0.637471", "0.139207, 0.150301, 0.185813, 0.298514, 0.659238", "0.161173, 0.172011, 0.206826, 0.318863, 0.680665", "0.120886, 0.132031, 0.166636, 0.276743, 0.637939");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0819455, 0.0961284, 0.143649, 0.30262, 0.830728", "0.0817411, 0.0959182, 0.143419, 0.302422, 0.830608", "0.0825617, 0.0963267, 0.143475, 0.302231, 0.830349", "0.0856811, 0.0993294, 0.145654, 0.303852, 0.830708", "0.100578, 0.112023, 0.153322, 0.30645, 0.832886");
+                    values("0.0811083, 0.0953487, 0.14309, 0.302873, 0.833596", "0.0809298, 0.0951656, 0.14287, 0.30266, 0.83348", "0.0817205, 0.0955236, 0.14292, 0.302463, 0.833209", "0.0849401, 0.0985938, 0.145212, 0.304151, 0.833557", "0.10034, 0.111687, 0.153078, 0.306743, 0.835865");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.182594, 0.189902, 0.210622, 0.265529, 0.415731", "0.190178, 0.197508, 0.218221, 0.272933, 0.422789", "0.225908, 0.233537, 0.255132, 0.31097, 0.461187", "0.40365, 0.411655, 0.434576, 0.493844, 0.64719", "1.02036, 1.03182, 1.06406, 1.14246, 1.32183");
+                    values("0.182665, 0.1902, 0.211492, 0.267267, 0.418543", "0.190246, 0.1978, 0.219071, 0.27469, 0.425658", "0.225732, 0.233523, 0.255529, 0.312163, 0.463511", "0.401943, 0.41, 0.433265, 0.493052, 0.647359", "1.0116, 1.02332, 1.05607, 1.13541, 1.31604");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0530197, 0.0575075, 0.0716986, 0.115469, 0.254807", "0.0529497, 0.0574354, 0.0716298, 0.115349, 0.254603", "0.053329, 0.0578417, 0.0720173, 0.11563, 0.254691", "0.0540332, 0.0585589, 0.0726276, 0.115968, 0.254782", "0.0654281, 0.069697, 0.0827193, 0.123985, 0.258222");
+                    values("0.0521689, 0.0567389, 0.0711601, 0.115443, 0.256155", "0.0521328, 0.0567056, 0.0711039, 0.115342, 0.25598", "0.0525571, 0.0571163, 0.0715269, 0.115598, 0.256018", "0.0532254, 0.0579908, 0.0721224, 0.116031, 0.256135", "0.0651426, 0.069438, 0.0829412, 0.124535, 0.260054");
                 }
             }
             internal_power () {
@@ -167,12 +167,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0173301, 0.0176503, 0.0184428, 0.0198806, 0.0226836", "0.0168499, 0.0171554, 0.0179289, 0.019395, 0.0222545", "0.0165887, 0.0168418, 0.0175441, 0.0190999, 0.0222022", "0.0173399, 0.0175147, 0.0180479, 0.0194845, 0.0228428", "0.0205345, 0.0206551, 0.0210353, 0.0221736, 0.0254038");
+                    values("0.0173335, 0.0176456, 0.0184296, 0.0198826, 0.0227383", "0.0168757, 0.0171736, 0.0179372, 0.0194104, 0.022316", "0.016657, 0.0169044, 0.017593, 0.0191388, 0.022272", "0.0174585, 0.0176299, 0.0181529, 0.0195751, 0.0229469", "0.0206946, 0.0208127, 0.0211899, 0.0223236, 0.0255655");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0438428, 0.0445726, 0.04654, 0.0512068, 0.0626288", "0.0438046, 0.0445318, 0.0465025, 0.0511718, 0.062598", "0.0447333, 0.0454785, 0.047518, 0.0523148, 0.0638391", "0.054273, 0.0550708, 0.0573349, 0.0627205, 0.0749194", "0.0894497, 0.0905013, 0.0934886, 0.100854, 0.116737");
+                    values("0.0436799, 0.0444213, 0.0464287, 0.05116, 0.062639", "0.0436317, 0.0443726, 0.0463792, 0.0511115, 0.062591", "0.0445373, 0.0452867, 0.0473523, 0.0521974, 0.063766", "0.0538742, 0.054661, 0.056939, 0.0623365, 0.0745411", "0.0883976, 0.0894858, 0.0924863, 0.0998381, 0.115674");
                 }
             }
             internal_power () {
@@ -180,12 +180,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0198598, 0.0202047, 0.0210454, 0.0224473, 0.0251017", "0.0196992, 0.0200246, 0.0208568, 0.0223586, 0.0250781", "0.0193648, 0.0196115, 0.0203151, 0.0219489, 0.0251001", "0.0199834, 0.0201534, 0.0206641, 0.0220831, 0.025518", "0.0234623, 0.0235727, 0.0239228, 0.0249945, 0.0281524");
+                    values("0.0198608, 0.020197, 0.0210335, 0.0224764, 0.0252163", "0.0197131, 0.0200328, 0.0208602, 0.0223875, 0.0251857", "0.0194799, 0.019719, 0.0204101, 0.0220356, 0.0252293", "0.0201524, 0.0203175, 0.0208199, 0.0222268, 0.0256799", "0.0236893, 0.0237997, 0.0241469, 0.0252154, 0.0283881");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0433006, 0.0440061, 0.0458949, 0.0504278, 0.0617879", "0.0430115, 0.043727, 0.0456341, 0.0501509, 0.0614649", "0.0439413, 0.0446686, 0.0467118, 0.0514693, 0.0629098", "0.0567112, 0.0574201, 0.0595545, 0.0648478, 0.0770297", "0.106054, 0.107065, 0.110059, 0.117287, 0.132716");
+                    values("0.0431251, 0.0438521, 0.0458078, 0.0504334, 0.0618534", "0.0428457, 0.0435821, 0.0455476, 0.0501599, 0.0615377", "0.0437442, 0.0444809, 0.0465609, 0.0513899, 0.0628917", "0.0563409, 0.057053, 0.0592001, 0.0645118, 0.0767189", "0.104985, 0.106064, 0.109064, 0.116338, 0.131804");
                 }
             }
         }

@@ -92,6 +92,7 @@ def template(rules):
         "gate_gap":     n(rules.LICON_GATE_SPACING.um),
         "diff_space":   n(rules.DIFF_SPACING.um),
         "poly_diff":    n(rules.POLY_DIFF_SPACING.um),
+        "diff_extend":  n(rules.DIFF_EXTEND_GATE.um),
         "short":        n(rules.GATE_LENGTH),
         "grid":         n(rules.GRID_UM),
         "edge":         half_space(rules.DIFF_SPACING, rules),
@@ -147,7 +148,9 @@ def gate_positions(columns, frame, spare=()):
 
     A shared contact needs licon.11 on both sides, a diffusion end needs its
     contact, enclosure and half of difftap.3 to the side edge, and two runs on
-    one side keep difftap.3 between them.
+    one side keep difftap.3 between them. Where the two fingers of a shared
+    contact differ in width, the wider one stops poly.4 short of the other
+    gate and must still reach poly.7 past its own.
     """
     site = frame["site"]
     end = frame["gate_gap"] + frame["licon"] + frame["enclosure"]
@@ -163,7 +166,10 @@ def gate_positions(columns, frame, spare=()):
                 if getattr(column, side) is None:
                     continue
                 if getattr(before, side) is not None and not getattr(column, f"break_{side}"):
-                    least = max(least, gates[-1] + previous_right + shared + left_half)
+                    room = shared
+                    if getattr(before, side).finger.width != getattr(column, side).finger.width:
+                        room = max(shared, frame["diff_extend"] + frame["poly_diff"])
+                    least = max(least, gates[-1] + previous_right + room + left_half)
                 elif last_right[side] is not None:
                     least = max(least, last_right[side] + frame["diff_space"] + end + left_half)
             least = max(least, gates[-1] + site)

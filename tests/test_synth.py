@@ -139,6 +139,31 @@ def test_wider_finger_stops_poly4_short_of_the_next_gate(root, rules):
     assert wide.right == gate_left - rules.nm(rules.POLY_DIFF_SPACING.um)
 
 
+@pytest.mark.parametrize("path", ["cells/celem2_1.sp", "tests/cases/nand2_stepped.sp", "tests/cases/keeper_l07.sp"])
+def test_every_finger_reaches_poly7_past_its_gate(root, rules, path):
+    """celem2_1's stacks are wider than its long keeper, whose gate once stood 0.045 um too close."""
+    cell = synth(root, rules, path)
+    extend = rules.nm(rules.DIFF_EXTEND_GATE.um)
+    for side, boxes in cell.placement.diffusion.items():
+        for finger, box in boxes:
+            index = next(index for index, column in enumerate(cell.order.columns)
+                         if getattr(column, side) and getattr(column, side).finger is finger)
+            left_half, right_half = place.halves(finger.length, rules.nm(rules.GRID_UM))
+            gate = cell.placement.gates[index]
+            assert box.left <= gate - left_half - extend and box.right >= gate + right_half + extend, (side, index)
+
+
+def test_unequal_fingers_beside_a_long_gate_stand_apart_by_poly7_and_poly4(root, rules):
+    cell = synth(root, rules, "cells/celem2_1.sp")
+    gates = cell.placement.gates
+    columns, grid = cell.order.columns, rules.nm(rules.GRID_UM)
+    keeper = next(index for index, column in enumerate(columns) if column.p.finger.length > rules.nm(rules.GATE_LENGTH))
+    assert columns[keeper].p.finger.width != columns[keeper - 1].p.finger.width
+    room = (gates[keeper] - place.halves(columns[keeper].p.finger.length, grid)[0]
+            - gates[keeper - 1] - place.halves(columns[keeper - 1].p.finger.length, grid)[1])
+    assert room >= rules.nm(rules.DIFF_EXTEND_GATE.um) + rules.nm(rules.POLY_DIFF_SPACING.um)
+
+
 # ------------------------------------------------------------------------------
 # Contacts and routing
 # ------------------------------------------------------------------------------

@@ -70,8 +70,8 @@ module celem2_1 (
         if (Q === B) followed_B = 1'b1;
     end
     specify
-        (A => Q) = (0.176245, 0.259100);
-        (B => Q) = (0.184781, 0.255132);
+        (A => Q) = (0.176995, 0.259062);
+        (B => Q) = (0.185813, 0.255529);
     endspecify
 endmodule
 `endcelldefine

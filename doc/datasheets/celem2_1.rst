@@ -62,10 +62,10 @@ The pins of the cell follow, with each input's capacitance at both corners.
      - capacitance
    * - A
      - input
-     - 2.87 fF at tt, 2.83 fF at ss
+     - 2.88 fF at tt, 2.83 fF at ss
    * - B
      - input
-     - 3.09 fF at tt, 3.03 fF at ss
+     - 3.12 fF at tt, 3.07 fF at ss
    * - Q
      - output
      -
@@ -104,75 +104,75 @@ The table gives each arc at three points of the Liberty grid at both corners: th
    * - tt
      - A to Q
      - 10 ps, 0.5 fF
-     - 108.4 / 186.1
-     - 81.8 / 52.9
-     - 17.33 / 43.84
+     - 108.4 / 185.8
+     - 81.0 / 52.1
+     - 17.33 / 43.68
    * - tt
      - A to Q
      - 122.5 ps, 5.477 fF
-     - 176.2 / 259.1
-     - 143.5 / 72.0
-     - 17.54 / 47.52
+     - 177.0 / 259.1
+     - 142.9 / 71.5
+     - 17.59 / 47.35
    * - tt
      - A to Q
      - 1500 ps, 60 fF
-     - 611.1 / 1167.8
-     - 832.5 / 262.1
-     - 25.40 / 116.74
+     - 619.4 / 1160.5
+     - 835.3 / 263.8
+     - 25.57 / 115.67
    * - tt
      - B to Q
      - 10 ps, 0.5 fF
-     - 110.2 / 182.6
-     - 81.9 / 53.0
-     - 19.86 / 43.30
+     - 110.1 / 182.7
+     - 81.1 / 52.2
+     - 19.86 / 43.13
    * - tt
      - B to Q
      - 122.5 ps, 5.477 fF
-     - 184.8 / 255.1
-     - 143.5 / 72.0
-     - 20.32 / 46.71
+     - 185.8 / 255.5
+     - 142.9 / 71.5
+     - 20.41 / 46.56
    * - tt
      - B to Q
      - 1500 ps, 60 fF
-     - 628.4 / 1321.8
-     - 832.9 / 258.2
-     - 28.15 / 132.72
+     - 637.9 / 1316.0
+     - 835.9 / 260.1
+     - 28.39 / 131.80
    * - ss
      - A to Q
      - 10 ps, 0.5 fF
-     - 152.4 / 224.9
-     - 107.1 / 67.0
-     - 14.13 / 31.41
+     - 153.3 / 227.9
+     - 106.1 / 66.2
+     - 14.19 / 31.58
    * - ss
      - A to Q
      - 122.5 ps, 5.477 fF
-     - 244.9 / 301.7
-     - 185.5 / 92.9
-     - 14.28 / 33.19
+     - 246.2 / 305.6
+     - 184.5 / 92.6
+     - 14.35 / 33.39
    * - ss
      - A to Q
      - 1500 ps, 60 fF
-     - 983.9 / 1165.9
-     - 1062.5 / 361.9
-     - 19.36 / 65.78
+     - 994.9 / 1169.0
+     - 1065.2 / 363.8
+     - 19.51 / 65.78
    * - ss
      - B to Q
      - 10 ps, 0.5 fF
-     - 155.6 / 220.0
-     - 107.3 / 67.0
-     - 16.07 / 30.82
+     - 156.4 / 223.7
+     - 106.2 / 66.3
+     - 16.12 / 30.98
    * - ss
      - B to Q
      - 122.5 ps, 5.477 fF
-     - 255.1 / 294.8
-     - 185.5 / 92.9
-     - 16.51 / 32.40
+     - 256.7 / 299.3
+     - 184.6 / 92.5
+     - 16.60 / 32.61
    * - ss
      - B to Q
      - 1500 ps, 60 fF
-     - 1010.8 / 1304.9
-     - 1063.4 / 358.1
-     - 21.35 / 72.41
+     - 1023.8 / 1308.3
+     - 1066.3 / 360.0
+     - 21.56 / 72.42
 
 5. Leakage
 ----------
@@ -187,40 +187,40 @@ Leakage is the power drawn from VPWR and VPB in each static state.
      - leakage, nW
    * - tt
      - !A&!B&!Q
-     - 0.302
+     - 0.3023
    * - tt
      - !A&B&!Q
-     - 0.3102
+     - 0.3105
    * - tt
      - !A&B&Q
-     - 0.5712
+     - 0.5714
    * - tt
      - A&!B&!Q
-     - 0.3057
+     - 0.3059
    * - tt
      - A&!B&Q
-     - 0.2494
+     - 0.2495
    * - tt
      - A&B&Q
-     - 0.02253
+     - 0.02263
    * - ss
      - !A&!B&!Q
-     - 1.884
+     - 1.886
    * - ss
      - !A&B&!Q
-     - 1.909
+     - 1.911
    * - ss
      - !A&B&Q
-     - 2.903
+     - 2.904
    * - ss
      - A&!B&!Q
-     - 1.908
+     - 1.91
    * - ss
      - A&!B&Q
-     - 1.762
+     - 1.763
    * - ss
      - A&B&Q
-     - 0.2528
+     - 0.2535
 
 6. Specification
 ----------------
