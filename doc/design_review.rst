@@ -44,12 +44,12 @@ The findings of the first review follow in their order.
      - A 0.42 um keeper never resets, and a keeper fault aimed at the V_TH row is not caught.
      - high
      - Keeper and stack sized together, and the keeper fault names each V_TL < V_TH row.
-     - Partly built. Section 8 of doc/study/celem2_sizing.rst runs the keeper at the stack's size at schematic level and lists the V_TL < V_TH rows that fail. The fault ``fault:keeper_matches_stack`` comes with celem2_1.
+     - Section 8 of doc/study/celem2_sizing.rst runs the keeper at the stack's size at schematic level and lists the V_TL < V_TH rows that fail. The faults keeper_matches_stack_a and keeper_matches_stack_b of signoff/shareddiff.toml plant tests/faults/keeper_matches_stack.patch in celem2_1, and each must fail one input's V_TL < V_TH row after extraction.
    * - R4
      - V_IL < V_TL fails a normally sized C-element by about 0.25 V.
      - medium
      - V_IL < V_TL is a stretch row, and a ramp that never switches prints VDD.
-     - benches/slow_slope.sp, whose measures cannot fail. tests/test_slow_slope.py runs it on a C-element whose output never switches, which reads VDD for each threshold. The spec rows come with celem2_1.
+     - benches/slow_slope.sp, whose measures cannot fail. tests/test_slow_slope.py runs it on a C-element whose output never switches, which reads VDD for each threshold. signoff/shareddiff.toml binds V_TL < V_TH and V_TH < V_IH of celem2_1 at tt and ss, and prints V_IL < V_TL as a stretch row.
    * - R5
      - A view that carries its commit can never equal its rebuild.
      - medium

@@ -124,7 +124,11 @@ the table below gives for a gate of length L.
 
 Where two fingers of unequal width share a contact, the wider one stops
 0.075 um (poly.4) short of the narrower one's gate, which runs on past it
-into the gap, and the contact stack keeps to the common height.
+into the gap, and the contact stack keeps to the common height. The wider
+diffusion must still reach 0.25 um (poly.7) past its own gate, so the two gate
+edges stand at least 0.325 um apart. Between two short gates they stand 0.33
+um apart anyway. A long gate beside a finger of another width moves on to the
+next site edge or centre, as celem2_1's keeper does.
 
 Diffusion contacts stack from the rail side inwards, 0.34 um apart. The stack
 stops before a contact would come within 0.09 um of npc (licon.13), or its li1

@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from shareddiff import logic
+from shareddiff import load_rules, logic, netlist
 from shareddiff.char import arcs, decks, liberty, measure, when
 from shareddiff.views import datasheet, verilog
 
@@ -382,9 +382,13 @@ def test_deck_refuses_transients_of_two_time_lines(root, tmp_path, monkeypatch):
 # Liberty of state-holding cells
 # ------------------------------------------------------------------------------
 
-def committed_view(group):
-    """A CellView holding the figures of a cell group read from a committed library."""
-    pins = {pin.arguments[0]: pin for pin in group.all("pin")}
+def committed_view(group, root):
+    """A CellView holding the figures of a cell group read from a committed library.
+
+    A state-holding output takes its statetable from the next-state line of the cell's netlist.
+    """
+    pins = {pin.arguments[0]: pin for pin in group.all("pin")
+            if pin.attributes.get("direction") != "internal"}
     view = liberty.CellView(group.arguments[0], float(group.attributes["area"]),
                             [pin.arguments[0] for pin in group.all("pg_pin")],
                             leakage=[(power.attributes["when"], float(power.attributes["value"]))
@@ -394,7 +398,13 @@ def committed_view(group):
             view.pins[name] = {"direction": "input", **{key: float(pin.attributes[key]) for key in
                                                         ("capacitance", "rise_capacitance", "fall_capacitance")}}
             continue
-        view.pins[name] = {"direction": "output", "function": pin.attributes["function"]}
+        if "state_function" in pin.attributes:
+            source = netlist.read(root / "cells" / f"{view.name}.sp", load_rules(root / "rules" / "hs333.py"))
+            view.pins[name] = {"direction": "output", "state_function": pin.attributes["state_function"]}
+            inputs = sorted(other for other, found in pins.items() if found.attributes["direction"] == "input")
+            view.statetables.append(liberty.statetable(name, source.next_states[name], inputs))
+        else:
+            view.pins[name] = {"direction": "output", "function": pin.attributes["function"]}
         for timing in pin.all("timing"):
             view.timing.append({"pin": name, "related_pin": timing.attributes["related_pin"],
                                 "sense": timing.attributes["timing_sense"],
@@ -406,13 +416,13 @@ def committed_view(group):
 
 
 @pytest.mark.parametrize("name", ["shareddiff__tt_025C_1v80", "shareddiff__ss_100C_1v60"])
-def test_writer_still_gives_the_committed_combinational_library(root, name):
-    """The statetable changes leave the text of inv_1, tap_1 and fill_1 as committed."""
+def test_writer_gives_the_committed_library_again(root, name):
+    """Every cell group read back from the committed library, celem2_1's statetable too, writes the same text."""
     text = (root / "lib" / f"{name}.lib").read_text()
     library = liberty.parse(text)
     corner = next(corner for corner in decks.corners(root / "signoff" / "shareddiff.limits.toml")
                   if corner.library == name)
-    views = [committed_view(group) for group in library.all("cell")]
+    views = [committed_view(group, root) for group in library.all("cell")]
     assert liberty.write(corner, views) == text
 
 
