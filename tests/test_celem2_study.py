@@ -1,0 +1,329 @@
+# ==============================================================================
+# test_celem2_study.py   C-element study generator and its refusals
+# ==============================================================================
+
+import pytest
+
+from shareddiff.char import decks, measure
+from tools import celem2_study as study
+from tools import slow_slope
+
+SLEWS = "0.01, 0.035, 0.1225, 0.4286, 1.5"
+LOADS = "0.0005, 0.001655, 0.005477, 0.01813, 0.06"
+
+
+def grid(base):
+    """A 5 by 5 table whose value at row i and column j is base + 10 i + j."""
+    return ", ".join('"' + ", ".join(f"{base + 10 * i + j:g}" for j in range(5)) + '"' for i in range(5))
+
+
+def library(cell="celem2_1", slews=SLEWS, loads=LOADS, fall_slews=None):
+    """A Liberty text with one cell and one arc of A to Q, each table of its own base value."""
+    def group(name, base, index_1=slews):
+        return f'{name} ("delay_5x5") {{ index_1("{index_1}"); index_2("{loads}"); values({grid(base)}); }}'
+    return (f'library ("shareddiff__tt_025C_1v80") {{ cell ("{cell}") {{ area : 11.1888; pin ("Q") {{ '
+            f'direction : "output"; timing () {{ related_pin : "A"; '
+            f'{group("cell_rise", 100)} {group("rise_transition", 200)} '
+            f'{group("cell_fall", 300, fall_slews or slews)} {group("fall_transition", 400)} }} '
+            f'internal_power () {{ related_pin : "A"; {group("rise_power", 500)} {group("fall_power", 600)} }} '
+            "} } }\n")
+
+
+def arcs(a_rise=0.1, a_fall=0.2, b_rise=0.1, b_fall=0.2):
+    return {("A", "R"): (a_rise, 0.05, 0.01), ("A", "F"): (a_fall, 0.06, 0.02),
+            ("B", "R"): (b_rise, 0.07, 0.03), ("B", "F"): (b_fall, 0.08, 0.04)}
+
+
+def thresholds(th_over_tl=0.2, ih_over_th=0.1):
+    found = {name: 0.7 for name in slow_slope.FIGURES}
+    for pin in ("a", "b"):
+        found |= {f"{pin}_th_over_tl": th_over_tl, f"{pin}_ih_over_th": ih_over_th}
+    return found
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return list(slow_slope.corners().values())
+
+
+# ------------------------------------------------------------------------------
+# Middle point of the Liberty
+# ------------------------------------------------------------------------------
+
+def test_the_middle_point_is_read_from_the_liberty(tmp_path):
+    path = tmp_path / "library.lib"
+    path.write_text(library())
+    assert study.middle_point(path) == ((0.1225, decks.MIDDLE), (0.005477, decks.MIDDLE))
+
+
+def test_the_liberty_figures_take_each_edge_from_its_own_table(tmp_path):
+    path = tmp_path / "library.lib"
+    path.write_text(library())
+    figures = study.liberty_figures(path, study.middle_point(path))
+    assert figures == {("A", "R"): (122, 222, 522), ("A", "F"): (322, 422, 622)}
+
+
+@pytest.mark.parametrize("changes,message", [
+    ({"slews": "0.01, 0.035, 0.1225, 0.4286"}, "4 slew indices, so no middle one"),
+    ({"loads": "0.0005, 0.001655, 0.005478, 0.01813, 0.06"}, "middle load 0.005478 of celem2_1 is not on"),
+    ({"fall_slews": "0.01, 0.035, 0.1225, 0.4286, 1.4"}, "2 different index sets, not one"),
+    ({"cell": "inv_1"}, "0 cell groups named celem2_1, not one"),
+])
+def test_a_liberty_without_a_usable_middle_point_is_refused(tmp_path, changes, message):
+    path = tmp_path / "library.lib"
+    path.write_text(library(**changes))
+    with pytest.raises(study.StudyError, match=message):
+        study.middle_point(path)
+
+
+def test_a_missing_liberty_is_refused(tmp_path):
+    with pytest.raises(study.StudyError, match="missing; run make char"):
+        study.middle_point(tmp_path / "library.lib")
+
+
+def test_a_garbled_liberty_is_refused(tmp_path):
+    path = tmp_path / "library.lib"
+    path.write_text(library()[:-10])
+    with pytest.raises(study.StudyError, match="ends inside a group"):
+        study.middle_point(path)
+
+
+# ------------------------------------------------------------------------------
+# Kit cell
+# ------------------------------------------------------------------------------
+
+def test_the_kit_area_is_that_of_the_kit_liberty(corners):
+    assert study.kit_area(corners[0]) == pytest.approx(10.0096)
+
+
+def test_a_liberty_without_the_kit_cell_is_refused():
+    with pytest.raises(study.StudyError, match="has no cell sky130_fd_sc_hd__maj3_1"):
+        study.liberty_area(library(), study.KIT_CELL, "library.lib")
+
+
+def test_an_unclosed_kit_cell_is_refused():
+    with pytest.raises(study.StudyError, match="does not close"):
+        study.liberty_area(library(cell=study.KIT_CELL)[:-8], study.KIT_CELL, "library.lib")
+
+
+def test_the_wrapper_feeds_x_back_to_c(tmp_path):
+    netlist = tmp_path / "maj3.spice"
+    netlist.write_text(f".subckt {study.KIT_CELL} A B C VGND VNB VPB VPWR X\n.ends\n")
+    lines = study.kit_wrapper(netlist).splitlines()
+    assert f"Xmajority A B Q VGND VNB VPB VPWR Q {study.KIT_CELL}" in lines
+    assert ".subckt celem2_maj3 A B Q VGND VNB VPB VPWR" in lines
+
+
+def test_a_kit_netlist_without_c_is_refused(tmp_path):
+    netlist = tmp_path / "maj3.spice"
+    netlist.write_text(f".subckt {study.KIT_CELL} A B VGND VNB VPB VPWR X\n.ends\n")
+    with pytest.raises(study.StudyError, match="has the ports A B VGND VNB VPB VPWR X"):
+        study.kit_wrapper(netlist)
+
+
+def test_the_device_models_are_read_from_the_transistor_lines(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* sky130_fd_pr__nfet_01v8 in a comment\n.subckt cell A Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15\n"
+                       "XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15\n"
+                       "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15\nRw0 A B 1.0\n.ends\n")
+    assert study.device_models(netlist) == ["sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"]
+
+
+def test_a_netlist_without_transistors_is_refused(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y\nRw0 A Y 1.0\n.ends\n")
+    with pytest.raises(study.StudyError, match="names no kit transistor"):
+        study.device_models(netlist)
+
+
+def test_a_failed_extraction_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "OUTPUT", tmp_path)
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
+
+    class Done:
+        returncode = 0
+
+    with pytest.raises(study.StudyError, match="signoff extract wrote no netlist"):
+        study.extract_kit_cell("rc", run=lambda *arguments, **options: Done())
+    Done.returncode = 3
+    with pytest.raises(study.StudyError, match="exited with 3"):
+        study.extract_kit_cell("rc", run=lambda *arguments, **options: Done())
+
+
+@pytest.mark.parametrize("text,expected", [
+    ('[library]\nparasitics = "rc"\n', "rc"),
+    ('[library]\nparasitics = "c"\n[[cell]]\nname = "celem2_1"\nparasitics = "rc"\n', "rc"),
+    ('[library]\nparasitics = "rc"\n[[cell]]\nname = "tap_1"\nparasitics = "c"\n', "rc"),
+    ("[library]\n", "c"),
+])
+def test_the_parasitics_follow_the_configuration(tmp_path, text, expected):
+    config = tmp_path / "library.toml"
+    config.write_text(text)
+    assert study.parasitics_of(config) == expected
+
+
+def test_unknown_parasitics_are_refused(tmp_path):
+    config = tmp_path / "library.toml"
+    config.write_text('[library]\nparasitics = "rcc"\n')
+    with pytest.raises(study.StudyError, match="neither c nor rc"):
+        study.parasitics_of(config)
+
+
+# ------------------------------------------------------------------------------
+# Worst arc, faster structure and binding rows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figures,expected", [
+    (arcs(a_fall=0.25, b_fall=0.24), (0.25, ("A", "F"))),
+    (arcs(a_fall=0.24, b_fall=0.25), (0.25, ("B", "F"))),
+    (arcs(a_rise=0.3, b_rise=0.31), (0.31, ("B", "R"))),
+    (arcs(a_fall=0.25, b_fall=0.25), (0.25, ("A", "F"))),
+])
+def test_the_worst_arc_in_both_orders(figures, expected):
+    assert study.worst(figures) == expected
+
+
+def test_the_worst_slew_reads_the_slew():
+    assert study.worst(arcs(), part=1) == (0.08, ("B", "F"))
+
+
+@pytest.mark.parametrize("weak,conventional,expected", [
+    (0.25, 0.26, "weak-feedback"), (0.26, 0.25, "conventional"), (0.25, 0.25, None)])
+def test_the_faster_structure_in_both_orders(weak, conventional, expected):
+    assert study.faster(("weak-feedback", weak), ("conventional", conventional)) == expected
+
+
+@pytest.mark.parametrize("th_over_tl,ih_over_th,expected", [
+    (0.001, 0.001, []),
+    (0.0, 0.1, ["A V_TL < V_TH", "B V_TL < V_TH"]),
+    (0.1, -0.001, ["A V_TH < V_IH", "B V_TH < V_IH"]),
+])
+def test_a_binding_row_holds_only_above_zero(th_over_tl, ih_over_th, expected):
+    assert study.failures(thresholds(th_over_tl, ih_over_th)) == expected
+
+
+# ------------------------------------------------------------------------------
+# Runs and their refusals
+# ------------------------------------------------------------------------------
+
+def conventional(corners):
+    candidate = study.candidates("rc")[1]
+    return ("arcs", candidate, corners[0], ((0.1225, decks.MIDDLE), (0.005477, decks.MIDDLE)))
+
+
+@pytest.mark.parametrize("log,message", [
+    ("Doing analysis at TEMP = 25.000000\n", "the measure delay_a0s0_2_2 is missing"),
+    ("Doing analysis at TEMP = 100.000000\n", "ran at [100.0] C, not 25 C"),
+    ("Doing analysis at TEMP = 25.000000\ndelay_a0s0_2_2 = 1.2.3e-10\n", "unreadable ngspice output"),
+])
+def test_garbled_output_of_the_arc_deck_is_refused(monkeypatch, corners, log, message):
+    monkeypatch.setattr(measure, "run", lambda deck, folder: log)
+    key, result, _ = study.simulate(conventional(corners))
+    assert key == ("arcs", "conventional", "tt")
+    assert isinstance(result, str) and message in result
+    with pytest.raises(study.StudyError, match="runs failed"):
+        study.collected([(key, result, 0.0)])
+
+
+def test_garbled_output_of_the_slow_slope_bench_is_refused(monkeypatch, corners, tmp_path):
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
+    (tmp_path / "inv_1.spice").write_text(".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setattr(slow_slope, "run", lambda text, folder: "Doing analysis at TEMP = 25.0\na_vth = x\n")
+    _, result, _ = study.simulate(("slow_slope", *conventional(corners)[1:]))
+    assert "a_vth is printed as 'x', which is no number" in result
+
+
+def test_a_missing_extracted_netlist_is_refused(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(study, "middle_point", lambda path: ((0.1225, 2), (0.005477, 2)))
+    output = tmp_path / "celem2.rst"
+    assert study.main(["--output", str(output)]) == 1
+    assert "celem2_1.spice: missing; run make extract" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_every_failed_run_is_listed():
+    done = [(("arcs", "weak", "tt"), {"arcs": {}}, 1.0), (("arcs", "weak", "ss"), "no figure", 1.0),
+            (("slow_slope", "majority", "tt"), "printed no a_vth", 1.0)]
+    with pytest.raises(study.StudyError, match="arcs weak ss: no figure\n    slow_slope majority tt: printed no a_vth"):
+        study.collected(done)
+
+
+def test_the_jobs_run_each_cell_at_each_corner_on_both_benches(corners):
+    jobs = study.jobs_of(study.candidates("rc"), corners, None)
+    assert len(jobs) == 12
+    assert len({(bench, candidate.key, corner.name) for bench, candidate, corner, _ in jobs}) == 12
+    assert jobs[0][0] == "slow_slope"
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def results(weak_tt=0.25, conventional_tt=0.26, weak_ss=0.30, conventional_ss=0.40):
+    found = {}
+    delays = {("weak", "tt"): weak_tt, ("conventional", "tt"): conventional_tt,
+              ("weak", "ss"): weak_ss, ("conventional", "ss"): conventional_ss,
+              ("majority", "tt"): 0.43, ("majority", "ss"): 0.70}
+    for (key, corner), delay in delays.items():
+        found[("arcs", key, corner)] = {"arcs": arcs(a_fall=delay), "leakage": 0.3e-9, "states": 6}
+        found[("slow_slope", key, corner)] = thresholds(-0.007 if key == "majority" else 0.2)
+    return found
+
+
+def render(corners, found):
+    run = {"command": "python -m tools.celem2_study", "commit": "abc1234", "extract": 3.5, "runs": 12,
+           "workers": 2, "seconds": 68.0, "wall": 48.0, "liberty": "build/lib/shareddiff__tt_025C_1v80.lib",
+           "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80.lib"}
+    point = ((0.1225, 2), (0.005477, 2))
+    models = {"weak": ["sky130_fd_pr__pfet_01v8"], "conventional": ["sky130_fd_pr__pfet_01v8"],
+              "majority": ["sky130_fd_pr__pfet_01v8_hvt"]}
+    return study.document(study.candidates("rc"), corners, point, {"weak": 11.1888, "majority": 10.0096}, models,
+                          found, run)
+
+
+def test_the_document_names_its_run_and_the_schematic_level(corners):
+    text = " ".join(render(corners, results()).split())
+    assert "``python -m tools.celem2_study`` at commit abc1234" in text
+    assert "Its figures are schematic-level" in text
+    assert "the choice of celem2_1 stands on the weak-feedback layout alone" in text
+    assert ("The weak-feedback celem2_1 is faster than the conventional structure on the worst A or B to Q delay "
+            "at the middle grid point, 250.0 ps against 260.0 ps at tt and 300.0 ps against 400.0 ps at ss") in text
+    assert "celem2_1 and celem2_conventional hold both binding rows" in text
+    assert "X fed back to C fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, A V_TL < V_TH at ss" in text
+
+
+def test_cells_with_unequal_static_state_counts_are_refused(corners):
+    found = results()
+    found[("arcs", "majority", "ss")]["states"] = 8
+    with pytest.raises(study.StudyError, match="6, 8 static states"):
+        render(corners, found)
+
+
+@pytest.mark.parametrize("delays,sentence", [
+    ((0.27, 0.26, 0.41, 0.40), "The conventional structure is faster than the weak-feedback celem2_1"),
+    ((0.25, 0.26, 0.41, 0.40), "Neither structure is faster at both corners"),
+])
+def test_the_document_names_the_faster_structure_in_both_orders(corners, delays, sentence):
+    assert sentence in " ".join(render(corners, results(*delays)).split())
+
+
+# ------------------------------------------------------------------------------
+# Against the built Liberty
+# ------------------------------------------------------------------------------
+
+@pytest.mark.extracted
+def test_the_study_agrees_with_the_liberty_of_celem2_1(root, corners, tmp_path):
+    """The rising and falling edges differ by a third in delay and a factor of 2.7 in energy at this point."""
+    corner = corners[0]
+    path = root / corner.lib
+    point = study.middle_point(path)
+    weak = study.candidates(study.parasitics_of())[0]
+    found = study.arcs_run(weak, corner, point, tmp_path)["arcs"]
+    expected = study.liberty_figures(path, point)
+    assert set(found) == set(expected) == set(study.ARC_NAMES)
+    for key, (delay, slew, energy) in expected.items():
+        assert found[key][0] == pytest.approx(delay, rel=0.01), key
+        assert found[key][1] == pytest.approx(slew, rel=0.01), key
+        assert found[key][2] == pytest.approx(energy, rel=0.02), key

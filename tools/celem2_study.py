@@ -1,0 +1,664 @@
+# ==============================================================================
+# celem2_study.py   C-element structures beside the hd maj3 C-element
+# ==============================================================================
+#
+# Writes doc/study/celem2.rst. The arcs run on the characteriser's own deck
+# (shareddiff.char.measure_cell) at the Liberty's middle grid point, and the
+# thresholds on benches/slow_slope.sp through tools/slow_slope.py, so that
+# the three cells share one bench with celem2_1's Liberty.
+
+import argparse
+import dataclasses
+import math
+import multiprocessing
+import os
+import re
+import resource
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from shareddiff import SynthesisError, abstract, load_rules
+from shareddiff.char import decks, liberty, measure_cell
+from tools import slow_slope
+from tools.size_celem2 import table, wrapped
+
+ROOT      = slow_slope.ROOT
+DOCUMENT  = ROOT / "doc" / "study" / "celem2.rst"
+OUTPUT    = ROOT / "build" / "study"
+CONFIG    = ROOT / "signoff" / "shareddiff.toml"
+RULES     = ROOT / "rules" / "hs333.py"
+SCHEMATIC = ROOT / "cells" / "celem2_1.sp"
+ARCS      = ROOT / "cells" / "celem2_1.arcs"
+EXTRACTED = ROOT / "build" / "extracted"
+WORKERS   = 2
+
+CELL       = "celem2_1"
+KIT_CELL   = "sky130_fd_sc_hd__maj3_1"
+KIT_PORTS  = {"A": "A", "B": "B", "C": "Q", "X": "Q", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
+KIT_GDS    = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_SPICE  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CONFIG = "celem2_study.toml"
+
+# signoff's documented default where a configuration names no parasitics
+DEFAULT_PARASITICS = "c"
+
+INPUTS    = ("A", "B")
+EDGES     = ("R", "F")
+BINDING   = {"th_over_tl": "V_TL < V_TH", "ih_over_th": "V_TH < V_IH"}
+ARC_NAMES = {(pin, edge): f"{pin} to Q {'rising' if edge == 'R' else 'falling'}" for pin in INPUTS for edge in EDGES}
+
+
+class StudyError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cells of the study
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    key: str
+    subckt: str
+    title: str
+    structure: str
+    netlist: Path
+    level: str
+
+
+def candidates(parasitics):
+    """The three C-elements, each with the netlist that its decks include."""
+    return [
+        Candidate("weak", CELL, "celem2_1", "weak-feedback", EXTRACTED / f"{CELL}.spice",
+                  f"extracted by ``signoff extract``, parasitics {parasitics}"),
+        Candidate("conventional", "celem2_conventional", "celem2_conventional", "conventional",
+                  ROOT / "cells" / "study" / "celem2_conventional.sp", "schematic, no wiring"),
+        Candidate("majority", "celem2_maj3", f"{KIT_CELL}, X fed back to C", "majority gate",
+                  OUTPUT / "celem2_maj3.sp", f"extracted by ``signoff extract``, parasitics {parasitics}"),
+    ]
+
+
+def parasitics_of(config=CONFIG, cell=CELL):
+    """The parasitics that the sign-off configuration sets for a cell."""
+    try:
+        settings = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{config}: cannot be read ({error})") from None
+    chosen = settings.get("library", {}).get("parasitics", DEFAULT_PARASITICS)
+    for entry in settings.get("cell", []):
+        if entry.get("name") == cell and "parasitics" in entry:
+            chosen = entry["parasitics"]
+    if chosen not in ("c", "rc"):
+        raise StudyError(f"{config}: parasitics of {cell} is '{chosen}', neither c nor rc")
+    return chosen
+
+
+def require(path, how):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: missing; {how}")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Middle grid point of the built Liberty
+# ------------------------------------------------------------------------------
+
+def indices(group):
+    """index_1 and index_2 of a table group as floats."""
+    found = []
+    for name in ("index_1", "index_2"):
+        rows = group.attributes.get(name)
+        if not rows or len(rows[0]) != 1:
+            raise StudyError(f"{group.kind} {' '.join(group.arguments)}: no {name}")
+        try:
+            found.append(tuple(float(value) for value in rows[0][0].split(",")))
+        except ValueError:
+            raise StudyError(f"{group.kind} {' '.join(group.arguments)}: {name} holds no numbers") from None
+    return tuple(found)
+
+
+def cell_of(path, cell=CELL):
+    """The cell group of a Liberty file."""
+    path = require(path, "run make char")
+    try:
+        return liberty.parse(path.read_text()).one("cell", cell)
+    except liberty.LibertyError as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
+def table_groups(cell):
+    found = []
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            found += [timing.one(kind) for kind in liberty.TABLES]
+        for power in pin.all("internal_power"):
+            found += [power.one(kind) for kind in ("rise_power", "fall_power")]
+    return found
+
+
+def middle_point(path, cell=CELL):
+    """The slew in ns and load in pF of the middle grid point, with their indices in the characteriser's grid."""
+    groups = table_groups(cell_of(path, cell))
+    if not groups:
+        raise StudyError(f"{path}: {cell} has no timing or power table")
+    found = {indices(group) for group in groups}
+    if len(found) != 1:
+        raise StudyError(f"{path}: the tables of {cell} have {len(found)} different index sets, not one")
+    slews, loads = found.pop()
+    point = []
+    for name, values, grid in (("slew", slews, decks.SLEWS), ("load", loads, decks.LOADS)):
+        if len(values) % 2 == 0:
+            raise StudyError(f"{path}: {cell} has {len(values)} {name} indices, so no middle one")
+        middle = values[len(values) // 2]
+        on_grid = [index for index, value in enumerate(grid) if math.isclose(value, middle, rel_tol=1e-6)]
+        if not on_grid:
+            raise StudyError(f"{path}: the middle {name} {middle:g} of {cell} is not on the characteriser's grid; "
+                             "run make char again")
+        point.append((middle, on_grid[0]))
+    return tuple(point)
+
+
+def liberty_figures(path, point, cell=CELL):
+    """Delay, slew and energy of each arc of a Liberty cell at a grid point, in ns and pJ."""
+    (_, row), (_, column) = point
+    found = {}
+    for pin in cell_of(path, cell).all("pin"):
+        timings = {group.attributes.get("related_pin"): group for group in pin.all("timing")}
+        powers = {group.attributes.get("related_pin"): group for group in pin.all("internal_power")}
+        for related in sorted(set(timings) & set(powers)):
+            for edge, (delay, transition, energy) in (("R", ("cell_rise", "rise_transition", "rise_power")),
+                                                      ("F", ("cell_fall", "fall_transition", "fall_power"))):
+                found[(related, edge)] = tuple(liberty.values(group.one(kind))[row][column] for group, kind in
+                                               ((timings[related], delay), (timings[related], transition),
+                                                (powers[related], energy)))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Kit cell
+# ------------------------------------------------------------------------------
+
+def kit_config(parasitics):
+    """A sign-off configuration that names only the kit cell, where it lies in the kit."""
+    return "\n".join([
+        "# Written by tools/celem2_study.py; extracts the kit cell for doc/study/celem2.rst.",
+        'kind = "cells"',
+        'kit  = "sky130"',
+        "",
+        "[library]",
+        f'cells      = ["{KIT_CELL}"]',
+        f'layout     = "$PDK_ROOT/{KIT_GDS}"',
+        f'schematic  = "$PDK_ROOT/{KIT_SPICE}"',
+        f'parasitics = "{parasitics}"',
+        "",
+    ])
+
+
+def extract_kit_cell(parasitics, run=subprocess.run):
+    """The kit cell's netlist from `signoff extract`, and the CPU seconds that it took."""
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    config = OUTPUT / KIT_CONFIG
+    config.write_text(kit_config(parasitics))
+    netlist = EXTRACTED / f"{KIT_CELL}.spice"
+    netlist.unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(OUTPUT / "extract.log", "w") as log:
+            done = run(["signoff", "extract", os.path.relpath(config, ROOT), KIT_CELL], cwd=ROOT, stdout=log,
+                       stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise StudyError(f"signoff cannot be started ({error.strerror})") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode != 0:
+        raise StudyError(f"signoff extract of {KIT_CELL} exited with {done.returncode}; see {OUTPUT / 'extract.log'}")
+    require(netlist, f"signoff extract wrote no netlist; see {OUTPUT / 'extract.log'}")
+    return netlist, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+
+def kit_wrapper(netlist):
+    """celem2_maj3, the kit cell with X fed back to C, its ports joined by name."""
+    text = Path(netlist).read_text()
+    header = re.search(rf"(?mi)^\.subckt\s+{KIT_CELL}\s+(.*)$", text)
+    if not header:
+        raise StudyError(f"{netlist}: defines no subckt {KIT_CELL}")
+    ports = header[1].split()
+    if sorted(ports) != sorted(KIT_PORTS):
+        raise StudyError(f"{netlist}: {KIT_CELL} has the ports {' '.join(ports)}, not {' '.join(sorted(KIT_PORTS))}")
+    return "\n".join([
+        "* celem2_maj3: the kit's maj3_1 with X fed back to C, written by tools/celem2_study.py",
+        f'.include "{Path(netlist).resolve()}"',
+        ".subckt celem2_maj3 A B Q VGND VNB VPB VPWR",
+        f"Xmajority {' '.join(KIT_PORTS[port] for port in ports)} {KIT_CELL}",
+        ".ends",
+        "",
+    ])
+
+
+def kit_liberty(corner):
+    return decks.pdk_root() / decks.KIT_LIBERTY.format(corner=corner.library.split("__", 1)[1])
+
+
+def kit_area(corner, cell=KIT_CELL):
+    """The cell's area in um2 from the kit's hd Liberty of the corner."""
+    path = kit_liberty(corner)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot be read ({error.strerror})") from None
+    return liberty_area(text, cell, path)
+
+
+def liberty_area(text, cell, where):
+    """The area of one cell group of a Liberty text, read without parsing the whole library."""
+    start = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
+    if not start:
+        raise StudyError(f"{where}: has no cell {cell}")
+    depth, position = 0, start.start()
+    while True:
+        match = liberty.LEXEME.match(text, position)
+        if not match or match.end() == position:
+            raise StudyError(f"{where}: the cell {cell} does not close")
+        position = match.end()
+        if match[3] == "{":
+            depth += 1
+        elif match[3] == "}":
+            depth -= 1
+            if depth == 0:
+                break
+    try:
+        group = liberty.parse(text[start.start():position])
+        return float(group.attributes["area"])
+    except liberty.LibertyError as error:
+        raise StudyError(f"{where}: {cell}: {error}") from None
+    except (KeyError, ValueError):
+        raise StudyError(f"{where}: the cell {cell} gives no area") from None
+
+
+def device_models(netlist):
+    """The kit device models that a netlist's transistor lines name, in order of first use."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise StudyError(f"{netlist}: cannot be read ({error.strerror})") from None
+    found = []
+    for model in re.findall(r"(?mi)^X\S*\s.*?\b(sky130_fd_pr__\w+)", text):
+        if model not in found:
+            found.append(model)
+    if not found:
+        raise StudyError(f"{netlist}: names no kit transistor")
+    return found
+
+
+def layout_area(gds):
+    """Area in um2 of the prBoundary of a cell's layout."""
+    gds = require(gds, "run make gds")
+    try:
+        (left, bottom), (right, top) = abstract.Drawing(gds, load_rules(RULES)).boundary()
+    except SynthesisError as error:
+        raise StudyError(str(error)) from None
+    return (right - left) * (top - bottom)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def folder_of(candidate, corner, bench):
+    return OUTPUT / candidate.key / corner.name / bench
+
+
+def arcs_run(candidate, corner, point, folder=None):
+    """Delay, slew and energy of each arc in ns and pJ, and the mean leakage in W, on the characteriser's deck."""
+    (_, row), (_, column) = point
+    folder = folder or folder_of(candidate, corner, "arcs")
+    paths = {"rules": str(RULES), "schematic": str(SCHEMATIC), "arcs": str(ARCS),
+             "extracted": str(candidate.netlist), "folder": str(folder)}
+    figures = measure_cell(candidate.subckt, corner, paths, grid={(row, column)})
+    arcs = {}
+    for (pin, output, edge, i, j), figure in figures.chosen.items():
+        if (i, j) != (row, column) or output != "Q":
+            raise StudyError(f"{candidate.title} at {corner.name}: the deck ran {pin} to {output} at point {i}, {j}")
+        arcs[(pin, edge)] = figure
+    missing = [ARC_NAMES[key] for key in ARC_NAMES if key not in arcs]
+    if missing:
+        raise StudyError(f"{candidate.title} at {corner.name}: no figure for {', '.join(missing)}")
+    return {"arcs": arcs, "leakage": sum(figures.leaks.values()) / len(figures.leaks), "states": len(figures.leaks)}
+
+
+def thresholds_run(candidate, corner):
+    """The slow-slope figures, with the extracted inv_1 as the load and as the V_IL and V_IH inverter."""
+    inverter = require(EXTRACTED / "inv_1.spice", "run make extract")
+    return slow_slope.measure(corner, candidate.netlist, folder_of(candidate, corner, "slow_slope"), inverter)
+
+
+def simulate(job):
+    """One ngspice run; returns the job's key, its figures or its error, and ngspice's CPU seconds."""
+    bench, candidate, corner, point = job
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = arcs_run(candidate, corner, point) if bench == "arcs" else thresholds_run(candidate, corner)
+    except (StudyError, SynthesisError, slow_slope.SlowSlopeError) as error:
+        result = str(error)
+    except ValueError as error:
+        result = f"{candidate.title} at {corner.name}: unreadable ngspice output ({error})"
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return (bench, candidate.key, corner.name), result, seconds
+
+
+def jobs_of(chosen, corners, point):
+    """Two runs of each cell at each corner, the slow-slope ones first, since they run longest."""
+    return [(bench, candidate, corner, point) for bench in ("slow_slope", "arcs")
+            for candidate in chosen for corner in corners]
+
+
+def collected(done):
+    """The figures of every run by key, or a StudyError that lists every failed run."""
+    errors = [f"{' '.join(key)}: {result}" for key, result, _ in done if isinstance(result, str)]
+    if errors:
+        raise StudyError("\n    ".join(["runs failed:", *errors]))
+    return {key: result for key, result, _ in done}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def worst(arcs, part=0):
+    """The largest figure over the arcs, with its arc; the first in the arcs' order on a tie."""
+    found = None
+    for key in ARC_NAMES:
+        if found is None or arcs[key][part] > found[0]:
+            found = (arcs[key][part], key)
+    return found
+
+
+def failures(figures):
+    """The binding slow-slope rows that one run fails; a row holds above 0, as in the sizing study."""
+    return [f"{pin.upper()} {row}" for pin in ("a", "b") for margin, row in BINDING.items()
+            if figures[f"{pin}_{margin}"] <= 0]
+
+
+def faster(first, second):
+    """Which of two named worst delays is smaller, or None when they are equal."""
+    (first_name, first_delay), (second_name, second_delay) = first, second
+    if first_delay == second_delay:
+        return None
+    return first_name if first_delay < second_delay else second_name
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def picoseconds(value_ns):
+    return f"{value_ns * 1000:.1f}"
+
+
+def femtojoules(value_pj):
+    return f"{value_pj * 1000:.2f}"
+
+
+def verdict(results, corners):
+    """The sentence that names the faster structure on the worst delay at each corner."""
+    parts, winners = [], set()
+    for corner in corners:
+        weak = worst(results[("arcs", "weak", corner)]["arcs"])[0]
+        conventional = worst(results[("arcs", "conventional", corner)]["arcs"])[0]
+        winner = faster(("weak-feedback", weak), ("conventional", conventional))
+        winners.add(winner)
+        parts.append(f"{picoseconds(weak)} ps against {picoseconds(conventional)} ps at {corner}")
+    if winners == {"weak-feedback"}:
+        head = "The weak-feedback celem2_1 is faster than the conventional structure"
+    elif winners == {"conventional"}:
+        head = "The conventional structure is faster than the weak-feedback celem2_1"
+    elif winners == {None}:
+        head = "The weak-feedback celem2_1 and the conventional structure are equally fast"
+    else:
+        head = "Neither structure is faster at both corners"
+    return (f"{head} on the worst A or B to Q delay at the middle grid point, "
+            f"{' and '.join(parts)}, the weak-feedback figure first.")
+
+
+def rows_sentence(chosen, names, results):
+    """Which cells hold the binding slow-slope rows of architecture section 9, and which rows the others fail."""
+    holding, failing = [], []
+    for candidate in chosen:
+        failed = [f"{row} at {corner}" for corner in names
+                  for row in failures(results[("slow_slope", candidate.key, corner)])]
+        if failed:
+            failing.append(f"{candidate.title} fails {', '.join(failed)}.")
+        else:
+            holding.append(candidate.title)
+    parts = ["A binding row (architecture section 9) holds here above 0 V."]
+    if holding:
+        parts.append(f"{' and '.join(holding)} {'holds' if len(holding) == 1 else 'hold'} both binding rows of "
+                     "each input at both corners.")
+    return " ".join(parts + failing)
+
+
+def document(chosen, corners, point, areas, models, results, run):
+    names = [corner.name for corner in corners]
+    (slew, _), (load, _) = point
+    states = {found["states"] for key, found in results.items() if key[0] == "arcs"}
+    if len(states) != 1:
+        raise StudyError(f"the cells have {', '.join(map(str, sorted(states)))} static states, not one count")
+    states = states.pop()
+
+    out = []
+    out.append(".. " + "=" * 78)
+    out.append(".. celem2.rst   C-element structures beside the hd maj3 C-element")
+    out.append(".. " + "=" * 78)
+    out.append(".. Written by tools/celem2_study.py from cells/celem2_1.sp, cells/celem2_1.arcs,")
+    out.append(".. cells/study/celem2_conventional.sp, benches/slow_slope.sp, build/extracted/,")
+    out.append(".. build/gds/celem2_1.gds and build/lib/.")
+    out.append("")
+    out.append("C-element study")
+    out.append("===============")
+    out.append("")
+
+    out += ["1. Run", "------", ""]
+    out.append(f"The figures below come from ``{run['command']}`` at commit {run['commit']}, on the library "
+               f"that ``make views`` builds. The command extracted {KIT_CELL} with ``signoff extract``, which took "
+               f"{run['extract']:.1f} s of CPU time, and made {run['runs']} ngspice runs, one for each bench, cell "
+               f"and corner, on {run['workers']} workers. They took {run['seconds']:.0f} s of ngspice CPU time, "
+               f"and the whole command {run['wall']:.0f} s of wall time. No mismatch run was made.")
+    out.append("")
+
+    out += ["2. Cells", "--------", ""]
+    out.append("The three C-elements of the study follow, each with the netlist that its decks read.")
+    out.append("")
+    rows = []
+    for candidate in chosen:
+        netlist = candidate.netlist.relative_to(ROOT)
+        rows.append([candidate.title, candidate.structure, f"``{netlist}``", candidate.level,
+                     ", ".join(models[candidate.key])])
+    out.append(table(["cell", "structure", "netlist", "level", "devices"], rows))
+    out.append("The conventional structure does not route yet in the synthesiser, so it has no layout and no "
+               "extracted netlist. Its figures are schematic-level, without the wiring's capacitance and "
+               "resistance that load the two extracted cells, and it has no area. Until it has a layout, the "
+               "choice of celem2_1 stands on the weak-feedback layout alone.")
+    out.append("")
+    out.append(f"The kit cell is extracted where it lies in the kit, through a configuration that the generator "
+               f"writes to build/study/{KIT_CONFIG} with the parasitics that signoff/shareddiff.toml sets for "
+               "celem2_1. Its wrapper joins X and C as Q and the other ports by name.")
+    out.append("")
+
+    out += ["3. Bench", "--------", ""]
+    out.append("Every cell runs on the characteriser's own deck (shareddiff/char, doc/characterisation.rst) with "
+               "the arcs of cells/celem2_1.arcs and the input sequences that set each arc's initial state. The "
+               f"point is the middle of the tables of {CELL} in {run['liberty']}: a slew of {slew:g} ns from 20 % "
+               f"to 80 % and a load of {load:g} pF. Delays are taken at 50 %, and slews from 20 % to 80 %. The "
+               "energy of an arc is its internal energy as the Liberty gives it: the energy that VPWR and VPB "
+               "deliver over the transient, less the final state's leakage, less the load's C V^2 on the rising "
+               f"output. Leakage is the mean over the {states} static states, each input assignment with each "
+               "value that Q holds under it.")
+    out.append("")
+    out.append("The thresholds come from benches/slow_slope.sp through tools/slow_slope.py, with 50 us ramps. "
+               "The extracted inv_1 is the load of Q and the inverter whose unity-gain points give V_IL and "
+               "V_IH, as the table below gives for each corner.")
+    out.append("")
+    rows = []
+    for corner in corners:
+        figures = results[("slow_slope", "weak", corner.name)]
+        rows.append([corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}",
+                     f"{figures['inv_1_vil']:.3f}", f"{figures['inv_1_vih']:.3f}"])
+    out.append(table(["corner", "process", "VDD V", "temperature C", "V_IL V", "V_IH V"], rows))
+
+    out += ["4. Summary", "----------", ""]
+    out.append("The table below sets the three cells side by side. The worst delay is the largest of the four "
+               "arcs of section 5.")
+    out.append("")
+    rows = []
+    for candidate in chosen:
+        area = areas.get(candidate.key)
+        row = [candidate.title, "none, no layout" if area is None else f"{area:.2f}"]
+        for corner in names:
+            delay, key = worst(results[("arcs", candidate.key, corner)]["arcs"])
+            row.append(f"{picoseconds(delay)} ({ARC_NAMES[key]})")
+        rows.append(row)
+    out.append(table(["cell", "area um2", *[f"worst delay {corner}, ps" for corner in names]], rows))
+    out.append(verdict(results, names))
+    out.append("")
+    out.append(f"The area of celem2_1 is that of the prBoundary of build/gds/celem2_1.gds, and that of "
+               f"{KIT_CELL} is its area in the kit's {run['kit_liberty']}. The plan's delay targets "
+               "(architecture section 7.3) are set at 0.1 ns and 10 fF, another point, so this study does not "
+               "weigh the cells against them.")
+    out.append("")
+
+    out += ["5. Delay and slew", "-----------------", ""]
+    out.append("The delay of each arc from its input's 50 % crossing to Q's follows in ps.")
+    out.append("")
+    header = ["cell", "corner", *[ARC_NAMES[key] for key in ARC_NAMES], "worst"]
+    for part in (0, 1):
+        if part == 1:
+            out.append("The slew of Q on each arc, from its 20 % crossing to its 80 % crossing, follows in ps.")
+            out.append("")
+        rows = []
+        for candidate in chosen:
+            for corner in names:
+                arcs = results[("arcs", candidate.key, corner)]["arcs"]
+                rows.append([candidate.title, corner, *[picoseconds(arcs[key][part]) for key in ARC_NAMES],
+                             picoseconds(worst(arcs, part)[0])])
+        out.append(table(header, rows))
+
+    out += ["6. Energy and leakage", "---------------------", ""]
+    out.append("The internal energy of each arc follows in fJ, with the mean leakage in nW.")
+    out.append("")
+    rows = []
+    for candidate in chosen:
+        for corner in names:
+            found = results[("arcs", candidate.key, corner)]
+            rows.append([candidate.title, corner, *[femtojoules(found["arcs"][key][2]) for key in ARC_NAMES],
+                         f"{found['leakage'] * 1e9:.3f}"])
+    out.append(table(["cell", "corner", *[ARC_NAMES[key] for key in ARC_NAMES], "leakage nW"], rows))
+
+    out += ["7. Thresholds", "-------------", ""]
+    out.append("The slow-slope thresholds of each input follow in volts. Each least margin names its input.")
+    out.append("")
+    rows = []
+    for candidate in chosen:
+        for corner in names:
+            figures = results[("slow_slope", candidate.key, corner)]
+            margins = []
+            for margin in ("th_over_tl", "ih_over_th"):
+                a, b = figures[f"a_{margin}"], figures[f"b_{margin}"]
+                margins.append(f"{a:.3f} (A)" if a <= b else f"{b:.3f} (B)")
+            rows.append([candidate.title, corner, *[f"{figures[name]:.3f}" for name in slow_slope.THRESHOLDS],
+                         *margins])
+    out.append(table(["cell", "corner", "A V_TH", "A V_TL", "B V_TH", "B V_TL", "least V_TH - V_TL",
+                      "least V_IH - V_TH"], rows))
+    out.append(rows_sentence(chosen, names, results))
+    return "\n".join(wrapped(part) for part in out).rstrip() + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def command_of(argv):
+    """The command line of this run, with the cores that it was pinned to."""
+    cores = sorted(os.sched_getaffinity(0))
+    prefix = f"taskset -c {','.join(map(str, cores))} " if len(cores) < os.cpu_count() else ""
+    python = Path(sys.executable)
+    if python.is_relative_to(ROOT):
+        python = python.relative_to(ROOT)
+    words = sys.argv[1:] if argv is None else argv
+    return prefix + shlex.join([str(python), "-m", "tools.celem2_study", *words])
+
+
+def commit_of():
+    """The commit of HEAD, and the inputs of the study that differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "benches", "cells", "tools", "shareddiff",
+                                "rules", "signoff"], cwd=ROOT, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise StudyError(f"git cannot name the commit ({error})") from None
+    changed = [line[3:] for line in dirty.stdout.splitlines()]
+    return head.stdout.strip() + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+
+
+def prepare():
+    """Corners, middle point, cells and areas, after every input is found and the kit cell extracted."""
+    corners = list(slow_slope.corners().values())
+    if [corner.name for corner in corners] != ["tt", "ss"]:
+        raise StudyError(f"the limits name the corners {', '.join(corner.name for corner in corners)}, not tt and ss")
+    typical = ROOT / corners[0].lib
+    point = middle_point(typical)
+    parasitics = parasitics_of()
+    chosen = candidates(parasitics)
+    require(chosen[0].netlist, "run make extract")
+    require(EXTRACTED / "inv_1.spice", "run make extract")
+    areas = {"weak": layout_area(ROOT / "build" / "gds" / f"{CELL}.gds"), "majority": kit_area(corners[0])}
+    netlist, seconds = extract_kit_cell(parasitics)
+    chosen[2].netlist.write_text(kit_wrapper(netlist))
+    models = {candidate.key: device_models(candidate.netlist) for candidate in chosen[:2]}
+    models["majority"] = device_models(netlist)
+    return corners, typical, point, chosen, areas, models, seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="C-element structures beside the hd maj3 C-element")
+    parser.add_argument("--output", default=str(DOCUMENT))
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        commit = commit_of()
+        corners, typical, point, chosen, areas, models, extract_seconds = prepare()
+    except (StudyError, slow_slope.SlowSlopeError, SynthesisError) as error:
+        print(f"celem2_study: {error}", file=sys.stderr)
+        return 1
+    jobs = jobs_of(chosen, corners, point)
+    with multiprocessing.Pool(arguments.workers) as pool:
+        done = pool.map(simulate, jobs)
+    try:
+        results = collected(done)
+        seconds = sum(spent for _, _, spent in done)
+        run = {"command": command_of(argv), "commit": commit, "extract": extract_seconds, "runs": len(jobs),
+               "workers": arguments.workers, "seconds": seconds, "wall": time.monotonic() - started,
+               "liberty": typical.relative_to(ROOT), "kit_liberty": kit_liberty(corners[0]).name}
+        text = document(chosen, corners, point, areas, models, results, run)
+    except StudyError as error:
+        print(f"celem2_study: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(text)
+    print(f"celem2_study: {len(jobs)} runs, {seconds:.0f} s ngspice CPU, {extract_seconds:.1f} s extraction CPU; "
+          f"wrote {arguments.output}")
+    for candidate in chosen:
+        for corner in corners:
+            delay, key = worst(results[("arcs", candidate.key, corner.name)]["arcs"])
+            print(f"    {candidate.subckt:<20}{corner.name}  worst {picoseconds(delay)} ps ({ARC_NAMES[key]})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
