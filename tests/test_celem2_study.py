@@ -290,8 +290,9 @@ def test_the_document_names_its_run_and_the_schematic_level(corners):
     assert "the choice of celem2_1 stands on the weak-feedback layout alone" in text
     assert ("The weak-feedback celem2_1 is faster than the conventional structure on the worst A or B to Q delay "
             "at the middle grid point, 250.0 ps against 260.0 ps at tt and 300.0 ps against 400.0 ps at ss") in text
-    assert "celem2_1 and celem2_conventional hold both binding rows" in text
-    assert "X fed back to C fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, A V_TL < V_TH at ss" in text
+    assert "The cell celem2_1 and the conventional structure hold both binding rows" in text
+    assert "The maj3_1 C-element fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, A V_TL < V_TH at ss" in text
+    assert "the mean over the six static states" in text
 
 
 def test_cells_with_unequal_static_state_counts_are_refused(corners):

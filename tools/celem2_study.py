@@ -68,17 +68,20 @@ class Candidate:
     structure: str
     netlist: Path
     level: str
+    mention: str
 
 
 def candidates(parasitics):
     """The three C-elements, each with the netlist that its decks include."""
     return [
         Candidate("weak", CELL, "celem2_1", "weak-feedback", EXTRACTED / f"{CELL}.spice",
-                  f"extracted by ``signoff extract``, parasitics {parasitics}"),
+                  f"extracted by ``signoff extract``, parasitics {parasitics}", "the cell celem2_1"),
         Candidate("conventional", "celem2_conventional", "celem2_conventional", "conventional",
-                  ROOT / "cells" / "study" / "celem2_conventional.sp", "schematic, no wiring"),
+                  ROOT / "cells" / "study" / "celem2_conventional.sp", "schematic, no wiring",
+                  "the conventional structure"),
         Candidate("majority", "celem2_maj3", f"{KIT_CELL}, X fed back to C", "majority gate",
-                  OUTPUT / "celem2_maj3.sp", f"extracted by ``signoff extract``, parasitics {parasitics}"),
+                  OUTPUT / "celem2_maj3.sp", f"extracted by ``signoff extract``, parasitics {parasitics}",
+                  "the maj3_1 C-element"),
     ]
 
 
@@ -396,6 +399,16 @@ def faster(first, second):
 # Document
 # ------------------------------------------------------------------------------
 
+def capitalised(text):
+    return text[:1].upper() + text[1:]
+
+
+def counted(number):
+    """A count in words up to twelve, as running text writes it."""
+    words = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven", "twelve")
+    return words[number] if 0 <= number < len(words) else str(number)
+
+
 def picoseconds(value_ns):
     return f"{value_ns * 1000:.1f}"
 
@@ -432,13 +445,13 @@ def rows_sentence(chosen, names, results):
         failed = [f"{row} at {corner}" for corner in names
                   for row in failures(results[("slow_slope", candidate.key, corner)])]
         if failed:
-            failing.append(f"{candidate.title} fails {', '.join(failed)}.")
+            failing.append(f"{capitalised(candidate.mention)} fails {', '.join(failed)}.")
         else:
-            holding.append(candidate.title)
+            holding.append(candidate.mention)
     parts = ["A binding row (architecture section 9) holds here above 0 V."]
     if holding:
-        parts.append(f"{' and '.join(holding)} {'holds' if len(holding) == 1 else 'hold'} both binding rows of "
-                     "each input at both corners.")
+        parts.append(f"{capitalised(' and '.join(holding))} {'holds' if len(holding) == 1 else 'hold'} both "
+                     "binding rows of each input at both corners.")
     return " ".join(parts + failing)
 
 
@@ -492,11 +505,11 @@ def document(chosen, corners, point, areas, models, results, run):
     out += ["3. Bench", "--------", ""]
     out.append("Every cell runs on the characteriser's own deck (shareddiff/char, doc/characterisation.rst) with "
                "the arcs of cells/celem2_1.arcs and the input sequences that set each arc's initial state. The "
-               f"point is the middle of the tables of {CELL} in {run['liberty']}: a slew of {slew:g} ns from 20 % "
-               f"to 80 % and a load of {load:g} pF. Delays are taken at 50 %, and slews from 20 % to 80 %. The "
-               "energy of an arc is its internal energy as the Liberty gives it: the energy that VPWR and VPB "
-               "deliver over the transient, less the final state's leakage, less the load's C V^2 on the rising "
-               f"output. Leakage is the mean over the {states} static states, each input assignment with each "
+               f"point is the middle one of the tables of {CELL} in {run['liberty']}, a slew of {slew:g} ns from "
+               f"20 % to 80 % and a load of {load:g} pF. Delays are taken at 50 %, and slews from 20 % to 80 %. "
+               "The energy of an arc is its internal energy as the Liberty gives it, the energy that VPWR and VPB "
+               "deliver over the transient less the final state's leakage, and less the load's C V^2 where the "
+               f"output rises. Leakage is the mean over the {counted(states)} static states, each input assignment with each "
                "value that Q holds under it.")
     out.append("")
     out.append("The thresholds come from benches/slow_slope.sp through tools/slow_slope.py, with 50 us ramps. "
