@@ -1,0 +1,379 @@
+.. ==============================================================================
+.. celem2.rst   C-element structures beside the hd maj3 C-element
+.. ==============================================================================
+.. Written by tools/celem2_study.py from cells/celem2_1.sp, cells/celem2_1.arcs,
+.. cells/study/celem2_conventional.sp, benches/slow_slope.sp, build/extracted/,
+.. build/gds/celem2_1.gds and build/lib/.
+
+C-element study
+===============
+
+1. Run
+------
+
+The figures below come from ``taskset -c 6,7 .venv/bin/python -m
+tools.celem2_study`` at commit 2adfd5d, on the library that ``make views``
+builds. The command extracted sky130_fd_sc_hd__maj3_1 with ``signoff extract``,
+which took 3.6 s of CPU time, and made 12 ngspice runs, one for each bench,
+cell and corner, on 2 workers. They took 65 s of ngspice CPU time, and the
+whole command 46 s of wall time. No mismatch run was made.
+
+2. Cells
+--------
+
+The three C-elements of the study follow, each with the netlist that its decks
+read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - structure
+     - netlist
+     - level
+     - devices
+   * - celem2_1
+     - weak-feedback
+     - ``build/extracted/celem2_1.spice``
+     - extracted by ``signoff extract``, parasitics rc
+     - sky130_fd_pr__pfet_01v8, sky130_fd_pr__nfet_01v8_lvt
+   * - celem2_conventional
+     - conventional
+     - ``cells/study/celem2_conventional.sp``
+     - schematic, no wiring
+     - sky130_fd_pr__pfet_01v8, sky130_fd_pr__nfet_01v8_lvt
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - majority gate
+     - ``build/study/celem2_maj3.sp``
+     - extracted by ``signoff extract``, parasitics rc
+     - sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt
+
+The conventional structure does not route yet in the synthesiser, so it has no
+layout and no extracted netlist. Its figures are schematic-level, without the
+wiring's capacitance and resistance that load the two extracted cells, and it
+has no area. Until it has a layout, the choice of celem2_1 stands on the
+weak-feedback layout alone.
+
+The kit cell is extracted where it lies in the kit, through a configuration
+that the generator writes to build/study/celem2_study.toml with the parasitics
+that signoff/shareddiff.toml sets for celem2_1. Its wrapper joins X and C as Q
+and the other ports by name.
+
+3. Bench
+--------
+
+Every cell runs on the characteriser's own deck (shareddiff/char,
+doc/characterisation.rst) with the arcs of cells/celem2_1.arcs and the input
+sequences that set each arc's initial state. The point is the middle one of the
+tables of celem2_1 in build/lib/shareddiff__tt_025C_1v80.lib, a slew of 0.1225
+ns from 20 % to 80 % and a load of 0.005477 pF. Delays are taken at 50 %, and
+slews from 20 % to 80 %. The energy of an arc is its internal energy as the
+Liberty gives it, the energy that VPWR and VPB deliver over the transient less
+the final state's leakage, and less the load's C V^2 where the output rises.
+Leakage is the mean over the six static states, each input assignment with each
+value that Q holds under it.
+
+The thresholds come from benches/slow_slope.sp through tools/slow_slope.py,
+with 50 us ramps. The extracted inv_1 is the load of Q and the inverter whose
+unity-gain points give V_IL and V_IH, as the table below gives for each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD V
+     - temperature C
+     - V_IL V
+     - V_IH V
+   * - tt
+     - tt
+     - 1.8
+     - 25
+     - 0.655
+     - 0.921
+   * - ss
+     - ss
+     - 1.6
+     - 100
+     - 0.664
+     - 0.878
+
+4. Summary
+----------
+
+The table below sets the three cells side by side. The worst delay is the
+largest of the four arcs of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area um2
+     - worst delay tt, ps
+     - worst delay ss, ps
+   * - celem2_1
+     - 11.19
+     - 259.1 (A to Q falling)
+     - 301.7 (A to Q falling)
+   * - celem2_conventional
+     - none, no layout
+     - 288.5 (B to Q falling)
+     - 414.7 (B to Q falling)
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - 10.01
+     - 429.5 (A to Q falling)
+     - 704.5 (A to Q falling)
+
+The weak-feedback celem2_1 is faster than the conventional structure on the
+worst A or B to Q delay at the middle grid point, 259.1 ps against 288.5 ps at
+tt and 301.7 ps against 414.7 ps at ss, the weak-feedback figure first.
+
+The area of celem2_1 is that of the prBoundary of build/gds/celem2_1.gds, and
+that of sky130_fd_sc_hd__maj3_1 is its area in the kit's
+sky130_fd_sc_hd__tt_025C_1v80.lib. The plan's delay targets (architecture
+section 7.3) are set at 0.1 ns and 10 fF, another point, so this study does not
+weigh the cells against them.
+
+5. Delay and slew
+-----------------
+
+The delay of each arc from its input's 50 % crossing to Q's follows in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - A to Q rising
+     - A to Q falling
+     - B to Q rising
+     - B to Q falling
+     - worst
+   * - celem2_1
+     - tt
+     - 176.2
+     - 259.1
+     - 184.8
+     - 255.1
+     - 259.1
+   * - celem2_1
+     - ss
+     - 244.9
+     - 301.7
+     - 255.1
+     - 294.8
+     - 301.7
+   * - celem2_conventional
+     - tt
+     - 111.0
+     - 279.1
+     - 114.8
+     - 288.5
+     - 288.5
+   * - celem2_conventional
+     - ss
+     - 160.6
+     - 405.6
+     - 165.0
+     - 414.7
+     - 414.7
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - tt
+     - 236.6
+     - 429.5
+     - 241.0
+     - 425.0
+     - 429.5
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - ss
+     - 367.4
+     - 704.5
+     - 367.7
+     - 700.4
+     - 704.5
+
+The slew of Q on each arc, from its 20 % crossing to its 80 % crossing, follows
+in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - A to Q rising
+     - A to Q falling
+     - B to Q rising
+     - B to Q falling
+     - worst
+   * - celem2_1
+     - tt
+     - 143.5
+     - 72.0
+     - 143.5
+     - 72.0
+     - 143.5
+   * - celem2_1
+     - ss
+     - 185.4
+     - 92.9
+     - 185.5
+     - 92.9
+     - 185.5
+   * - celem2_conventional
+     - tt
+     - 67.7
+     - 56.1
+     - 67.9
+     - 56.2
+     - 67.9
+   * - celem2_conventional
+     - ss
+     - 86.5
+     - 78.2
+     - 86.6
+     - 78.2
+     - 86.6
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - tt
+     - 125.4
+     - 113.8
+     - 125.2
+     - 112.8
+     - 125.4
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - ss
+     - 176.1
+     - 177.2
+     - 176.0
+     - 175.6
+     - 177.2
+
+6. Energy and leakage
+---------------------
+
+The internal energy of each arc follows in fJ, with the mean leakage in nW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - A to Q rising
+     - A to Q falling
+     - B to Q rising
+     - B to Q falling
+     - leakage nW
+   * - celem2_1
+     - tt
+     - 17.54
+     - 47.52
+     - 20.32
+     - 46.71
+     - 0.294
+   * - celem2_1
+     - ss
+     - 14.28
+     - 33.19
+     - 16.51
+     - 32.40
+     - 1.770
+   * - celem2_conventional
+     - tt
+     - 8.87
+     - 24.70
+     - 9.41
+     - 24.65
+     - 0.463
+   * - celem2_conventional
+     - ss
+     - 7.58
+     - 19.39
+     - 7.90
+     - 19.37
+     - 2.544
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - tt
+     - 14.30
+     - 24.87
+     - 15.48
+     - 23.48
+     - 0.022
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - ss
+     - 11.60
+     - 19.55
+     - 12.53
+     - 18.70
+     - 0.023
+
+7. Thresholds
+-------------
+
+The slow-slope thresholds of each input follow in volts. Each least margin
+names its input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - A V_TH
+     - A V_TL
+     - B V_TH
+     - B V_TL
+     - least V_TH - V_TL
+     - least V_IH - V_TH
+   * - celem2_1
+     - tt
+     - 0.726
+     - 0.501
+     - 0.738
+     - 0.384
+     - 0.226 (A)
+     - 0.183 (B)
+   * - celem2_1
+     - ss
+     - 0.730
+     - 0.524
+     - 0.738
+     - 0.431
+     - 0.206 (A)
+     - 0.140 (B)
+   * - celem2_conventional
+     - tt
+     - 0.775
+     - 0.666
+     - 0.788
+     - 0.651
+     - 0.109 (A)
+     - 0.133 (B)
+   * - celem2_conventional
+     - ss
+     - 0.757
+     - 0.641
+     - 0.766
+     - 0.627
+     - 0.116 (A)
+     - 0.112 (B)
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - tt
+     - 0.777
+     - 0.781
+     - 0.771
+     - 0.778
+     - -0.007 (B)
+     - 0.144 (A)
+   * - sky130_fd_sc_hd__maj3_1, X fed back to C
+     - ss
+     - 0.717
+     - 0.718
+     - 0.713
+     - 0.716
+     - -0.003 (B)
+     - 0.160 (A)
+
+A binding row (architecture section 9) holds here above 0 V. The cell celem2_1
+and the conventional structure hold both binding rows of each input at both
+corners. The maj3_1 C-element fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, A
+V_TL < V_TH at ss, B V_TL < V_TH at ss.
