@@ -21,7 +21,7 @@ SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef extract install test char-tests probes signoff cases check char views block lock refresh clean
+.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study block lock refresh clean
 
 all: gds lef
 
@@ -53,6 +53,11 @@ char: extract
 
 views: char
 	$(call STAGE,views) $(PYTHON) -m shareddiff views --config $(CONFIG)
+
+# The study document names its commit and CPU time, so check does not write
+# it; the extracted tests hold its figures to the Liberty.
+study: char
+	$(call STAGE,study) $(PYTHON) -m tools.celem2_study
 
 build:
 	mkdir -p build

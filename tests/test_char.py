@@ -150,6 +150,14 @@ def test_parse_refuses_a_missing_measure_state_or_temperature(change, words):
         measure.parse(log(["k"], **change), corner, ["k"], [()], ["Y"], "cell")
 
 
+@pytest.mark.parametrize("good,bad", [("delay_k   =  1.0e-11", "delay_k   =  1.2.3e-11"),
+                                      ("v(y) = 1.8", "v(y) = 1.8.0")])
+def test_parse_refuses_a_garbled_figure(good, bad):
+    corner = decks.Corner("tt", "tt", 1.8, 25.0, "x__tt", "x.lib")
+    with pytest.raises(decks.CharError, match="no number: " + re.escape(bad)):
+        measure.parse(log(["k"]).replace(good, bad), corner, ["k"], [()], ["Y"], "cell")
+
+
 # ------------------------------------------------------------------------------
 # Liberty, Verilog and datasheet
 # ------------------------------------------------------------------------------

@@ -31,6 +31,13 @@ def run(deck, folder):
     return text
 
 
+def number(text, line, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise CharError(f"{where}: ngspice printed a figure that is no number: {line}") from None
+
+
 def parse(text, corner, keys, states, outputs, where):
     """Measures by name, and for each static state the supply currents and output voltages."""
     temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
@@ -46,11 +53,11 @@ def parse(text, corner, keys, states, outputs, where):
             continue
         match = PRINTED.fullmatch(line)
         if match and ("(" in match[1]):
-            state.append((match[1], float(match[2])))
+            state.append((match[1], number(match[2], line, where)))
             continue
         match = MEASURED.match(line)
         if match:
-            measured[match[1]] = float(match[2])
+            measured[match[1]] = number(match[2], line, where)
     for key in keys:
         for kind in ("delay", "slew", "supply", "body", "input"):
             if f"{kind}_{key}" not in measured:
