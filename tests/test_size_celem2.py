@@ -106,6 +106,21 @@ def test_a_chosen_set_under_the_aim_fails_the_claims():
         size_celem2.claims(results)
 
 
+@pytest.mark.parametrize("label,passes", [("W6", True), ("W5", False), ("W4", False)])
+def test_the_chosen_weak_set_must_be_w4_with_a_wider_output_inverter(monkeypatch, label, passes):
+    """W5 differs in its keeper, and W4 itself has no wider inverter."""
+    results = {f"{sizes.label}/{corner}": figures(th_over_tl=0.2 if name == "weak" or sizes.label in ("C7", "C8")
+                                                      else 0.05)
+               for name in size_celem2.TRIED for sizes in size_celem2.TRIED[name] for corner in ("tt", "ss")}
+    results["W1/ss"] = figures(ih_over_th=0.1)
+    monkeypatch.setitem(size_celem2.CHOSEN, "weak", label)
+    if passes:
+        size_celem2.claims(results)
+        return
+    with pytest.raises(size_celem2.SizingError, match="not W4 with a wider output inverter"):
+        size_celem2.claims(results)
+
+
 def test_a_missing_run_fails_the_claims():
     with pytest.raises(size_celem2.SizingError, match="no run of W1 at tt"):
         size_celem2.claims({})

@@ -8,6 +8,7 @@
 
 import argparse
 import dataclasses
+import math
 import multiprocessing
 import os
 import re
@@ -85,10 +86,10 @@ CONVENTIONAL = Structure(
     "P stack", "N stack", ("P keeper, Q", "P keeper, A and B", "N keeper, Q", "N keeper, A and B"))
 
 
-def weak(label, note, p_stack, n_stack, keeper_length, output_p):
+def weak(label, note, p_stack, n_stack, keeper_length, output_p, output_n=0.85):
     return Sizes(label, note, (("P stack", (p_stack, 0.15)), ("N stack", (n_stack, 0.15)),
                                ("P keeper", (0.42, keeper_length)), ("N keeper", (0.42, keeper_length)),
-                               ("output P", (output_p, 0.15)), ("output N", (0.85, 0.15))))
+                               ("output P", (output_p, 0.15)), ("output N", (output_n, 0.15))))
 
 
 def conventional(label, note, p_stack, n_stack, p_keeper, n_keeper_q, n_keeper_inputs):
@@ -106,6 +107,7 @@ TRIED = {
         weak("W3", "plan's failing row, P stack 1.0 um, keeper at L 0.5 um",  1.0,   0.65, 0.5,  0.74),
         weak("W4", "W1 with the N stack at one whole finger",                 1.335, 0.85, 0.73, 0.74),
         weak("W5", "W2 with the N stack at one whole finger",                 1.335, 0.85, 1.0,  1.0),
+        weak("W6", "W4 with a wider output inverter, for speed",              1.335, 0.85, 0.73, 0.9, 1.7),
     ],
     "conventional": [
         conventional("C1", "minimum keeper (finding R2)",                        1.0,  0.65, 0.42,  0.42, 0.42),
@@ -118,7 +120,7 @@ TRIED = {
         conventional("C8", "C7 with the Q-gated N keeper at 1.7 um as well",     0.42, 0.85, 1.335, 1.7,  1.7),
     ],
 }
-CHOSEN = {"weak": "W4", "conventional": "C7"}
+CHOSEN = {"weak": "W6", "conventional": "C7"}
 STRUCTURES = {"weak": WEAK, "conventional": CONVENTIONAL}
 
 
@@ -254,9 +256,14 @@ def claims(results):
         if verdict(results, sizes.label, corners) == "meets the aim" and (
                 sizes.of("P stack")[0] != 0.42 or sizes.of("N keeper, A and B")[0] != 1.7):
             raise SizingError(f"{sizes.label} meets the aim without the least P stack and a folded input-gated N keeper")
-    old, new = (least(results[f"{label}/ss"], "ih_over_th")[0] for label in ("W1", CHOSEN["weak"]))
+    old, new = (least(results[f"{label}/ss"], "ih_over_th")[0] for label in ("W1", "W4"))
     if new <= old:
-        raise SizingError(f"{CHOSEN['weak']} does not widen the V_IH - V_TH margin at ss over W1")
+        raise SizingError("W4 does not widen the V_IH - V_TH margin at ss over W1")
+    chosen, base = (next(sizes for sizes in TRIED["weak"] if sizes.label == label) for label in (CHOSEN["weak"], "W4"))
+    inverter = ("output P", "output N")
+    if any(chosen.of(role) != base.of(role) for role, _ in WEAK.roles if role not in inverter) or all(
+            chosen.of(role)[0] <= base.of(role)[0] for role in inverter):
+        raise SizingError(f"{CHOSEN['weak']} is not W4 with a wider output inverter, as the document says")
     for corner in corners:
         moved = max(abs(results[f"C8/{corner}"][name] - results[f"{CHOSEN['conventional']}/{corner}"][name])
                     for name in slow_slope.THRESHOLDS)
@@ -328,6 +335,12 @@ def chosen_table(structure, chosen):
     rows = [[", ".join(names), role, um(chosen.of(role)[0]), um(chosen.of(role)[1])]
             for role, names in structure.roles]
     return table(["devices", "role", "W um", "L um"], rows)
+
+
+def output_shift(results):
+    """The largest move of a threshold, in volts, from W4 to the chosen weak set, over both corners."""
+    return max(abs(results[f"{CHOSEN['weak']}/{corner}"][name] - results[f"W4/{corner}"][name])
+               for corner in ("tt", "ss") for name in slow_slope.THRESHOLDS)
 
 
 def document(sets, results, corners, seconds, wall, command, commit, workers):
@@ -407,9 +420,12 @@ def document(sets, results, corners, seconds, wall, command, commit, workers):
         out.append(verdict_table(structures[name], results, names))
 
     out += ["6. Chosen sizes", "---------------", ""]
-    out.append(f"The weak-feedback cell takes {CHOSEN['weak']}, the plan's first row with the N stack at one "
-               "whole N finger. The wider N stack lowers V_TH, which widens the V_IH - V_TH margin at ss, and "
-               "it keeps every finger within one column. The conventional cell takes "
+    out.append(f"The weak-feedback cell takes {CHOSEN['weak']}. It is W4, the plan's first row with the N stack "
+               "at one whole N finger, with a wider output inverter. The wider N stack lowers V_TH, which widens "
+               "the V_IH - V_TH margin at ss. The output inverter, P 0.9 um and N 1.7 um in two fingers, serves "
+               "the delay rows of signoff/shareddiff.toml, which these runs do not measure, and moves no "
+               f"threshold of W4 by more than {math.ceil(output_shift(results) * 1000):.0f} mV. The conventional "
+               "cell takes "
                f"{CHOSEN['conventional']}. Its V_TL is set by the P stack against the input-gated N keeper, "
                "and only the least P stack against two N fingers on each of XN5 and XN6 meets the aim. The "
                "synthesiser folds each of XN5 and XN6 into two fingers of 0.85 um. The Q-gated XN4 barely "
