@@ -6,18 +6,18 @@ MACRO celem2_1
   CLASS CORE ;
   FOREIGN celem2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.360 BY 3.330 ;
+  SIZE 3.840 BY 3.330 ;
   SYMMETRY X Y ;
   SITE hs333 ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3278 ;
+    ANTENNAGATEAREA 0.3277 ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.210 0.455 1.380 ;
-        RECT 0.455 1.210 0.625 1.565 ;
-        RECT 0.625 1.210 0.805 1.380 ;
+        RECT 3.035 1.210 3.215 1.380 ;
+        RECT 3.215 1.210 3.385 1.565 ;
+        RECT 3.385 1.210 3.685 1.380 ;
     END
   END A
   PIN B
@@ -26,22 +26,24 @@ MACRO celem2_1
     ANTENNAGATEAREA 0.3277 ;
     PORT
       LAYER li1 ;
-        RECT 1.030 1.210 1.200 1.750 ;
+        RECT 2.640 1.210 2.810 1.750 ;
     END
   END B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.6132 ;
-    ANTENNADIFFAREA 0.4214 ;
+    ANTENNADIFFAREA 0.5190 ;
     PORT
       LAYER li1 ;
-        RECT 1.595 2.320 1.835 2.490 ;
+        RECT 0.535 0.755 0.635 2.490 ;
+        RECT 0.635 0.255 0.660 2.490 ;
+        RECT 0.660 0.255 0.705 3.075 ;
+        RECT 0.705 0.255 0.805 0.925 ;
+        RECT 0.705 2.320 0.830 3.075 ;
+        RECT 0.830 2.320 1.835 2.490 ;
         RECT 1.835 2.150 2.005 2.490 ;
-        RECT 2.005 2.320 2.075 2.490 ;
-        RECT 2.075 2.320 2.245 2.575 ;
-        RECT 2.245 2.405 3.010 2.575 ;
-        RECT 3.010 0.255 3.180 3.075 ;
+        RECT 2.005 2.320 2.245 2.490 ;
     END
   END Q
   PIN VGND
@@ -49,7 +51,7 @@ MACRO celem2_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.360 0.240 ;
+        RECT 0.000 -0.240 3.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -57,7 +59,7 @@ MACRO celem2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.360 1.500 ;
+        RECT 0.000 0.000 3.840 1.500 ;
     END
   END VNB
   PIN VPB
@@ -65,7 +67,7 @@ MACRO celem2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 3.550 3.520 ;
+        RECT -0.190 1.500 4.030 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -73,27 +75,29 @@ MACRO celem2_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.090 3.360 3.570 ;
+        RECT 0.000 3.090 3.840 3.570 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 0.180 0.085 ;
-      RECT 0.000 3.245 0.180 3.415 ;
+      RECT 0.000 3.245 1.210 3.415 ;
       RECT 0.180 -0.085 0.350 0.925 ;
-      RECT 0.180 1.725 0.350 3.415 ;
-      RECT 0.350 -0.085 2.460 0.085 ;
-      RECT 0.350 3.245 2.460 3.415 ;
-      RECT 1.210 0.255 1.370 0.585 ;
-      RECT 1.210 1.980 1.370 3.075 ;
-      RECT 1.370 0.255 1.380 3.075 ;
-      RECT 1.380 0.415 1.540 2.150 ;
-      RECT 1.540 1.810 2.640 1.980 ;
-      RECT 2.460 -0.085 2.630 0.585 ;
-      RECT 2.460 2.745 2.630 3.415 ;
-      RECT 2.630 -0.085 3.360 0.085 ;
-      RECT 2.630 3.245 3.360 3.415 ;
-      RECT 2.640 1.810 2.810 2.160 ;
+      RECT 0.350 -0.085 1.210 0.085 ;
+      RECT 0.875 1.235 1.045 1.565 ;
+      RECT 1.045 1.315 2.300 1.485 ;
+      RECT 1.210 -0.085 1.380 0.585 ;
+      RECT 1.210 2.745 1.380 3.415 ;
+      RECT 1.380 -0.085 3.490 0.085 ;
+      RECT 1.380 3.245 3.490 3.415 ;
+      RECT 2.300 0.415 2.460 2.150 ;
+      RECT 2.460 0.255 2.470 3.075 ;
+      RECT 2.470 0.255 2.630 0.585 ;
+      RECT 2.470 1.980 2.630 3.075 ;
+      RECT 3.490 -0.085 3.660 0.925 ;
+      RECT 3.490 1.725 3.660 3.415 ;
+      RECT 3.660 -0.085 3.840 0.085 ;
+      RECT 3.660 3.245 3.840 3.415 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.245 0.325 3.415 ;
@@ -109,6 +113,8 @@ MACRO celem2_1
       RECT 2.555 3.245 2.725 3.415 ;
       RECT 3.035 -0.085 3.205 0.085 ;
       RECT 3.035 3.245 3.205 3.415 ;
+      RECT 3.515 -0.085 3.685 0.085 ;
+      RECT 3.515 3.245 3.685 3.415 ;
   END
 END celem2_1
 

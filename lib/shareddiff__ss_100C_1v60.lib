@@ -44,31 +44,31 @@ library ("shareddiff__ss_100C_1v60") {
         index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
     }
     cell ("celem2_1") {
-        area : 11.1888;
-        cell_leakage_power : 1.77119;
+        area : 12.7872;
+        cell_leakage_power : 2.06669;
         leakage_power () {
             when : "!A&!B&!Q";
-            value : 1.88596;
+            value : 2.44401;
         }
         leakage_power () {
             when : "!A&B&!Q";
-            value : 1.91079;
+            value : 2.46897;
         }
         leakage_power () {
             when : "!A&B&Q";
-            value : 2.9039;
+            value : 2.93677;
         }
         leakage_power () {
             when : "A&!B&!Q";
-            value : 1.90961;
+            value : 2.46788;
         }
         leakage_power () {
             when : "A&!B&Q";
-            value : 1.76335;
+            value : 1.79614;
         }
         leakage_power () {
             when : "A&B&Q";
-            value : 0.253544;
+            value : 0.286332;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -94,18 +94,18 @@ library ("shareddiff__ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00283403;
-            rise_capacitance : 0.00287905;
-            fall_capacitance : 0.00278901;
+            capacitance : 0.00283359;
+            rise_capacitance : 0.00287818;
+            fall_capacitance : 0.00278899;
             max_transition : 1.5;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00306923;
-            rise_capacitance : 0.00308032;
-            fall_capacitance : 0.00305814;
+            capacitance : 0.00307122;
+            rise_capacitance : 0.00308449;
+            fall_capacitance : 0.00305795;
             max_transition : 1.5;
         }
         pin ("Q") {
@@ -120,22 +120,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.153272, 0.16803, 0.21445, 0.358933, 0.82237", "0.161393, 0.176096, 0.222383, 0.366682, 0.829935", "0.185705, 0.200223, 0.246244, 0.390763, 0.85454", "0.24233, 0.256742, 0.30248, 0.447012, 0.911837", "0.321819, 0.337009, 0.383761, 0.528435, 0.994883");
+                    values("0.157276, 0.169728, 0.209134, 0.332017, 0.721631", "0.165492, 0.177906, 0.217197, 0.33984, 0.729223", "0.190939, 0.203177, 0.24203, 0.364145, 0.75378", "0.254127, 0.26638, 0.304964, 0.426138, 0.815729", "0.349079, 0.362205, 0.402271, 0.523806, 0.913083");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.106062, 0.124189, 0.184886, 0.388147, 1.06347", "0.105867, 0.123967, 0.184601, 0.387797, 1.06317", "0.105978, 0.124047, 0.184533, 0.387624, 1.06291", "0.110506, 0.127764, 0.187079, 0.388357, 1.06283", "0.126405, 0.14218, 0.197132, 0.393266, 1.06518");
+                    values("0.0978388, 0.112809, 0.163029, 0.332136, 0.895963", "0.0976744, 0.112621, 0.162782, 0.331812, 0.895667", "0.0977755, 0.112779, 0.162772, 0.331673, 0.895428", "0.102471, 0.116939, 0.165745, 0.332614, 0.895344", "0.119483, 0.13253, 0.177641, 0.33869, 0.897984");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.227949, 0.236979, 0.262713, 0.331533, 0.524058", "0.238256, 0.247284, 0.273013, 0.341806, 0.534294", "0.270531, 0.279633, 0.305596, 0.374736, 0.56739", "0.400149, 0.409749, 0.437097, 0.508394, 0.702336", "0.813955, 0.826735, 0.862752, 0.952022, 1.16895");
+                    values("0.224471, 0.230691, 0.248135, 0.292274, 0.402915", "0.234818, 0.24104, 0.258483, 0.302613, 0.413219", "0.266813, 0.273081, 0.290678, 0.335096, 0.445837", "0.39454, 0.401186, 0.419803, 0.466006, 0.578018", "0.802769, 0.812018, 0.837943, 0.899934, 1.03505");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0662372, 0.0724691, 0.0923153, 0.154193, 0.353764", "0.0662668, 0.0725014, 0.0923253, 0.154178, 0.353704", "0.0665249, 0.0729306, 0.0926332, 0.154265, 0.353749", "0.0680744, 0.074353, 0.0937449, 0.154921, 0.353894", "0.0841368, 0.0902851, 0.110357, 0.170719, 0.363807");
+                    values("0.0568658, 0.060349, 0.0714241, 0.104818, 0.204867", "0.0568932, 0.0603645, 0.0714446, 0.104829, 0.204839", "0.057144, 0.0607256, 0.0718107, 0.104967, 0.204966", "0.0585592, 0.0621621, 0.0728184, 0.105875, 0.205266", "0.0754705, 0.0788834, 0.0901207, 0.123275, 0.220244");
                 }
             }
             timing () {
@@ -144,22 +144,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.156433, 0.171356, 0.218148, 0.362734, 0.825671", "0.165607, 0.180504, 0.22733, 0.372135, 0.834951", "0.195897, 0.210448, 0.256678, 0.401933, 0.866024", "0.262452, 0.276783, 0.322539, 0.467542, 0.93307", "0.352919, 0.367582, 0.413242, 0.556993, 1.02383");
+                    values("0.160253, 0.172756, 0.212368, 0.335747, 0.725335", "0.169595, 0.182063, 0.22159, 0.344975, 0.734711", "0.201439, 0.213681, 0.252523, 0.374894, 0.765334", "0.277217, 0.289389, 0.327864, 0.449179, 0.83899", "0.386559, 0.399272, 0.438336, 0.558663, 0.947814");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.106191, 0.124322, 0.185031, 0.38828, 1.06354", "0.106026, 0.124144, 0.184832, 0.388093, 1.06343", "0.10605, 0.124109, 0.184632, 0.387749, 1.06308", "0.11026, 0.127706, 0.1876, 0.388867, 1.06278", "0.125963, 0.141391, 0.196183, 0.393329, 1.0663");
+                    values("0.0979545, 0.112927, 0.163152, 0.332256, 0.896037", "0.0977962, 0.112759, 0.16296, 0.332056, 0.895902", "0.0978483, 0.112695, 0.162829, 0.331761, 0.895559", "0.102295, 0.116752, 0.165999, 0.333032, 0.89532", "0.120078, 0.132585, 0.177007, 0.338527, 0.899014");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.223711, 0.232676, 0.258174, 0.326663, 0.519247", "0.231503, 0.240471, 0.265926, 0.334229, 0.526584", "0.264229, 0.273365, 0.299322, 0.368202, 0.560626", "0.420319, 0.429793, 0.457031, 0.528546, 0.722648", "0.957223, 0.969916, 1.00563, 1.09372, 1.30829");
+                    values("0.220637, 0.22683, 0.244138, 0.288032, 0.398663", "0.228493, 0.234687, 0.251976, 0.295752, 0.406218", "0.26079, 0.267047, 0.284656, 0.328848, 0.439412", "0.413615, 0.420127, 0.438643, 0.484979, 0.597052", "0.943275, 0.952819, 0.979316, 1.04177, 1.17581");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0662859, 0.072517, 0.0923741, 0.154295, 0.353943", "0.0662786, 0.0725069, 0.0923331, 0.154212, 0.353798", "0.0665463, 0.0728734, 0.0925174, 0.154343, 0.353771", "0.0672526, 0.0735718, 0.093268, 0.154706, 0.353839", "0.0824383, 0.0882421, 0.106684, 0.166062, 0.359983");
+                    values("0.0569002, 0.0603819, 0.0714566, 0.104872, 0.204965", "0.0568889, 0.0603862, 0.0714438, 0.104844, 0.204887", "0.0571705, 0.060687, 0.0716721, 0.105077, 0.204912", "0.05765, 0.0614918, 0.0723036, 0.105542, 0.205162", "0.0761829, 0.0791918, 0.0892665, 0.119953, 0.215881");
                 }
             }
             internal_power () {
@@ -167,12 +167,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0141872, 0.0144122, 0.0149688, 0.0160116, 0.0181277", "0.0138752, 0.0140973, 0.0146487, 0.0156934, 0.0178158", "0.0136208, 0.0138194, 0.0143481, 0.0154476, 0.0176756", "0.0138481, 0.0140053, 0.0144586, 0.0155797, 0.0180189", "0.0154979, 0.0156205, 0.0159858, 0.0169768, 0.0195131");
+                    values("0.0155819, 0.0157773, 0.0163344, 0.0175684, 0.0197528", "0.0152852, 0.0154797, 0.0160293, 0.0172525, 0.0194376", "0.0151173, 0.0152841, 0.0157655, 0.0169265, 0.0191905", "0.0154954, 0.0156205, 0.0159901, 0.0169828, 0.0193149", "0.0174244, 0.0175132, 0.0177862, 0.0185663, 0.0206957");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0315807, 0.0320236, 0.0331838, 0.0358462, 0.0424093", "0.031511, 0.0319539, 0.0331125, 0.0357721, 0.0423336", "0.0317686, 0.0322105, 0.0333902, 0.0360915, 0.0426874", "0.0355644, 0.0360216, 0.0372981, 0.0402584, 0.0471057", "0.0512948, 0.0518672, 0.0534711, 0.0573411, 0.0657806");
+                    values("0.0346993, 0.0350273, 0.035908, 0.0378518, 0.0419902", "0.0346381, 0.0349656, 0.0358447, 0.0377868, 0.0419219", "0.0348768, 0.0352003, 0.0360863, 0.0380546, 0.0422212", "0.0384625, 0.0387826, 0.0397034, 0.0418449, 0.0462535", "0.0538958, 0.054277, 0.0554077, 0.0582003, 0.0639805");
                 }
             }
             internal_power () {
@@ -180,12 +180,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0161241, 0.0163702, 0.0169718, 0.0180102, 0.0200435", "0.0160889, 0.0163363, 0.0169541, 0.0180377, 0.020064", "0.0158392, 0.0160407, 0.0165962, 0.0177961, 0.0200469", "0.015902, 0.0160503, 0.0164869, 0.0176264, 0.020176", "0.0176445, 0.0177571, 0.0180959, 0.0190413, 0.0215577");
+                    values("0.017491, 0.017693, 0.0182794, 0.0195834, 0.0217504", "0.0174749, 0.017675, 0.0182571, 0.0195807, 0.0217887", "0.0173858, 0.0175536, 0.0180385, 0.0192361, 0.0216172", "0.0176525, 0.0177695, 0.0181177, 0.0190825, 0.0214621", "0.0197172, 0.0197966, 0.0200427, 0.0207646, 0.0228275");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0309842, 0.0314206, 0.0325501, 0.0351443, 0.0416627", "0.0308449, 0.0312863, 0.0324191, 0.034999, 0.0414942", "0.0309727, 0.031422, 0.0326053, 0.0352731, 0.0418039", "0.0360236, 0.0364664, 0.0377114, 0.0406909, 0.047562", "0.0581211, 0.0586823, 0.0602788, 0.0640965, 0.0724213");
+                    values("0.0341336, 0.0344603, 0.0353262, 0.0372192, 0.0413079", "0.0340052, 0.0343353, 0.035207, 0.0370947, 0.0411624", "0.0341098, 0.0344486, 0.0353394, 0.0372885, 0.0413926", "0.0388266, 0.0391477, 0.0400303, 0.0421837, 0.0466145", "0.0605493, 0.0609601, 0.062105, 0.064909, 0.0706667");
                 }
             }
         }

@@ -44,31 +44,31 @@ library ("shareddiff__tt_025C_1v80") {
         index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
     }
     cell ("celem2_1") {
-        area : 11.1888;
-        cell_leakage_power : 0.29371;
+        area : 12.7872;
+        cell_leakage_power : 0.366143;
         leakage_power () {
             when : "!A&!B&!Q";
-            value : 0.302255;
+            value : 0.439703;
         }
         leakage_power () {
             when : "!A&B&!Q";
-            value : 0.310543;
+            value : 0.447888;
         }
         leakage_power () {
             when : "!A&B&Q";
-            value : 0.571363;
+            value : 0.57873;
         }
         leakage_power () {
             when : "A&!B&!Q";
-            value : 0.305938;
+            value : 0.443437;
         }
         leakage_power () {
             when : "A&!B&Q";
-            value : 0.249527;
+            value : 0.256997;
         }
         leakage_power () {
             when : "A&B&Q";
-            value : 0.0226342;
+            value : 0.0301034;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -94,18 +94,18 @@ library ("shareddiff__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00287591;
-            rise_capacitance : 0.00292348;
-            fall_capacitance : 0.00282834;
+            capacitance : 0.00287755;
+            rise_capacitance : 0.00292682;
+            fall_capacitance : 0.00282828;
             max_transition : 1.5;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00311931;
-            rise_capacitance : 0.00312606;
-            fall_capacitance : 0.00311257;
+            capacitance : 0.00311521;
+            rise_capacitance : 0.00311864;
+            fall_capacitance : 0.00311178;
             max_transition : 1.5;
         }
         pin ("Q") {
@@ -120,22 +120,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.108375, 0.119821, 0.155934, 0.268258, 0.627815", "0.11447, 0.125832, 0.161783, 0.274032, 0.633622", "0.130411, 0.141514, 0.176995, 0.289347, 0.649772", "0.147336, 0.158262, 0.193197, 0.304969, 0.666217", "0.100088, 0.111682, 0.147214, 0.258096, 0.619363");
+                    values("0.111044, 0.120794, 0.151883, 0.249516, 0.559209", "0.117422, 0.127124, 0.158052, 0.255398, 0.564988", "0.135498, 0.144987, 0.175328, 0.271871, 0.581792", "0.159436, 0.168885, 0.198838, 0.294189, 0.603503", "0.126271, 0.136447, 0.16738, 0.262093, 0.56978");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0809812, 0.095219, 0.14295, 0.302758, 0.833543", "0.0808825, 0.095083, 0.142764, 0.302506, 0.833318", "0.0815768, 0.0955359, 0.142939, 0.302471, 0.833208", "0.085531, 0.0990594, 0.145171, 0.303512, 0.833376", "0.101011, 0.112572, 0.154074, 0.306853, 0.83526");
+                    values("0.0753726, 0.0873768, 0.127754, 0.263667, 0.716168", "0.075264, 0.0872607, 0.127597, 0.263439, 0.715941", "0.0758844, 0.0877299, 0.127817, 0.263416, 0.715835", "0.0803846, 0.0915147, 0.130542, 0.264634, 0.716079", "0.0961758, 0.106162, 0.140932, 0.268867, 0.717988");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.185812, 0.19343, 0.214966, 0.27109, 0.42229", "0.195616, 0.203239, 0.224787, 0.280931, 0.43212", "0.22939, 0.237158, 0.259062, 0.315779, 0.467294", "0.375148, 0.383597, 0.40734, 0.467496, 0.621882", "0.852245, 0.863855, 0.896533, 0.976657, 1.16051");
+                    values("0.180805, 0.186085, 0.200869, 0.237827, 0.327617", "0.190645, 0.195931, 0.21072, 0.247692, 0.337482", "0.223796, 0.229217, 0.244259, 0.28161, 0.371681", "0.366243, 0.372216, 0.388684, 0.428993, 0.521786", "0.830771, 0.839247, 0.863239, 0.920744, 1.0419");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0520921, 0.0566589, 0.0710735, 0.115318, 0.255953", "0.0521283, 0.0566919, 0.071096, 0.115327, 0.255943", "0.0524702, 0.057089, 0.0714504, 0.115527, 0.256046", "0.0547566, 0.0590432, 0.0728516, 0.116243, 0.256259", "0.0655634, 0.0702069, 0.0847622, 0.127886, 0.263808");
+                    values("0.0461032, 0.0487219, 0.0569377, 0.081272, 0.152519", "0.046139, 0.0487331, 0.0569704, 0.0813026, 0.152523", "0.0463991, 0.0491792, 0.0571534, 0.0815305, 0.152706", "0.0488096, 0.0514825, 0.0591372, 0.0826318, 0.153093", "0.0605656, 0.0635607, 0.0721299, 0.0961998, 0.164972");
                 }
             }
             timing () {
@@ -144,22 +144,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.110142, 0.121707, 0.158101, 0.270503, 0.629622", "0.117879, 0.129342, 0.165593, 0.27819, 0.637471", "0.139207, 0.150301, 0.185813, 0.298514, 0.659238", "0.161173, 0.172011, 0.206826, 0.318863, 0.680665", "0.120886, 0.132031, 0.166636, 0.276743, 0.637939");
+                    values("0.112656, 0.122447, 0.153691, 0.251699, 0.561344", "0.120699, 0.130437, 0.161505, 0.259292, 0.569132", "0.14501, 0.154478, 0.184777, 0.281338, 0.591713", "0.175863, 0.185214, 0.21503, 0.310451, 0.619985", "0.151986, 0.161842, 0.191968, 0.285721, 0.593063");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0811083, 0.0953487, 0.14309, 0.302873, 0.833596", "0.0809298, 0.0951656, 0.14287, 0.30266, 0.83348", "0.0817205, 0.0955236, 0.14292, 0.302463, 0.833209", "0.0849401, 0.0985938, 0.145212, 0.304151, 0.833557", "0.10034, 0.111687, 0.153078, 0.306743, 0.835865");
+                    values("0.0754786, 0.0874912, 0.127868, 0.263771, 0.716221", "0.0753079, 0.087307, 0.127677, 0.263562, 0.716084", "0.0757569, 0.0876135, 0.127814, 0.263396, 0.715855", "0.0798276, 0.091375, 0.130386, 0.265158, 0.716317", "0.0967367, 0.106095, 0.140345, 0.268655, 0.718528");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.182665, 0.1902, 0.211492, 0.267267, 0.418543", "0.190246, 0.1978, 0.219071, 0.27469, 0.425658", "0.225732, 0.233523, 0.255529, 0.312163, 0.463511", "0.401943, 0.41, 0.433265, 0.493052, 0.647359", "1.0116, 1.02332, 1.05607, 1.13541, 1.31604");
+                    values("0.177951, 0.18319, 0.197813, 0.234515, 0.324292", "0.185588, 0.190831, 0.20545, 0.24204, 0.331641", "0.22029, 0.22561, 0.240701, 0.278078, 0.367984", "0.392182, 0.397736, 0.413904, 0.453807, 0.546333", "0.985051, 0.993843, 1.01865, 1.07752, 1.19841");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0521689, 0.0567389, 0.0711601, 0.115443, 0.256155", "0.0521328, 0.0567056, 0.0711039, 0.115342, 0.25598", "0.0525571, 0.0571163, 0.0715269, 0.115598, 0.256018", "0.0532254, 0.0579908, 0.0721224, 0.116031, 0.256135", "0.0651426, 0.069438, 0.0829412, 0.124535, 0.260054");
+                    values("0.0461513, 0.0487712, 0.056988, 0.081338, 0.15263", "0.0461341, 0.0487379, 0.0569705, 0.0812882, 0.15254", "0.0466072, 0.0491964, 0.0574578, 0.0817041, 0.152681", "0.0469418, 0.0497617, 0.0579348, 0.082207, 0.153026", "0.0621198, 0.0644697, 0.0721145, 0.0945766, 0.161379");
                 }
             }
             internal_power () {
@@ -167,12 +167,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0173335, 0.0176456, 0.0184296, 0.0198826, 0.0227383", "0.0168757, 0.0171736, 0.0179372, 0.0194104, 0.022316", "0.016657, 0.0169044, 0.017593, 0.0191388, 0.022272", "0.0174585, 0.0176299, 0.0181529, 0.0195751, 0.0229469", "0.0206946, 0.0208127, 0.0211899, 0.0223236, 0.0255655");
+                    values("0.0189537, 0.0192079, 0.0199539, 0.0216578, 0.0246629", "0.0185523, 0.0187999, 0.0195175, 0.0211799, 0.0242057", "0.0185325, 0.0187228, 0.0192876, 0.0207745, 0.0239333", "0.0196177, 0.0197461, 0.0201377, 0.0212887, 0.024349", "0.023458, 0.0235301, 0.0237695, 0.0245544, 0.0270834");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0436799, 0.0444213, 0.0464287, 0.05116, 0.062639", "0.0436317, 0.0443726, 0.0463792, 0.0511115, 0.062591", "0.0445373, 0.0452867, 0.0473523, 0.0521974, 0.063766", "0.0538742, 0.054661, 0.056939, 0.0623365, 0.0745411", "0.0883976, 0.0894858, 0.0924863, 0.0998381, 0.115674");
+                    values("0.0476691, 0.0481666, 0.0495588, 0.0528722, 0.0601944", "0.0476318, 0.0481293, 0.0495199, 0.0528324, 0.0601544", "0.0484713, 0.0489439, 0.0503759, 0.0537509, 0.0611507", "0.0573538, 0.0578145, 0.059312, 0.0630983, 0.0710593", "0.0906368, 0.0913913, 0.0934411, 0.0986715, 0.109715");
                 }
             }
             internal_power () {
@@ -180,12 +180,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0198608, 0.020197, 0.0210335, 0.0224764, 0.0252163", "0.0197131, 0.0200328, 0.0208602, 0.0223875, 0.0251857", "0.0194799, 0.019719, 0.0204101, 0.0220356, 0.0252293", "0.0201524, 0.0203175, 0.0208199, 0.0222268, 0.0256799", "0.0236893, 0.0237997, 0.0241469, 0.0252154, 0.0283881");
+                    values("0.0214412, 0.0217036, 0.022483, 0.0242701, 0.0272425", "0.021368, 0.0216227, 0.0223726, 0.0241359, 0.0271943", "0.0213961, 0.0215805, 0.0221386, 0.0236318, 0.0269156", "0.0224588, 0.0225758, 0.0229481, 0.0240498, 0.0271059", "0.0266778, 0.0267407, 0.0269533, 0.0276701, 0.0300865");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0431251, 0.0438521, 0.0458078, 0.0504334, 0.0618534", "0.0428457, 0.0435821, 0.0455476, 0.0501599, 0.0615377", "0.0437442, 0.0444809, 0.0465609, 0.0513899, 0.0628917", "0.0563409, 0.057053, 0.0592001, 0.0645118, 0.0767189", "0.104985, 0.106064, 0.109064, 0.116338, 0.131804");
+                    values("0.0471481, 0.0476395, 0.0490016, 0.0522362, 0.0594899", "0.0468963, 0.0473956, 0.0487672, 0.0519946, 0.0592189", "0.0476821, 0.0481867, 0.049604, 0.0529744, 0.0603137", "0.0595568, 0.0601059, 0.0614878, 0.0651884, 0.0731339", "0.106777, 0.107507, 0.109637, 0.114954, 0.125959");
                 }
             }
         }

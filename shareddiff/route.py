@@ -283,6 +283,12 @@ def contact_fault(placement, contact, size, lines):
     for line in lines:
         if any(part.distance(line) < size["poly_space"] for part in boxes["poly"]):
             return f"poly.2 to the gate at {line.micrometres()}"
+    # The other gate lines of a joined pad meet its bar, and the pad either
+    # meets them too or keeps poly.2, so that no notch opens beside the bar.
+    others = set(contact.pad.columns) - {contact.pad.column}
+    for line in gate_lines(placement, set(range(len(placement.gates))) - others):
+        if any(0 < part.distance(line) < size["poly_space"] for part in boxes["poly"]):
+            return f"poly.2 to its own gate at {line.micrometres()}, beside the poly bar"
     return None
 
 

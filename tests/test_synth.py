@@ -168,6 +168,19 @@ def test_unequal_fingers_beside_a_long_gate_stand_apart_by_poly7_and_poly4(root,
 # Contacts and routing
 # ------------------------------------------------------------------------------
 
+@pytest.mark.parametrize("path", ["cells/celem2_1.sp", "tests/cases/nand2_fold4.sp", "tests/cases/oai21_wide.sp"])
+def test_a_joined_pad_meets_its_other_gate_lines_or_keeps_poly2(root, rules, path):
+    """celem2_1's qn pad once stood 0.115 um from its second gate line, beside the bar that joins them."""
+    cell = synth(root, rules, path)
+    space, size = rules.nm(rules.POLY_SPACING.um), route.sizes(rules)
+    joined = [contact for contact in cell.routed.contacts if len(contact.pad.columns) > 1]
+    assert joined, path
+    for contact in joined:
+        others = set(contact.pad.columns) - {contact.pad.column}
+        lines = route.gate_lines(cell.placement, set(range(len(cell.placement.gates))) - others)
+        for part in route.contact_boxes(contact, size)["poly"]:
+            assert all(not 0 < part.distance(line) < space for line in lines), (contact.pad.net, contact.x)
+
 def test_inverter_output_keeps_li1_spacing_to_the_input_pad(root, rules):
     """Finding T1: the gate contact moves sideways so that Y's strap crosses the gap beside it."""
     cell = synth(root, rules, "cells/inv_1.sp")

@@ -70,8 +70,8 @@ module celem2_1 (
         if (Q === B) followed_B = 1'b1;
     end
     specify
-        (A => Q) = (0.176995, 0.259062);
-        (B => Q) = (0.185813, 0.255529);
+        (A => Q) = (0.175328, 0.244259);
+        (B => Q) = (0.184777, 0.240701);
     endspecify
 endmodule
 `endcelldefine

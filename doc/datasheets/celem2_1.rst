@@ -85,7 +85,7 @@ The pins of the cell follow, with each input's capacitance at both corners.
 3. Size
 -------
 
-The cell is 3.36 um wide and 3.33 um tall, 7 sites of hs333, 11.1888 um2. Its layout has 0 met1 straps.
+The cell is 3.84 um wide and 3.33 um tall, 8 sites of hs333, 12.7872 um2. Its layout has 0 met1 straps.
 
 4. Delay and energy
 -------------------
@@ -104,75 +104,75 @@ The table gives each arc at three points of the Liberty grid at both corners: th
    * - tt
      - A to Q
      - 10 ps, 0.5 fF
-     - 108.4 / 185.8
-     - 81.0 / 52.1
-     - 17.33 / 43.68
+     - 111.0 / 180.8
+     - 75.4 / 46.1
+     - 18.95 / 47.67
    * - tt
      - A to Q
      - 122.5 ps, 5.477 fF
-     - 177.0 / 259.1
-     - 142.9 / 71.5
-     - 17.59 / 47.35
+     - 175.3 / 244.3
+     - 127.8 / 57.2
+     - 19.29 / 50.38
    * - tt
      - A to Q
      - 1500 ps, 60 fF
-     - 619.4 / 1160.5
-     - 835.3 / 263.8
-     - 25.57 / 115.67
+     - 569.8 / 1041.9
+     - 718.0 / 165.0
+     - 27.08 / 109.71
    * - tt
      - B to Q
      - 10 ps, 0.5 fF
-     - 110.1 / 182.7
-     - 81.1 / 52.2
-     - 19.86 / 43.13
+     - 112.7 / 178.0
+     - 75.5 / 46.2
+     - 21.44 / 47.15
    * - tt
      - B to Q
      - 122.5 ps, 5.477 fF
-     - 185.8 / 255.5
-     - 142.9 / 71.5
-     - 20.41 / 46.56
+     - 184.8 / 240.7
+     - 127.8 / 57.5
+     - 22.14 / 49.60
    * - tt
      - B to Q
      - 1500 ps, 60 fF
-     - 637.9 / 1316.0
-     - 835.9 / 260.1
-     - 28.39 / 131.80
+     - 593.1 / 1198.4
+     - 718.5 / 161.4
+     - 30.09 / 125.96
    * - ss
      - A to Q
      - 10 ps, 0.5 fF
-     - 153.3 / 227.9
-     - 106.1 / 66.2
-     - 14.19 / 31.58
+     - 157.3 / 224.5
+     - 97.8 / 56.9
+     - 15.58 / 34.70
    * - ss
      - A to Q
      - 122.5 ps, 5.477 fF
-     - 246.2 / 305.6
-     - 184.5 / 92.6
-     - 14.35 / 33.39
+     - 242.0 / 290.7
+     - 162.8 / 71.8
+     - 15.77 / 36.09
    * - ss
      - A to Q
      - 1500 ps, 60 fF
-     - 994.9 / 1169.0
-     - 1065.2 / 363.8
-     - 19.51 / 65.78
+     - 913.1 / 1035.0
+     - 898.0 / 220.2
+     - 20.70 / 63.98
    * - ss
      - B to Q
      - 10 ps, 0.5 fF
-     - 156.4 / 223.7
-     - 106.2 / 66.3
-     - 16.12 / 30.98
+     - 160.3 / 220.6
+     - 98.0 / 56.9
+     - 17.49 / 34.13
    * - ss
      - B to Q
      - 122.5 ps, 5.477 fF
-     - 256.7 / 299.3
-     - 184.6 / 92.5
-     - 16.60 / 32.61
+     - 252.5 / 284.7
+     - 162.8 / 71.7
+     - 18.04 / 35.34
    * - ss
      - B to Q
      - 1500 ps, 60 fF
-     - 1023.8 / 1308.3
-     - 1066.3 / 360.0
-     - 21.56 / 72.42
+     - 947.8 / 1175.8
+     - 899.0 / 215.9
+     - 22.83 / 70.67
 
 5. Leakage
 ----------
@@ -187,40 +187,40 @@ Leakage is the power drawn from VPWR and VPB in each static state.
      - leakage, nW
    * - tt
      - !A&!B&!Q
-     - 0.3023
+     - 0.4397
    * - tt
      - !A&B&!Q
-     - 0.3105
+     - 0.4479
    * - tt
      - !A&B&Q
-     - 0.5714
+     - 0.5787
    * - tt
      - A&!B&!Q
-     - 0.3059
+     - 0.4434
    * - tt
      - A&!B&Q
-     - 0.2495
+     - 0.257
    * - tt
      - A&B&Q
-     - 0.02263
+     - 0.0301
    * - ss
      - !A&!B&!Q
-     - 1.886
+     - 2.444
    * - ss
      - !A&B&!Q
-     - 1.911
+     - 2.469
    * - ss
      - !A&B&Q
-     - 2.904
+     - 2.937
    * - ss
      - A&!B&!Q
-     - 1.91
+     - 2.468
    * - ss
      - A&!B&Q
-     - 1.763
+     - 1.796
    * - ss
      - A&B&Q
-     - 0.2535
+     - 0.2863
 
 6. Specification
 ----------------

@@ -11,9 +11,9 @@ Sizing of the two C-element structures
 ------
 
 The figures below come from ``taskset -c 2,3 .venv/bin/python -m
-tools.size_celem2`` at commit c1f9e88. The command made 33 ngspice runs of
-benches/slow_slope.sp through tools/slow_slope.py on 3 workers, which took 238
-s of ngspice CPU time and 128 s of wall time. Every run is at schematic level,
+tools.size_celem2`` at commit 0554fea. The command made 35 ngspice runs of
+benches/slow_slope.sp through tools/slow_slope.py on 3 workers, which took 273
+s of ngspice CPU time and 138 s of wall time. Every run is at schematic level,
 with the kit's libs.tech/combined models and no wiring, so the thresholds after
 extraction will differ. No mismatch run and no delay run was made.
 
@@ -122,6 +122,14 @@ each role are named in section 6.
      - 1.0 / 0.15
      - 0.85 / 0.15
      - W2 with the N stack at one whole finger
+   * - W6
+     - 1.335 / 0.15
+     - 0.85 / 0.15
+     - 0.42 / 0.73
+     - 0.42 / 0.73
+     - 0.9 / 0.15
+     - 1.7 / 0.15
+     - W4 with a wider output inverter, for speed
 
 The thresholds of each set follow in volts. Each least margin names its input.
 
@@ -227,6 +235,24 @@ The thresholds of each set follow in volts. Each least margin names its input.
      - 0.108 (A)
      - 0.174 (B)
      - -0.142 (B)
+   * - W6
+     - tt
+     - 0.730
+     - 0.539
+     - 0.743
+     - 0.438
+     - 0.191 (A)
+     - 0.181 (B)
+     - -0.220 (B)
+   * - W6
+     - ss
+     - 0.732
+     - 0.547
+     - 0.741
+     - 0.465
+     - 0.185 (A)
+     - 0.137 (B)
+     - -0.200 (B)
 
 The verdicts of the sets follow.
 
@@ -244,6 +270,8 @@ The verdicts of the sets follow.
    * - W4
      - meets the aim
    * - W5
+     - meets the aim
+   * - W6
      - meets the aim
 
 5. Conventional structure
@@ -532,16 +560,19 @@ The verdicts of the sets follow.
 6. Chosen sizes
 ---------------
 
-The weak-feedback cell takes W4, the plan's first row with the N stack at one
-whole N finger. The wider N stack lowers V_TH, which widens the V_IH - V_TH
-margin at ss, and it keeps every finger within one column. The conventional
-cell takes C7. Its V_TL is set by the P stack against the input-gated N keeper,
-and only the least P stack against two N fingers on each of XN5 and XN6 meets
-the aim. The synthesiser folds each of XN5 and XN6 into two fingers of 0.85 um.
-The Q-gated XN4 barely moves the thresholds, so it keeps one finger. The chosen
-sizes are those of the committed netlists, as the tables below give.
+The weak-feedback cell takes W6. It is W4, the plan's first row with the N
+stack at one whole N finger, with a wider output inverter. The wider N stack
+lowers V_TH, which widens the V_IH - V_TH margin at ss. The output inverter, P
+0.9 um and N 1.7 um in two fingers, serves the delay rows of
+signoff/shareddiff.toml, which these runs do not measure, and moves no
+threshold of W4 by more than 36 mV. The conventional cell takes C7. Its V_TL is
+set by the P stack against the input-gated N keeper, and only the least P stack
+against two N fingers on each of XN5 and XN6 meets the aim. The synthesiser
+folds each of XN5 and XN6 into two fingers of 0.85 um. The Q-gated XN4 barely
+moves the thresholds, so it keeps one finger. The chosen sizes are those of the
+committed netlists, as the tables below give.
 
-The weak-feedback cell, cells/celem2_1.sp, set W4:
+The weak-feedback cell, cells/celem2_1.sp, set W6:
 
 .. list-table::
    :header-rows: 1
@@ -568,11 +599,11 @@ The weak-feedback cell, cells/celem2_1.sp, set W4:
      - 0.73
    * - XP3
      - output P
-     - 0.74
+     - 0.9
      - 0.15
    * - XN3
      - output N
-     - 0.85
+     - 1.7
      - 0.15
 
 The conventional cell, cells/study/celem2_conventional.sp, set C7:
@@ -620,7 +651,7 @@ The conventional cell, cells/study/celem2_conventional.sp, set C7:
 7. Time step
 ------------
 
-Set W4 was run at tt with other largest steps. The table gives each step's
+Set W6 was run at tt with other largest steps. The table gives each step's
 thresholds in volts and their largest distance from the 0.3 ns run in
 millivolts.
 
@@ -634,28 +665,28 @@ millivolts.
      - B V_TL
      - largest distance mV
    * - 20 ns
-     - 0.7272
-     - 0.5152
-     - 0.7391
-     - 0.4022
-     - 0.42
+     - 0.7301
+     - 0.5395
+     - 0.7430
+     - 0.4377
+     - 0.44
    * - 10 ns
-     - 0.7276
-     - 0.5153
-     - 0.7392
-     - 0.4023
-     - 0.13
+     - 0.7301
+     - 0.5391
+     - 0.7427
+     - 0.4378
+     - 0.23
    * - 1 ns
-     - 0.7276
-     - 0.5152
-     - 0.7393
-     - 0.4022
-     - 0.05
+     - 0.7303
+     - 0.5390
+     - 0.7429
+     - 0.4377
+     - 0.03
    * - 0.3 ns
-     - 0.7276
-     - 0.5152
-     - 0.7393
-     - 0.4022
+     - 0.7303
+     - 0.5390
+     - 0.7429
+     - 0.4377
      - 0.00
 
 8. Keeper fault
@@ -678,14 +709,14 @@ The weak-feedback cell:
      - output P
      - output N
      - note
-   * - W4K
+   * - W6K
      - 1.335 / 0.15
      - 0.85 / 0.15
      - 1.335 / 0.15
      - 0.85 / 0.15
-     - 0.74 / 0.15
-     - 0.85 / 0.15
-     - W4 with the keeper at the stack's W and L
+     - 0.9 / 0.15
+     - 1.7 / 0.15
+     - W6 with the keeper at the stack's W and L
 
 The conventional cell:
 
@@ -725,23 +756,23 @@ The conventional cell:
      - least V_TH - V_TL
      - least V_IH - V_TH
      - least V_TL - V_IL
-   * - W4K
+   * - W6K
      - tt
-     - 1.286
+     - 0.324
      - 1.800
      - 1.800
      - 1.800
-     - -0.514 (A)
+     - -1.476 (A)
      - -0.877 (B)
      - 1.142 (A)
-   * - W4K
+   * - W6K
      - ss
+     - 0.031
      - 1.600
      - 1.600
      - 1.600
-     - 1.600
-     - 0.000 (A)
-     - -0.721 (A)
+     - -1.569 (A)
+     - -0.721 (B)
      - 0.935 (A)
    * - C7K
      - tt
@@ -774,22 +805,22 @@ that input.
      - input
      - V_TH - V_TL
      - row
-   * - W4K
+   * - W6K
      - tt
      - A
-     - -0.514
+     - -1.476
      - fails
-   * - W4K
+   * - W6K
      - tt
      - B
      - 0.000
      - fails
-   * - W4K
+   * - W6K
      - ss
      - A
-     - 0.000
+     - -1.569
      - fails
-   * - W4K
+   * - W6K
      - ss
      - B
      - 0.000

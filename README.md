@@ -117,7 +117,7 @@ signoff/pending until they are built.
 | cell     | function | size |
 |----------|----------|------|
 | inv_1    | Y = !A | 2 sites, 0.96 by 3.33 um |
-| celem2_1 | Q+ = A B + Q (A + B), weak-feedback keeper | 7 sites, 3.36 by 3.33 um |
+| celem2_1 | Q+ = A B + Q (A + B), weak-feedback keeper | 8 sites, 3.84 by 3.33 um |
 | tap_1    | ntap to VPWR, ptap to VGND | 1 site |
 | fill_1   | rails and wells only | 1 site |
 
