@@ -11,12 +11,12 @@ C-element study
 1. Run
 ------
 
-The figures below come from ``taskset -c 6,7 .venv/bin/python -m
-tools.celem2_study`` at commit 2adfd5d, on the library that ``make views``
+The figures below come from ``taskset -c 4,5 .venv/bin/python -m
+tools.celem2_study`` at commit 6c02238, on the library that ``make views``
 builds. The command extracted sky130_fd_sc_hd__maj3_1 with ``signoff extract``,
-which took 3.6 s of CPU time, and made 12 ngspice runs, one for each bench,
-cell and corner, on 2 workers. They took 65 s of ngspice CPU time, and the
-whole command 46 s of wall time. No mismatch run was made.
+which took 3.2 s of CPU time, and made 12 ngspice runs, one for each bench,
+cell and corner, on 2 workers. They took 58 s of ngspice CPU time, and the
+whole command 37 s of wall time. No mismatch run was made.
 
 2. Cells
 --------
@@ -113,9 +113,9 @@ largest of the four arcs of section 5.
      - worst delay tt, ps
      - worst delay ss, ps
    * - celem2_1
-     - 11.19
-     - 259.1 (A to Q falling)
-     - 301.7 (A to Q falling)
+     - 12.79
+     - 244.3 (A to Q falling)
+     - 290.7 (A to Q falling)
    * - celem2_conventional
      - none, no layout
      - 288.5 (B to Q falling)
@@ -126,8 +126,8 @@ largest of the four arcs of section 5.
      - 704.5 (A to Q falling)
 
 The weak-feedback celem2_1 is faster than the conventional structure on the
-worst A or B to Q delay at the middle grid point, 259.1 ps against 288.5 ps at
-tt and 301.7 ps against 414.7 ps at ss, the weak-feedback figure first.
+worst A or B to Q delay at the middle grid point, 244.3 ps against 288.5 ps at
+tt and 290.7 ps against 414.7 ps at ss, the weak-feedback figure first.
 
 The area of celem2_1 is that of the prBoundary of build/gds/celem2_1.gds, and
 that of sky130_fd_sc_hd__maj3_1 is its area in the kit's
@@ -152,18 +152,18 @@ The delay of each arc from its input's 50 % crossing to Q's follows in ps.
      - worst
    * - celem2_1
      - tt
-     - 176.2
-     - 259.1
+     - 175.3
+     - 244.3
      - 184.8
-     - 255.1
-     - 259.1
+     - 240.7
+     - 244.3
    * - celem2_1
      - ss
-     - 244.9
-     - 301.7
-     - 255.1
-     - 294.8
-     - 301.7
+     - 242.0
+     - 290.7
+     - 252.5
+     - 284.7
+     - 290.7
    * - celem2_conventional
      - tt
      - 111.0
@@ -208,18 +208,18 @@ in ps.
      - worst
    * - celem2_1
      - tt
-     - 143.5
-     - 72.0
-     - 143.5
-     - 72.0
-     - 143.5
+     - 127.8
+     - 57.2
+     - 127.8
+     - 57.5
+     - 127.8
    * - celem2_1
      - ss
-     - 185.4
-     - 92.9
-     - 185.5
-     - 92.9
-     - 185.5
+     - 162.8
+     - 71.8
+     - 162.8
+     - 71.7
+     - 162.8
    * - celem2_conventional
      - tt
      - 67.7
@@ -266,18 +266,18 @@ The internal energy of each arc follows in fJ, with the mean leakage in nW.
      - leakage nW
    * - celem2_1
      - tt
-     - 17.54
-     - 47.52
-     - 20.32
-     - 46.71
-     - 0.294
+     - 19.29
+     - 50.38
+     - 22.14
+     - 49.60
+     - 0.366
    * - celem2_1
      - ss
-     - 14.28
-     - 33.19
-     - 16.51
-     - 32.40
-     - 1.770
+     - 15.77
+     - 36.09
+     - 18.04
+     - 35.34
+     - 2.067
    * - celem2_conventional
      - tt
      - 8.87
@@ -326,20 +326,20 @@ names its input.
      - least V_IH - V_TH
    * - celem2_1
      - tt
-     - 0.726
-     - 0.501
-     - 0.738
-     - 0.384
-     - 0.226 (A)
-     - 0.183 (B)
+     - 0.728
+     - 0.521
+     - 0.741
+     - 0.412
+     - 0.206 (A)
+     - 0.181 (B)
    * - celem2_1
      - ss
-     - 0.730
-     - 0.524
-     - 0.738
-     - 0.431
-     - 0.206 (A)
-     - 0.140 (B)
+     - 0.731
+     - 0.536
+     - 0.740
+     - 0.448
+     - 0.196 (A)
+     - 0.138 (B)
    * - celem2_conventional
      - tt
      - 0.775
