@@ -215,7 +215,7 @@ def conventional(corners):
 @pytest.mark.parametrize("log,message", [
     ("Doing analysis at TEMP = 25.000000\n", "the measure delay_a0s0_2_2 is missing"),
     ("Doing analysis at TEMP = 100.000000\n", "ran at [100.0] C, not 25 C"),
-    ("Doing analysis at TEMP = 25.000000\ndelay_a0s0_2_2 = 1.2.3e-10\n", "unreadable ngspice output"),
+    ("Doing analysis at TEMP = 25.000000\ndelay_a0s0_2_2 = 1.2.3e-10\n", "printed a figure that is no number"),
 ])
 def test_garbled_output_of_the_arc_deck_is_refused(monkeypatch, corners, log, message):
     monkeypatch.setattr(measure, "run", lambda deck, folder: log)

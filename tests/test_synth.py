@@ -157,7 +157,8 @@ def test_unequal_fingers_beside_a_long_gate_stand_apart_by_poly7_and_poly4(root,
     cell = synth(root, rules, "cells/celem2_1.sp")
     gates = cell.placement.gates
     columns, grid = cell.order.columns, rules.nm(rules.GRID_UM)
-    keeper = next(index for index, column in enumerate(columns) if column.p.finger.length > rules.nm(rules.GATE_LENGTH))
+    keeper = next(index for index, column in enumerate(columns)
+                  if column.p and column.p.finger.length > rules.nm(rules.GATE_LENGTH))
     assert columns[keeper].p.finger.width != columns[keeper - 1].p.finger.width
     room = (gates[keeper] - place.halves(columns[keeper].p.finger.length, grid)[0]
             - gates[keeper - 1] - place.halves(columns[keeper - 1].p.finger.length, grid)[1])

@@ -347,8 +347,6 @@ def simulate(job):
         result = arcs_run(candidate, corner, point) if bench == "arcs" else thresholds_run(candidate, corner)
     except (StudyError, SynthesisError, slow_slope.SlowSlopeError) as error:
         result = str(error)
-    except ValueError as error:
-        result = f"{candidate.title} at {corner.name}: unreadable ngspice output ({error})"
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     return (bench, candidate.key, corner.name), result, seconds

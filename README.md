@@ -22,8 +22,10 @@ starts with an empty HOME and no .venv, puts .venv/bin on PATH in the same
 way, installs the system packages it uses and calls `make check`.
 
 `make char` characterises every cell into build/lib/ and `make views` writes
-the Verilog models and datasheets from it. `make block`, whose stage is not
-built yet, stops with a line that says so.
+the Verilog models and datasheets from it. `make study` writes the C-element
+study, doc/study/celem2.rst, from the characterised library. It names its
+commit and CPU time, so `make check` leaves it alone. `make block`, whose stage
+is not built yet, stops with a line that says so.
 
 ## 2. Tools the project needs
 
@@ -121,9 +123,11 @@ signoff/pending until they are built.
 | tap_1    | ntap to VPWR, ptap to VGND | 1 site |
 | fill_1   | rails and wells only | 1 site |
 
-celem2_1 is the weak-feedback C-element of the C-element study. The
-conventional structure, cells/study/celem2_conventional.sp, does not route
-yet, so the study compares it at schematic level only.
+celem2_1 is the weak-feedback C-element of the C-element study,
+doc/study/celem2.rst. The conventional structure,
+cells/study/celem2_conventional.sp, does not route yet, so the study compares
+it at schematic level only. doc/study/celem2_sizing.rst sizes both structures
+so that their slow-slope thresholds hold at tt and ss.
 
 ## 7. Repository
 
