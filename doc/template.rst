@@ -219,9 +219,12 @@ whole and puts the shared contact in the middle, 0.48 um from each gate. Each
 pad beside it can then move 0.155 um away from its gate, as inv_1's does, so
 that a drain strap crosses the gap on the pad's other side, and a pin finds
 room for its track points. Each search with spare sites has a quarter of the
-limits above. The synthesis report gives the number of spare sites, where
-they stand and how many placements before them did not route. Its search
-figures are those of the search that drew the cell.
+limits above. Where none of these routes, the same placements are tried again
+with the port nets routed before the storage and output nodes, since a port
+net cannot take a met1 strap and an internal net can. ao_complex16 of the case
+suite draws this way. The synthesis report gives the number of spare sites,
+where they stand, how many placements before them did not route, and the net
+order. Its search figures are those of the search that drew the cell.
 
 inv_1 puts its contact at x = 0.325 um, 0.155 um left of its gate, so that the
 output strap at x = 0.695 um crosses the gap beside it (design review finding
@@ -238,7 +241,8 @@ than npc.2 are joined.
 -----------------------
 
 Signal nets route in li1 with a maze router over the li1 tracks and the lines
-just clear of each fixed shape. Storage and output nets route first. Gaps under
+just clear of each fixed shape. Storage and output nets route first, unless
+the search has turned to the port nets first (section 4). Gaps under
 li.3 between two shapes of one net are filled. The li1 rails are drawn once,
 from LI_RAIL_WIDTH, and the router routes against the same shapes.
 

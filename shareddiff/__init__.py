@@ -76,7 +76,8 @@ class Cell:
     def __init__(self, source, rules):
         self.rules = rules
         self.netlist = source
-        self.fingers, self.order, self.placement, self.routed, self.unrouted = [], None, None, None, 0
+        self.fingers, self.order, self.placement, self.routed = [], None, None, None
+        self.ports_first, self.unrouted = False, 0
         if source.template == "tap":
             self.width, self.shapes, self.labels = gds.tap_shapes(rules)
         elif source.template == "fill":
@@ -84,7 +85,8 @@ class Cell:
         else:
             self.fingers = fold.fold(source, rules)
             self.order = order.order(source, self.fingers)
-            self.placement, self.routed, self.unrouted = lay_out(source, self.fingers, self.order, rules)
+            self.placement, self.routed, self.ports_first, self.unrouted = lay_out(source, self.fingers, self.order,
+                                                                                   rules)
             self.width = self.placement.width
             self.shapes, self.labels = gds.logic_shapes(self.placement, self.routed, rules)
 
@@ -119,7 +121,8 @@ class Cell:
                       f"li1 length  {self.routed.wire_length / 1000:g} um",
                       f"search      {self.routed.attempts} routing attempts, {self.routed.steps} maze steps, "
                       f"{self.routed.candidates} candidate contacts",
-                      f"spare sites {self.spare_text()}"]
+                      f"spare sites {self.spare_text()}",
+                      f"net order   {'port nets first' if self.ports_first else 'storage and output nets first'}"]
         lines.append(f"met1 straps {self.met1_straps}")
         return "\n".join(lines) + "\n"
 
@@ -147,33 +150,43 @@ class Cell:
 
 
 def lay_out(source, fingers, cell_order, rules):
-    """Placement and routing at the least width, or with spare sites where that does not route.
+    """Placement and routing at the least width, or with spare sites, or with the port nets routed first.
 
     The SPARE_PLACES boundaries nearest the shape or pad that stopped the
     first routing take one spare site each in turn, nearest first, and then
     the nearest takes one together with each of the others. Each routing
-    with spare sites has SPARE_SHARE of the search's limits. Returns the
-    placement, its routing and the number of placements that did not route.
+    with spare sites has SPARE_SHARE of the search's limits. Where none
+    routes, the same placements are tried again with the port nets first,
+    since they cannot take a met1 strap. Returns the placement, its routing,
+    whether the ports went first, and the number of placements that did not
+    route.
     """
-    placement = place.place(source, fingers, cell_order, rules)
-    try:
-        return placement, route.route(placement, source, rules), 0
-    except RouteError as error:
-        first = error
-    if first.where is None:
-        raise first
-    boundaries = placement.boundaries()
-    nearest = sorted(range(len(boundaries)), key=lambda index: (abs(boundaries[index] - first.where), index))
-    tried = nearest[:SPARE_PLACES]
-    spares = [(boundary,) for boundary in tried] + [tuple(sorted((tried[0], other))) for other in tried[1:]]
-    for failed, spare in enumerate(spares, 1):
-        spread = place.place(source, fingers, cell_order, rules, spare)
+    failed, first, places = 0, None, ""
+    for ports_first in (False, True):
+        placement = place.place(source, fingers, cell_order, rules)
         try:
-            return spread, route.route(spread, source, rules, SPARE_SHARE), failed
-        except RouteError:
+            return placement, route.route(placement, source, rules, 1, ports_first), ports_first, failed
+        except RouteError as error:
+            failed += 1
+            first = first or error
+            where = error.where
+        if where is None:
             continue
-    places = ", ".join(f"{boundaries[index] / 1000:g}" for index in tried)
-    raise RouteError(f"{first}; nor does it route with one or two spare sites at x = {places} um") from None
+        boundaries = placement.boundaries()
+        nearest = sorted(range(len(boundaries)), key=lambda index: (abs(boundaries[index] - where), index))
+        tried = nearest[:SPARE_PLACES]
+        places = places or ", ".join(f"{boundaries[index] / 1000:g}" for index in tried)
+        spares = [(boundary,) for boundary in tried] + [tuple(sorted((tried[0], other))) for other in tried[1:]]
+        for spare in spares:
+            spread = place.place(source, fingers, cell_order, rules, spare)
+            try:
+                return spread, route.route(spread, source, rules, SPARE_SHARE, ports_first), ports_first, failed
+            except RouteError:
+                failed += 1
+    if not places:
+        raise first
+    raise RouteError(f"{first}; nor does it route with one or two spare sites at x = {places} um, nor with the port "
+                     "nets first") from None
 
 
 def synth(netlist_path, rules_path):

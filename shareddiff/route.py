@@ -809,9 +809,12 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
 # Cell routing
 # ------------------------------------------------------------------------------
 
-def net_order(placement, netlist):
+def net_order(placement, netlist, ports_first=False):
+    """Storage and output nets first, then the rest by name; or, with ports_first, the port nets by name first."""
     nets = {junction.net for junction in placement.junctions} | {pad.net for pad in placement.pads}
     driven = {junction.net for junction in placement.junctions}
+    if ports_first:
+        return sorted(nets - RAIL_NETS, key=lambda net: (net not in placement.ports, net not in netlist.storage, net))
     critical = lambda net: (net not in netlist.storage, net not in placement.ports or net not in driven, net)
     return sorted(nets - RAIL_NETS, key=critical)
 
@@ -869,7 +872,7 @@ def prepare(placement, contacts, size, channels=(), shapes=None, stacks=None):
     return contact_shapes, npc, licons, fixed, {box: net for net, box in pad_li}, lost
 
 
-def route(placement, netlist, rules, share=1):
+def route(placement, netlist, rules, share=1, ports_first=False):
     """Gate contacts placed net by net, in the order of net_order, each pad trying its own positions.
 
     The search runs in the MODES in turn and goes depth first over the pads.
@@ -877,13 +880,14 @@ def route(placement, netlist, rules, share=1):
     and routed in that order until one lets every net complete; where a later
     pad finds none, the search steps back to the pad to blame. It stops at
     ATTEMPT_LIMIT routing attempts, STEP_LIMIT maze steps or CANDIDATE_LIMIT
-    candidate contacts, each times share.
+    candidate contacts, each times share. ports_first routes the port nets
+    before the storage and output nodes.
     """
     limits = {name: max(1, int(value * share)) for name, value in
               (("attempts", ATTEMPT_LIMIT), ("steps", STEP_LIMIT), ("candidates", CANDIDATE_LIMIT))}
     size = sizes(rules)
     pins = set(placement.ports) - RAIL_NETS
-    nets = net_order(placement, netlist)
+    nets = net_order(placement, netlist, ports_first)
     pads = [pad for net in nets for pad in placement.pads if pad.net == net]
     options = {}
     for pad in pads:

@@ -258,8 +258,8 @@ def routes_only_with(spare, where):
     """A router that fails at where unless the placement holds the given spare sites."""
     real = route.route
 
-    def fake(placement, source, rules, share=1):
-        if placement.spare != spare:
+    def fake(placement, source, rules, share=1, ports_first=False):
+        if placement.spare != spare or ports_first:
             raise route.RouteError(f"{placement.cell}: blocked", where)
         return real(placement, source, rules, share)
     return fake
@@ -274,7 +274,8 @@ def test_spare_site_goes_first_to_the_boundary_nearest_the_failure(root, rules, 
     assert cell.placement.spare == spare and cell.sites == 4
     other = (2,) if spare == (0,) else (0,)
     monkeypatch.setattr(route, "route", routes_only_with(other, where))
-    with pytest.raises(route.RouteError, match=f"one or two spare sites at x = {'0' if spare == (0,) else '1.44'} um$"):
+    with pytest.raises(route.RouteError, match=f"one or two spare sites at x = {'0' if spare == (0,) else '1.44'} um, nor with "
+                                                   "the port nets first$"):
         fresh(root, rules, "tests/cases/nand2_stepped.sp")
 
 
@@ -284,7 +285,7 @@ def test_spare_site_holds_at_the_count_of_places_and_fails_one_under(root, rules
     assert fresh(root, rules, "tests/cases/nand2_stepped.sp").placement.spare == (2,)
     monkeypatch.setattr(shareddiff, "SPARE_PLACES", 2)
     with pytest.raises(route.RouteError, match=r"^nand2_stepped: blocked; nor does it route with one or two spare "
-                                               r"sites at x = 0, 0.72 um$"):
+                                               r"sites at x = 0, 0.72 um, nor with the port nets first$"):
         fresh(root, rules, "tests/cases/nand2_stepped.sp")
 
 
@@ -302,6 +303,27 @@ def test_two_spare_sites_come_after_every_single_one_and_hold_the_nearest(root, 
     monkeypatch.setattr(route, "route", routes_only_with((1, 2), 0))
     with pytest.raises(route.RouteError, match="nor does it route"):
         fresh(root, rules, "tests/cases/nand2_stepped.sp")
+
+
+def test_port_nets_go_first_where_no_spare_site_routes(root, rules, monkeypatch):
+    """The least width, three single places and two pairs fail with the storage and output nets first."""
+    real = route.route
+
+    def fake(placement, source, rules, share=1, ports_first=False):
+        if not ports_first:
+            raise route.RouteError(f"{placement.cell}: blocked", 720)
+        return real(placement, source, rules, share, ports_first)
+    monkeypatch.setattr(route, "route", fake)
+    cell = fresh(root, rules, "tests/cases/nand2_stepped.sp")
+    assert cell.ports_first and cell.placement.spare == () and cell.unrouted == 6
+    assert "net order   port nets first\n" in cell.report()
+
+
+def test_port_nets_come_before_storage_and_outputs_only_when_asked(root, rules):
+    cell = synth(root, rules, "cells/celem2_1.sp")
+    assert route.net_order(cell.placement, cell.netlist) == ["qn", "Q", "A", "B"]
+    assert route.net_order(cell.placement, cell.netlist, ports_first=True) == ["A", "B", "Q", "qn"]
+    assert "net order   storage and output nets first\n" in cell.report()
 
 
 def test_failure_without_a_place_gets_no_spare_site(root, rules, monkeypatch):

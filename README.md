@@ -107,9 +107,9 @@ tools/synth_cases.py, which prints each case's CPU time and the median and
 maximum, runs signoff/cases.toml through drc, lvs and the planted fault of
 tests/faults/, and prints the score of tools/case_score.py. The suite's gate
 is 27 clean cases of 30, and `make cases` fails below it. In the run that
-doc/ci_budget.rst records, 27 cases were clean in drc and lvs, and that
-document gives the suite's CPU times. signoff/pending lists the three cases
-that do not synthesise, each with its reason.
+doc/ci_budget.rst records, 28 cases were clean in drc and lvs, and that
+document gives the suite's CPU times. signoff/pending lists the two cases that
+do not synthesise, each with its reason.
 
 ## 6. Cells
 
