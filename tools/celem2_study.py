@@ -14,7 +14,6 @@ import multiprocessing
 import os
 import re
 import resource
-import shlex
 import subprocess
 import sys
 import time
@@ -23,7 +22,7 @@ from pathlib import Path
 
 from shareddiff import SynthesisError, abstract, load_rules
 from shareddiff.char import decks, liberty, measure_cell
-from tools import slow_slope
+from tools import provenance, slow_slope
 from tools.size_celem2 import table, wrapped
 
 ROOT      = slow_slope.ROOT
@@ -593,27 +592,15 @@ def document(chosen, corners, point, areas, models, results, run):
 # ------------------------------------------------------------------------------
 
 def command_of(argv):
-    """The command line of this run, with the cores that it was pinned to."""
-    cores = sorted(os.sched_getaffinity(0))
-    prefix = f"taskset -c {','.join(map(str, cores))} " if len(cores) < os.cpu_count() else ""
-    python = Path(sys.executable)
-    if python.is_relative_to(ROOT):
-        python = python.relative_to(ROOT)
-    words = sys.argv[1:] if argv is None else argv
-    return prefix + shlex.join([str(python), "-m", "tools.celem2_study", *words])
+    return provenance.command_line("tools.celem2_study", argv)
 
 
 def commit_of():
-    """The commit of HEAD, and the inputs of the study that differ from it."""
+    """The commit of HEAD, and the inputs that differ from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "benches", "cells", "tools", "shareddiff",
-                                "rules", "signoff"], cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise StudyError(f"git cannot name the commit ({error})") from None
-    changed = [line[3:] for line in dirty.stdout.splitlines()]
-    return head.stdout.strip() + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+        return provenance.commit(("benches", "cells", "tools", "shareddiff", "rules", "signoff"))
+    except provenance.ProvenanceError as error:
+        raise StudyError(str(error)) from None
 
 
 def prepare():

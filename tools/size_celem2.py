@@ -10,17 +10,14 @@ import argparse
 import dataclasses
 import math
 import multiprocessing
-import os
 import re
 import resource
-import shlex
-import subprocess
 import sys
 import textwrap
 import time
 from pathlib import Path
 
-from tools import slow_slope
+from tools import provenance, slow_slope
 
 ROOT     = slow_slope.ROOT
 DOCUMENT = ROOT / "doc" / "study" / "celem2_sizing.rst"
@@ -478,26 +475,15 @@ def document(sets, results, corners, seconds, wall, command, commit, workers):
 # ------------------------------------------------------------------------------
 
 def command_of(argv):
-    """The command line of this run, with the cores that it was pinned to."""
-    cores = sorted(os.sched_getaffinity(0))
-    prefix = f"taskset -c {','.join(map(str, cores))} " if len(cores) < os.cpu_count() else ""
-    python = Path(sys.executable)
-    if python.is_relative_to(ROOT):
-        python = python.relative_to(ROOT)
-    words = sys.argv[1:] if argv is None else argv
-    return prefix + shlex.join([str(python), "-m", "tools.size_celem2", *words])
+    return provenance.command_line("tools.size_celem2", argv)
 
 
 def commit_of():
-    """The commit of HEAD, and the inputs of the sweep that differ from it."""
+    """The commit of HEAD, and the inputs that differ from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "benches", "cells", "tools", "shareddiff"],
-                               cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SizingError(f"git cannot name the commit ({error})") from None
-    changed = [line[3:] for line in dirty.stdout.splitlines()]
-    return head.stdout.strip() + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+        return provenance.commit(("benches", "cells", "tools", "shareddiff"))
+    except provenance.ProvenanceError as error:
+        raise SizingError(str(error)) from None
 
 
 def main(argv=None):

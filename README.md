@@ -145,7 +145,7 @@ The folders follow the flow.
 | block/ | routing tracks of the row |
 | signoff/ | the sign-off configurations of the library and of the cases, the locked limits and the pending list |
 | tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
-| tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, the suite's score, the slow-slope runner and the C-element sizing sweep |
+| tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, the suite's score, the slow-slope runner, the C-element sizing sweep and study, and the command and commit that each generated document names |
 | doc/ | the template, the characterisation method, the design review table, the CI budget, the cells' datasheets in doc/datasheets/ and the studies in doc/study/ |
 
 The locked limits file signoff/shareddiff.limits.toml is copied from the
