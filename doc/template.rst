@@ -207,22 +207,23 @@ way, or to the one before where no pad is to blame. It stops after 600
 routing attempts, 2,000,000 maze steps (queue steps and spacing checks) or
 10,000 candidate contacts, whichever comes first, and names the net that
 could not be completed. The searches that drew the cells of the case suite
-needed at most 414 attempts, 1,915,663 steps (xor2, close to the limit) and
-2,310 candidates.
+needed at most 403 attempts, 1,907,526 steps (xor2, close to the limit) and
+1,966 candidates, in the CI run that doc/ci_budget.rst records.
 
 Where the search fails at the least width, the cell is placed again with a
 spare site. The four boundaries nearest the shape or pad named by the failure
 take one spare site each in turn, nearest first, and then the nearest takes
-one together with each of the other three. The boundaries are the two cell ends and the middle between each two
-neighbouring columns. A spare site between two columns keeps their diffusion
-whole and puts the shared contact in the middle, 0.48 um from each gate. Each
-pad beside it can then move 0.155 um away from its gate, as inv_1's does, so
-that a drain strap crosses the gap on the pad's other side, and a pin finds
-room for its track points. Each search with spare sites has a quarter of the
-limits above. Where none of these routes, the same placements are tried again
-with the port nets routed before the storage and output nodes, since a port
-net cannot take a met1 strap and an internal net can. ao_complex16 of the case
-suite draws this way. The synthesis report gives the number of spare sites,
+one together with each of the other three. The boundaries are the two cell
+ends and the middle between each two neighbouring columns. A spare site
+between two columns keeps their diffusion whole and puts the shared contact in
+the middle, 0.48 um from each gate. Each pad beside it can then move 0.155 um
+away from its gate, as inv_1's does, so that a drain strap crosses the gap on
+the pad's other side, and a pin finds room for its track points. Each search
+with spare sites has a quarter of the limits above. Where none of these
+routes, the same placements are tried again with the port nets routed first,
+by name, and the storage and output nodes after them, since a port net cannot
+take a met1 strap and an internal net can. ao_complex16 of the case suite
+draws this way. The synthesis report gives the number of spare sites,
 where they stand, how many placements before them did not route, and the net
 order. Its search figures are those of the search that drew the cell.
 
