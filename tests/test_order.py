@@ -312,3 +312,46 @@ def test_enclosed_counts_port_crossings_inside_a_port_gate_span(n_ends, ports, c
     """Y's P contact stands between the first two columns; A spans all three."""
     p_ends = (("VPWR", "Y"), ("Y", "n"), ("n", "VPWR"))
     assert order.enclosed(crossing_row(p_ends, n_ends), ports) == count
+
+
+# ------------------------------------------------------------------------------
+# Least cost against every common trail
+# ------------------------------------------------------------------------------
+
+def common_trails(fingers):
+    """Every row that pairs a P trail and an N trail of one gate sequence, with no break."""
+    def trails(kind):
+        side, found = [finger for finger in fingers if finger.kind == kind], {}
+
+        def extend(used, end, placed):
+            if len(placed) == len(side):
+                found.setdefault(tuple(way.finger.gate for way in placed), []).append(placed)
+                return
+            for finger in side:
+                if finger in used:
+                    continue
+                for left, right in ((finger.source, finger.drain), (finger.drain, finger.source)):
+                    if end is None or left == end:
+                        extend(used | {finger}, right, placed + [order.Placed(finger, left, right)])
+        extend(frozenset(), None, [])
+        return found
+    p_rows, n_rows = trails("p"), trails("n")
+    for gates in set(p_rows) & set(n_rows):
+        for p_row in p_rows[gates]:
+            for n_row in n_rows[gates]:
+                yield [order.Column(p, n) for p, n in zip(p_row, n_row)]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the order search returns 492 for the conventional C-element, "
+                                       "whose row A A B Q B qn costs 472")
+def test_conventional_c_element_takes_the_least_common_trail(root, rules):
+    cell, fingers, facts = facts_of(case(root, "celem2_conventional.sp"), rules)
+    least = min(order.evaluate(columns, facts) for columns in common_trails(fingers))
+    assert order.order(cell, fingers).cost == least
+
+
+def test_common_trails_find_the_least_row_of_aoi21(root, rules):
+    """The brute force of the test above agrees with the search where the search is known to be right."""
+    cell, fingers, facts = facts_of(root / "tests" / "cases" / "aoi21.sp", rules)
+    least = min(order.evaluate(columns, facts) for columns in common_trails(fingers))
+    assert order.order(cell, fingers).cost == least == 206
