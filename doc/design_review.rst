@@ -74,7 +74,7 @@ The findings of the first review follow in their order.
      - A fixed contact row leaves no li1 track, and inv_1's output strap crowds its input pad.
      - medium
      - The router chooses each gate contact's height and sideways offset in the gap and routes li1 around it. A met1 strap completes an internal net that li1 cannot, and is counted in the synthesis report.
-     - tests/test_synth.py checks that inv_1's output keeps li.3 to its input pad, and that aoi211's internal node gets one met1 strap. The drc check passes on inv_1 and on the cases that ``make cases`` runs. The cases that do not route yet are listed in signoff/pending under ``suite:``. nor2_1 and dfrsq_1 come later.
+     - tests/test_synth.py checks that inv_1's output keeps li.3 to its input pad, and that aoi21's internal node gets one met1 strap. The drc check passes on inv_1 and on the cases that ``make cases`` runs. The cases that do not route yet are listed in signoff/pending under ``cases:``. nor2_1 and dfrsq_1 come later.
    * - R10
      - Internal energy subtracted C V^2 on both edges, 3.8 times too low.
      - medium
