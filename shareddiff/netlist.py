@@ -136,18 +136,14 @@ def parse(text, path, rules):
                 if len(words) != 2 or words[1] not in TEMPLATE_CELLS:
                     fail(number, f"*.template takes one of {', '.join(TEMPLATE_CELLS)}")
                 template = words[1]
-            elif head == "*.function":
+            elif head in ("*.function", "*.next_state"):
                 if len(words) < 3:
-                    fail(number, "*.function needs an output and its Liberty function")
+                    fail(number, "*.function needs an output and its Liberty function" if head == "*.function"
+                         else "*.next_state needs an output and its next value as a Liberty function")
                 if words[1] in functions or words[1] in next_states:
                     fail(number, f"{words[1]} has a second *.function or *.next_state line")
-                functions[words[1]] = (" ".join(words[2:]), number)
-            elif head == "*.next_state":
-                if len(words) < 3:
-                    fail(number, "*.next_state needs an output and its next value as a Liberty function")
-                if words[1] in functions or words[1] in next_states:
-                    fail(number, f"{words[1]} has a second *.function or *.next_state line")
-                next_states[words[1]] = (" ".join(words[2:]), number)
+                found = functions if head == "*.function" else next_states
+                found[words[1]] = (" ".join(words[2:]), number)
             elif head == "*.hint":
                 if len(words) < 3:
                     fail(number, "*.hint needs a kind and its values")
