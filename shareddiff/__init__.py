@@ -115,6 +115,7 @@ class Cell:
                       f"breaks      {self.order.breaks}",
                       f"splits      {self.order.splits}",
                       f"cost        {self.order.cost}",
+                      f"row order   {'from the *.hint order lines' if self.order.hinted else 'searched'}",
                       "contacts    " + ", ".join(f"{contact.pad.net} column {contact.pad.column} at "
                                                    f"({contact.x / 1000:g}, {contact.y / 1000:g}) um"
                                                    for contact in self.routed.contacts),

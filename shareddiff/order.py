@@ -62,6 +62,7 @@ class Order:
     cost: int
     states: int = 0
     stage_states: list = dataclasses.field(default_factory=list)
+    hinted: bool = False
 
     @property
     def breaks(self):
@@ -774,6 +775,92 @@ def stranded(key, tail):
 
 
 # ------------------------------------------------------------------------------
+# Hinted order
+# ------------------------------------------------------------------------------
+#
+# A netlist may fix the row with two lines, one a side, each naming a device
+# for each finger left to right and . for an empty half column:
+#
+#   *.hint order P  XP6 XP1 XP2 XP4 XP5 XP3
+#   *.hint order N  XN6 XN2 XN1 XN4 XN5 XN3
+
+def hinted_rows(netlist, fingers):
+    """The fingers of each side of an order hint, None in an empty half column, or None without a hint."""
+    lines = [(values, number) for kind, values, number in netlist.hints if kind == "order"]
+    if not lines:
+        return None
+    fail = lambda number, text: OrderError(f"{netlist.path}:{number}: {text}")
+    rows = {}
+    for values, number in lines:
+        side = values[0].lower()
+        if side not in ("p", "n") or len(values) < 2:
+            raise fail(number, "*.hint order needs P or N and then a device name or . for each column")
+        if side in rows:
+            raise fail(number, f"a second *.hint order line for {side.upper()}")
+        rows[side] = (values[1:], number)
+    if len(rows) < 2:
+        number = next(iter(rows.values()))[1]
+        raise fail(number, "*.hint order needs a line for each of P and N")
+    if len(rows["p"][0]) != len(rows["n"][0]):
+        raise fail(rows["n"][1], f"the *.hint order lines give {len(rows['p'][0])} P and {len(rows['n'][0])} N "
+                                 "columns")
+    spare = {}
+    for finger in sorted(fingers, key=lambda finger: (finger.device, finger.index)):
+        spare.setdefault((finger.kind, finger.device), []).append(finger)
+    found = {}
+    for side, (names, number) in rows.items():
+        found[side] = []
+        for name in names:
+            if name == ".":
+                found[side].append(None)
+                continue
+            if not spare.get((side, name)):
+                known = any(finger.device == name and finger.kind == side for finger in fingers)
+                raise fail(number, f"{name} is no {side.upper()} device of the netlist" if not known
+                           else f"{name} is named more often than it has fingers")
+            found[side].append(spare[(side, name)].pop(0))
+    missing = sorted(finger.label for left in spare.values() for finger in left)
+    if missing:
+        raise fail(rows["n"][1], f"the *.hint order lines leave out {', '.join(missing)}")
+    return found["p"], found["n"]
+
+
+def turned(side, facts):
+    """Each finger of a side laid with the fewest breaks, then the least watched diffusion.
+
+    A dynamic program over the fingers keeps, for each net that the row can
+    end on, the cheapest way round of the fingers so far.
+    """
+    ends = {None: (0, [])}
+    for finger in side:
+        if finger is None:
+            best = min(ends.values(), key=lambda pair: pair[0])
+            ends = {None: (best[0], best[1] + [None])}
+            continue
+        reached = {}
+        for end, (cost, laid) in sorted(ends.items(), key=lambda pair: (pair[0] is not None, pair[0] or "")):
+            for left, right in ((finger.source, finger.drain), (finger.drain, finger.source)):
+                shared = end is not None and end == left
+                total = cost + COST["break"] * (end is not None and not shared)
+                total += COST["area"] * ((not shared and left in facts.watched) + (right in facts.watched))
+                if right not in reached or total < reached[right][0]:
+                    reached[right] = (total, laid + [Placed(finger, left, right)])
+        ends = reached
+    return min(ends.values(), key=lambda pair: pair[0])[1]
+
+
+def fixed(netlist, fingers, rows):
+    """The order that a netlist's *.hint order lines give, each finger turned to share the most diffusion."""
+    facts = Facts.of(netlist, fingers)
+    p_side, n_side = (turned(side, facts) for side in rows)
+    empty = [index for index, (p, n) in enumerate(zip(p_side, n_side)) if p is None and n is None]
+    if empty:
+        raise OrderError(f"{netlist.name}: the *.hint order lines leave column {empty[0]} empty on both sides")
+    columns, _ = restitch([Column(p, n) for p, n in zip(p_side, n_side)], (None, None))
+    return Order(netlist.name, columns, evaluate(columns, facts), hinted=True)
+
+
+# ------------------------------------------------------------------------------
 # Stage order
 # ------------------------------------------------------------------------------
 
@@ -785,6 +872,9 @@ def order(netlist, fingers):
     break where it meets the one before, and the span of its nets and loops
     towards the stages on either side.
     """
+    rows = hinted_rows(netlist, fingers)
+    if rows is not None:
+        return fixed(netlist, fingers, rows)
     facts = Facts.of(netlist, fingers)
     stages = graphs.stages(fingers)
     everything = (1 << len(stages)) - 1

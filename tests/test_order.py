@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import itertools
+import re
 import random
 import types
 import time
@@ -355,3 +356,53 @@ def test_common_trails_find_the_least_row_of_aoi21(root, rules):
     cell, fingers, facts = facts_of(root / "tests" / "cases" / "aoi21.sp", rules)
     least = min(order.evaluate(columns, facts) for columns in common_trails(fingers))
     assert order.order(cell, fingers).cost == least == 206
+
+
+# ------------------------------------------------------------------------------
+# Order hints
+# ------------------------------------------------------------------------------
+
+def hinted(root, rules, name, *lines):
+    text = case(root, name).read_text().replace(".ends", "\n".join(lines) + "\n.ends")
+    return ordered(case(root, name), rules, text)
+
+
+def test_order_hint_fixes_the_row_and_shares_its_diffusion(root, rules):
+    result = hinted(root, rules, "nand2.sp", "*.hint order P XP2 XP1", "*.hint order N XN2 XN1")
+    assert (result.rows(), result.breaks, result.splits, result.hinted) == ({"P": "B  A", "N": "B  A"}, 0, 0, True)
+    assert result.cost == order.evaluate(result.columns, order.Facts.of(*facts_of(case(root, "nand2.sp"), rules)[:2]))
+
+
+def test_order_hint_may_split_columns(root, rules):
+    result = hinted(root, rules, "nand2.sp", "*.hint order p XP1 XP2", "*.hint order n XN2 XN1")
+    assert (result.rows(), result.breaks, result.splits) == ({"P": "A  B", "N": "B  A"}, 0, 2)
+
+
+def test_order_hint_turns_each_finger_of_a_fold_to_share_diffusion(root, rules):
+    result = hinted(root, rules, "nand2_folded.sp", "*.hint order P " + "XP1 " * 8 + "XP2",
+                    "*.hint order N " + ". " * 7 + "XN1 XN2")
+    assert (result.breaks, result.splits, [column.p.finger.index for column in result.columns[:8]]) == \
+        (0, 0, list(range(8)))
+
+
+def test_order_hint_takes_the_fewer_breaks_over_the_first_way_round(root, rules):
+    """XN2 read first way round would end on VGND, which XN1 cannot share."""
+    result = hinted(root, rules, "nand2.sp", "*.hint order P XP1 XP2", "*.hint order N XN2 XN1")
+    assert (result.columns[0].n.right, result.breaks) == ("MID", 0)
+
+
+@pytest.mark.parametrize("lines,message", [
+    (["*.hint order P XP1 XP2"], "needs a line for each of P and N"),
+    (["*.hint order P XP1 XP2", "*.hint order P XP2 XP1", "*.hint order N XN1 XN2"], "a second *.hint order line for P"),
+    (["*.hint order Q XP1 XP2", "*.hint order N XN1 XN2"], "needs P or N"),
+    (["*.hint order P", "*.hint order N XN1 XN2"], "needs P or N"),
+    (["*.hint order P XP1 XP2 .", "*.hint order N XN1 XN2"], "give 3 P and 2 N columns"),
+    (["*.hint order P XP1 XP3", "*.hint order N XN1 XN2"], "XP3 is no P device"),
+    (["*.hint order P XP1 XN1", "*.hint order N XP2 XN2"], "XN1 is no P device"),
+    (["*.hint order P XP1 XP1", "*.hint order N XN1 XN2"], "XP1 is named more often than it has fingers"),
+    (["*.hint order P XP1 . XP2", "*.hint order N XN1 . XN2"], "leave column 1 empty on both sides"),
+    (["*.hint order P XP1 XP2", "*.hint order N XN1 ."], "leave out XN2.0"),
+])
+def test_order_hint_refuses_a_row_that_does_not_fit(root, rules, lines, message):
+    with pytest.raises(order.OrderError, match=re.escape(message)):
+        hinted(root, rules, "nand2.sp", *lines)

@@ -75,6 +75,19 @@ is one line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing
 is written. From Python every refusal is a `shareddiff.SynthesisError`. The
 row template is described in doc/template.rst.
 
+Two kinds of `*.hint` line steer the synthesiser, as the table below gives.
+Other kinds are read and not used yet.
+
+| hint | effect |
+|---|---|
+| `*.hint fingers XP1 2` | folds XP1 into 2 fingers instead of the fewest that fit |
+| `*.hint order P XP3 XP5 XP4 ...` | fixes the P row, left to right, one device name a finger and `.` for a column with no P finger |
+| `*.hint order N XN3 XN5 XN4 ...` | fixes the N row in the same way, with as many columns as the P row |
+
+Under an order hint the synthesiser turns each finger so that the row breaks
+its diffusion least, and the report's `row order` line says that the row was
+hinted.
+
 ## 4. Characterisation and views
 
 `shareddiff char` characterises each cell on the netlist that
