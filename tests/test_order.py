@@ -386,8 +386,8 @@ def test_order_hint_turns_each_finger_of_a_fold_to_share_diffusion(root, rules):
 
 
 def test_order_hint_takes_the_fewer_breaks_over_the_first_way_round(root, rules):
-    """XN2 read first way round would end on VGND, which XN1 cannot share."""
-    result = hinted(root, rules, "nand2.sp", "*.hint order P XP1 XP2", "*.hint order N XN2 XN1")
+    """XN1 laid source first would end on Y, which XN2 cannot share."""
+    result = hinted(root, rules, "nand2.sp", "*.hint order P XP1 XP2", "*.hint order N XN1 XN2")
     assert (result.columns[0].n.right, result.breaks) == ("MID", 0)
 
 

@@ -375,3 +375,13 @@ def test_report_names_order_contacts_and_straps(root, rules):
     assert "A column 0 at (0.325," in report
     assert "met1 straps" in report
     assert "spare sites 0\n" in report
+
+
+def test_report_says_whether_the_row_was_hinted_or_searched(root, rules, tmp_path):
+    source = root / "tests" / "cases" / "order" / "nand2.sp"
+    hinted = tmp_path / "nand2.sp"
+    hinted.write_text(source.read_text().replace(".ends", "*.hint order P XP2 XP1\n*.hint order N XN2 XN1\n.ends"))
+    assert "row order   searched\n" in shareddiff.synth(source, rules).report()
+    cell = shareddiff.synth(hinted, rules)
+    assert "row order   from the *.hint order lines\n" in cell.report()
+    assert str(cell.order).splitlines()[0].split()[1:] == ["B", "A"]
