@@ -4,6 +4,8 @@
 #
 # The ngspice tests run one 208 us transient each, about 4 s.
 
+import json
+
 import pytest
 
 from tools import slow_slope
@@ -174,3 +176,103 @@ def test_an_ngspice_problem_is_refused(corners, line):
 def test_a_run_at_another_temperature_is_refused(corners):
     with pytest.raises(slow_slope.SlowSlopeError, match="not 25 C"):
         slow_slope.figures(log_with(every_figure(), temp=27), corners["tt"])
+
+
+# ------------------------------------------------------------------------------
+# Record for the datasheets
+# ------------------------------------------------------------------------------
+
+def consistent(vth, vtl, vil=0.65, vih=0.92):
+    """Figures whose margins follow from their thresholds, as the bench prints them."""
+    found = {"inv_1_vil": vil, "inv_1_vih": vih}
+    for pin, shift in (("a", 0.0), ("b", 0.01)):
+        found |= {f"{pin}_vth": vth + shift, f"{pin}_vtl": vtl + shift, f"{pin}_th_over_tl": vth - vtl,
+                  f"{pin}_ih_over_th": vih - vth - shift, f"{pin}_tl_over_il": vtl + shift - vil}
+    return found
+
+
+def test_write_records_every_corner_run_and_reads_back_in_the_views(root, tmp_path, monkeypatch, capsys, corners):
+    from shareddiff.views import thresholds
+    values = {"tt": consistent(0.86, 0.74), "ss": consistent(0.81, 0.70, 0.66, 0.88)}
+    folders = []
+
+    def measure(corner, netlist, folder, inverter=slow_slope.INVERTER, step=None):
+        folders.append(folder)
+        return values[corner.name]
+
+    monkeypatch.setattr(slow_slope, "measure", measure)
+    path = tmp_path / "thresholds" / "celem2_1.json"
+    assert slow_slope.main([str(root / "cells" / "celem2_1.sp"), "--inverter", str(root / "cells" / "inv_1.sp"),
+                            "--folder", str(tmp_path / "runs"), "--write", str(path)]) == 0
+    assert f"wrote {path}" in capsys.readouterr().out
+    assert len(set(folders)) == 2
+    content = json.loads(path.read_text())
+    assert {key: content[key] for key in ("generator", "bench", "ramp_us", "cell", "netlist", "inverter")} == {
+        "generator": "tools/slow_slope.py", "bench": "benches/slow_slope.sp", "ramp_us": 50.0, "cell": "celem2_1",
+        "netlist": "cells/celem2_1.sp", "inverter": "cells/inv_1.sp"}
+    assert content["corners"]["ss"] == {"process": "ss", "vdd": 1.6, "temperature": 100.0, "figures": values["ss"]}
+    record = thresholds.read(path, "celem2_1", list(corners.values()), ["A", "B"], "benches/slow_slope.sp")
+    assert record["figures"]["tt"]["b_vtl"] == pytest.approx(0.75)
+    assert record["figures"]["ss"]["a_vth"] == pytest.approx(0.81)
+
+
+def test_a_failed_run_removes_the_last_record(root, tmp_path, monkeypatch):
+    def measure(corner, netlist, folder, inverter=slow_slope.INVERTER, step=None):
+        raise slow_slope.SlowSlopeError("celem2_1.sp at ss: printed no a_vth")
+
+    monkeypatch.setattr(slow_slope, "measure", measure)
+    path = tmp_path / "celem2_1.json"
+    path.write_text("{}")
+    assert slow_slope.main([str(root / "cells" / "celem2_1.sp"), "--folder", str(tmp_path), "--write", str(path)]) == 1
+    assert not path.exists()
+
+
+def test_a_record_in_place_of_a_folder_fails_before_any_run(root, tmp_path, monkeypatch, capsys):
+    def measure(*arguments, **options):
+        raise AssertionError("ran")
+
+    monkeypatch.setattr(slow_slope, "measure", measure)
+    (tmp_path / "file").write_text("")
+    assert slow_slope.main([str(root / "cells" / "celem2_1.sp"), "--folder", str(tmp_path),
+                            "--write", str(tmp_path / "file" / "celem2_1.json")]) == 1
+    assert "cannot be removed" in capsys.readouterr().err
+
+
+def test_a_record_that_cannot_be_written_fails_and_leaves_no_part(root, tmp_path, monkeypatch, capsys):
+    def replace(source, target):
+        raise OSError(28, "No space left on device", str(target))
+
+    monkeypatch.setattr(slow_slope, "measure", lambda corner, *rest, **options: consistent(0.86, 0.74))
+    monkeypatch.setattr(slow_slope.os, "replace", replace)
+    assert slow_slope.main([str(root / "cells" / "celem2_1.sp"), "--folder", str(tmp_path / "runs"),
+                            "--write", str(tmp_path / "celem2_1.json")]) == 1
+    assert "celem2_1.json: cannot be written (No space left on device)" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("line,words", [("", "0 '.param ramp' lines"), (".param ramp = 50n\n", "not in microseconds"),
+                                        (".param ramp = 50u\n.param ramp = 20u\n", "2 '.param ramp' lines")])
+def test_a_bench_without_one_ramp_in_microseconds_is_refused(tmp_path, line, words):
+    bench = tmp_path / "bench.sp"
+    bench.write_text(f"* bench\n{line}.control\n.endc\n")
+    with pytest.raises(slow_slope.SlowSlopeError, match=words):
+        slow_slope.ramp_of(bench)
+
+
+def test_the_bench_ramps_over_50_us():
+    assert slow_slope.ramp_of() == 50.0
+
+
+def test_a_celem2_1_with_its_ports_in_another_order_is_refused(tmp_path):
+    netlist = tmp_path / "celem2_1.spice"
+    netlist.write_text(".subckt celem2_1 VGND VNB VPB VPWR A B Q\n.ends\n")
+    with pytest.raises(slow_slope.SlowSlopeError, match="would join by position"):
+        slow_slope.wrapper(netlist)
+
+
+@pytest.mark.extracted
+def test_the_extracted_netlists_make_a_deck(root, corners):
+    text = slow_slope.deck(corners["tt"], root / "build" / "extracted" / "celem2_1.spice",
+                           root / "build" / "extracted" / "inv_1.spice")
+    assert "Xcell" not in text
+    assert f'.include "{root / "build" / "extracted" / "celem2_1.spice"}"' in text

@@ -1,12 +1,15 @@
 # ==============================================================================
-# slow_slope.py   slow-slope bench on schematic netlists
+# slow_slope.py   slow-slope bench outside the sign-off
 # ==============================================================================
 #
 # signoff runs benches/slow_slope.sp on extracted netlists. This runner gives
-# the same deck the kit's models at one corner and a schematic netlist for
-# celem2_1, so that C-elements can be sized before they are drawn.
+# the same deck the kit's models at one corner and a netlist for celem2_1,
+# schematic so that C-elements can be sized before they are drawn, or
+# extracted so that `make views` can write the thresholds into the datasheets
+# before the sign-off runs.
 
 import argparse
+import json
 import math
 import os
 import re
@@ -34,6 +37,8 @@ FIGURES    = ["inv_1_vil", "inv_1_vih", *THRESHOLDS, *MARGINS]
 PROBLEMS = re.compile(r"(?im)^\s*(error.*|.*failed!.*|.*timestep too small.*|.*singular matrix.*)$")
 FIGURE   = re.compile(r"^\s*(\w+)\s*=\s*(\S*)")
 STEP     = re.compile(r"(?m)^\.param step\s*=\s*(\S+)\s*$")
+RAMP     = re.compile(r"(?m)^\.param ramp\s*=\s*(\S+)\s*$")
+MICRO    = re.compile(r"^(\d+(?:\.\d+)?)u$")
 
 
 class SlowSlopeError(Exception):
@@ -69,6 +74,10 @@ def wrapper(netlist):
     name, ports = subckt(netlist)
     if sorted(ports) != sorted(CELL_PORTS):
         raise SlowSlopeError(f"{netlist}: {name} has the ports {' '.join(ports)}, not {' '.join(CELL_PORTS)}")
+    # The bench joins celem2_1 by position, and a wrapper cannot take the name that the netlist already defines.
+    if name == CELL and ports != CELL_PORTS:
+        raise SlowSlopeError(f"{netlist}: {name} has its ports in the order {' '.join(ports)}, which the bench "
+                             f"would join by position; it needs {' '.join(CELL_PORTS)}")
     if name == CELL:
         return ""
     return f".subckt {CELL} {' '.join(CELL_PORTS)}\nXcell {' '.join(ports)} {name}\n.ends\n"
@@ -91,6 +100,17 @@ def step_of(bench=BENCH):
     if len(found) != 1:
         raise SlowSlopeError(f"{bench}: has {len(found)} '.param step' lines, not one")
     return found[0]
+
+
+def ramp_of(bench=BENCH):
+    """The bench's ramp time in microseconds, as its '.param ramp' line gives it."""
+    found = RAMP.findall(bench_text(bench))
+    if len(found) != 1:
+        raise SlowSlopeError(f"{bench}: has {len(found)} '.param ramp' lines, not one")
+    micro = MICRO.match(found[0])
+    if not micro:
+        raise SlowSlopeError(f"{bench}: gives the ramp as '{found[0]}', not in microseconds such as 50u")
+    return float(micro[1])
 
 
 def deck(corner, netlist, inverter=INVERTER, bench=BENCH, step=None):
@@ -173,17 +193,67 @@ def measure(corner, netlist, folder, inverter=INVERTER, step=None):
 
 
 # ------------------------------------------------------------------------------
+# Record for the datasheets
+# ------------------------------------------------------------------------------
+
+def shown(path):
+    """A path relative to the repository where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def record(results, netlist, inverter, bench=BENCH):
+    """The figures of each corner run, with the netlists, bench and generator that made them."""
+    return {
+        "generator": shown(__file__),
+        "bench":     shown(bench),
+        "ramp_us":   ramp_of(bench),
+        "cell":      subckt(netlist)[0],
+        "netlist":   shown(netlist),
+        "inverter":  shown(inverter),
+        "corners":   {corner.name: {"process": corner.process, "vdd": corner.vdd, "temperature": corner.temp,
+                                    "figures": {name: found[name] for name in FIGURES}}
+                      for corner, found in results},
+    }
+
+
+def remove(path):
+    try:
+        Path(path).unlink(missing_ok=True)
+    except OSError as error:
+        raise SlowSlopeError(f"{path}: cannot be removed ({error.strerror})") from None
+
+
+def write(path, content):
+    """Write the record through a temporary file, so that a reader never finds half of it."""
+    path = Path(path)
+    part = path.with_name(f".{path.name}.part")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        part.write_text(json.dumps(content, indent=2) + "\n")
+        os.replace(part, path)
+    except OSError as error:
+        part.unlink(missing_ok=True)
+        raise SlowSlopeError(f"{path}: cannot be written ({error.strerror})") from None
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Slow-slope thresholds of a C-element netlist at schematic level")
+    parser = argparse.ArgumentParser(description="Slow-slope thresholds of a C-element netlist")
     parser.add_argument("netlist")
     parser.add_argument("--corner", action="append", help="tt or ss; both when not given")
     parser.add_argument("--inverter", default=str(INVERTER))
     parser.add_argument("--folder", default=str(OUTPUT))
+    parser.add_argument("--write", metavar="JSON", help="also write the figures of every corner run to this file")
     arguments = parser.parse_args(argv)
     try:
+        # A failed run removes the last record, so that the views cannot take its figures for this run's.
+        if arguments.write:
+            ramp_of()
+            remove(arguments.write)
         known = corners()
         chosen = arguments.corner or list(known)
         unknown = [name for name in chosen if name not in known]
@@ -193,6 +263,8 @@ def main(argv=None):
         for name in chosen:
             folder = Path(arguments.folder) / Path(arguments.netlist).stem / name
             results.append((known[name], measure(known[name], arguments.netlist, folder, arguments.inverter)))
+        if arguments.write:
+            write(arguments.write, record(results, arguments.netlist, arguments.inverter))
     except (SlowSlopeError, decks.CharError) as error:
         print(f"slow_slope: {error}", file=sys.stderr)
         return 1
@@ -200,6 +272,8 @@ def main(argv=None):
         print(f"{Path(arguments.netlist).name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C")
         for name in FIGURES:
             print(f"    {name:<14}{found[name]:9.4f} V")
+    if arguments.write:
+        print(f"wrote {arguments.write}")
     return 0
 
 
