@@ -10,9 +10,10 @@ from pathlib import Path
 
 from . import OutputError, SynthesisError, __version__, abstract, synth
 
-RULES  = "rules/hs333.py"
-OUTPUT = "build/gds"
-CONFIG = "signoff/shareddiff.toml"
+RULES      = "rules/hs333.py"
+OUTPUT     = "build/gds"
+CONFIG     = "signoff/shareddiff.toml"
+THRESHOLDS = "build/thresholds"
 
 
 def arguments_of(argv):
@@ -28,6 +29,9 @@ def arguments_of(argv):
                        ("views", "write Verilog models and datasheets from build/lib/")):
         stage = commands.add_parser(name, help=text)
         stage.add_argument("--config", default=CONFIG, help=f"sign-off configuration (default {CONFIG})")
+    commands.choices["views"].add_argument("--thresholds", default=THRESHOLDS, metavar="FOLDER",
+                                           help=f"slow-slope figures of tools/slow_slope.py --write "
+                                                f"(default {THRESHOLDS})")
     view = commands.add_parser("abstract", help="write the LEF macro of a cell GDS")
     view.add_argument("gds")
     view.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
@@ -85,7 +89,8 @@ def main(argv=None):
                 print(f"char: wrote {path}")
         elif arguments.command == "views":
             from . import views
-            print(f"views: wrote {len(views.generate(arguments.config))} files into build/verilog and build/doc")
+            written = views.generate(arguments.config, threshold_folder=arguments.thresholds)
+            print(f"views: wrote {len(written)} files into build/verilog and build/doc")
         else:
             sys.stdout.write(abstract.lef(arguments.gds, arguments.rules, arguments.netlist))
     except SynthesisError as error:

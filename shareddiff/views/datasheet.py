@@ -66,7 +66,27 @@ def spec_rows(settings, name):
             or row.get("figure", "").startswith(f"{name}.")]
 
 
-def sheet(name, corners, size, site, schematic_text, report_text, settings, sources):
+def threshold_lines(number, record, corners, inputs, outputs):
+    """The slow-slope section from a record of views.thresholds.read."""
+    lines = rule(f"{number}. Slow-slope thresholds", "-")
+    lines += [f"The thresholds come from {record['bench']} on {record['netlist']}, with {record['ramp_us']:g} us "
+              f"ramps, run by {record['generator']} at each corner under `make views`. "
+              f"{' and '.join(outputs)} drives inv_1 of {record['inverter']}, whose unity-gain points give V_IL "
+              "and V_IH. V_TH is the level of a rising input at which the output crosses VDD/2, and V_TL that of "
+              "a falling input. The last two columns are the margins that architecture section 9 binds, "
+              "V_TL < V_TH and V_TH < V_IH. All figures are in volts.", ""]
+    rows = []
+    for corner, _ in corners:
+        found = record["figures"][corner.name]
+        for pin in inputs:
+            key = pin.lower()
+            rows.append([corner.name, pin, *(f"{found[name]:.3f}" for name in (
+                f"{key}_vth", f"{key}_vtl", "inv_1_vil", "inv_1_vih", f"{key}_th_over_tl", f"{key}_ih_over_th"))])
+    return lines + list_table(["corner", "input", "V_TH", "V_TL", "V_IL", "V_IH", "V_TH - V_TL", "V_IH - V_TH"],
+                              rows)
+
+
+def sheet(name, corners, size, site, schematic_text, report_text, settings, sources, thresholds=None):
     """The text of one cell's datasheet. corners: [(Corner, cell group)] with the typical corner first."""
     width, height = size
     cell = corners[0][1]
@@ -138,8 +158,10 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
               f"{width * height:.4f} um2.", ""]
 
     # Delay, transition and energy
+    number = 3
     if outputs:
-        lines += rule("4. Delay and energy", "-")
+        number += 1
+        lines += rule(f"{number}. Delay and energy", "-")
         lines += ["The table gives each arc at three points of the Liberty grid at both corners: the fastest "
                   "input slew with the least load, the middle point and the slowest slew with the largest load. "
                   "Slews are 20 % to 80 %, delays are taken at 50 %, and energy is the internal energy of the "
@@ -164,7 +186,8 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
                              "energy rise / fall, fJ"], rows)
 
     # Leakage
-    lines += rule(f"{5 if outputs else 4}. Leakage", "-")
+    number += 1
+    lines += rule(f"{number}. Leakage", "-")
     leakage = [(corner, group) for corner, corner_cell in corners for group in corner_cell.all("leakage_power")]
     if leakage:
         lines += ["Leakage is the power drawn from VPWR and VPB in each static state.", ""]
@@ -174,9 +197,15 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
     else:
         lines += ["The cell holds no device and draws no leakage of its own.", ""]
 
+    # Slow-slope thresholds
+    if thresholds is not None:
+        number += 1
+        lines += threshold_lines(number, thresholds, corners, inputs, outputs)
+
     # Specification
     rows = spec_rows(settings, name)
-    lines += rule(f"{6 if outputs else 5}. Specification", "-")
+    number += 1
+    lines += rule(f"{number}. Specification", "-")
     if rows:
         lines += ["The binding rows of signoff/shareddiff.toml that name the cell follow. The signoff run "
                   "measures them on the extracted layout.", ""]

@@ -1,0 +1,223 @@
+# ==============================================================================
+# test_views_thresholds.py   slow-slope section of the datasheets
+# ==============================================================================
+
+import json
+import math
+import re
+import shutil
+import tomllib
+
+import pytest
+
+from shareddiff import cli
+from shareddiff.char import decks, liberty
+from shareddiff.views import thresholds
+
+FIXTURE = "tests/cases/thresholds/celem2_1.json"
+RECORD  = "build/thresholds/celem2_1.json"
+SIZES   = {"inv_1": 0.96, "celem2_1": 3.84}
+
+
+# ------------------------------------------------------------------------------
+# Project
+# ------------------------------------------------------------------------------
+
+def cell_views(cells):
+    """Liberty views of inv_1 and celem2_1 with small made-up tables."""
+    grid = [[0.1 + 0.01 * i + 0.001 * j for j in range(decks.POINTS)] for i in range(decks.POINTS)]
+    supplies = ["VGND", "VNB", "VPB", "VPWR"]
+    views = []
+    if "inv_1" in cells:
+        inverter = liberty.CellView("inv_1", 3.1968, supplies, leakage=[("!A", 0.01), ("A", 0.5)])
+        inverter.pins = {"A": {"direction": "input", "capacitance": 0.003, "rise_capacitance": 0.0031,
+                               "fall_capacitance": 0.0029},
+                         "Y": {"direction": "output", "function": "(!A)"}}
+        inverter.timing = [{"pin": "Y", "related_pin": "A", "sense": "negative_unate", "cell_rise": grid,
+                            "rise_transition": grid, "cell_fall": grid, "fall_transition": grid}]
+        inverter.power = [{"pin": "Y", "related_pin": "A", "rise_power": grid, "fall_power": grid}]
+        views.append(inverter)
+    if "celem2_1" in cells:
+        element = liberty.CellView("celem2_1", 12.7872, supplies, leakage=[("!A&!B&!Q", 0.3), ("A&B&Q", 0.02)])
+        for pin in ("A", "B"):
+            element.pins[pin] = {"direction": "input", "capacitance": 0.0023, "rise_capacitance": 0.0024,
+                                 "fall_capacitance": 0.0022}
+            element.timing.append({"pin": "Q", "related_pin": pin, "sense": "positive_unate", "cell_rise": grid,
+                                   "rise_transition": grid, "cell_fall": grid, "fall_transition": grid})
+            element.power.append({"pin": "Q", "related_pin": pin, "rise_power": grid, "fall_power": grid})
+        element.pins["Q"] = {"direction": "output", "state_function": liberty.node("Q")}
+        element.statetables.append(liberty.statetable("Q", "(A&B) | (Q&(A|B))", ["A", "B"]))
+        views.append(element)
+    return views
+
+
+def build(folder, cells=("inv_1", "celem2_1")):
+    """Liberty files at both corners and LEF sizes, as `make char` and `make lef` leave them."""
+    for corner in decks.corners(folder / "signoff" / "shareddiff.limits.toml"):
+        (folder / corner.lib).parent.mkdir(parents=True, exist_ok=True)
+        (folder / corner.lib).write_text(liberty.write(corner, cell_views(cells)))
+    (folder / "build" / "lef").mkdir(parents=True, exist_ok=True)
+    for name, width in SIZES.items():
+        (folder / "build" / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE {width:.3f} BY 3.330 ;\nEND {name}\n")
+
+
+@pytest.fixture
+def project(root, tmp_path, monkeypatch):
+    """A copy of the configuration, cells and rules with built views and the fixture record, at the working folder."""
+    for part in ("signoff/shareddiff.toml", "signoff/shareddiff.limits.toml", "rules/hs333.py", "cells/inv_1.sp",
+                 "cells/celem2_1.sp"):
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / part, tmp_path / part)
+    build(tmp_path)
+    (tmp_path / RECORD).parent.mkdir(parents=True)
+    shutil.copy(root / FIXTURE, tmp_path / RECORD)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def edit(project, change):
+    path = project / RECORD
+    content = json.loads(path.read_text())
+    change(content)
+    path.write_text(json.dumps(content))
+
+
+def configure(project, old, new):
+    path = project / "signoff" / "shareddiff.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def refusal(capsys):
+    assert cli.main(["views"]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1, lines
+    return lines[0]
+
+
+def section(sheet, title, after):
+    return re.sub(r"\s+", " ", sheet.split(title)[1].split(after)[0])
+
+
+# ------------------------------------------------------------------------------
+# Section
+# ------------------------------------------------------------------------------
+
+def test_the_configuration_asks_thresholds_of_celem2_1_alone(root):
+    settings = tomllib.loads((root / "signoff" / "shareddiff.toml").read_text())
+    assert thresholds.cells(settings) == ["celem2_1"]
+    assert thresholds.bench_of(settings) == "benches/slow_slope.sp"
+
+
+def test_the_datasheet_gives_each_corner_and_input_from_the_record(project):
+    assert cli.main(["views"]) == 0
+    sheet = (project / "build" / "doc" / "celem2_1.rst").read_text()
+    table = section(sheet, "6. Slow-slope thresholds", "7. Specification")
+    rows = ["* - tt - A - 0.861 - 0.742 - 0.655 - 0.921 - 0.119 - 0.060",
+            "* - tt - B - 0.873 - 0.751 - 0.655 - 0.921 - 0.122 - 0.048",
+            "* - ss - A - 0.812 - 0.701 - 0.664 - 0.878 - 0.111 - 0.066",
+            "* - ss - B - 0.825 - 0.713 - 0.664 - 0.878 - 0.112 - 0.053"]
+    assert [table.find(row) for row in rows] == sorted(table.find(row) for row in rows)
+    assert -1 not in [table.find(row) for row in rows]
+    assert "V_TH - V_TL - V_IH - V_TH" in table
+    for words in ("benches/slow_slope.sp on build/extracted/celem2_1.spice", "50 us ramps",
+                  "run by a hand-written test fixture", "`make views`", "inv_1 of build/extracted/inv_1.spice",
+                  "architecture section 9"):
+        assert words in table
+    banner = sheet.split("\n\n")[0]
+    assert banner.endswith(".. signoff/shareddiff.toml\n.. build/thresholds/celem2_1.json")
+    assert "commit" not in sheet
+
+
+def test_a_cell_without_slow_slope_rows_gets_no_section(project):
+    assert cli.main(["views"]) == 0
+    sheet = (project / "build" / "doc" / "inv_1.rst").read_text()
+    assert "Slow-slope" not in sheet and "thresholds" not in sheet
+    assert "5. Leakage" in sheet and "6. Specification" in sheet
+
+
+def test_the_folder_option_names_the_record(project):
+    (project / "other").mkdir()
+    (project / RECORD).rename(project / "other" / "celem2_1.json")
+    assert cli.main(["views", "--thresholds", "other"]) == 0
+    assert "\n.. other/celem2_1.json\n" in (project / "build" / "doc" / "celem2_1.rst").read_text()
+
+
+def test_a_margin_within_half_a_millivolt_of_its_thresholds_is_taken(project):
+    edit(project, lambda content: content["corners"]["ss"]["figures"].update(b_ih_over_th=0.0534))
+    assert cli.main(["views"]) == 0
+    sheet = (project / "build" / "doc" / "celem2_1.rst").read_text()
+    assert "* - ss - B - 0.825 - 0.713 - 0.664 - 0.878 - 0.112 - 0.053" in re.sub(r"\s+", " ", sheet)
+
+
+# ------------------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------------------
+
+def remove(content, *keys):
+    for key in keys[:-1]:
+        content = content[key]
+    del content[keys[-1]]
+
+
+def put(content, value, *keys):
+    for key in keys[:-1]:
+        content = content[key]
+    content[keys[-1]] = value
+
+
+BROKEN = {
+    "no ss corner":        (lambda c: remove(c, "corners", "ss"), "holds no run at ss"),
+    "no figure":           (lambda c: remove(c, "corners", "tt", "figures", "b_vtl"), "gives no b_vtl at tt"),
+    "text figure":         (lambda c: put(c, "0.8", "corners", "ss", "figures", "a_vth"), "gives a_vth at ss as no number"),
+    "nan figure":          (lambda c: put(c, math.nan, "corners", "tt", "figures", "inv_1_vih"), "inv_1_vih at tt as no"),
+    "true figure":         (lambda c: put(c, True, "corners", "tt", "figures", "a_vtl"), "gives a_vtl at tt as no"),
+    "no figures":          (lambda c: remove(c, "corners", "tt", "figures"), "holds no run at tt"),
+    "no corners":          (lambda c: remove(c, "corners"), "holds no corners"),
+    "no netlist":          (lambda c: remove(c, "netlist"), "names no netlist"),
+    "no ramp":             (lambda c: remove(c, "ramp_us"), "gives no ramp time"),
+    "other cell":          (lambda c: put(c, "celem2_conventional", "cell"), "figures of celem2_conventional, not"),
+    "other bench":         (lambda c: put(c, "benches/targets.sp", "bench"), "was made on benches/targets.sp"),
+    "other voltage":       (lambda c: put(c, 1.62, "corners", "ss", "vdd"), "ran ss at vdd 1.62, not 1.6"),
+    "other temperature":   (lambda c: put(c, 27, "corners", "tt", "temperature"), "ran tt at temperature 27, not 25"),
+    "margin past the gap": (lambda c: put(c, 0.0536, "corners", "ss", "figures", "b_ih_over_th"),
+                            "gives b_ih_over_th at ss as 0.0536 V, but its thresholds make 0.0530 V"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_a_broken_record_fails_the_views_with_its_name(project, capsys, case):
+    change, words = BROKEN[case]
+    edit(project, change)
+    line = refusal(capsys)
+    assert line.startswith(f"shareddiff: {RECORD}: ") and words in line
+    assert not (project / "build" / "doc").exists()
+
+
+@pytest.mark.parametrize("text,words", [("", "is no JSON"), ('{"corners": {"tt": ', "is no JSON"),
+                                        ("[]", "holds no object"), ("\udcff", "is no JSON")])
+def test_a_garbled_record_fails_the_views_with_its_name(project, capsys, text, words):
+    (project / RECORD).write_bytes(text.encode(errors="surrogateescape"))
+    line = refusal(capsys)
+    assert line.startswith(f"shareddiff: {RECORD}: {words}")
+
+
+def test_a_missing_record_fails_the_views_with_its_name(project, capsys):
+    (project / RECORD).unlink()
+    assert refusal(capsys).startswith(f"shareddiff: {RECORD}: cannot be read")
+
+
+def test_a_slow_slope_row_without_a_cell_fails_the_views(project, capsys):
+    configure(project, 'cell    = "celem2_1"\n', "")
+    assert "celem2_1_a_tl_below_th: takes the figure slow_slope.a_th_over_tl and names no cell" in refusal(capsys)
+
+
+def test_a_configuration_without_the_slow_slope_bench_fails_the_views(project, capsys):
+    configure(project, 'name = "slow_slope"\ndeck = "benches/slow_slope.sp"\n', 'name = "other"\ndeck = "x.sp"\n')
+    assert "0 [[bench]] entries named slow_slope" in refusal(capsys)
+
+
+def test_a_library_without_the_cell_of_a_slow_slope_row_fails_the_views(project, capsys):
+    build(project, cells=("inv_1",))
+    assert "holds 0 cells named celem2_1" in refusal(capsys)
