@@ -8,6 +8,7 @@
 .. build/gds/celem2_1.synth
 .. cells/celem2_1.sp
 .. signoff/shareddiff.toml
+.. build/thresholds/celem2_1.json
 
 celem2_1
 ========
@@ -222,7 +223,56 @@ Leakage is the power drawn from VPWR and VPB in each static state.
      - A&B&Q
      - 0.2863
 
-6. Specification
+6. Slow-slope thresholds
+------------------------
+
+The thresholds come from benches/slow_slope.sp on build/extracted/celem2_1.spice, with 50 us ramps, run by tools/slow_slope.py at each corner under `make views`. Q drives inv_1 of build/extracted/inv_1.spice, whose unity-gain points give V_IL and V_IH. V_TH is the level of a rising input at which the output crosses VDD/2, and V_TL that of a falling input. The last two columns are the margins that architecture section 9 binds, V_TL < V_TH and V_TH < V_IH. All figures are in volts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input
+     - V_TH
+     - V_TL
+     - V_IL
+     - V_IH
+     - V_TH - V_TL
+     - V_IH - V_TH
+   * - tt
+     - A
+     - 0.728
+     - 0.521
+     - 0.655
+     - 0.921
+     - 0.206
+     - 0.193
+   * - tt
+     - B
+     - 0.741
+     - 0.412
+     - 0.655
+     - 0.921
+     - 0.328
+     - 0.181
+   * - ss
+     - A
+     - 0.731
+     - 0.536
+     - 0.664
+     - 0.878
+     - 0.196
+     - 0.146
+   * - ss
+     - B
+     - 0.740
+     - 0.448
+     - 0.664
+     - 0.878
+     - 0.292
+     - 0.138
+
+7. Specification
 ----------------
 
 No specification row of signoff/shareddiff.toml names the cell.
