@@ -231,6 +231,36 @@ def test_datasheet_holds_no_date_or_hash_and_gives_the_middle_point():
     assert "2026" not in sheet and "commit" not in sheet
 
 
+SPEC = {"spec": [
+    {"name": "inv_delay",     "figure": "targets.inv_1_delay_ps",          "max": 101,   "unit": "ps"},
+    {"name": "celem_delay",   "figure": "celem2_targets.celem2_1_delay_ps", "max": 175,   "unit": "ps", "stretch": True},
+    {"name": "celem_margin",  "figure": "slow_slope.a_th_over_tl",          "min": 0.001, "unit": "V", "cell": "celem2_1"},
+    {"name": "tagged_other",  "figure": "targets.inv_1_delay_ps",          "max": 90,    "cell": "celem2_1"},
+    {"name": "inv_area",      "figure": "inv_1.area_um2",                  "max": 3.2},
+    {"name": "inv_1x_delay",  "figure": "targets.inv_1x_delay_ps",         "max": 80},
+]}
+
+
+def test_spec_rows_follow_the_cell_key_before_the_figure_name():
+    assert [row["name"] for row in datasheet.spec_rows(SPEC, "inv_1")] == ["inv_delay", "inv_area"]
+    assert [row["name"] for row in datasheet.spec_rows(SPEC, "celem2_1")] == ["celem_delay", "celem_margin",
+                                                                             "tagged_other"]
+    assert datasheet.spec_rows(SPEC, "tap_1") == []
+
+
+def test_datasheet_marks_stretch_rows_and_says_they_gate_nothing():
+    corner, text = sample_library()
+    cell = liberty.parse(text).one("cell", "inv_1")
+    binding = datasheet.sheet("inv_1", [(corner, cell)], (0.96, 3.33), 0.48, "* inv_1.sp   inverter, drive 1\n",
+                              "", {"spec": SPEC["spec"][:1]}, [])
+    assert "The binding rows" in binding and "stretch" not in binding
+    stretch = {"spec": [SPEC["spec"][0] | {"stretch": True}]}
+    mixed = datasheet.sheet("inv_1", [(corner, cell)], (0.96, 3.33), 0.48, "* inv_1.sp   inverter, drive 1\n",
+                            "", stretch, [])
+    assert "A stretch row is printed and gates nothing." in mixed and "at most 101 ps, stretch" in mixed
+    assert "The binding rows" not in mixed
+
+
 # ------------------------------------------------------------------------------
 # Functions
 # ------------------------------------------------------------------------------

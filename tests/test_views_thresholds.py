@@ -137,6 +137,16 @@ def test_a_cell_without_slow_slope_rows_gets_no_section(project):
     assert "5. Leakage" in sheet and "6. Specification" in sheet
 
 
+def test_the_specification_lists_the_slow_slope_rows_of_the_cell(project):
+    assert cli.main(["views"]) == 0
+    specification = section((project / "build" / "doc" / "celem2_1.rst").read_text(), "7. Specification", "\0")
+    for name in ("celem2_1_a_tl_below_th", "celem2_1_b_th_below_ih", "celem2_1_delay_ss"):
+        assert f"* - {name} - at least 0.001 V - all" in specification or f"* - {name} - at most" in specification
+    assert "* - celem2_1_b_il_below_tl - at least 0.001 V, stretch - all" in specification
+    inverter = section((project / "build" / "doc" / "inv_1.rst").read_text(), "6. Specification", "\0")
+    assert "inv_1_delay_tt" in inverter and "celem2_1" not in inverter
+
+
 def test_the_folder_option_names_the_record(project):
     (project / "other").mkdir()
     (project / RECORD).rename(project / "other" / "celem2_1.json")

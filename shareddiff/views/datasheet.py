@@ -62,8 +62,21 @@ def straps(report_text):
 
 
 def spec_rows(settings, name):
-    return [row for row in settings.get("spec", []) if row.get("figure", "").startswith(f"targets.{name}_")
-            or row.get("figure", "").startswith(f"{name}.")]
+    """The [[spec]] rows whose cell key names the cell, and those without one whose figure names it."""
+    rows = []
+    for row in settings.get("spec", []):
+        figure = str(row.get("figure", ""))
+        if "cell" in row:
+            if row["cell"] == name:
+                rows.append(row)
+        elif figure.startswith(f"{name}.") or figure.partition(".")[2].startswith(f"{name}_"):
+            rows.append(row)
+    return rows
+
+
+def limit(row):
+    text = f"{'at most' if 'max' in row else 'at least'} {row.get('max', row.get('min'))} {row.get('unit', '')}"
+    return text.strip() + (", stretch" if row.get("stretch") else "")
 
 
 def threshold_lines(number, record, corners, inputs, outputs):
@@ -206,13 +219,16 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
     rows = spec_rows(settings, name)
     number += 1
     lines += rule(f"{number}. Specification", "-")
-    if rows:
+    if rows and any(row.get("stretch") for row in rows):
+        lines += ["The rows of signoff/shareddiff.toml that name the cell follow. The signoff run measures them on "
+                  "the extracted layout. A stretch row is printed and gates nothing.", ""]
+    elif rows:
         lines += ["The binding rows of signoff/shareddiff.toml that name the cell follow. The signoff run "
                   "measures them on the extracted layout.", ""]
+    if rows:
         lines += list_table(["row", "limit", "corners", "about"],
-                            [[row["name"], f"{'at most' if 'max' in row else 'at least'} "
-                              f"{row.get('max', row.get('min'))} {row.get('unit', '')}".strip(),
-                              ", ".join(row.get("corners", ["all"])), row.get("about", "")] for row in rows])
+                            [[row["name"], limit(row), ", ".join(row.get("corners", ["all"])), row.get("about", "")]
+                             for row in rows])
     else:
         lines += ["No specification row of signoff/shareddiff.toml names the cell.", ""]
     return "\n".join(lines).rstrip() + "\n"
