@@ -275,4 +275,48 @@ The thresholds come from benches/slow_slope.sp on build/extracted/celem2_1.spice
 7. Specification
 ----------------
 
-No specification row of signoff/shareddiff.toml names the cell.
+The rows of signoff/shareddiff.toml that name the cell follow. The signoff run measures them on the extracted layout. A stretch row is printed and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - corners
+     - about
+   * - celem2_1_delay_tt
+     - at most 218 ps
+     - tt
+     - celem2_1 worst edge from A or B at 0.1 ns slew and 10 fF, no slower than the hs C-element
+   * - celem2_1_delay_ss
+     - at most 308 ps
+     - ss
+     - celem2_1 worst edge from A or B at 0.1 ns slew and 10 fF, no slower than the hs C-element
+   * - celem2_1_delay_stretch
+     - at most 175 ps, stretch
+     - tt
+     - celem2_1 worst edge at 0.8 of the hs C-element's delay
+   * - celem2_1_a_tl_below_th
+     - at least 0.001 V
+     - all
+     - V_TH - V_TL of input A on 50 us ramps (findings R2, R3)
+   * - celem2_1_b_tl_below_th
+     - at least 0.001 V
+     - all
+     - V_TH - V_TL of input B on 50 us ramps (findings R2, R3)
+   * - celem2_1_a_th_below_ih
+     - at least 0.001 V
+     - all
+     - V_IH of inv_1 less V_TH of input A (thesis equation 2.30)
+   * - celem2_1_b_th_below_ih
+     - at least 0.001 V
+     - all
+     - V_IH of inv_1 less V_TH of input B (thesis equation 2.30)
+   * - celem2_1_a_il_below_tl
+     - at least 0.001 V, stretch
+     - all
+     - V_TL of input A less V_IL of inv_1 (thesis equation 2.29, finding R4)
+   * - celem2_1_b_il_below_tl
+     - at least 0.001 V, stretch
+     - all
+     - V_TL of input B less V_IL of inv_1 (thesis equation 2.29, finding R4)
