@@ -221,6 +221,16 @@ otherwise, and gives a state-holding output's state table with its next-state
 function. No view carries a commit or a date, so a committed view equals its
 rebuild (design review finding R5).
 
+A cell that a slow-slope specification row names also gets its thresholds.
+The sign-off's own runs of benches/slow_slope.sp come after the views, so
+``make views`` first runs the bench on the extracted netlist through
+``tools/slow_slope.py --write build/thresholds/CELL.json``, one ngspice thread
+and one folder for each corner. ``shareddiff views --thresholds FOLDER`` reads
+that file and fails, naming it, when the file is missing or garbled, lacks a
+corner or a figure, was made for another cell, bench, voltage or temperature,
+or holds a margin that differs from its two thresholds by more than 0.5 mV.
+The datasheet's banner names the file.
+
 5. Checks
 ---------
 
