@@ -51,8 +51,12 @@ extract: all
 char: extract
 	$(call STAGE,characterisation) $(PYTHON) -m shareddiff char --config $(CONFIG)
 
+# The datasheets take celem2_1's thresholds from their own slow-slope runs,
+# because the sign-off's runs of the same bench come after the views.
 views: char
-	$(call STAGE,views) $(PYTHON) -m shareddiff views --config $(CONFIG)
+	$(call STAGE,thresholds celem2_1) $(PYTHON) tools/slow_slope.py build/extracted/celem2_1.spice \
+	    --inverter build/extracted/inv_1.spice --write build/thresholds/celem2_1.json
+	$(call STAGE,views) $(PYTHON) -m shareddiff views --config $(CONFIG) --thresholds build/thresholds
 
 # The study document names its commit and CPU time, so check does not write
 # it; the extracted tests hold its figures to the Liberty.
