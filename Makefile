@@ -21,7 +21,7 @@ SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study block lock refresh clean
+.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study study-cells block lock refresh clean
 
 all: gds lef
 
@@ -60,8 +60,19 @@ views: char
 
 # The study document names its commit and CPU time, so check does not write
 # it; the extracted tests hold its figures to the Liberty.
-study: char
+study: char study-cells
 	$(call STAGE,study) $(PYTHON) -m tools.celem2_study
+
+# The conventional C-element is no library cell and carries no Liberty, so
+# only drc, abutment, lvs, lef and pex judge it.
+study-cells: build/gds/tap_1.gds | build $(VENV)/installed
+	$(call STAGE,study synthesis) $(PYTHON) -m shareddiff synth cells/study/celem2_conventional.sp --rules $(RULES) \
+	    -o build/study/gds
+	@mkdir -p build/study/lef
+	$(PYTHON) -m shareddiff abstract build/study/gds/celem2_conventional.gds --rules $(RULES) \
+	    --netlist cells/study/celem2_conventional.sp > build/study/lef/celem2_conventional.lef.part
+	mv build/study/lef/celem2_conventional.lef.part build/study/lef/celem2_conventional.lef
+	$(call STAGE,study cells) signoff run signoff/celem2_study.toml --only drc,abutment,lvs,lef,pex
 
 build:
 	mkdir -p build
@@ -117,6 +128,7 @@ check: | build
 	$(MAKE) signoff
 	$(MAKE) char-tests
 	$(MAKE) cases
+	$(MAKE) study-cells
 	@cat build/stages.txt
 
 signoff: SHELL := /bin/bash

@@ -2,6 +2,9 @@
 # test_celem2_study.py   C-element study generator and its refusals
 # ==============================================================================
 
+import dataclasses
+import re
+
 import pytest
 
 from shareddiff.char import decks, measure
@@ -151,6 +154,36 @@ def test_a_failed_extraction_is_refused(monkeypatch, tmp_path):
         study.extract_kit_cell("rc", run=lambda *arguments, **options: Done())
 
 
+def test_the_study_cell_is_refused_before_it_is_drawn(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "STUDY_GDS", tmp_path / "celem2_conventional.gds")
+    with pytest.raises(study.StudyError, match="run make study-cells"):
+        study.extract_study_cell(run=None)
+
+
+@pytest.mark.parametrize("study_parasitics,message", [("c", "sets parasitics c for celem2_conventional, not rc"),
+                                                      ("rc", "signoff extract wrote no netlist")])
+def test_the_study_cell_is_extracted_with_the_parasitics_of_celem2_1(monkeypatch, tmp_path, study_parasitics,
+                                                                     message):
+    monkeypatch.setattr(study, "OUTPUT", tmp_path)
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(study, "STUDY_GDS", tmp_path / "celem2_conventional.gds")
+    monkeypatch.setattr(study, "CONFIG", tmp_path / "library.toml")
+    monkeypatch.setattr(study, "STUDY_CONFIG", study.ROOT / "build" / "celem2_study_test.toml")
+    study.STUDY_GDS.write_text("")
+    study.CONFIG.write_text('[library]\nparasitics = "rc"\n')
+    study.STUDY_CONFIG.parent.mkdir(exist_ok=True)
+    study.STUDY_CONFIG.write_text(f'[library]\nparasitics = "{study_parasitics}"\n')
+
+    class Done:
+        returncode = 0
+
+    try:
+        with pytest.raises(study.StudyError, match=re.escape(message)):
+            study.extract_study_cell(run=lambda *arguments, **options: Done())
+    finally:
+        study.STUDY_CONFIG.unlink()
+
+
 @pytest.mark.parametrize("text,expected", [
     ('[library]\nparasitics = "rc"\n', "rc"),
     ('[library]\nparasitics = "c"\n[[cell]]\nname = "celem2_1"\nparasitics = "rc"\n', "rc"),
@@ -208,7 +241,9 @@ def test_a_binding_row_holds_only_above_zero(th_over_tl, ih_over_th, expected):
 # ------------------------------------------------------------------------------
 
 def conventional(corners):
-    candidate = study.candidates("rc")[1]
+    """The conventional cell's runs on its schematic, which stands in for the extracted netlist that they read."""
+    candidate = dataclasses.replace(study.candidates("rc")[1],
+                                    netlist=study.ROOT / "cells" / "study" / "celem2_conventional.sp")
     return ("arcs", candidate, corners[0], ((0.1225, decks.MIDDLE), (0.005477, decks.MIDDLE)))
 
 
@@ -279,15 +314,17 @@ def render(corners, found):
     point = ((0.1225, 2), (0.005477, 2))
     models = {"weak": ["sky130_fd_pr__pfet_01v8"], "conventional": ["sky130_fd_pr__pfet_01v8"],
               "majority": ["sky130_fd_pr__pfet_01v8_hvt"]}
-    return study.document(study.candidates("rc"), corners, point, {"weak": 11.1888, "majority": 10.0096}, models,
+    return study.document(study.candidates("rc"), corners, point, {"weak": 11.1888, "conventional": 17.582, "majority": 10.0096}, models,
                           found, run)
 
 
-def test_the_document_names_its_run_and_the_schematic_level(corners):
+def test_the_document_names_its_run_and_the_drawn_study_cell(corners):
     text = " ".join(render(corners, results()).split())
     assert "``python -m tools.celem2_study`` at commit abc1234" in text
-    assert "Its figures are schematic-level" in text
-    assert "the choice of celem2_1 stands on the weak-feedback layout alone" in text
+    assert "in the row that the netlist's ``*.hint order`` lines give" in text
+    assert "* - celem2_conventional - 17.58 - 260.0 (A to Q falling)" in text
+    assert "extracted by ``signoff extract``, parasitics rc" in text
+    assert "schematic" not in text
     assert ("The weak-feedback celem2_1 is faster than the conventional structure on the worst A or B to Q delay "
             "at the middle grid point, 250.0 ps against 260.0 ps at tt and 300.0 ps against 400.0 ps at ss") in text
     assert "The cell celem2_1 and the conventional structure hold both binding rows" in text

@@ -42,6 +42,10 @@ KIT_GDS    = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_SPICE  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CONFIG = "celem2_study.toml"
 
+STUDY_CELL   = "celem2_conventional"
+STUDY_CONFIG = ROOT / "signoff" / "celem2_study.toml"
+STUDY_GDS    = OUTPUT / "gds" / f"{STUDY_CELL}.gds"
+
 # signoff's documented default where a configuration names no parasitics
 DEFAULT_PARASITICS = "c"
 
@@ -75,9 +79,8 @@ def candidates(parasitics):
     return [
         Candidate("weak", CELL, "celem2_1", "weak-feedback", EXTRACTED / f"{CELL}.spice",
                   f"extracted by ``signoff extract``, parasitics {parasitics}", "the cell celem2_1"),
-        Candidate("conventional", "celem2_conventional", "celem2_conventional", "conventional",
-                  ROOT / "cells" / "study" / "celem2_conventional.sp", "schematic, no wiring",
-                  "the conventional structure"),
+        Candidate("conventional", STUDY_CELL, STUDY_CELL, "conventional", EXTRACTED / f"{STUDY_CELL}.spice",
+                  f"extracted by ``signoff extract``, parasitics {parasitics}", "the conventional structure"),
         Candidate("majority", "celem2_maj3", f"{KIT_CELL}, X fed back to C", "majority gate",
                   OUTPUT / "celem2_maj3.sp", f"extracted by ``signoff extract``, parasitics {parasitics}",
                   "the maj3_1 C-element"),
@@ -201,25 +204,42 @@ def kit_config(parasitics):
     ])
 
 
-def extract_kit_cell(parasitics, run=subprocess.run):
-    """The kit cell's netlist from `signoff extract`, and the CPU seconds that it took."""
+def extract(config, cell, run=subprocess.run):
+    """A cell's netlist from `signoff extract` through a configuration, and the CPU seconds that it took."""
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    config = OUTPUT / KIT_CONFIG
-    config.write_text(kit_config(parasitics))
-    netlist = EXTRACTED / f"{KIT_CELL}.spice"
+    netlist = EXTRACTED / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
+    log_path = OUTPUT / f"extract_{cell}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        with open(OUTPUT / "extract.log", "w") as log:
-            done = run(["signoff", "extract", os.path.relpath(config, ROOT), KIT_CELL], cwd=ROOT, stdout=log,
+        with open(log_path, "w") as log:
+            done = run(["signoff", "extract", os.path.relpath(config, ROOT), cell], cwd=ROOT, stdout=log,
                        stderr=subprocess.STDOUT)
     except OSError as error:
         raise StudyError(f"signoff cannot be started ({error.strerror})") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if done.returncode != 0:
-        raise StudyError(f"signoff extract of {KIT_CELL} exited with {done.returncode}; see {OUTPUT / 'extract.log'}")
-    require(netlist, f"signoff extract wrote no netlist; see {OUTPUT / 'extract.log'}")
+        raise StudyError(f"signoff extract of {cell} exited with {done.returncode}; see {log_path}")
+    require(netlist, f"signoff extract wrote no netlist; see {log_path}")
     return netlist, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+
+def extract_kit_cell(parasitics, run=subprocess.run):
+    """The kit cell's netlist from `signoff extract`, through a configuration that names it where it lies."""
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    config = OUTPUT / KIT_CONFIG
+    config.write_text(kit_config(parasitics))
+    return extract(config, KIT_CELL, run)
+
+
+def extract_study_cell(run=subprocess.run):
+    """The conventional cell's netlist from `signoff extract`, after `make study-cells` has drawn and checked it."""
+    require(STUDY_GDS, "run make study-cells")
+    parasitics = parasitics_of(STUDY_CONFIG, STUDY_CELL)
+    if parasitics != parasitics_of():
+        raise StudyError(f"{STUDY_CONFIG.relative_to(ROOT)} sets parasitics {parasitics} for {STUDY_CELL}, "
+                         f"not {parasitics_of()} as for {CELL}")
+    return extract(STUDY_CONFIG, STUDY_CELL, run)
 
 
 def kit_wrapper(netlist):
@@ -466,7 +486,7 @@ def document(chosen, corners, point, areas, models, results, run):
     out.append(".. " + "=" * 78)
     out.append(".. Written by tools/celem2_study.py from cells/celem2_1.sp, cells/celem2_1.arcs,")
     out.append(".. cells/study/celem2_conventional.sp, benches/slow_slope.sp, build/extracted/,")
-    out.append(".. build/gds/celem2_1.gds and build/lib/.")
+    out.append(".. build/gds/celem2_1.gds, build/study/gds/celem2_conventional.gds and build/lib/.")
     out.append("")
     out.append("C-element study")
     out.append("===============")
@@ -474,7 +494,8 @@ def document(chosen, corners, point, areas, models, results, run):
 
     out += ["1. Run", "------", ""]
     out.append(f"The figures below come from ``{run['command']}`` at commit {run['commit']}, on the library "
-               f"that ``make views`` builds. The command extracted {KIT_CELL} with ``signoff extract``, which took "
+               f"that ``make views`` builds and the study cell that ``make study-cells`` draws. The command "
+               f"extracted {STUDY_CELL} and {KIT_CELL} with ``signoff extract``, which took "
                f"{run['extract']:.1f} s of CPU time, and made {run['runs']} ngspice runs, one for each bench, cell "
                f"and corner, on {run['workers']} workers. They took {run['seconds']:.0f} s of ngspice CPU time, "
                f"and the whole command {run['wall']:.0f} s of wall time. No mismatch run was made.")
@@ -489,10 +510,11 @@ def document(chosen, corners, point, areas, models, results, run):
         rows.append([candidate.title, candidate.structure, f"``{netlist}``", candidate.level,
                      ", ".join(models[candidate.key])])
     out.append(table(["cell", "structure", "netlist", "level", "devices"], rows))
-    out.append("The conventional structure does not route yet in the synthesiser, so it has no layout and no "
-               "extracted netlist. Its figures are schematic-level, without the wiring's capacitance and "
-               "resistance that load the two extracted cells, and it has no area. Until it has a layout, the "
-               "choice of celem2_1 stands on the weak-feedback layout alone.")
+    out.append(f"The synthesiser draws {STUDY_CELL} from cells/study/{STUDY_CELL}.sp into "
+               f"build/study/gds/ in the row that the netlist's ``*.hint order`` lines give, since the row that "
+               f"the order search picks does not route. ``make study-cells`` runs drc, abutment, lvs, lef and pex "
+               f"on it through signoff/celem2_study.toml, and the generator extracts it through the same "
+               f"configuration.")
     out.append("")
     out.append(f"The kit cell is extracted where it lies in the kit, through a configuration that the generator "
                f"writes to build/study/{KIT_CONFIG} with the parasitics that signoff/shareddiff.toml sets for "
@@ -526,8 +548,9 @@ def document(chosen, corners, point, areas, models, results, run):
     out.append("")
     rows = []
     for candidate in chosen:
-        area = areas.get(candidate.key)
-        row = [candidate.title, "none, no layout" if area is None else f"{area:.2f}"]
+        if candidate.key not in areas:
+            raise StudyError(f"{candidate.title} has no area")
+        row = [candidate.title, f"{areas[candidate.key]:.2f}"]
         for corner in names:
             delay, key = worst(results[("arcs", candidate.key, corner)]["arcs"])
             row.append(f"{picoseconds(delay)} ({ARC_NAMES[key]})")
@@ -535,8 +558,9 @@ def document(chosen, corners, point, areas, models, results, run):
     out.append(table(["cell", "area um2", *[f"worst delay {corner}, ps" for corner in names]], rows))
     out.append(verdict(results, names))
     out.append("")
-    out.append(f"The area of celem2_1 is that of the prBoundary of build/gds/celem2_1.gds, and that of "
-               f"{KIT_CELL} is its area in the kit's {run['kit_liberty']}. The plan's delay targets "
+    out.append(f"The areas of celem2_1 and {STUDY_CELL} are those of the prBoundary of build/gds/celem2_1.gds and "
+               f"build/study/gds/{STUDY_CELL}.gds, and that of {KIT_CELL} is its area in the kit's "
+               f"{run['kit_liberty']}. The plan's delay targets "
                "(architecture section 7.3) are set at 0.1 ns and 10 fF, another point, so this study does not "
                "weigh the cells against them.")
     out.append("")
@@ -614,12 +638,14 @@ def prepare():
     chosen = candidates(parasitics)
     require(chosen[0].netlist, "run make extract")
     require(EXTRACTED / "inv_1.spice", "run make extract")
-    areas = {"weak": layout_area(ROOT / "build" / "gds" / f"{CELL}.gds"), "majority": kit_area(corners[0])}
-    netlist, seconds = extract_kit_cell(parasitics)
+    areas = {"weak": layout_area(ROOT / "build" / "gds" / f"{CELL}.gds"), "conventional": layout_area(STUDY_GDS),
+             "majority": kit_area(corners[0])}
+    _, study_seconds = extract_study_cell()
+    netlist, kit_seconds = extract_kit_cell(parasitics)
     chosen[2].netlist.write_text(kit_wrapper(netlist))
     models = {candidate.key: device_models(candidate.netlist) for candidate in chosen[:2]}
     models["majority"] = device_models(netlist)
-    return corners, typical, point, chosen, areas, models, seconds
+    return corners, typical, point, chosen, areas, models, study_seconds + kit_seconds
 
 
 def main(argv=None):

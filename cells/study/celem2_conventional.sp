@@ -6,8 +6,14 @@
 * finger, because the keeper's input-gated N devices set V_TL and no narrower
 * pair held it 0.1 V under V_TH at both corners.
 
-.subckt celem2_conventional A B VGND VNB VPB VPWR Q
+.subckt celem2_conventional A B Q VGND VNB VPB VPWR
 *.storage qn
+
+* The row that the order search picks does not route. This row sets the keeper's Q column
+* beside the output inverter, so that Q stays short, and each input's keeper
+* fingers side by side, so that A and B each cross the other's pads once.
+*.hint order P XP3 XP4 XP2 XP1 XP5 . XP6 .
+*.hint order N XN3 XN4 XN1 XN2 XN5 XN5 XN6 XN6
 
 * Input stage
 XP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
