@@ -106,13 +106,28 @@ def test_a_chosen_set_under_the_aim_fails_the_claims():
         size_celem2.claims(results)
 
 
+def passing_results():
+    """Figures under which every claim of the document holds."""
+    meets = lambda name, label: (name == "weak" and label not in size_celem2.FOLDED) or label in ("C7", "C8")
+    results = {f"{sizes.label}/{corner}": figures(th_over_tl=0.2 if meets(name, sizes.label) else 0.05)
+               for name in size_celem2.TRIED for sizes in size_celem2.TRIED[name] for corner in ("tt", "ss")}
+    results["W1/ss"] = figures(ih_over_th=0.1)
+    return results
+
+
+@pytest.mark.parametrize("label", ["W7", "W8"])
+def test_a_folded_p_stack_that_meets_the_aim_fails_the_claims(label):
+    results = passing_results()
+    size_celem2.claims(results)
+    results[f"{label}/ss"] = results[f"{label}/tt"] = figures(th_over_tl=0.2)
+    with pytest.raises(size_celem2.SizingError, match=f"{label}, with a folded P stack, meets the aim"):
+        size_celem2.claims(results)
+
+
 @pytest.mark.parametrize("label,passes", [("W6", True), ("W5", False), ("W4", False)])
 def test_the_chosen_weak_set_must_be_w4_with_a_wider_output_inverter(monkeypatch, label, passes):
     """W5 differs in its keeper, and W4 itself has no wider inverter."""
-    results = {f"{sizes.label}/{corner}": figures(th_over_tl=0.2 if name == "weak" or sizes.label in ("C7", "C8")
-                                                      else 0.05)
-               for name in size_celem2.TRIED for sizes in size_celem2.TRIED[name] for corner in ("tt", "ss")}
-    results["W1/ss"] = figures(ih_over_th=0.1)
+    results = passing_results()
     monkeypatch.setitem(size_celem2.CHOSEN, "weak", label)
     if passes:
         size_celem2.claims(results)

@@ -40,7 +40,7 @@ KIT_CELL   = "sky130_fd_sc_hd__maj3_1"
 KIT_PORTS  = {"A": "A", "B": "B", "C": "Q", "X": "Q", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
 KIT_GDS    = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_SPICE  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_CONFIG = "celem2_study.toml"
+KIT_CONFIG = "celem2_maj3.toml"
 
 STUDY_CELL   = "celem2_conventional"
 STUDY_CONFIG = ROOT / "signoff" / "celem2_study.toml"

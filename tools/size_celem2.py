@@ -105,6 +105,9 @@ TRIED = {
         weak("W4", "W1 with the N stack at one whole finger",                 1.335, 0.85, 0.73, 0.74),
         weak("W5", "W2 with the N stack at one whole finger",                 1.335, 0.85, 1.0,  1.0),
         weak("W6", "W4 with a wider output inverter, for speed",              1.335, 0.85, 0.73, 0.9, 1.7),
+        weak("W7", "W6 with each P stack device in two fingers and the output N in one, for speed",
+             2.67, 0.85, 0.73, 0.9, 0.85),
+        weak("W8", "W7 with each N stack device in two fingers as well",      2.67,  1.7,  0.73, 0.9, 0.85),
     ],
     "conventional": [
         conventional("C1", "minimum keeper (finding R2)",                        1.0,  0.65, 0.42,  0.42, 0.42),
@@ -118,6 +121,7 @@ TRIED = {
     ],
 }
 CHOSEN = {"weak": "W6", "conventional": "C7"}
+FOLDED = ("W7", "W8")
 STRUCTURES = {"weak": WEAK, "conventional": CONVENTIONAL}
 
 
@@ -261,6 +265,9 @@ def claims(results):
     if any(chosen.of(role) != base.of(role) for role, _ in WEAK.roles if role not in inverter) or all(
             chosen.of(role)[0] <= base.of(role)[0] for role in inverter):
         raise SizingError(f"{CHOSEN['weak']} is not W4 with a wider output inverter, as the document says")
+    for label in FOLDED:
+        if verdict(results, label, corners) == "meets the aim":
+            raise SizingError(f"{label}, with a folded P stack, meets the aim, against the document")
     for corner in corners:
         moved = max(abs(results[f"C8/{corner}"][name] - results[f"{CHOSEN['conventional']}/{corner}"][name])
                     for name in slow_slope.THRESHOLDS)
@@ -421,7 +428,9 @@ def document(sets, results, corners, seconds, wall, command, commit, workers):
                "at one whole N finger, with a wider output inverter. The wider N stack lowers V_TH, which widens "
                "the V_IH - V_TH margin at ss. The output inverter, P 0.9 um and N 1.7 um in two fingers, serves "
                "the delay rows of signoff/shareddiff.toml, which these runs do not measure, and moves no "
-               f"threshold of W4 by more than {math.ceil(output_shift(results) * 1000):.0f} mV. The conventional "
+               f"threshold of W4 by more than {math.ceil(output_shift(results) * 1000):.0f} mV. A faster cell "
+               "needs a stronger P stack, which raises V_TL towards V_TH. W7 and W8 fold each P stack device into "
+               "two fingers, and neither meets the aim, as the verdicts above give. The conventional "
                "cell takes "
                f"{CHOSEN['conventional']}. Its V_TL is set by the P stack against the input-gated N keeper, "
                "and only the least P stack against two N fingers on each of XN5 and XN6 meets the aim. The "

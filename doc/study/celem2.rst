@@ -3,7 +3,7 @@
 .. ==============================================================================
 .. Written by tools/celem2_study.py from cells/celem2_1.sp, cells/celem2_1.arcs,
 .. cells/study/celem2_conventional.sp, benches/slow_slope.sp, build/extracted/,
-.. build/gds/celem2_1.gds and build/lib/.
+.. build/gds/celem2_1.gds, build/study/gds/celem2_conventional.gds and build/lib/.
 
 C-element study
 ===============
@@ -11,12 +11,13 @@ C-element study
 1. Run
 ------
 
-The figures below come from ``taskset -c 4,5 .venv/bin/python -m
-tools.celem2_study`` at commit 6c02238, on the library that ``make views``
-builds. The command extracted sky130_fd_sc_hd__maj3_1 with ``signoff extract``,
-which took 3.2 s of CPU time, and made 12 ngspice runs, one for each bench,
-cell and corner, on 2 workers. They took 58 s of ngspice CPU time, and the
-whole command 37 s of wall time. No mismatch run was made.
+The figures below come from ``taskset -c 2,3,4,5,6,7 .venv/bin/python -m
+tools.celem2_study`` at commit fe43131, on the library that ``make views``
+builds and the study cell that ``make study-cells`` draws. The command
+extracted celem2_conventional and sky130_fd_sc_hd__maj3_1 with ``signoff
+extract``, which took 6.5 s of CPU time, and made 12 ngspice runs, one for each
+bench, cell and corner, on 2 workers. They took 74 s of ngspice CPU time, and
+the whole command 46 s of wall time. No mismatch run was made.
 
 2. Cells
 --------
@@ -39,8 +40,8 @@ read.
      - sky130_fd_pr__pfet_01v8, sky130_fd_pr__nfet_01v8_lvt
    * - celem2_conventional
      - conventional
-     - ``cells/study/celem2_conventional.sp``
-     - schematic, no wiring
+     - ``build/extracted/celem2_conventional.spice``
+     - extracted by ``signoff extract``, parasitics rc
      - sky130_fd_pr__pfet_01v8, sky130_fd_pr__nfet_01v8_lvt
    * - sky130_fd_sc_hd__maj3_1, X fed back to C
      - majority gate
@@ -48,11 +49,12 @@ read.
      - extracted by ``signoff extract``, parasitics rc
      - sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt
 
-The conventional structure does not route yet in the synthesiser, so it has no
-layout and no extracted netlist. Its figures are schematic-level, without the
-wiring's capacitance and resistance that load the two extracted cells, and it
-has no area. Until it has a layout, the choice of celem2_1 stands on the
-weak-feedback layout alone.
+The synthesiser draws celem2_conventional from
+cells/study/celem2_conventional.sp into build/study/gds/ in the row that the
+netlist's ``*.hint order`` lines give, since the row that the order search
+picks does not route. ``make study-cells`` runs drc, abutment, lvs, lef and pex
+on it through signoff/celem2_study.toml, and the generator extracts it through
+the same configuration.
 
 The kit cell is extracted where it lies in the kit, through a configuration
 that the generator writes to build/study/celem2_study.toml with the parasitics
@@ -117,20 +119,21 @@ largest of the four arcs of section 5.
      - 244.3 (A to Q falling)
      - 290.7 (A to Q falling)
    * - celem2_conventional
-     - none, no layout
-     - 288.5 (B to Q falling)
-     - 414.7 (B to Q falling)
+     - 17.58
+     - 428.4 (B to Q falling)
+     - 635.4 (B to Q falling)
    * - sky130_fd_sc_hd__maj3_1, X fed back to C
      - 10.01
      - 429.5 (A to Q falling)
      - 704.5 (A to Q falling)
 
 The weak-feedback celem2_1 is faster than the conventional structure on the
-worst A or B to Q delay at the middle grid point, 244.3 ps against 288.5 ps at
-tt and 290.7 ps against 414.7 ps at ss, the weak-feedback figure first.
+worst A or B to Q delay at the middle grid point, 244.3 ps against 428.4 ps at
+tt and 290.7 ps against 635.4 ps at ss, the weak-feedback figure first.
 
-The area of celem2_1 is that of the prBoundary of build/gds/celem2_1.gds, and
-that of sky130_fd_sc_hd__maj3_1 is its area in the kit's
+The areas of celem2_1 and celem2_conventional are those of the prBoundary of
+build/gds/celem2_1.gds and build/study/gds/celem2_conventional.gds, and that of
+sky130_fd_sc_hd__maj3_1 is its area in the kit's
 sky130_fd_sc_hd__tt_025C_1v80.lib. The plan's delay targets (architecture
 section 7.3) are set at 0.1 ns and 10 fF, another point, so this study does not
 weigh the cells against them.
@@ -166,18 +169,18 @@ The delay of each arc from its input's 50 % crossing to Q's follows in ps.
      - 290.7
    * - celem2_conventional
      - tt
-     - 111.0
-     - 279.1
-     - 114.8
-     - 288.5
-     - 288.5
+     - 157.6
+     - 423.0
+     - 160.7
+     - 428.4
+     - 428.4
    * - celem2_conventional
      - ss
-     - 160.6
-     - 405.6
-     - 165.0
-     - 414.7
-     - 414.7
+     - 223.4
+     - 628.5
+     - 224.1
+     - 635.4
+     - 635.4
    * - sky130_fd_sc_hd__maj3_1, X fed back to C
      - tt
      - 236.6
@@ -222,18 +225,18 @@ in ps.
      - 162.8
    * - celem2_conventional
      - tt
-     - 67.7
-     - 56.1
-     - 67.9
-     - 56.2
-     - 67.9
+     - 92.7
+     - 83.7
+     - 92.8
+     - 83.7
+     - 92.8
    * - celem2_conventional
      - ss
-     - 86.5
-     - 78.2
-     - 86.6
-     - 78.2
-     - 86.6
+     - 117.9
+     - 115.4
+     - 117.9
+     - 115.3
+     - 117.9
    * - sky130_fd_sc_hd__maj3_1, X fed back to C
      - tt
      - 125.4
@@ -280,18 +283,18 @@ The internal energy of each arc follows in fJ, with the mean leakage in nW.
      - 2.067
    * - celem2_conventional
      - tt
-     - 8.87
-     - 24.70
-     - 9.41
-     - 24.65
+     - 16.32
+     - 34.56
+     - 16.24
+     - 35.59
      - 0.463
    * - celem2_conventional
      - ss
-     - 7.58
-     - 19.39
-     - 7.90
-     - 19.37
-     - 2.544
+     - 13.83
+     - 27.48
+     - 13.76
+     - 28.39
+     - 2.552
    * - sky130_fd_sc_hd__maj3_1, X fed back to C
      - tt
      - 14.30
@@ -342,19 +345,19 @@ names its input.
      - 0.138 (B)
    * - celem2_conventional
      - tt
-     - 0.775
-     - 0.666
+     - 0.770
+     - 0.679
      - 0.788
-     - 0.651
-     - 0.109 (A)
+     - 0.664
+     - 0.091 (A)
      - 0.133 (B)
    * - celem2_conventional
      - ss
-     - 0.757
-     - 0.641
-     - 0.766
-     - 0.627
-     - 0.116 (A)
+     - 0.755
+     - 0.659
+     - 0.765
+     - 0.646
+     - 0.096 (A)
      - 0.112 (B)
    * - sky130_fd_sc_hd__maj3_1, X fed back to C
      - tt
