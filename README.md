@@ -13,7 +13,7 @@ everything from a clean clone.
 | command      | what it does |
 |--------------|--------------|
 | `make`       | creates the project's virtual environment in .venv when it is missing, installs the package there, synthesises every cell into build/gds/ and writes its LEF abstract into build/lef/ |
-| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts and characterises each cell, writes the Verilog models and datasheets, runs the sign-off, prints signoff/pending, runs the tests that read the characterised views, and runs the synthesiser cases through drc and lvs |
+| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts and characterises each cell, writes the Verilog models and datasheets, runs the sign-off, prints signoff/pending, runs the tests that read the characterised views, runs the synthesiser cases through drc and lvs, and runs the study's conventional C-element through drc, abutment, lvs, lef and pex |
 
 The `shareddiff` command lives in .venv/bin. Put it on PATH from the
 project's root with `export PATH="$PWD/.venv/bin:$PATH"`, after which the
@@ -138,9 +138,12 @@ signoff/pending until they are built.
 
 celem2_1 is the weak-feedback C-element of the C-element study,
 doc/study/celem2.rst. The conventional structure,
-cells/study/celem2_conventional.sp, does not route yet, so the study compares
-it at schematic level only. doc/study/celem2_sizing.rst sizes both structures
-so that their slow-slope thresholds hold at tt and ss.
+cells/study/celem2_conventional.sp, is drawn in the row that its `*.hint
+order` lines give, 11 sites by 3.33 um, and `make study-cells` runs it
+through drc, abutment, lvs, lef and pex with signoff/celem2_study.toml. The
+study extracts both structures and finds the weak-feedback one faster at both
+corners. doc/study/celem2_sizing.rst sizes both structures so that their
+slow-slope thresholds hold at tt and ss.
 
 ## 7. Repository
 
@@ -156,7 +159,7 @@ The folders follow the flow.
 | lib/, verilog/ | committed Liberty files and Verilog models, refreshed by `make refresh` |
 | benches/ | sign-off benches, the slow-slope thresholds among them |
 | block/ | routing tracks of the row |
-| signoff/ | the sign-off configurations of the library and of the cases, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the library, of the cases and of the study's C-element, the locked limits and the pending list |
 | tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
 | tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, the suite's score, the slow-slope runner, the C-element sizing sweep and study, and the command and commit that each generated document names |
 | doc/ | the template, the characterisation method, the design review table, the CI budget, the cells' datasheets in doc/datasheets/ and the studies in doc/study/ |
