@@ -11,13 +11,13 @@ C-element study
 1. Run
 ------
 
-The figures below come from ``taskset -c 2,3,4,5,6,7 .venv/bin/python -m
-tools.celem2_study`` at commit fe43131, on the library that ``make views``
+The figures below come from ``taskset -c 2,3 .venv/bin/python -m
+tools.celem2_study`` at commit f06a778, on the library that ``make views``
 builds and the study cell that ``make study-cells`` draws. The command
 extracted celem2_conventional and sky130_fd_sc_hd__maj3_1 with ``signoff
-extract``, which took 6.5 s of CPU time, and made 12 ngspice runs, one for each
-bench, cell and corner, on 2 workers. They took 74 s of ngspice CPU time, and
-the whole command 46 s of wall time. No mismatch run was made.
+extract``, which took 5.4 s of CPU time, and made 12 ngspice runs, one for each
+bench, cell and corner, on 2 workers. They took 75 s of ngspice CPU time, and
+the whole command 45 s of wall time. No mismatch run was made.
 
 2. Cells
 --------
@@ -57,7 +57,7 @@ on it through signoff/celem2_study.toml, and the generator extracts it through
 the same configuration.
 
 The kit cell is extracted where it lies in the kit, through a configuration
-that the generator writes to build/study/celem2_study.toml with the parasitics
+that the generator writes to build/study/celem2_maj3.toml with the parasitics
 that signoff/shareddiff.toml sets for celem2_1. Its wrapper joins X and C as Q
 and the other ports by name.
 

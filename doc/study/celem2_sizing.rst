@@ -10,10 +10,10 @@ Sizing of the two C-element structures
 1. Run
 ------
 
-The figures below come from ``taskset -c 2,3 .venv/bin/python -m
-tools.size_celem2`` at commit 0554fea. The command made 35 ngspice runs of
-benches/slow_slope.sp through tools/slow_slope.py on 3 workers, which took 273
-s of ngspice CPU time and 138 s of wall time. Every run is at schematic level,
+The figures below come from ``taskset -c 2,3,4 .venv/bin/python -m
+tools.size_celem2`` at commit 504cd18. The command made 39 ngspice runs of
+benches/slow_slope.sp through tools/slow_slope.py on 3 workers, which took 265
+s of ngspice CPU time and 104 s of wall time. Every run is at schematic level,
 with the kit's libs.tech/combined models and no wiring, so the thresholds after
 extraction will differ. No mismatch run and no delay run was made.
 
@@ -130,6 +130,22 @@ each role are named in section 6.
      - 0.9 / 0.15
      - 1.7 / 0.15
      - W4 with a wider output inverter, for speed
+   * - W7
+     - 2.67 / 0.15
+     - 0.85 / 0.15
+     - 0.42 / 0.73
+     - 0.42 / 0.73
+     - 0.9 / 0.15
+     - 0.85 / 0.15
+     - W6 with each P stack device in two fingers and the output N in one, for speed
+   * - W8
+     - 2.67 / 0.15
+     - 1.7 / 0.15
+     - 0.42 / 0.73
+     - 0.42 / 0.73
+     - 0.9 / 0.15
+     - 0.85 / 0.15
+     - W7 with each N stack device in two fingers as well
 
 The thresholds of each set follow in volts. Each least margin names its input.
 
@@ -253,6 +269,42 @@ The thresholds of each set follow in volts. Each least margin names its input.
      - 0.185 (A)
      - 0.137 (B)
      - -0.200 (B)
+   * - W7
+     - tt
+     - 0.726
+     - 0.717
+     - 0.738
+     - 0.685
+     - 0.009 (A)
+     - 0.186 (B)
+     - 0.027 (B)
+   * - W7
+     - ss
+     - 0.730
+     - 0.683
+     - 0.737
+     - 0.653
+     - 0.047 (A)
+     - 0.142 (B)
+     - -0.013 (B)
+   * - W8
+     - tt
+     - 0.656
+     - 0.717
+     - 0.661
+     - 0.685
+     - -0.061 (A)
+     - 0.262 (B)
+     - 0.027 (B)
+   * - W8
+     - ss
+     - 0.652
+     - 0.683
+     - 0.654
+     - 0.652
+     - -0.031 (A)
+     - 0.225 (B)
+     - -0.013 (B)
 
 The verdicts of the sets follow.
 
@@ -273,6 +325,10 @@ The verdicts of the sets follow.
      - meets the aim
    * - W6
      - meets the aim
+   * - W7
+     - holds, least margin 9.3 mV
+   * - W8
+     - fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, A V_TL < V_TH at ss
 
 5. Conventional structure
 -------------------------
@@ -565,12 +621,15 @@ stack at one whole N finger, with a wider output inverter. The wider N stack
 lowers V_TH, which widens the V_IH - V_TH margin at ss. The output inverter, P
 0.9 um and N 1.7 um in two fingers, serves the delay rows of
 signoff/shareddiff.toml, which these runs do not measure, and moves no
-threshold of W4 by more than 36 mV. The conventional cell takes C7. Its V_TL is
-set by the P stack against the input-gated N keeper, and only the least P stack
-against two N fingers on each of XN5 and XN6 meets the aim. The synthesiser
-folds each of XN5 and XN6 into two fingers of 0.85 um. The Q-gated XN4 barely
-moves the thresholds, so it keeps one finger. The chosen sizes are those of the
-committed netlists, as the tables below give.
+threshold of W4 by more than 36 mV. A faster cell needs a stronger P stack,
+which raises V_TL towards V_TH. W7 and W8 fold each P stack device into two
+fingers, and neither meets the aim, as the verdicts above give. The
+conventional cell takes C7. Its V_TL is set by the P stack against the
+input-gated N keeper, and only the least P stack against two N fingers on each
+of XN5 and XN6 meets the aim. The synthesiser folds each of XN5 and XN6 into
+two fingers of 0.85 um. The Q-gated XN4 barely moves the thresholds, so it
+keeps one finger. The chosen sizes are those of the committed netlists, as the
+tables below give.
 
 The weak-feedback cell, cells/celem2_1.sp, set W6:
 
