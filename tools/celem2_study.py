@@ -512,7 +512,8 @@ def document(chosen, corners, point, areas, models, results, run):
     out.append(table(["cell", "structure", "netlist", "level", "devices"], rows))
     out.append(f"The synthesiser draws {STUDY_CELL} from cells/study/{STUDY_CELL}.sp into "
                f"build/study/gds/ in the row that the netlist's ``*.hint order`` lines give, since the row that "
-               f"the order search picks does not route. ``make study-cells`` runs drc, abutment, lvs, lef and pex "
+               f"the order search picks does not route at the least width or with one or two spare sites. "
+               f"``make study-cells`` runs drc, abutment, lvs, lef and pex "
                f"on it through signoff/celem2_study.toml, and the generator extracts it through the same "
                f"configuration.")
     out.append("")
