@@ -12,12 +12,12 @@ C-element study
 ------
 
 The figures below come from ``taskset -c 2,3 .venv/bin/python -m
-tools.celem2_study`` at commit f06a778, on the library that ``make views``
+tools.celem2_study`` at commit e655cc5, on the library that ``make views``
 builds and the study cell that ``make study-cells`` draws. The command
 extracted celem2_conventional and sky130_fd_sc_hd__maj3_1 with ``signoff
-extract``, which took 5.4 s of CPU time, and made 12 ngspice runs, one for each
-bench, cell and corner, on 2 workers. They took 75 s of ngspice CPU time, and
-the whole command 45 s of wall time. No mismatch run was made.
+extract``, which took 5.6 s of CPU time, and made 12 ngspice runs, one for each
+bench, cell and corner, on 2 workers. They took 86 s of ngspice CPU time, and
+the whole command 53 s of wall time. No mismatch run was made.
 
 2. Cells
 --------
@@ -52,9 +52,10 @@ read.
 The synthesiser draws celem2_conventional from
 cells/study/celem2_conventional.sp into build/study/gds/ in the row that the
 netlist's ``*.hint order`` lines give, since the row that the order search
-picks does not route. ``make study-cells`` runs drc, abutment, lvs, lef and pex
-on it through signoff/celem2_study.toml, and the generator extracts it through
-the same configuration.
+picks does not route at the least width or with one or two spare sites. ``make
+study-cells`` runs drc, abutment, lvs, lef and pex on it through
+signoff/celem2_study.toml, and the generator extracts it through the same
+configuration.
 
 The kit cell is extracted where it lies in the kit, through a configuration
 that the generator writes to build/study/celem2_maj3.toml with the parasitics
