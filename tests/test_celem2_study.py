@@ -307,14 +307,15 @@ def results(weak_tt=0.25, conventional_tt=0.26, weak_ss=0.30, conventional_ss=0.
     return found
 
 
-def render(corners, found):
+def render(corners, found, areas=None):
     run = {"command": "python -m tools.celem2_study", "commit": "abc1234", "extract": 3.5, "runs": 12,
            "workers": 2, "seconds": 68.0, "wall": 48.0, "liberty": "build/lib/shareddiff__tt_025C_1v80.lib",
            "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80.lib"}
     point = ((0.1225, 2), (0.005477, 2))
     models = {"weak": ["sky130_fd_pr__pfet_01v8"], "conventional": ["sky130_fd_pr__pfet_01v8"],
               "majority": ["sky130_fd_pr__pfet_01v8_hvt"]}
-    return study.document(study.candidates("rc"), corners, point, {"weak": 11.1888, "conventional": 17.582, "majority": 10.0096}, models,
+    areas = areas if areas is not None else {"weak": 11.1888, "conventional": 17.582, "majority": 10.0096}
+    return study.document(study.candidates("rc"), corners, point, areas, models,
                           found, run)
 
 
@@ -337,6 +338,11 @@ def test_cells_with_unequal_static_state_counts_are_refused(corners):
     found[("arcs", "majority", "ss")]["states"] = 8
     with pytest.raises(study.StudyError, match="6, 8 static states"):
         render(corners, found)
+
+
+def test_a_cell_without_an_area_is_refused(corners):
+    with pytest.raises(study.StudyError, match="celem2_conventional has no area"):
+        render(corners, results(), {"weak": 11.1888, "majority": 10.0096})
 
 
 @pytest.mark.parametrize("delays,sentence", [
