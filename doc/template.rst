@@ -235,8 +235,14 @@ T1). The contact's li1 reaches the track points (0.24, 1.295) and
 A shared column's poly pad stands upright, 0.27 um wide and 0.33 um tall. A
 split column's two pads lie flat, 0.33 um wide and 0.27 um tall, and stand
 0.48 um apart, so that 0.21 um of poly stays between them (design review
-finding R7). Each poly contact has npc 0.10 um around it, and npc pieces closer
-than npc.2 are joined.
+finding R7). Each poly contact has npc 0.10 um around it. Two npc boxes closer
+than npc.2 (0.27 um), measured in every direction as the kit's KLayout deck
+measures it, are replaced by their bounding box, and the joining repeats until
+every two boxes keep npc.2. A joined box can reach a third contact's npc that
+neither of its own boxes came near, as a pad raised into the P half beside the
+lowered pads of a two-stage gate's next column does. Each box is at least one
+contact's npc wide, so no part of the npc is narrower than npc.1. The family
+in tests/cases/npc holds such gates.
 
 5. li1 routing and pins
 -----------------------

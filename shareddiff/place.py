@@ -100,7 +100,7 @@ def template(rules):
 
 
 def half_space(rule, rules):
-    """Half a spacing rule, rounded up to the grid: what a shape keeps from a side edge."""
+    """Half a rule, rounded up to the grid: what a shape keeps from a side edge, or half a least width."""
     grid = rules.nm(rules.GRID_UM)
     return -(-rules.nm(rule.um) // (2 * grid)) * grid
 

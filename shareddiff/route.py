@@ -97,8 +97,8 @@ def sizes(rules):
         "li_space":       to_nm(rules.LI_SPACING.um),
         "li_end":         to_nm(rules.LI_ENCLOSE_LICON_ONE.um),
         "diff_end":       to_nm(rules.DIFF_ENCLOSE_LICON_ONE.um),
-        "npc_grow":       to_nm(rules.NPC_ENCLOSE_PLICON.um),
         "npc_space":      to_nm(rules.NPC_SPACING.um),
+        "npc_half":       max(licon // 2 + to_nm(rules.NPC_ENCLOSE_PLICON.um), half_space(rules.NPC_WIDTH, rules)),
         "npc_licon":      to_nm(rules.DIFF_LICON_NPC_SPACING.um),
         "pc_ndiff":       to_nm(rules.PLICON_DIFF_SPACING.um),
         "pc_pdiff":       to_nm(rules.PLICON_PDIFF_SPACING.um),
@@ -218,7 +218,7 @@ def contact_boxes(contact, size):
         "licon1": square(x, y, half),
         "li1":    Box(x - li_across, min(y - li_along, contact.low), x + li_across, max(y + li_along, contact.high)),
         "access": list(contact.access),
-        "npc":    square(x, y, half + size["npc_grow"]),
+        "npc":    square(x, y, size["npc_half"]),
     }
 
 
@@ -296,8 +296,8 @@ def offsets(placement, pad, size):
     """A few licon x positions: the gate itself, the ends of the room beside it, and each li1 x track in reach."""
     half = size["licon"] // 2
     across = size["poly_side"] if pad.kind == "shared" else size["poly_end"]
-    low = max(size["edge_npc"] + half + size["npc_grow"], pad.line_left - across)
-    high = min(placement.width - size["edge_npc"] - half - size["npc_grow"], pad.line_right + across)
+    low = max(size["edge_npc"] + size["npc_half"], pad.line_left - across)
+    high = min(placement.width - size["edge_npc"] - size["npc_half"], pad.line_right + across)
     lines = gate_lines(placement, pad.columns)
     for line in lines:
         if line.right <= pad.line_left:
@@ -444,13 +444,25 @@ def contacts_clash(contacts, size, shapes=None):
 
 
 def npc_boxes(contact_shapes, size):
-    """npc around every poly contact, with gaps under npc.2 bridged by the pair's bounding box."""
-    boxes = [shapes["npc"] for shapes in contact_shapes]
-    bridges = []
-    for a, b in itertools.combinations(boxes, 2):
-        if 0 < a.distance(b) < size["npc_space"] or a.overlaps(b):
-            bridges.append(Box(min(a.left, b.left), min(a.bottom, b.bottom), max(a.right, b.right), max(a.top, b.top)))
-    return boxes + bridges
+    """npc around every poly contact, each group closer than npc.2 joined into its bounding box.
+
+    A joined box can come within npc.2 of a third shape that neither of its
+    own shapes came near, so joining repeats until every two boxes keep
+    npc.2. The result is apart rectangles, each at least one contact's npc
+    wide, so no part of it is narrower than npc.1.
+    """
+    boxes = sorted({shapes["npc"] for shapes in contact_shapes}, key=lambda box: (box.left, box.bottom))
+    joined = True
+    while joined:
+        joined = False
+        for a, b in itertools.combinations(boxes, 2):
+            if a.distance(b) < size["npc_space"]:
+                boxes = [box for box in boxes if box is not a and box is not b]
+                boxes.append(Box(min(a.left, b.left), min(a.bottom, b.bottom), max(a.right, b.right), max(a.top, b.top)))
+                boxes.sort(key=lambda box: (box.left, box.bottom))
+                joined = True
+                break
+    return boxes
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,14 @@
+* ==============================================================================
+* and3.sp   three-input AND, a NAND3 and its output inverter
+* ==============================================================================
+
+.subckt and3 A B C VGND VNB VPB VPWR X
+XP1 n A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XP2 n B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XP3 n C VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+XN2 n2 B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+XN3 n C n2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+XP4 X n VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XN4 X n VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15
+.ends
