@@ -137,7 +137,7 @@ class Cell:
         return text
 
     def gds_cell(self):
-        return gds.build_cell(self.name, self.shapes, self.labels, self.rules)
+        return gds.build_cell(self.name, self.shapes, self.labels, self.rules, self.netlist.ports)
 
     def gds_bytes(self):
         return gds.encoded(self.gds_cell())

@@ -4,12 +4,15 @@
 
 import contextlib
 import os
+import sys
 from pathlib import Path
 
 import gdstk
 
 from . import load_rules
 from .errors import SynthesisError
+from .gds import PORT_ORDER
+from .netlist import IDENTIFIER
 from .netlist import read as read_netlist
 
 RULES = Path("rules/hs333.py")
@@ -97,11 +100,40 @@ class Drawing:
         self.poly_contacts = [contact for contact in licons if touching(contact, self.layers["poly"]) and not touching(contact, self.layers["diff"])]
         self.diff_contacts = [contact for contact in licons if touching(contact, self.layers["diff"])]
 
-    def boundary(self):
+    def boundary_shape(self):
         boxes = self.layers["prBoundary"]
         if len(boxes) != 1:
             raise AbstractError(f"{self.path}: needs one prBoundary (235/4) shape, and has {len(boxes)}")
-        return boxes[0].bounding_box()
+        return boxes[0]
+
+    def boundary(self):
+        return self.boundary_shape().bounding_box()
+
+    def port_order(self):
+        """The port line that the synthesiser keeps on the prBoundary, or None where there is none."""
+        values = [value for name, *value in self.boundary_shape().properties
+                  if name == "S_GDS_PROPERTY" and value[:1] == [PORT_ORDER]]
+        if not values:
+            return None
+        garbled = f"{self.path}: the port order on its prBoundary (GDS property {PORT_ORDER}) is garbled"
+        value = values[0][1]
+        # GDS pads a text of odd length with one NUL.
+        if value.endswith(b"\0"):
+            value = value[:-1]
+        try:
+            text = value.decode("ascii")
+        except UnicodeDecodeError:
+            raise AbstractError(f"{garbled}: it is not ASCII text") from None
+        ports = text.split(" ")
+        if not text:
+            raise AbstractError(f"{garbled}: it is empty")
+        wrong = next((port for port in ports if not IDENTIFIER.fullmatch(port)), None)
+        if wrong is not None:
+            raise AbstractError(f"{garbled}: {wrong!r} is no plain identifier")
+        twice = next((port for port in ports if ports.count(port) > 1), None)
+        if twice is not None:
+            raise AbstractError(f"{garbled}: {twice} is listed twice")
+        return ports
 
     def net_of(self, layer, point):
         shapes = [polygon for polygon in self.layers[layer] if polygon.contain(point)]
@@ -181,14 +213,30 @@ def lef(gds_path, rules_path=None, netlist_path=None):
         if pin["layer"] in taken:
             taken[pin["layer"]] += pin["shapes"]
 
+    listed = None
     if netlist_path:
-        ports = read_netlist(netlist_path, rules).ports
-        missing = [port for port in ports if port not in pins]
-        extra = [pin for pin in pins if pin not in ports]
+        listed = read_netlist(netlist_path, rules).ports
+        missing = [port for port in listed if port not in pins]
+        extra = [pin for pin in pins if pin not in listed]
         if missing:
             raise AbstractError(f"{gds_path}: the ports {', '.join(missing)} of {netlist_path} have no label in the layout")
         if extra:
             raise AbstractError(f"{gds_path}: the labels {', '.join(extra)} are no ports of {netlist_path}")
+
+    # Pin order
+    ports = drawing.port_order()
+    if ports is not None:
+        if listed is not None and ports != listed:
+            raise AbstractError(f"{gds_path}: the port order {' '.join(ports)} on its prBoundary differs from "
+                                f"{' '.join(listed)} in {netlist_path}")
+        unlabelled = [port for port in ports if port not in pins]
+        unnamed = [pin for pin in pins if pin not in ports]
+        if unlabelled:
+            raise AbstractError(f"{gds_path}: the ports {', '.join(unlabelled)} of the port order on its prBoundary "
+                                "have no label in the layout")
+        if unnamed:
+            raise AbstractError(f"{gds_path}: the labels {', '.join(unnamed)} are missing from the port order on its "
+                                "prBoundary")
 
     if not drawing.gates:
         kind = "CORE WELLTAP" if drawing.layers["tap"] else "CORE SPACER"
@@ -197,9 +245,7 @@ def lef(gds_path, rules_path=None, netlist_path=None):
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}", f"  CLASS {kind} ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {number(right - left)} BY {number(top - bottom)} ;", "  SYMMETRY X Y ;", "  SITE hs333 ;"]
-    # Pins in alphabetical order, as the kit's LEFs list them; the cells'
-    # netlists list their ports in the same order.
-    for text in sorted(pins):
+    for text in sorted(pins) if ports is None else ports:
         pin = pins[text]
         lines += [f"  PIN {text}", f"    DIRECTION {pin['direction']} ;", f"    USE {pin['use']} ;"]
         if pin["use"] == "SIGNAL":
@@ -217,4 +263,7 @@ def lef(gds_path, rules_path=None, netlist_path=None):
     if obstructions:
         lines += ["  OBS"] + obstructions + ["  END"]
     lines += [f"END {name}", "", "END LIBRARY", ""]
+    if ports is None:
+        print(f"shareddiff: {gds_path}: no port order on its prBoundary, so the pins are listed in alphabetical order",
+              file=sys.stderr)
     return "\n".join(lines)

@@ -35,7 +35,7 @@ def arguments_of(argv):
     view = commands.add_parser("abstract", help="write the LEF macro of a cell GDS")
     view.add_argument("gds")
     view.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
-    view.add_argument("--netlist", default=None, help="the cell's netlist, whose every port needs a label")
+    view.add_argument("--netlist", default=None, help="the cell's netlist, whose ports need labels and the GDS's port order")
     return parser.parse_args(argv)
 
 

@@ -15,6 +15,9 @@ from .route import square
 # A fixed stamp keeps two runs byte-identical.
 STAMP = datetime.datetime(1970, 1, 1)
 
+# GDS property 1 of the prBoundary holds the netlist's port line, one space apart.
+PORT_ORDER = 1
+
 
 def template_shapes(width, rules, lvtn):
     """Boundary, well, implants, rails and rail contacts, common to every cell."""
@@ -129,7 +132,7 @@ def merged(boxes, layer, datatype):
     return gdstk.boolean(polygons, [], "or", layer=layer, datatype=datatype)
 
 
-def build_cell(name, shapes, labels, rules):
+def build_cell(name, shapes, labels, rules, ports):
     cell = gdstk.Cell(name)
     keyed = sorted(shapes, key=lambda shape: (shape[0], shape[1] or ""))
     for (layer, net), group in itertools.groupby(keyed, key=lambda shape: (shape[0], shape[1] or "")):
@@ -143,6 +146,12 @@ def build_cell(name, shapes, labels, rules):
     for layer, text, x, y in labels:
         number, datatype = rules.LAYERS[layer]
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+
+    # Port order
+    boundary = rules.LAYERS["prBoundary"]
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == boundary:
+            polygon.set_gds_property(PORT_ORDER, " ".join(ports))
     return cell
 
 

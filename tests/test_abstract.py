@@ -8,7 +8,9 @@ import gdstk
 import pytest
 
 import shareddiff
-from shareddiff import abstract
+from shareddiff import abstract, cli
+
+REVERSED = ["Y", "VPWR", "VPB", "VNB", "VGND", "A"]
 
 
 @pytest.fixture(scope="module")
@@ -18,8 +20,43 @@ def inverter_gds(root, tmp_path_factory):
     return path
 
 
+@pytest.fixture(scope="module")
+def reversed_gds(root, tmp_path_factory):
+    path = tmp_path_factory.mktemp("abstract") / "inv_reversed.gds"
+    shareddiff.synth(root / "tests" / "cases" / "ports" / "inv_reversed.sp", root / "rules" / "hs333.py").write_gds(path)
+    return path
+
+
+def rewritten(source, path, change):
+    """A copy of the GDS at source, with change applied to its top cell."""
+    library = gdstk.read_gds(str(source))
+    change(library.top_level()[0])
+    library.write_gds(str(path))
+    return path
+
+
+def with_port_order(*values):
+    def change(cell):
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) == (235, 4):
+                polygon.properties = [["S_GDS_PROPERTY", 1, value] for value in values]
+    return change
+
+
+def abstract_command(root, path, netlist=None):
+    arguments = ["abstract", str(path), "--rules", str(root / "rules" / "hs333.py")]
+    return cli.main(arguments + (["--netlist", str(netlist)] if netlist else []))
+
+
 def pins(text):
     return re.findall(r"^  PIN (\S+)$", text, re.M)
+
+
+def one_line(text):
+    lines = text.strip().splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith("shareddiff: ")
+    return lines[0]
 
 
 def test_pins_match_the_labels_of_the_gds(root, inverter_gds):
@@ -84,12 +121,6 @@ def test_template_cells_have_their_class(root, tmp_path, name, kind):
     assert f"CLASS {kind} ;" in text
 
 
-def test_pins_are_alphabetical_with_or_without_the_netlist(root, inverter_gds):
-    plain = abstract.lef(inverter_gds, root / "rules" / "hs333.py")
-    assert pins(plain) == sorted(pins(plain))
-    assert plain == abstract.lef(inverter_gds, root / "rules" / "hs333.py", root / "cells" / "inv_1.sp")
-
-
 def test_mcon_shapes_are_obstructions(root, inverter_gds):
     text = abstract.lef(inverter_gds, root / "rules" / "hs333.py")
     obstructions = re.search(r"  OBS\n(.*?)\n  END\n", text, re.S)[1]
@@ -128,3 +159,65 @@ def test_track_point_count_sees_a_pin_one_grid_step_short_of_a_track():
 
     assert track_points(text, "A", Tracks) == set()
     assert len(track_points(text.replace("0.245", "0.240"), "A", Tracks)) == 2
+
+
+# ------------------------------------------------------------------------------
+# Pin order
+# ------------------------------------------------------------------------------
+
+def test_pins_follow_the_port_line_with_or_without_the_netlist(root, reversed_gds, capsys):
+    plain = abstract.lef(reversed_gds, root / "rules" / "hs333.py")
+    assert pins(plain) == REVERSED
+    assert plain == abstract.lef(reversed_gds, root / "rules" / "hs333.py",
+                                 root / "tests" / "cases" / "ports" / "inv_reversed.sp")
+    assert capsys.readouterr().err == ""
+
+
+def test_gds_without_a_port_order_gets_alphabetical_pins_and_a_note(root, reversed_gds, tmp_path, capsys):
+    path = rewritten(reversed_gds, tmp_path / "inv_reversed.gds", with_port_order())
+    assert abstract_command(root, path) == 0
+    captured = capsys.readouterr()
+    assert pins(captured.out) == sorted(REVERSED)
+    assert "inv_reversed.gds: no port order on its prBoundary, so the pins are listed in alphabetical order" in \
+        one_line(captured.err)
+
+
+def test_netlist_in_another_port_order_is_refused(root, reversed_gds, capsys):
+    assert abstract_command(root, reversed_gds, root / "cells" / "inv_1.sp") == 1
+    captured = capsys.readouterr()
+    line = one_line(captured.err)
+    assert "inv_reversed.gds: the port order Y VPWR VPB VNB VGND A on its prBoundary differs" in line
+    assert "A VGND VNB VPB VPWR Y in " in line and line.endswith("inv_1.sp")
+    assert captured.out == ""
+
+
+@pytest.mark.parametrize("values,reason", [
+    ([b"Y VPWR VPB VNB VGND A;"], "'A;' is no plain identifier"),
+    ([b"Y VPWR  VPB VNB VGND A"], "'' is no plain identifier"),
+    ([b"Y VPWR VPB VNB VGND A Y"], "Y is listed twice"),
+    ([b"Y VPWR VPB VNB VGND \xc4"], "it is not ASCII text"),
+    ([b""], "it is empty"),
+])
+def test_garbled_port_order_is_refused(root, reversed_gds, tmp_path, capsys, values, reason):
+    path = rewritten(reversed_gds, tmp_path / "inv_reversed.gds", with_port_order(*values))
+    assert abstract_command(root, path) == 1
+    captured = capsys.readouterr()
+    assert f"inv_reversed.gds: the port order on its prBoundary (GDS property 1) is garbled: {reason}" in \
+        one_line(captured.err)
+    assert captured.out == ""
+
+
+def test_port_order_naming_a_port_without_a_label_is_refused(root, reversed_gds, tmp_path):
+    def unlabel(cell):
+        cell.remove(*[label for label in cell.labels if label.text == "A"])
+    path = rewritten(reversed_gds, tmp_path / "inv_reversed.gds", unlabel)
+    with pytest.raises(abstract.AbstractError, match="inv_reversed.gds: the ports A of the port order on its "
+                                                     "prBoundary have no label"):
+        abstract.lef(path, root / "rules" / "hs333.py")
+
+
+def test_label_missing_from_the_port_order_is_refused(root, reversed_gds, tmp_path):
+    path = rewritten(reversed_gds, tmp_path / "inv_reversed.gds", with_port_order(b"Y VPWR VPB VNB VGND"))
+    with pytest.raises(abstract.AbstractError, match="inv_reversed.gds: the labels A are missing from the port "
+                                                     "order"):
+        abstract.lef(path, root / "rules" / "hs333.py")

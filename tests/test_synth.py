@@ -2,6 +2,7 @@
 # test_synth.py   synthesis of cells on the hs333 template
 # ==============================================================================
 
+import gdstk
 import pytest
 
 import shareddiff
@@ -367,6 +368,18 @@ def test_every_signal_port_has_one_label_on_an_li1_track_point(root, rules):
         assert (x - rules.nm(x0)) % rules.nm(dx) == 0 and (y - rules.nm(y0)) % rules.nm(dy) == 0, text
         boxes = [box for kind, net, box in cell.shapes if kind == "li1" and net == text]
         assert any(box.left <= x <= box.right and box.bottom <= y <= box.top for box in boxes), text
+
+
+@pytest.mark.parametrize("path,ports", [("tests/cases/ports/inv_reversed.sp", "Y VPWR VPB VNB VGND A"),
+                                        ("cells/tap_1.sp", "VGND VPWR"), ("cells/fill_1.sp", "VGND VNB VPB VPWR")])
+def test_prboundary_holds_the_port_line_and_nothing_else_does(root, rules, tmp_path, path, ports):
+    gds = tmp_path / "cell.gds"
+    synth(root, rules, path).write_gds(gds)
+    polygons = gdstk.read_gds(str(gds)).top_level()[0].polygons
+    marked = [polygon for polygon in polygons if polygon.properties]
+    assert [(polygon.layer, polygon.datatype) for polygon in marked] == [rules.LAYERS["prBoundary"]]
+    assert marked[0].get_gds_property(1).rstrip("\0") == ports
+    assert abstract.Drawing(gds, rules).port_order() == ports.split()
 
 
 def test_report_names_order_contacts_and_straps(root, rules):

@@ -1,0 +1,8 @@
+* ==============================================================================
+* inv_reversed.sp   inverter with its ports in reverse order
+* ==============================================================================
+
+.subckt inv_reversed Y VPWR VPB VNB VGND A
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15
+.ends

@@ -69,8 +69,10 @@ cell.write_gds("build/gds/inv_1.gds")
 A netlist holds one `.subckt` with `X` devices of the kit's models
 sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt, bodies on VPB and
 VNB. Sizes are in micrometres. The cell name and the ports are plain
-identifiers, and the ports are listed in alphabetical order, as the LEF lists
-its pins. Every refusal, of a netlist, a rule table, a GDS or an output path,
+identifiers, and the LEF lists its pins in the order of the port line, which
+the synthesiser keeps in the GDS as property 1 of the prBoundary. A GDS without
+that property gets its pins in alphabetical order, and `abstract` says so on
+stderr. Every refusal, of a netlist, a rule table, a GDS or an output path,
 is one line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing
 is written. From Python every refusal is a `shareddiff.SynthesisError`. The
 row template is described in doc/template.rst.
