@@ -2,7 +2,10 @@
 # __init__.py   netlist-to-layout synthesis for the hs333 template
 # ==============================================================================
 
+import errno
 import importlib.util
+import os
+import tempfile
 import traceback
 from pathlib import Path
 
@@ -68,6 +71,32 @@ def load_rules(path):
     if missing:
         raise RulesError(f"{path}: the rule table lacks {', '.join(missing)}")
     return module
+
+
+def write_together(files):
+    """Write each (path, bytes) through a temporary file, and rename them all only once every one is written.
+
+    A refusal names the file that was to be written, never the temporary file.
+    """
+    for path, _ in files:
+        if path.is_dir():
+            raise OutputError(f"{path}: cannot be written (a folder stands there)")
+    parts, mask = [], os.umask(0)
+    os.umask(mask)
+    try:
+        for path, data in files:
+            handle, part = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            parts.append((part, path))
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(data)
+            # mkstemp makes the file private; the result takes the usual mode.
+            os.chmod(part, 0o666 & ~mask)
+        for part, path in parts:
+            os.replace(part, path)
+    except OSError as error:
+        for part, _ in parts:
+            Path(part).unlink(missing_ok=True)
+        raise OutputError(f"{path}: cannot be written ({error.strerror})") from None
 
 
 class Cell:
@@ -143,11 +172,16 @@ class Cell:
         return gds.encoded(self.gds_cell())
 
     def write_gds(self, path):
+        path = Path(path)
+        # mkdir reports a file in the folder's place as "File exists". The refusal gives the
+        # reason that the command line gives for the same path, "Not a directory".
         try:
-            Path(path).parent.mkdir(parents=True, exist_ok=True)
-            Path(path).write_bytes(self.gds_bytes())
+            path.parent.mkdir(parents=True, exist_ok=True)
+        except FileExistsError:
+            raise OutputError(f"{path}: cannot be written ({os.strerror(errno.ENOTDIR)})") from None
         except OSError as error:
             raise OutputError(f"{path}: cannot be written ({error.strerror})") from None
+        write_together([(path, self.gds_bytes())])
 
 
 def lay_out(source, fingers, cell_order, rules):

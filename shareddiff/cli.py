@@ -3,12 +3,10 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
-from . import OutputError, SynthesisError, __version__, abstract, synth
+from . import OutputError, SynthesisError, __version__, abstract, synth, write_together
 
 RULES      = "rules/hs333.py"
 OUTPUT     = "build/gds"
@@ -37,29 +35,6 @@ def arguments_of(argv):
     view.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
     view.add_argument("--netlist", default=None, help="the cell's netlist, whose every port needs a label")
     return parser.parse_args(argv)
-
-
-def write_together(files):
-    """Write each (path, bytes) through a temporary file, and rename them all only once every one is written."""
-    for path, _ in files:
-        if path.is_dir():
-            raise OutputError(f"{path}: cannot be written (a folder stands there)")
-    parts, mask = [], os.umask(0)
-    os.umask(mask)
-    try:
-        for path, data in files:
-            handle, part = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-            parts.append((part, path))
-            with os.fdopen(handle, "wb") as stream:
-                stream.write(data)
-            # mkstemp makes the file private; the result takes the usual mode.
-            os.chmod(part, 0o666 & ~mask)
-        for part, path in parts:
-            os.replace(part, path)
-    except OSError as error:
-        for part, _ in parts:
-            Path(part).unlink(missing_ok=True)
-        raise OutputError(f"{error.filename or files[0][0]}: cannot be written ({error.strerror})") from None
 
 
 def synthesise(arguments):

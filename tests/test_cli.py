@@ -5,6 +5,7 @@
 import re
 import shutil
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -117,6 +118,44 @@ def test_a_failed_write_leaves_no_part_behind(project, capsys, monkeypatch):
     assert cli.main(["synth", "cells/inv_1.sp", "-o", "out"]) == 1
     assert "cannot be written" in one_line(capsys.readouterr().err)
     assert sorted(path.name for path in folder.iterdir()) == ["inv_1.synth"]
+
+
+def test_a_folder_that_takes_no_file_is_named_with_the_file_not_a_temporary_one(project, capsys):
+    """/proc takes no new file even from root, who writes into a folder of mode 0o555 regardless.
+
+    The case covers an existing -o folder whose temporary file cannot be made.
+    """
+    assert cli.main(["synth", "cells/inv_1.sp", "-o", "/proc"]) == 1
+    assert one_line(capsys.readouterr().err) == \
+        "shareddiff: /proc/inv_1.gds: cannot be written (No such file or directory)"
+    assert not list(Path("/proc").glob("*inv_1*"))
+
+
+@pytest.mark.parametrize("path", ["taken/inv_1.gds", "taken/gds/inv_1.gds"])
+def test_write_gds_under_a_file_is_refused_as_not_a_directory(project, rules, path):
+    (project / "taken").write_text("a file\n")
+    cell = shareddiff.synth("cells/inv_1.sp", rules)
+    with pytest.raises(shareddiff.OutputError) as error:
+        cell.write_gds(path)
+    assert str(error.value) == f"{path}: cannot be written (Not a directory)"
+    assert sorted(path.name for path in project.iterdir()) == ["cells", "rules", "taken"]
+    assert (project / "taken").read_text() == "a file\n"
+
+
+@pytest.mark.parametrize("folder,refusal", [
+    ("taken/gds", "shareddiff: taken/gds: cannot be made (Not a directory)"),
+    ("/proc",     "shareddiff: /proc/inv_1.gds: cannot be written (No such file or directory)"),
+])
+def test_python_and_the_command_line_give_the_same_reason(project, rules, capsys, folder, refusal):
+    (project / "taken").write_text("a file\n")
+    cell = shareddiff.synth("cells/inv_1.sp", rules)
+    with pytest.raises(shareddiff.OutputError) as error:
+        cell.write_gds(f"{folder}/inv_1.gds")
+    assert cli.main(["synth", "cells/inv_1.sp", "-o", folder]) == 1
+    assert one_line(capsys.readouterr().err) == refusal
+    reason = refusal[refusal.rindex(" ("):]
+    assert str(error.value) == f"{folder}/inv_1.gds: cannot be written{reason}"
+    assert sorted(path.name for path in project.iterdir()) == ["cells", "rules", "taken"]
 
 
 @pytest.mark.parametrize("content", [None, b"not a gds stream"])

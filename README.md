@@ -70,10 +70,14 @@ A netlist holds one `.subckt` with `X` devices of the kit's models
 sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt, bodies on VPB and
 VNB. Sizes are in micrometres. The cell name and the ports are plain
 identifiers, and the ports are listed in alphabetical order, as the LEF lists
-its pins. Every refusal, of a netlist, a rule table, a GDS or an output path,
-is one line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing
-is written. From Python every refusal is a `shareddiff.SynthesisError`. The
-row template is described in doc/template.rst.
+its pins.
+
+Every refusal, of a netlist, a rule table, a GDS or an output path, is one
+line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing is
+written. A refusal to write names the folder given or the file to be written
+in it, never a temporary file, and `Cell.write_gds` gives the same reason as
+the command line for the same path. From Python every refusal is a
+`shareddiff.SynthesisError`. The row template is described in doc/template.rst.
 
 Two kinds of `*.hint` line steer the synthesiser, as the table below gives.
 Other kinds are read and not used yet.
