@@ -183,6 +183,10 @@ def parse(text, path, rules):
         fail(opened, f".subckt {name} has no .ends")
     if template and devices:
         raise NetlistError(f"{path}: {name} is a {template} template cell and may hold no device")
+    if template:
+        for kind, _, number in hints:
+            if kind in ("fingers", "order"):
+                fail(number, f"a {template} template cell has no device for a *.hint {kind} line")
     if not template and not devices:
         raise NetlistError(f"{path}: {name} has no devices and no *.template line")
     if template and set(ports) != TEMPLATE_CELLS[template]:

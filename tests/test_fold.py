@@ -6,13 +6,30 @@ import types
 
 import pytest
 
-from shareddiff import fold, netlist, order
+from shareddiff import cli, fold, netlist, order
 
 STACK = """.subckt stack A VGND VNB VPB VPWR Y
 XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W={p} L=0.15
 XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W={n} L=0.15
 .ends
 """
+
+
+# Each hint goes in before the .ends of cells/inv_1.sp, on line 9, whose XP1 of
+# 1.335 um takes 1 to 3 fingers.
+HINT_REFUSALS = {
+    "*.hint fingers XQ9 2":    (9,  "XQ9 is no device of the netlist"),
+    "*.hint fingers xp1 2":    (9,  "xp1 is no device of the netlist"),
+    "*.hint fingers XP1 0":    (9,  "*.hint fingers gives XP1 0 fingers; a device takes 1 or more"),
+    "*.hint fingers XP1 -1":   (9,  "*.hint fingers gives XP1 -1 fingers; a device takes 1 or more"),
+    "*.hint fingers XP1 x":    (9,  "*.hint fingers gives XP1 the unreadable count x"),
+    "*.hint fingers XP1 ²":    (9,  "*.hint fingers gives XP1 the unreadable count ²"),
+    "*.hint fingers XP1 2.0":  (9,  "*.hint fingers gives XP1 the unreadable count 2.0"),
+    "*.hint fingers XP1":      (9,  "*.hint fingers needs a device name and a finger count"),
+    "*.hint fingers XP1 2 3":  (9,  "*.hint fingers needs a device name and a finger count"),
+    "*.hint fingers XP1 4":    (9,  "a fold of XP1 into 4 fingers gives fingers outside 0.42 to 1.335 um"),
+    "*.hint fingers XP1 2\n*.hint fingers XP1 3": (10, "a second *.hint fingers line for XP1"),
+}
 
 
 def widths(fingers):
@@ -62,3 +79,33 @@ def test_each_device_takes_the_fewest_fingers_that_fit(rules):
     found = widths(fold.fold(cell, rules))
     assert found["XP1"] == [1250] * 8
     assert found["XN1"] == [650] * 4
+
+
+# ------------------------------------------------------------------------------
+# Hinted counts
+# ------------------------------------------------------------------------------
+
+def hinted_inverter(root, folder, lines):
+    path = folder / "inv_1.sp"
+    path.write_text((root / "cells" / "inv_1.sp").read_text().replace(".ends", f"{lines}\n.ends"))
+    return path
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_fingers_hint_at_each_end_of_its_range_is_taken(root, rules, tmp_path, count):
+    cell = netlist.read(hinted_inverter(root, tmp_path, f"*.hint fingers XP1 {count}"), rules)
+    found = widths(fold.fold(cell, rules))
+    assert (len(found["XP1"]), sum(found["XP1"]), found["XN1"]) == (count, 1335, [740])
+
+
+@pytest.mark.parametrize("lines", sorted(HINT_REFUSALS))
+def test_garbled_fingers_hint_is_refused_in_one_line_and_writes_nothing(root, rules, tmp_path, capsys, lines):
+    path = hinted_inverter(root, tmp_path, lines)
+    line, reason = HINT_REFUSALS[lines]
+    with pytest.raises(netlist.NetlistError) as error:
+        fold.fold(netlist.read(path, rules), rules)
+    assert str(error.value) == f"{path}:{line}: {reason}"
+    output = tmp_path / "out"
+    assert cli.main(["synth", str(path), "--rules", str(root / "rules" / "hs333.py"), "-o", str(output)]) == 1
+    assert capsys.readouterr().err == f"shareddiff: {path}:{line}: {reason}\n"
+    assert not output.exists()

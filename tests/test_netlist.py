@@ -28,6 +28,7 @@ GARBLED = {
     "non_ascii_pin.sp":   (5, "the port 'Ÿ' is no plain identifier"),
     "binary.sp":          (6, "is not a text netlist (a NUL byte)"),
     "latin1.sp":          (5, "is not a text netlist (a byte outside UTF-8)"),
+    "template_hint.sp":   (7, "a fill template cell has no device for a *.hint fingers line"),
 }
 
 
@@ -48,9 +49,11 @@ def test_garbled_netlist_is_refused_with_file_and_line(root, rules, name):
 @pytest.mark.parametrize("name", sorted(GARBLED))
 def test_garbled_netlist_writes_no_gds(root, tmp_path, name, capsys):
     path = root / "tests" / "cases" / "garbled" / name
+    line, words = GARBLED[name]
     assert cli.main(["synth", str(path), "--rules", str(root / "rules" / "hs333.py"), "-o", str(tmp_path)]) == 1
     assert not list(tmp_path.iterdir())
-    assert name in capsys.readouterr().err
+    refusal = capsys.readouterr().err
+    assert refusal.count("\n") == 1 and refusal.startswith(f"shareddiff: {path}:{line}: ") and words in refusal
 
 
 def test_missing_netlist_fails(root, rules):

@@ -92,6 +92,11 @@ Under an order hint the synthesiser turns each finger so that the row breaks
 its diffusion least, and the report's `row order` line says that the row was
 hinted.
 
+A fingers hint names a device of the netlist and a whole count of 1 or more
+whose fingers stay within the widths that the row draws, and each device takes
+one such line at most. A fingers or order hint that breaks its rules, or that
+stands in a template cell, is refused with its file and line.
+
 ## 4. Characterisation and views
 
 `shareddiff char` characterises each cell on the netlist that
