@@ -120,6 +120,8 @@ def parse(text, path, rules):
     def fail(number, message):
         raise NetlistError(f"{path}:{number}: {message}")
 
+    # Some editors start a UTF-8 file with a byte order mark.
+    text = text.removeprefix("\ufeff")
     name, ports, devices, hints, storage, ended, opened, template = None, [], [], [], set(), False, 0, None
     functions, next_states = {}, {}
     for number, line in logical_lines(text):
@@ -133,9 +135,9 @@ def parse(text, path, rules):
                     fail(number, "*.storage names no net")
                 storage |= set(words[1:])
             elif head == "*.template":
-                if len(words) != 2 or words[1] not in TEMPLATE_CELLS:
+                if len(words) != 2 or words[1].lower() not in TEMPLATE_CELLS:
                     fail(number, f"*.template takes one of {', '.join(TEMPLATE_CELLS)}")
-                template = words[1]
+                template = words[1].lower()
             elif head in ("*.function", "*.next_state"):
                 if len(words) < 3:
                     fail(number, "*.function needs an output and its Liberty function" if head == "*.function"
@@ -251,8 +253,10 @@ def device(words, number, fail, rules):
     for net in (drain, gate, source, body):
         if not NET.fullmatch(net):
             fail(number, f"{label} connects {net!r}, which is no plain net name (letters, digits and underscores)")
-    if model not in rules.DEVICES:
+    models = {known.lower(): known for known in rules.DEVICES}
+    if model.lower() not in models:
         fail(number, f"{label} uses the unknown model {model}; allowed are {', '.join(sorted(rules.DEVICES))}")
+    model = models[model.lower()]
     kind = rules.DEVICES[model]
     for key in ("w", "l"):
         if key not in params:
@@ -275,7 +279,7 @@ def device(words, number, fail, rules):
             fail(number, f"{label} has an unreadable size: {error}")
     width, length = sizes["w"], sizes["l"]
     multiplier = params.get("m", params.get("mult", "1"))
-    if not multiplier.isdigit() or int(multiplier) < 1:
+    if not re.fullmatch(r"[0-9]+", multiplier) or int(multiplier) < 1:
         fail(number, f"{label} has an unreadable m={multiplier}")
     if params.get("nf", "1") != "1":
         fail(number, f"{label} sets nf; fingers are the synthesiser's, or a *.hint fingers line")

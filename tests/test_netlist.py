@@ -28,8 +28,10 @@ GARBLED = {
     "non_ascii_pin.sp":   (5, "the port 'Ÿ' is no plain identifier"),
     "binary.sp":          (6, "is not a text netlist (a NUL byte)"),
     "latin1.sp":          (5, "is not a text netlist (a byte outside UTF-8)"),
+    "superscript_m.sp":   (6, "XP1 has an unreadable m=²"),
     "template_hint.sp":   (7, "a fill template cell has no device for a *.hint fingers line"),
 }
+SPELLING = ("byte_order_mark.sp", "template_tap.sp", "upper_case.sp")
 
 
 # ------------------------------------------------------------------------------
@@ -174,6 +176,39 @@ def test_next_state_may_not_read_another_output(rules):
 def test_template_cells_take_no_devices(root, rules):
     assert netlist.read(root / "cells" / "tap_1.sp", rules).template == "tap"
     assert netlist.read(root / "cells" / "fill_1.sp", rules).template == "fill"
+
+
+# ------------------------------------------------------------------------------
+# Spelling
+# ------------------------------------------------------------------------------
+
+def test_model_names_are_read_in_any_case_and_keep_the_kits_spelling(root, rules):
+    cell = netlist.read(root / "tests" / "cases" / "spelling" / "upper_case.sp", rules)
+    assert [(device.name, device.model, device.width, device.length, device.multiplier) for device in cell.devices] == \
+        [("XP1", "sky130_fd_pr__pfet_01v8", 1335, 150, 1), ("xn1", "sky130_fd_pr__nfet_01v8_lvt", 740, 150, 1)]
+
+
+def test_a_byte_order_mark_at_the_start_is_skipped(root, rules):
+    cell = netlist.read(root / "tests" / "cases" / "spelling" / "byte_order_mark.sp", rules)
+    assert (cell.name, [device.name for device in cell.devices]) == ("byte_order_mark", ["XP1", "XN1"])
+
+
+def test_a_byte_order_mark_after_the_start_is_refused(root, rules):
+    text = (root / "cells" / "inv_1.sp").read_text().replace("XN1", "\ufeffXN1")
+    with pytest.raises(NetlistError, match="^inv_1.sp:8: unsupported element \ufeffXN1;"):
+        netlist.parse(text, "inv_1.sp", rules)
+
+
+def test_a_template_is_named_in_any_case(root, rules):
+    assert netlist.read(root / "tests" / "cases" / "spelling" / "template_tap.sp", rules).template == "tap"
+
+
+@pytest.mark.parametrize("name", SPELLING)
+def test_each_spelling_is_drawn_from_the_command_line(root, tmp_path, name):
+    path = root / "tests" / "cases" / "spelling" / name
+    assert cli.main(["synth", str(path), "--rules", str(root / "rules" / "hs333.py"), "-o", str(tmp_path)]) == 0
+    stem = name.removesuffix(".sp")
+    assert sorted(written.name for written in tmp_path.iterdir()) == [f"{stem}.gds", f"{stem}.synth"]
 
 
 # ------------------------------------------------------------------------------

@@ -70,7 +70,10 @@ A netlist holds one `.subckt` with `X` devices of the kit's models
 sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt, bodies on VPB and
 VNB. Sizes are in micrometres. The cell name and the ports are plain
 identifiers, and the ports are listed in alphabetical order, as the LEF lists
-its pins.
+its pins. Keywords, parameters, unit suffixes and model names are read in any
+case, and each device keeps the kit's spelling of its model. Cell, port, net
+and device names are read as written. A byte order mark at the start of the
+file is skipped.
 
 Every refusal, of a netlist, a rule table, a GDS or an output path, is one
 line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing is
