@@ -72,10 +72,17 @@ VNB. Sizes are in micrometres. The cell name and the ports are plain
 identifiers, and the LEF lists its pins in the order of the port line, which
 the synthesiser keeps in the GDS as property 1 of the prBoundary. A GDS without
 that property gets its pins in alphabetical order, and `abstract` says so on
-stderr. Every refusal, of a netlist, a rule table, a GDS or an output path,
-is one line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing
-is written. From Python every refusal is a `shareddiff.SynthesisError`. The
-row template is described in doc/template.rst.
+stderr. Keywords, parameters, unit suffixes and model names are read in any
+case, and each device keeps the kit's spelling of its model. Cell, port, net
+and device names are read as written. A byte order mark at the start of the
+file is skipped.
+
+Every refusal, of a netlist, a rule table, a GDS or an output path, is one
+line `shareddiff: FILE[:LINE]: reason` with exit status 1, and nothing is
+written. A refusal to write names the folder given or the file to be written
+in it, never a temporary file, and `Cell.write_gds` gives the same reason as
+the command line for the same path. From Python every refusal is a
+`shareddiff.SynthesisError`. The row template is described in doc/template.rst.
 
 Two kinds of `*.hint` line steer the synthesiser, as the table below gives.
 Other kinds are read and not used yet.
@@ -89,6 +96,11 @@ Other kinds are read and not used yet.
 Under an order hint the synthesiser turns each finger so that the row breaks
 its diffusion least, and the report's `row order` line says that the row was
 hinted.
+
+A fingers hint names a device of the netlist and a whole count of 1 or more
+whose fingers stay within the widths that the row draws, and each device takes
+one such line at most. A fingers or order hint that breaks its rules, or that
+stands in a template cell, is refused with its file and line.
 
 ## 4. Characterisation and views
 
