@@ -13,6 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
 CASES    := $(wildcard tests/cases/*.sp)
+FAMILIES := npc ports
 
 # Each stage prints its CPU and wall time on one line that starts with 'stage'.
 STAGE = /usr/bin/time -f "stage $(1): cpu %U+%S s, wall %e s" --append -o build/stages.txt
@@ -115,11 +116,17 @@ block:
 # ------------------------------------------------------------------------------
 
 # The cases are no library cells, so only drc and lvs judge them, with the
-# planted faults. case_score fails the run below 27 clean cases.
+# planted faults. case_score fails the run below 27 clean cases of the suite.
+# The families of tests/cases/ guard one repair each; a family case that fails
+# and is not in signoff/pending fails the sign-off run.
 cases: build/gds/tap_1.gds build/lef/tap_1.lef | build
 	$(call STAGE,case synthesis) $(PYTHON) tools/synth_cases.py build/cases $(CASES)
+	$(call STAGE,case families synthesis) $(PYTHON) tools/synth_cases.py build/cases \
+	    $(foreach family,$(FAMILIES),$(wildcard tests/cases/$(family)/*.sp))
 	$(call STAGE,case suite) signoff run signoff/cases.toml --only drc,lvs,faults
 	$(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases --least 27
+	for family in $(FAMILIES); do \
+	    $(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases/$$family || exit 1; done
 
 check: | build
 	rm -f build/stages.txt

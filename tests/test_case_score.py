@@ -95,6 +95,20 @@ def test_failed_item_under_the_case_is_a_miss(suite, capsys):
     assert "case07/poly.4" in capsys.readouterr().out
 
 
+def test_without_a_gate_the_score_is_printed_and_misses_do_not_fail(suite, capsys):
+    path = suite / "report.json"
+    path.write_text(json.dumps(report(26)))
+    assert case_score.main([str(path), "--cases", str(suite / "cases")]) == 0
+    out = capsys.readouterr().out
+    assert "cases: 26 of 30 clean\n" in out and "miss case26" in out
+
+
+def test_without_a_gate_a_garbled_report_still_fails(suite, capsys):
+    path = suite / "report.json"
+    path.write_text("{\"checks\": {\"drc\"")
+    assert case_score.main([str(path), "--cases", str(suite / "cases")]) == 2
+
+
 # ------------------------------------------------------------------------------
 # Unusable reports
 # ------------------------------------------------------------------------------

@@ -97,13 +97,6 @@ XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
         assert netlist.parse(text, "keeper.sp", rules).devices[0].length == round(float(length) * 1000)
 
 
-def test_cell_port_lines_are_alphabetical(root, rules):
-    """The LEF lists pins alphabetically, so the netlists give their ports in that order too."""
-    for path in sorted((root / "cells").glob("*.sp")):
-        ports = netlist.read(path, rules).ports
-        assert ports == sorted(ports), path.name
-
-
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------

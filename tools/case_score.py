@@ -61,7 +61,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("report")
     parser.add_argument("--cases", default="tests/cases")
-    parser.add_argument("--least", type=int, default=27)
+    parser.add_argument("--least", type=int, default=None, help="fail below this many clean cases")
     arguments = parser.parse_args(argv)
 
     # Cases and report
@@ -89,6 +89,9 @@ def main(argv=None):
                 print(f"    {check:<5}no item")
             else:
                 print(f"    {check:<5}{name:<{width}}{status:<9}{text}")
+    if arguments.least is None:
+        print(f"cases: {clean} of {len(cases)} clean")
+        return 0
     print(f"cases: {clean} of {len(cases)} clean, at least {arguments.least} needed")
     return 0 if clean >= arguments.least else 1
 

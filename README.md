@@ -138,6 +138,17 @@ doc/ci_budget.rst records, 28 cases were clean in drc and lvs, and that
 document gives the suite's CPU times. signoff/pending lists the two cases that
 do not synthesise, each with its reason.
 
+Two families of netlists in subfolders of tests/cases/ guard one repair each,
+as the table below gives. `make cases` synthesises them after the suite, runs
+them through the same sign-off and prints each family's score without a gate
+of its own. A family case that fails and has no row in signoff/pending fails
+the sign-off run, and with it `make cases`.
+
+| family | cases | guards |
+|---|---|---|
+| tests/cases/npc | OR2, AND2, OR3, AND3 and the inverted-input OR2B and AND2B, each a NOR or NAND with its output inverter | npc joined across a corner gap between neighbouring columns' gate contacts (npc.1 and npc.2) |
+| tests/cases/ports | an inverter whose port line runs backwards, and a half adder in the kit's order with COUT and SUM last | the LEF's pins in the order of the port line (lvs port_order) |
+
 ## 6. Cells
 
 The cells built so far follow. The plan's other cells are listed in
