@@ -915,6 +915,9 @@ def route(placement, netlist, rules, share=1, ports_first=False):
 
     def failed(limit):
         """The RouteError of the deepest failure, after the limit that stopped the search, if one did."""
+        if deepest[0] is None:
+            return RouteError(f"{placement.cell}: the gate contact search reached its limit of {limit} before any "
+                              "contact failed")
         text = fail_text(placement, deepest[0], pins)
         if limit:
             text = f"{placement.cell}: the gate contact search reached its limit of {limit}; " + text.split(": ", 1)[1]
