@@ -954,6 +954,8 @@ def route(placement, netlist, rules, share=1, ports_first=False):
 
     def search(position, placed):
         """The placed contacts and their routing, or the nets to blame for the failure (None for any)."""
+        # The loop below routes the last pad's contacts and returns, so only a
+        # cell without gate pads comes here.
         if position == len(pads):
             prepared = prepare(placement, placed, size, channels[0], shapes, stacks)
             if isinstance(prepared, Failure):
@@ -990,6 +992,9 @@ def route(placement, netlist, rules, share=1, ports_first=False):
             if isinstance(result, Failure):
                 conflicts = merge(conflicts, result.culprits)
                 continue
+            # The last pad's routing is the whole cell's
+            if position + 1 == len(pads):
+                return placed + [contact], result
             found = search(position + 1, placed + [contact])
             if isinstance(found, tuple):
                 return found

@@ -39,3 +39,21 @@ def test_limit_holds_at_the_count_of_the_report_and_refuses_one_under(root, rule
     with pytest.raises(route.RouteError, match=f"^inv_1: the gate contact search reached its limit of {needed - 1} "
                                                f"{words}"):
         shareddiff.synth(root / "cells" / "inv_1.sp", rules)
+
+
+# ------------------------------------------------------------------------------
+# Routing count
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", ["cells/inv_1.sp", "tests/cases/nand2.sp", "tests/cases/aoi21.sp", "cells/celem2_1.sp"])
+def test_search_routes_each_set_of_contacts_once(root, rules, monkeypatch, path):
+    """The last pad's contacts were once routed again by the next level of the search."""
+    calls, real = [], route.route_nets
+
+    def counting(placement, fixed, *others, **named):
+        calls.append(tuple(fixed))
+        return real(placement, fixed, *others, **named)
+    monkeypatch.setattr(route, "route_nets", counting)
+    cell = shareddiff.synth(root / path, rules)
+    assert len(calls) == cell.routed.attempts
+    assert len(set(calls)) == len(calls)

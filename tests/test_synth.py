@@ -217,14 +217,19 @@ def test_contact_search_gives_up_the_smaller_share_of_a_stack_in_either_order(ro
                                                 ("steps", "STEP_LIMIT", "maze steps"),
                                                 ("candidates", "CANDIDATE_LIMIT", "candidate contacts")])
 def test_contact_search_holds_at_each_count_and_fails_one_under(root, rules, monkeypatch, figure, limit, words):
-    """With one mode, whose share is the whole attempt limit."""
+    """With one mode, whose share is the whole attempt limit.
+
+    The search is run alone, since one attempt under, inv_1 routes with a spare
+    site within a quarter of the limit.
+    """
     monkeypatch.setattr(route, "MODES", route.MODES[:1])
-    needed = getattr(fresh(root, rules, "cells/inv_1.sp").routed, figure)
+    cell = fresh(root, rules, "cells/inv_1.sp")
+    needed = getattr(cell.routed, figure)
     monkeypatch.setattr(route, limit, needed)
-    assert getattr(fresh(root, rules, "cells/inv_1.sp").routed, figure) == needed
+    assert getattr(route.route(cell.placement, cell.netlist, rules), figure) == needed
     monkeypatch.setattr(route, limit, needed - 1)
     with pytest.raises(route.RouteError, match=f"inv_1: the gate contact search reached its limit of {needed - 1} {words}"):
-        fresh(root, rules, "cells/inv_1.sp")
+        route.route(cell.placement, cell.netlist, rules)
 
 
 def test_output_that_li1_cannot_complete_fails_with_its_net_and_writes_nothing(root, tmp_path, capsys):
