@@ -270,6 +270,16 @@ track points on x = 0.72 um, as many as the kit's hs inverter offers. Pins are l
 their lowest track point. The rails are labelled VPWR and VGND on met1 (68/5),
 the nwell VPB on 64/5 and the substrate VNB on 64/59.
 
+Every cell is checked for the least areas li.6 (0.0561 um2) and m1.6
+(0.083 um2), read from the rule table. The shapes of each net on li1 and on
+met1 are merged, and shapes that meet only at a corner count apart. A merged
+shape under the area refuses the cell with the rule, the net and where the
+shape stands. A gate pad and a one-licon strap are 0.33 by 0.17 um, exactly
+li.6, and a strap's met1 pad is 0.29 um square. Most of them join other li1
+of their net: inv_1's smallest li1 shape is A's pad with the li1 to its
+second track point, 0.0918 um2. A pad that meets only a strap stands alone at
+0.0561 um2, as the pad of a in nand3b does.
+
 6. Tap and fill
 ---------------
 

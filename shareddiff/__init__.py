@@ -23,7 +23,7 @@ RULE_NAMES = (
     "CELL_HEIGHT", "DEVICES", "DEVICE_MIN_WIDTH", "DIFF_ENCLOSE_LICON", "DIFF_ENCLOSE_LICON_ONE", "DIFF_EXTEND_GATE",
     "DIFF_LICON_NPC_SPACING", "DIFF_SPACING", "GATE_LENGTH", "GRID_UM", "IMPLANT_OVERHANG",
     "KEEPER_MAX_LENGTH", "LAYERS", "LICON_GATE_SPACING", "LICON_SIZE", "LICON_SPACING",
-    "LI_ENCLOSE_LICON_ONE", "LI_RAIL_WIDTH", "LI_SPACING", "LI_TRACKS_X", "LI_TRACKS_Y", "LI_WIDTH",
+    "LI_AREA", "LI_ENCLOSE_LICON_ONE", "LI_RAIL_WIDTH", "LI_SPACING", "LI_TRACKS_X", "LI_TRACKS_Y", "LI_WIDTH",
     "LVTN_TOP", "MCON_SIZE", "MCON_SPACING", "MET1_AREA", "MET1_ENCLOSE_MCON", "MET1_ENCLOSE_MCON_ONE",
     "MET1_SPACING", "MET1_TRACKS", "MET1_WIDTH", "NDIFF_BOTTOM", "NFINGER_MAX", "NPC_ENCLOSE_PLICON", "NPC_SPACING",
     "NSDM_SPACING", "NWELL_BOTTOM", "NWELL_ENCLOSE_NTAP", "NWELL_OVERHANG", "PDIFF_TOP", "PFINGER_MAX",
@@ -39,6 +39,10 @@ class RulesError(SynthesisError):
 
 
 class OutputError(SynthesisError):
+    pass
+
+
+class AreaError(SynthesisError):
     pass
 
 
@@ -89,6 +93,11 @@ class Cell:
                                                                                    rules)
             self.width = self.placement.width
             self.shapes, self.labels = gds.logic_shapes(self.placement, self.routed, rules)
+        # Least areas of li1 and met1
+        for layer, rule in (("li1", rules.LI_AREA), ("met1", rules.MET1_AREA)):
+            fault = route.area_fault(self.shapes, layer, rule)
+            if fault:
+                raise AreaError(f"{self.name}: {fault}")
 
     @property
     def name(self):

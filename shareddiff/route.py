@@ -501,6 +501,63 @@ def stack(junction, placement, size, keep_out, pad_li, channel=False):
 
 
 # ------------------------------------------------------------------------------
+# Shape areas
+# ------------------------------------------------------------------------------
+
+def joined(a, b):
+    """Whether two boxes overlap or share a stretch of edge; boxes that meet only at a corner stay apart."""
+    across = min(a.right, b.right) - max(a.left, b.left)
+    along = min(a.top, b.top) - max(a.bottom, b.bottom)
+    return across >= 0 and along >= 0 and max(across, along) > 0
+
+
+def pieces(boxes):
+    """The boxes gathered into the shapes that they make together."""
+    groups = []
+    for box in boxes:
+        touched = [group for group in groups if any(joined(box, other) for other in group)]
+        groups = [group for group in groups if group not in touched] + [[box, *sum(touched, [])]]
+    return groups
+
+
+def union_area(boxes):
+    """The area in nm2 that the boxes cover, each part counted once."""
+    xs = sorted({x for box in boxes for x in (box.left, box.right)})
+    total = 0
+    for left, right in zip(xs, xs[1:]):
+        covered, reach = 0, None
+        for bottom, top in sorted((box.bottom, box.top) for box in boxes if box.left <= left and right <= box.right):
+            start = bottom if reach is None else max(bottom, reach)
+            if top > start:
+                covered += top - start
+                reach = top
+        total += covered * (right - left)
+    return total
+
+
+def area_fault(shapes, layer, rule):
+    """The first shape of one net on the layer whose area falls under the rule, as text, or None.
+
+    The shapes of one net are merged first, since the rule measures each
+    merged shape.
+    """
+    least = int(round(rule.um * 1_000_000))
+    nets = {}
+    for kind, net, box in shapes:
+        if kind == layer:
+            nets.setdefault(net, []).append(box)
+    for net in sorted(nets, key=str):
+        for piece in sorted(pieces(nets[net]), key=lambda piece: min((box.left, box.bottom) for box in piece)):
+            area = union_area(piece)
+            if area < least:
+                outline = Box(min(box.left for box in piece), min(box.bottom for box in piece),
+                              max(box.right for box in piece), max(box.top for box in piece))
+                return (f"the {layer} of {net} at {outline.micrometres()} covers {area / 1_000_000:g} um2, "
+                        f"under {rule.name} ({rule.um:g} um2)")
+    return None
+
+
+# ------------------------------------------------------------------------------
 # Maze router
 # ------------------------------------------------------------------------------
 

@@ -8,9 +8,20 @@ import pytest
 
 import shareddiff
 from shareddiff import route
+from shareddiff.place import Box
 
 SEARCH = re.compile(r"search +(\d+) routing attempts, (\d+) maze steps, (\d+) candidate contacts")
 
+
+def rules_copy(root, tmp_path, **values):
+    """rules/hs333.py with the values of the named rules replaced, written to tmp_path and loaded."""
+    text = (root / "rules" / "hs333.py").read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf'^({name} += Rule\("[^"]+", +)[0-9.]+,', rf"\g<1>{value},", text, flags=re.M)
+        assert count == 1, name
+    path = tmp_path / "hs333.py"
+    path.write_text(text)
+    return shareddiff.load_rules(path)
 
 
 # ------------------------------------------------------------------------------
@@ -57,3 +68,44 @@ def test_search_routes_each_set_of_contacts_once(root, rules, monkeypatch, path)
     cell = shareddiff.synth(root / path, rules)
     assert len(calls) == cell.routed.attempts
     assert len(set(calls)) == len(calls)
+
+
+# ------------------------------------------------------------------------------
+# Shape areas
+# ------------------------------------------------------------------------------
+
+def test_area_counts_overlap_once_and_a_corner_joins_nothing():
+    crossed = [Box(0, 0, 300, 100), Box(100, -100, 200, 200)]
+    assert route.union_area(crossed) == 30000 + 20000
+    assert len(route.pieces(crossed + [Box(300, 0, 400, 50)])) == 1
+    assert len(route.pieces(crossed + [Box(300, 200, 400, 300)])) == 2
+
+
+@pytest.mark.parametrize("path,name,layer,rule,net,area",
+                         [("cells/inv_1.sp", "LI_AREA", "li1", "li.6", "A", 0.0918),
+                          ("tests/cases/nand3b.sp", "LI_AREA", "li1", "li.6", "a", 0.0561),
+                          ("tests/cases/aoi21_stack.sp", "MET1_AREA", "met1", "m1.6", "p1", 0.2585)])
+def test_least_area_holds_at_the_smallest_shape_and_refuses_one_grid_step_over(root, tmp_path, path, name, layer, rule,
+                                                                             net, area):
+    """inv_1's A pad runs on to a second track point, nand3b's pad of a meets only a met1 strap, and
+    aoi21_stack's strap joins its two met1 pads."""
+    assert shareddiff.synth(root / path, rules_copy(root, tmp_path, **{name: area})).width
+    over = round(area + 0.005 ** 2, 6)
+    cell = path.rsplit("/", 1)[1][:-3]
+    with pytest.raises(shareddiff.AreaError, match=rf"^{cell}: the {layer} of {net} at \(.*\) um covers "
+                                                   rf"{area:g} um2, under {re.escape(rule)} \({over:g} um2\)$"):
+        shareddiff.synth(root / path, rules_copy(root, tmp_path, **{name: over}))
+
+
+@pytest.mark.parametrize("path", ["cells/inv_1.sp", "cells/tap_1.sp", "cells/fill_1.sp", "tests/cases/aoi21_stack.sp"])
+def test_unchanged_rule_table_keeps_every_area(root, rules, path):
+    cell = shareddiff.synth(root / path, rules)
+    assert route.area_fault(cell.shapes, "li1", rules.LI_AREA) is None
+    assert route.area_fault(cell.shapes, "met1", rules.MET1_AREA) is None
+
+
+def test_rule_table_without_the_li1_area_is_refused(root, tmp_path):
+    path = tmp_path / "hs333.py"
+    path.write_text(re.sub(r"^LI_AREA .*\n", "", (root / "rules" / "hs333.py").read_text(), flags=re.M))
+    with pytest.raises(shareddiff.RulesError, match="the rule table lacks LI_AREA$"):
+        shareddiff.load_rules(path)
