@@ -144,7 +144,9 @@ offset pad to its gate with a poly stub 0.15 um tall. A legal contact keeps
 psdm.5a) and, for its poly, 0.075 um from any diffusion (poly.4) and 0.21 um
 from the other gates (poly.2). Its npc, poly and li1 keep half of npc.2,
 poly.2 and li.3 from the side edges, so that any neighbour can stand beside
-it in either orientation.
+it in either orientation. A pad with no legal contact refuses the cell and
+names the rule that the most positions break, the first one met where two
+break it equally often.
 
 The offsets tried are the gate itself, the two ends of the room beside it,
 and each position whose li1 pad covers an li1 x track. The x tracks run on the

@@ -387,6 +387,11 @@ def track_points_within(boxes, size):
     return [(x, y) for x in track_values(x0, dx, left, right) for y in track_values(y0, dy, bottom, top)]
 
 
+def most_common(faults):
+    """The fault seen most often, the first seen among those tied."""
+    return max(dict.fromkeys(faults), key=faults.count)
+
+
 def contact_options(placement, pad, pins, size):
     """Legal contacts of one pad in any column that it serves, or ([], the rule that stopped every one)."""
     found, faults = [], []
@@ -395,7 +400,7 @@ def contact_options(placement, pad, pins, size):
         found += more
         faults += [fault] if fault else []
     if not found:
-        return [], max(set(faults), key=faults.count)
+        return [], most_common(faults)
     return found, None
 
 
@@ -416,7 +421,7 @@ def host_options(placement, pad, pins, size):
             base = Contact(pad, x, y, y, y)
             found += reaches(base, size, placement.width) if pad.net in pins else [base]
     if not found:
-        common = max(set(faults), key=faults.count) if faults else "no room between the diffusions"
+        common = most_common(faults) if faults else "no room between the diffusions"
         return [], common
     return found, None
 

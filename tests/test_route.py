@@ -2,7 +2,10 @@
 # test_route.py   router limits, routing count, shape areas and fault order
 # ==============================================================================
 
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -109,3 +112,38 @@ def test_rule_table_without_the_li1_area_is_refused(root, tmp_path):
     path.write_text(re.sub(r"^LI_AREA .*\n", "", (root / "rules" / "hs333.py").read_text(), flags=re.M))
     with pytest.raises(shareddiff.RulesError, match="the rule table lacks LI_AREA$"):
         shareddiff.load_rules(path)
+
+
+# ------------------------------------------------------------------------------
+# Fault order
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("faults,common", [(["a", "b", "b"], "b"), (["b", "a", "a"], "a"),
+                                           (["a", "b"], "a"), (["b", "a"], "b")])
+def test_most_common_fault_wins_and_a_tie_goes_to_the_first_seen(faults, common):
+    assert route.most_common(faults) == common
+
+
+@pytest.mark.parametrize("spacing,fault", [(0.265, "licon.9"), (0.27, "licon.14"), (0.275, "licon.14")])
+def test_refusal_names_the_fault_of_most_places(root, tmp_path, spacing, fault):
+    """With licon.9 at 0.3 um, the gap holds no contact of inv_1's A; licon.14 at 0.27 um breaks half the places."""
+    rules = rules_copy(root, tmp_path, PLICON_DIFF_SPACING=spacing, PLICON_PDIFF_SPACING=0.3)
+    with pytest.raises(route.RouteError, match=rf"^inv_1: the gate contact of A in column 0 has no legal place; "
+                                               rf"every one breaks {re.escape(fault)} "):
+        shareddiff.synth(root / "cells" / "inv_1.sp", rules)
+
+
+def test_refusal_text_does_not_depend_on_the_hash_seed(root, tmp_path):
+    """Seeds 0 and 1 once named the two tied faults in turn."""
+    rules_copy(root, tmp_path, PLICON_DIFF_SPACING=0.27, PLICON_PDIFF_SPACING=0.3)
+    command = [sys.executable, "-m", "shareddiff", "synth", str(root / "cells" / "inv_1.sp"),
+               "--rules", str(tmp_path / "hs333.py"), "-o", str(tmp_path / "out")]
+    texts = []
+    for seed in ("0", "1"):
+        run = subprocess.run(command, cwd=root, capture_output=True, text=True,
+                             env={**os.environ, "PYTHONHASHSEED": seed})
+        assert run.returncode == 1
+        texts.append(run.stderr)
+    assert texts[0] == texts[1]
+    assert "every one breaks licon.14 to N diffusion" in texts[0]
+    assert not (tmp_path / "out").exists()
