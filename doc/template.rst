@@ -144,7 +144,9 @@ offset pad to its gate with a poly stub 0.15 um tall. A legal contact keeps
 psdm.5a) and, for its poly, 0.075 um from any diffusion (poly.4) and 0.21 um
 from the other gates (poly.2). Its npc, poly and li1 keep half of npc.2,
 poly.2 and li.3 from the side edges, so that any neighbour can stand beside
-it in either orientation.
+it in either orientation. A pad with no legal contact refuses the cell and
+names the rule that the most positions break, the first one met where two
+break it equally often.
 
 The offsets tried are the gate itself, the two ends of the room beside it,
 and each position whose li1 pad covers an li1 x track. The x tracks run on the
@@ -206,7 +208,9 @@ finds no place, the search steps back to the pad whose shape stood in the
 way, or to the one before where no pad is to blame. It stops after 600
 routing attempts, 2,000,000 maze steps (queue steps and spacing checks) or
 10,000 candidate contacts, whichever comes first, and names the net that
-could not be completed. The searches that drew the cells of the case suite
+could not be completed, or the cell and the limit alone where no contact has
+failed yet. Each set of contacts is routed once, and the routing that accepts
+the last pad's contact is the cell's. The searches that drew the cells of the case suite
 needed at most 403 attempts, 1,907,526 steps (xor2, close to the limit) and
 1,966 candidates, in the CI run that doc/ci_budget.rst records.
 
@@ -273,6 +277,16 @@ a contact column runs over the diffusion height, and inv_1's Y covers seven
 track points on x = 0.72 um, as many as the kit's hs inverter offers. Pins are li1 shapes labelled on li1 (67/5) at
 their lowest track point. The rails are labelled VPWR and VGND on met1 (68/5),
 the nwell VPB on 64/5 and the substrate VNB on 64/59.
+
+Every cell is checked for the least areas li.6 (0.0561 um2) and m1.6
+(0.083 um2), read from the rule table. The shapes of each net on li1 and on
+met1 are merged, and shapes that meet only at a corner count apart. A merged
+shape under the area refuses the cell with the rule, the net and where the
+shape stands. A gate pad and a one-licon strap are 0.33 by 0.17 um, exactly
+li.6, and a strap's met1 pad is 0.29 um square. Most of them join other li1
+of their net: inv_1's smallest li1 shape is A's pad with the li1 to its
+second track point, 0.0918 um2. A pad that meets only a strap stands alone at
+0.0561 um2, as the pad of a in nand3b does.
 
 6. Tap and fill
 ---------------

@@ -387,6 +387,11 @@ def track_points_within(boxes, size):
     return [(x, y) for x in track_values(x0, dx, left, right) for y in track_values(y0, dy, bottom, top)]
 
 
+def most_common(faults):
+    """The fault seen most often, the first seen among those tied."""
+    return max(dict.fromkeys(faults), key=faults.count)
+
+
 def contact_options(placement, pad, pins, size):
     """Legal contacts of one pad in any column that it serves, or ([], the rule that stopped every one)."""
     found, faults = [], []
@@ -395,7 +400,7 @@ def contact_options(placement, pad, pins, size):
         found += more
         faults += [fault] if fault else []
     if not found:
-        return [], max(set(faults), key=faults.count)
+        return [], most_common(faults)
     return found, None
 
 
@@ -416,7 +421,7 @@ def host_options(placement, pad, pins, size):
             base = Contact(pad, x, y, y, y)
             found += reaches(base, size, placement.width) if pad.net in pins else [base]
     if not found:
-        common = max(set(faults), key=faults.count) if faults else "no room between the diffusions"
+        common = most_common(faults) if faults else "no room between the diffusions"
         return [], common
     return found, None
 
@@ -510,6 +515,63 @@ def stack(junction, placement, size, keep_out, pad_li, channel=False):
         raise RouteError(f"{placement.cell}: {junction.net} on the {junction.side} side at x={junction.x / 1000:g} um "
                          "would need a route across the cell to its rail")
     return licons, Box(junction.x - half, low, junction.x + half, high)
+
+
+# ------------------------------------------------------------------------------
+# Shape areas
+# ------------------------------------------------------------------------------
+
+def joined(a, b):
+    """Whether two boxes overlap or share a stretch of edge; boxes that meet only at a corner stay apart."""
+    across = min(a.right, b.right) - max(a.left, b.left)
+    along = min(a.top, b.top) - max(a.bottom, b.bottom)
+    return across >= 0 and along >= 0 and max(across, along) > 0
+
+
+def pieces(boxes):
+    """The boxes gathered into the shapes that they make together."""
+    groups = []
+    for box in boxes:
+        touched = [group for group in groups if any(joined(box, other) for other in group)]
+        groups = [group for group in groups if group not in touched] + [[box, *sum(touched, [])]]
+    return groups
+
+
+def union_area(boxes):
+    """The area in nm2 that the boxes cover, each part counted once."""
+    xs = sorted({x for box in boxes for x in (box.left, box.right)})
+    total = 0
+    for left, right in zip(xs, xs[1:]):
+        covered, reach = 0, None
+        for bottom, top in sorted((box.bottom, box.top) for box in boxes if box.left <= left and right <= box.right):
+            start = bottom if reach is None else max(bottom, reach)
+            if top > start:
+                covered += top - start
+                reach = top
+        total += covered * (right - left)
+    return total
+
+
+def area_fault(shapes, layer, rule):
+    """The first shape of one net on the layer whose area falls under the rule, as text, or None.
+
+    The shapes of one net are merged first, since the rule measures each
+    merged shape.
+    """
+    least = int(round(rule.um * 1_000_000))
+    nets = {}
+    for kind, net, box in shapes:
+        if kind == layer:
+            nets.setdefault(net, []).append(box)
+    for net in sorted(nets, key=str):
+        for piece in sorted(pieces(nets[net]), key=lambda piece: min((box.left, box.bottom) for box in piece)):
+            area = union_area(piece)
+            if area < least:
+                outline = Box(min(box.left for box in piece), min(box.bottom for box in piece),
+                              max(box.right for box in piece), max(box.top for box in piece))
+                return (f"the {layer} of {net} at {outline.micrometres()} covers {area / 1_000_000:g} um2, "
+                        f"under {rule.name} ({rule.um:g} um2)")
+    return None
 
 
 # ------------------------------------------------------------------------------
@@ -927,6 +989,9 @@ def route(placement, netlist, rules, share=1, ports_first=False):
 
     def failed(limit):
         """The RouteError of the deepest failure, after the limit that stopped the search, if one did."""
+        if deepest[0] is None:
+            return RouteError(f"{placement.cell}: the gate contact search reached its limit of {limit} before any "
+                              "contact failed")
         text = fail_text(placement, deepest[0], pins)
         if limit:
             text = f"{placement.cell}: the gate contact search reached its limit of {limit}; " + text.split(": ", 1)[1]
@@ -963,6 +1028,8 @@ def route(placement, netlist, rules, share=1, ports_first=False):
 
     def search(position, placed):
         """The placed contacts and their routing, or the nets to blame for the failure (None for any)."""
+        # The loop below routes the last pad's contacts and returns, so only a
+        # cell without gate pads comes here.
         if position == len(pads):
             prepared = prepare(placement, placed, size, channels[0], shapes, stacks)
             if isinstance(prepared, Failure):
@@ -999,6 +1066,9 @@ def route(placement, netlist, rules, share=1, ports_first=False):
             if isinstance(result, Failure):
                 conflicts = merge(conflicts, result.culprits)
                 continue
+            # The last pad's routing is the whole cell's
+            if position + 1 == len(pads):
+                return placed + [contact], result
             found = search(position + 1, placed + [contact])
             if isinstance(found, tuple):
                 return found
