@@ -9,9 +9,9 @@ CI budget
 ------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at
-commit a287e0f, pinned to two cores with ``taskset -c 0,1`` and started with an
+commit 76d5f21, pinned to two cores with ``taskset -c 0,1`` and started with an
 empty HOME, on 2026-12-20. Each stage printed its own line through GNU time.
-The run took 859 s of wall time and 1,315 s of CPU time over its stages,
+The run took 485 s of wall time and 773 s of CPU time over its stages,
 against a budget of 60 minutes on two cores.
 
 2. Stages
@@ -37,44 +37,44 @@ signoff/celem2_study.toml.
      - wall s
    * - set-up (venv and packages)
      - 3, with the unit tests
-     - 14.2
-     - 14.7
+     - 6.6
+     - 7.0
    * - unit tests
      -
-     - 124.3
-     - 124.6
+     - 72.3
+     - 72.4
    * - rule probes
      - 3
-     - 10.4
-     - 10.7
+     - 5.5
+     - 5.7
    * - synthesis of four cells
      - 2, with the next two
-     - 4.6
-     - 4.2
+     - 2.9
+     - 2.5
    * - abstract of four cells
      -
-     - 3.2
-     - 2.7
+     - 2.1
+     - 1.7
    * - extraction, a cell at a time
      -
-     - 9.9
-     - 9.5
+     - 7.2
+     - 6.9
    * - characterisation, two corners
      - 40
-     - 120.6
-     - 61.6
+     - 97.1
+     - 49.6
    * - slow-slope thresholds of celem2_1 for the datasheets
      -
-     - 19.6
-     - 19.5
+     - 15.0
+     - 15.0
    * - views (Verilog and datasheets)
      -
-     - 1.2
-     - 1.1
+     - 0.5
+     - 0.4
    * - characterisation tests
      -
-     - 6.1
-     - 6.0
+     - 4.0
+     - 4.1
    * - study benches
      - 6
      - not in CI
@@ -85,41 +85,65 @@ signoff/celem2_study.toml.
      -
    * - signoff run
      - 30
-     - 99.7
-     - 54.0
+     - 73.4
+     - 39.1
    * - case suite, synthesis of 30 cases
-     - 10, with the next line
-     - 782.3
-     - 458.7
-   * - case suite, drc, lvs and the planted fault
+     - 10, with the next two lines
+     - 388.6
+     - 207.0
+   * - case families npc and ports, synthesis of 8 cases
      -
-     - 58.8
-     - 34.0
+     - 24.9
+     - 20.5
+   * - case suite and families, drc, lvs and the planted fault
+     -
+     - 44.4
+     - 25.3
    * - study cell, synthesis of celem2_conventional
      -
-     - 34.9
-     - 34.8
+     - 16.6
+     - 16.5
    * - study cell, drc, abutment, lvs, lef and pex
      -
-     - 25.3
-     - 14.9
+     - 12.2
+     - 7.7
 
 3. Reading
 ----------
 
-The case suite outgrows its line of 10 CPU minutes. Its synthesis took 782 s
-of CPU time, and its drc, lvs and fault check 59 s more, against 600 s. The
-two cases that the router refuses, fa_mirror and nor2_fold, spent 239 s and
-105 s, because each is tried at its least width, with spare sites and with the
-port nets first before it is refused. ao_complex16 drew after 104 s. The 28
-cases that draw took 2.7 s at the median. Over all 30 cases the median is
-3.0 s, and ten cases took more than 10 s, so the aim of issue 11 (a median
-under 2 s and no case over 10 s) is not met. The same cases took about a sixth
-less CPU time in the run at 803e21a that this document gave before, with the
-same placer, router and order search for netlists without hints, so the CPU
-time of a stage varies by that much between runs on this machine. The whole run stays well inside its budget of 60 minutes on
-two cores, at 14 minutes of wall time. The stage is reported here, as the plan
-asks of a stage that outgrows its line. Every other stage lies inside its line.
+Every stage lies inside its line. The case suite's synthesis took 389 s of
+CPU time, and with the two families and the sign-off of all 38 cases 457 s,
+against 600 s. The two cases that the router refuses, fa_mirror and nor2_fold,
+take most of it, because each is tried at its least width, with spare sites
+and with the port nets first before it is refused. The run at a287e0f that
+this document gave before took 782 s for the same 30 cases. The synthesiser
+of 4c7ad71 is the same as that of a287e0f, and it took 534 s and 464 s in two
+runs of tools/synth_cases.py on two cores during this change. The CPU time of
+a stage therefore varies by a third or more between runs on this machine.
+
+A figure from another run therefore says little about a change. The suite's
+30 cases were synthesised by tools/synth_cases.py at 4c7ad71 and at 76d5f21 at
+the same time, each pinned to two cores of its own (``taskset -c 0,1`` and
+``-c 2,3``), and the table below gives the CPU time of each whole run, with
+its median and slowest case. The search at 76d5f21 routes each set of
+contacts once, where 4c7ad71 routed the last pad's contacts twice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - commit
+     - CPU s
+     - median s
+     - slowest case, s
+   * - 4c7ad71
+     - 464.5
+     - 1.87
+     - fa_mirror, 151.2
+   * - 76d5f21
+     - 462.1
+     - 1.84
+     - fa_mirror, 142.7
 
 ``make study`` writes the C-element study apart from CI, since its document
 names its own commit and CPU time. Its last run took 86 s of ngspice CPU time
