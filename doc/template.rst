@@ -210,9 +210,10 @@ routing attempts, 2,000,000 maze steps (queue steps and spacing checks) or
 10,000 candidate contacts, whichever comes first, and names the net that
 could not be completed, or the cell and the limit alone where no contact has
 failed yet. Each set of contacts is routed once, and the routing that accepts
-the last pad's contact is the cell's. The searches that drew the cells of the case suite
-needed at most 403 attempts, 1,907,526 steps (xor2, close to the limit) and
-1,966 candidates, in the CI run that doc/ci_budget.rst records.
+the last pad's contact is the cell's. The searches that drew the cells of the
+case suite and its families needed at most 402 attempts, 1,893,562 steps
+(xor2, close to the limit) and 1,966 candidates, in the CI run that
+doc/ci_budget.rst records.
 
 Where the search fails at the least width, the cell is placed again with a
 spare site. The four boundaries nearest the shape or pad named by the failure
