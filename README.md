@@ -142,7 +142,8 @@ Two families of netlists in subfolders of tests/cases/ guard one repair each,
 as the table below gives. `make cases` synthesises them after the suite, runs
 them through the same sign-off and prints each family's score without a gate
 of its own. A family case that fails and has no row in signoff/pending fails
-the sign-off run, and with it `make cases`.
+the sign-off run, and with it `make cases`. All eight family cases were clean
+in drc and lvs in the run that doc/ci_budget.rst records.
 
 | family | cases | guards |
 |---|---|---|
