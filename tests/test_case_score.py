@@ -84,6 +84,19 @@ def test_case_without_items_is_a_miss(suite, capsys):
     assert "miss case05" in out and "no item" in out
 
 
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_case_with_only_sub_items_is_a_miss(suite, capsys, check):
+    """A report whose lvs items for a case hold only CASE/port_order: pass."""
+    content = report(30)
+    items = content["checks"][check]["items"]
+    content["checks"][check]["items"] = [entry for entry in items if entry["name"] != "case03"]
+    if check == "drc":
+        content["checks"]["drc"]["items"].append(item("case03/npc.2"))
+    assert score(suite, content, least=30) == 1
+    out = capsys.readouterr().out
+    assert "miss case03" in out and f"{check}  no item named case03" in out
+
+
 def test_failed_item_of_a_longer_name_belongs_to_that_name(suite):
     content = report(30, [("drc", item("case01_wide", "fail", "poly.4"))])
     assert score(suite, content, least=30) == 0

@@ -6,7 +6,6 @@ import itertools
 import re
 import random
 import types
-import time
 
 import pytest
 
@@ -166,13 +165,13 @@ def test_eight_fingers_take_the_order_of_one(root, rules):
     assert folded.states < order.STATE_LIMIT
 
 
-def test_twenty_micrometre_devices_order_in_well_under_a_second(root, rules):
+def test_twenty_micrometre_devices_order_within_a_thousand_states(root, rules):
+    """Identical fingers never multiply the states; 39 fingers visited 276 states when this test was written."""
     path = case(root, "inv_wide.sp")
     cell = netlist.read(path, rules)
     fingers = fold.fold(cell, rules)
-    start = time.perf_counter()
     result = order.order(cell, fingers)
-    assert time.perf_counter() - start < 1.0
+    assert result.states <= 1000
     assert (len(fingers), result.breaks, result.splits) == (39, 0, 0)
 
 

@@ -44,13 +44,14 @@ def items_of(case, items):
 
 
 def faults_of(case, report):
-    """The failed items of a case, and a line for each check that judged it not at all."""
+    """The failed items of a case, and a line for each check that gave it no item of its own name."""
     faults = []
     for check in CHECKS:
         own = items_of(case, report[check])
-        # A check that could not run leaves the case no item, and that is a
-        # miss, never a pass.
-        if not own:
+        # A check that could not run, or ran only part of its comparison,
+        # leaves the case no item of its own name, and that is a miss, never
+        # a pass, whatever its sub-items say.
+        if not any(item["name"] == case for item in own):
             faults.append((check, None, None, None))
         faults += [(check, item["name"], str(item.get("status")), str(item.get("text", "")))
                    for item in own if item.get("status") != "pass"]
@@ -86,7 +87,7 @@ def main(argv=None):
         width = max(len(name or "") for _, name, _, _ in faults) + 2
         for check, name, status, text in faults:
             if name is None:
-                print(f"    {check:<5}no item")
+                print(f"    {check:<5}no item named {case}")
             else:
                 print(f"    {check:<5}{name:<{width}}{status:<9}{text}")
     if arguments.least is None:
