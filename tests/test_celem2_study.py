@@ -15,15 +15,16 @@ SLEWS = "0.01, 0.035, 0.1225, 0.4286, 1.5"
 LOADS = "0.0005, 0.001655, 0.005477, 0.01813, 0.06"
 
 
-def grid(base):
-    """A 5 by 5 table whose value at row i and column j is base + 10 i + j."""
-    return ", ".join('"' + ", ".join(f"{base + 10 * i + j:g}" for j in range(5)) + '"' for i in range(5))
+def grid(base, rows, columns):
+    """A table whose value at row i and column j is base + 10 i + j."""
+    return ", ".join('"' + ", ".join(f"{base + 10 * i + j:g}" for j in range(columns)) + '"' for i in range(rows))
 
 
 def library(cell="celem2_1", slews=SLEWS, loads=LOADS, fall_slews=None):
-    """A Liberty text with one cell and one arc of A to Q, each table of its own base value."""
+    """A Liberty text with one cell and one arc of A to Q, each table of its own base value and of its indices' size."""
     def group(name, base, index_1=slews):
-        return f'{name} ("delay_5x5") {{ index_1("{index_1}"); index_2("{loads}"); values({grid(base)}); }}'
+        table = grid(base, len(index_1.split(",")), len(loads.split(",")))
+        return f'{name} ("delay_5x5") {{ index_1("{index_1}"); index_2("{loads}"); values({table}); }}'
     return (f'library ("shareddiff__tt_025C_1v80") {{ cell ("{cell}") {{ area : 11.1888; pin ("Q") {{ '
             f'direction : "output"; timing () {{ related_pin : "A"; '
             f'{group("cell_rise", 100)} {group("rise_transition", 200)} '

@@ -461,7 +461,7 @@ def test_writer_gives_the_committed_library_again(root, name):
     only to six digits, so that line may differ in its last digit.
     """
     text = (root / "lib" / f"{name}.lib").read_text()
-    library = liberty.parse(text)
+    library = liberty.read(root / "lib" / f"{name}.lib")
     corner = next(corner for corner in decks.corners(root / "signoff" / "shareddiff.limits.toml")
                   if corner.library == name)
     views = [committed_view(group, root) for group in library.all("cell")]

@@ -21,7 +21,7 @@ RESISTOR_OHMS = 20e3
 @pytest.fixture(scope="module")
 def typical(root):
     corner = decks.corners(root / "signoff" / "shareddiff.limits.toml")[0]
-    cell = liberty.parse((root / corner.lib).read_text()).one("cell", "inv_1")
+    cell = liberty.read(root / corner.lib).one("cell", "inv_1")
     return corner, cell
 
 

@@ -131,9 +131,9 @@ def cell_of(path, cell=CELL):
     """The cell group of a Liberty file."""
     path = require(path, "run make char")
     try:
-        return liberty.parse(path.read_text()).one("cell", cell)
+        return liberty.read(path).one("cell", cell)
     except liberty.LibertyError as error:
-        raise StudyError(f"{path}: {error}") from None
+        raise StudyError(str(error)) from None
 
 
 def table_groups(cell):

@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import dataclasses
+import math
 import re
+from pathlib import Path
 
 from .. import logic
 from ..errors import SynthesisError
@@ -12,6 +14,9 @@ from . import decks
 PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 BIAS     = {"VGND": "VNB", "VPWR": "VPB"}
 TABLES   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWERS   = ("rise_power", "fall_power")
+NUMBERS  = ("area", "cell_leakage_power", "value", "capacitance", "rise_capacitance", "fall_capacitance",
+            "max_transition", "max_capacitance")
 
 
 class LibertyError(SynthesisError):
@@ -197,6 +202,8 @@ class Group:
     arguments: list
     attributes: dict
     groups: list
+    parent: "Group" = dataclasses.field(default=None, repr=False, compare=False)
+    source: str = dataclasses.field(default=None, compare=False)
 
     def all(self, kind):
         return [group for group in self.groups if group.kind == kind]
@@ -204,9 +211,28 @@ class Group:
     def one(self, kind, name=None):
         found = [group for group in self.all(kind) if name is None or group.arguments[:1] == [name]]
         if len(found) != 1:
-            raise LibertyError(f"{self.kind} {' '.join(self.arguments)}: {len(found)} {kind} groups"
-                               + (f" named {name}" if name else "") + ", not one")
+            raise LibertyError(f"{where(self)}: {len(found)} {kind} groups" + (f" named {name}" if name else "")
+                               + ", not one")
         return found[0]
+
+
+def where(group):
+    """The file and the groups that lead to a group, as 'FILE: cell inv_1, pin Y, timing from A, cell_fall'."""
+    names = []
+    while group.parent is not None:
+        if is_table(group):
+            names.append(group.kind)
+        elif "related_pin" in group.attributes:
+            names.append(f"{group.kind} from {group.attributes['related_pin']}")
+        elif "when" in group.attributes:
+            names.append(f"{group.kind} when {group.attributes['when']}")
+        else:
+            names.append(" ".join([group.kind, *group.arguments]))
+        group = group.parent
+    chain = ", ".join(reversed(names))
+    if group.source is None:
+        return ", ".join(filter(None, [" ".join([group.kind, *group.arguments]), chain]))
+    return ": ".join(filter(None, [group.source, chain]))
 
 
 def lexemes(text):
@@ -229,8 +255,17 @@ def lexemes(text):
     return found
 
 
-def parse(text):
-    """The library group of a Liberty text."""
+def parse(text, source=None):
+    """The library group of a Liberty text. Refusals name the source, a file, where one is given."""
+    try:
+        return syntax(text, source)
+    except LibertyError as error:
+        if source is None:
+            raise
+        raise LibertyError(f"{source}: {error}") from None
+
+
+def syntax(text, source):
     items = lexemes(text)
     position = [0]
 
@@ -243,8 +278,8 @@ def parse(text):
             raise LibertyError(f"'{expected}' expected, found '{item[1]}'")
         return item
 
-    def group(kind, arguments):
-        found = Group(kind, arguments, {}, [])
+    def group(kind, arguments, parent):
+        found = Group(kind, arguments, {}, [], parent)
         while True:
             item = take()
             if item == ("mark", "}"):
@@ -262,7 +297,7 @@ def parse(text):
                         values.append(item[1])
                 after = take()
                 if after == ("mark", "{"):
-                    found.groups.append(group(name, values))
+                    found.groups.append(group(name, values, found))
                 elif after == ("mark", ";"):
                     found.attributes.setdefault(name, []).append(values)
                 else:
@@ -277,12 +312,121 @@ def parse(text):
         if item != ("mark", ","):
             arguments.append(item[1])
     take("{")
-    return group(kind, arguments)
+    library = group(kind, arguments, None)
+    if position[0] < len(items):
+        raise LibertyError(f"'{items[position[0]][1]}' follows the {kind} group")
+    library.source = source
+    return library
+
+
+# ------------------------------------------------------------------------------
+# Tables and figures
+# ------------------------------------------------------------------------------
+
+def is_table(group):
+    return group.kind in TABLES + POWERS or "values" in group.attributes
+
+
+def walk(group):
+    yield group
+    for inner in group.groups:
+        yield from walk(inner)
+
+
+def tables(library):
+    return [group for group in walk(library) if is_table(group)]
+
+
+def finite(group, text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LibertyError(f"{where(group)}: {what} holds '{text.strip()}', which is no number") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{where(group)}: {what} holds {text.strip()}, which is no finite number")
+    return value
+
+
+def numbers(group, text, what):
+    return [finite(group, part, what) for part in text.split(",")]
+
+
+def axis(group, name):
+    """The figures of an index_1 or index_2 attribute, or None where the group gives none."""
+    given = group.attributes.get(name)
+    if given is None:
+        return None
+    if len(given) != 1 or len(given[0]) != 1:
+        raise LibertyError(f"{where(group)}: {name} is not one quoted list")
+    return numbers(group, given[0][0], name)
+
+
+def template_of(table):
+    library = table
+    while library.parent is not None:
+        library = library.parent
+    name = table.arguments[:1]
+    found = [group for group in library.groups if group.kind.endswith("_template") and group.arguments[:1] == name]
+    return found[0] if len(found) == 1 else None
+
+
+def grid(table):
+    """The index_1 and index_2 of a table: its own where it gives them, else those of its template."""
+    template = template_of(table)
+    axes = []
+    for name in ("index_1", "index_2"):
+        found = axis(table, name)
+        if found is None and template is not None:
+            found = axis(template, name)
+        if found is None and template is None:
+            raise LibertyError(f"{where(table)}: gives no {name}, and the library holds no template "
+                               f"{' '.join(table.arguments) or 'for it'}")
+        if found is None:
+            raise LibertyError(f"{where(table)}: gives no {name}, nor does its template {table.arguments[0]}")
+        axes.append(found)
+    return tuple(axes)
 
 
 def values(group):
-    """The rows of a table group as floats."""
-    rows = group.attributes.get("values")
-    if not rows:
-        raise LibertyError(f"{group.kind}: no values")
-    return [[float(value) for value in row.split(",")] for row in rows[0]]
+    """The rows of a table group as floats, once each is finite and the rows fill the table's grid."""
+    given = group.attributes.get("values")
+    if not given:
+        raise LibertyError(f"{where(group)}: gives no values")
+    if len(given) != 1:
+        raise LibertyError(f"{where(group)}: gives its values {len(given)} times")
+    first, second = grid(group)
+    rows = [numbers(group, row, "values") for row in given[0]]
+    if len(rows) != len(first):
+        raise LibertyError(f"{where(group)}: has {len(rows)} rows of values for the {len(first)} points of its index_1")
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(second):
+            raise LibertyError(f"{where(group)}: row {number} has {len(row)} values for the {len(second)} points of "
+                               "its index_2")
+    return rows
+
+
+def figure(group, name):
+    """A number attribute of a group, once it is given and finite."""
+    text = group.attributes.get(name)
+    if not isinstance(text, str):
+        raise LibertyError(f"{where(group)}: gives no {name}")
+    return finite(group, text, name)
+
+
+def read(path):
+    """The library group of a Liberty file, once every table and figure in it is readable and finite."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: is no text file") from None
+    library = parse(text, str(path))
+    for group in walk(library):
+        if is_table(group):
+            values(group)
+        for name in NUMBERS:
+            if name in group.attributes:
+                figure(group, name)
+    return library

@@ -5,7 +5,7 @@
 import tomllib
 from pathlib import Path
 
-from .. import load_rules
+from .. import load_rules, write_together
 from ..char import decks, lef_size, liberty
 from ..char.decks import CharError
 from . import datasheet, thresholds, verilog
@@ -14,16 +14,21 @@ TYPICAL = "tt"
 
 
 def read(path):
-    try:
-        return liberty.parse(Path(path).read_text())
-    except OSError as error:
-        raise CharError(f"{path}: cannot be read ({error.strerror})") from None
-    except liberty.LibertyError as error:
-        raise CharError(f"{path}: {error}") from None
+    """A Liberty file whose tables all lie on the characteriser's grid, which the views label and take the middle of."""
+    library = liberty.read(path)
+    written = tuple([float(liberty.number(value)) for value in axis] for axis in (decks.SLEWS, decks.LOADS))
+    for table in liberty.tables(library):
+        if liberty.grid(table) != written:
+            raise CharError(f"{liberty.where(table)}: lies off the characteriser's grid of {decks.POINTS} slews by "
+                            f"{decks.POINTS} loads; make char writes it")
+    return library
 
 
 def generate(config, root=Path("."), threshold_folder=thresholds.FOLDER):
-    """Verilog models into build/verilog/ and datasheets into build/doc/, from build/lib/ and the threshold folder."""
+    """Verilog models into build/verilog/ and datasheets into build/doc/, from build/lib/ and the threshold folder.
+
+    Every text is made before the first is written, so a refusal leaves both folders as they were.
+    """
     root = Path(root)
     settings = tomllib.loads((root / config).read_text())
     corners = decks.corners(root / settings["include"])
@@ -31,7 +36,7 @@ def generate(config, root=Path("."), threshold_folder=thresholds.FOLDER):
     if corners[0].name != TYPICAL:
         raise CharError(f"{settings['include']}: no corner named {TYPICAL}")
     libraries = [(corner, read(root / corner.lib)) for corner in corners]
-    site = load_rules(root / "rules" / "hs333.py").SITE_WIDTH
+    rules = load_rules(root / "rules" / "hs333.py")
     records = {}
     for name in thresholds.cells(settings):
         found = [cell for cell in libraries[0][1].all("cell") if cell.arguments[:1] == [name]]
@@ -42,13 +47,10 @@ def generate(config, root=Path("."), threshold_folder=thresholds.FOLDER):
         shown = thresholds.path_of(threshold_folder, name)
         inputs = sorted(pin.arguments[0] for pin in cell.all("pin") if pin.attributes.get("direction") == "input")
         records[name] = thresholds.read(root / shown, name, corners, inputs, thresholds.bench_of(settings), shown)
-    written = []
-    for folder in ("build/verilog", "build/doc"):
-        (root / folder).mkdir(parents=True, exist_ok=True)
+    texts = []
     for cell in libraries[0][1].all("cell"):
         name = cell.arguments[0]
-        model = root / "build" / "verilog" / f"{name}.v"
-        model.write_text(verilog.model(cell, corners[0].lib))
+        texts.append((root / "build" / "verilog" / f"{name}.v", verilog.model(cell, corners[0].lib)))
         per_corner = [(corner, library.one("cell", name)) for corner, library in libraries]
         lef = root / "build" / "lef" / f"{name}.lef"
         report = root / "build" / "gds" / f"{name}.synth"
@@ -57,9 +59,11 @@ def generate(config, root=Path("."), threshold_folder=thresholds.FOLDER):
                    f"cells/{name}.sp", config]
         if name in records:
             sources.append(records[name]["source"])
-        text = datasheet.sheet(name, per_corner, lef_size(lef, name), site, schematic.read_text(),
-                               report.read_text() if report.exists() else "", settings, sources, records.get(name))
-        sheet = root / "build" / "doc" / f"{name}.rst"
-        sheet.write_text(text)
-        written += [model, sheet]
-    return written
+        texts.append((root / "build" / "doc" / f"{name}.rst",
+                      datasheet.sheet(name, per_corner, lef_size(lef, name), rules.SITE_WIDTH, schematic.read_text(),
+                                      report.read_text() if report.exists() else "", settings, sources,
+                                      records.get(name))))
+    for folder in ("build/verilog", "build/doc"):
+        (root / folder).mkdir(parents=True, exist_ok=True)
+    write_together([(path, text.encode()) for path, text in texts])
+    return [path for path, _ in texts]

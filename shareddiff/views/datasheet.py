@@ -154,7 +154,7 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
         capacitance = ""
         if group.attributes.get("direction") == "input":
             capacitance = ", ".join(
-                f"{float(corner_cell.one('pin', pin).attributes['capacitance']) * 1000:.2f} fF at {corner.name}"
+                f"{liberty.figure(corner_cell.one('pin', pin), 'capacitance') * 1000:.2f} fF at {corner.name}"
                 for corner, corner_cell in corners)
         rows.append([pin, group.attributes.get("direction", ""), capacitance])
     rows += [[supply, "supply", ""] for supply in supplies]
@@ -187,7 +187,7 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
                     power = next(group for group in corner_cell.one("pin", output).all("internal_power")
                                  if group.attributes["related_pin"] == related)
                     tables = {kind: liberty.values(timing.one(kind)) for kind in liberty.TABLES}
-                    tables |= {kind: liberty.values(power.one(kind)) for kind in ("rise_power", "fall_power")}
+                    tables |= {kind: liberty.values(power.one(kind)) for kind in liberty.POWERS}
                     for i, j in SHOWN:
                         rows.append([corner.name, f"{related} to {output}",
                                      f"{decks.SLEWS[i] * 1000:g} ps, {decks.LOADS[j] * 1000:g} fF",
@@ -205,7 +205,7 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
     if leakage:
         lines += ["Leakage is the power drawn from VPWR and VPB in each static state.", ""]
         lines += list_table(["corner", "state", "leakage, nW"],
-                            [[corner.name, group.attributes["when"], f"{float(group.attributes['value']):.4g}"]
+                            [[corner.name, group.attributes["when"], f"{liberty.figure(group, 'value'):.4g}"]
                              for corner, group in leakage])
     else:
         lines += ["The cell holds no device and draws no leakage of its own.", ""]

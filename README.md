@@ -122,9 +122,12 @@ build/lib/shareddiff__ss_100C_1v60.lib.
 
 `shareddiff views` writes from those files a Verilog model of each cell, with a
 specify block at the middle grid point of the typical Liberty, into
-build/verilog/, and a one-page datasheet into build/doc/. The committed copies
-in lib/, verilog/ and doc/datasheets/ are compared with a fresh build by the
-sign-off's rebuilt check, and `make refresh` renews them.
+build/verilog/, and a one-page datasheet into build/doc/. It reads each
+Liberty file whole before it writes anything, and it refuses a figure that is
+not a finite number, a table whose rows do not fill its grid, and a grid other
+than the characteriser's. The
+committed copies in lib/, verilog/ and doc/datasheets/ are compared with a
+fresh build by the sign-off's rebuilt check, and `make refresh` renews them.
 
 ## 5. Case suite
 
