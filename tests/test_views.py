@@ -1,11 +1,12 @@
 # ==============================================================================
-# test_views.py   Liberty read-back of the views
+# test_views.py   Liberty read-back and synthesis reports of the views
 # ==============================================================================
 
 import math
 
 import pytest
 
+from shareddiff import cli
 from shareddiff.char import decks, liberty
 from views_project import build, cell_views, project, refusal  # noqa: F401
 
@@ -122,3 +123,34 @@ def test_a_library_off_the_characteriser_grid_fails_the_views(project, capsys):
     assert refusal(capsys) == (f"shareddiff: {TYPICAL}: cell celem2_1, pin Q, timing from A, cell_rise: lies off the "
                                "characteriser's grid of 5 slews by 5 loads; make char writes it")
     assert nothing_written(project)
+
+
+# ------------------------------------------------------------------------------
+# Synthesis reports
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text,words", [(None, "cannot be read (No such file or directory); make gds writes it"),
+                                        ("cell        inv_1\n", "gives no met1 straps line"),
+                                        ("cell        inv_1\nmet1 straps\n", "gives no met1 straps line"),
+                                        ("cell        inv_1\nmet1 straps 1 2\n", "gives no met1 straps line")])
+def test_a_missing_report_or_one_without_its_strap_line_fails_the_views(project, capsys, text, words):
+    report = project / "build" / "gds" / "inv_1.synth"
+    if text is None:
+        report.unlink()
+    else:
+        report.write_text(text)
+    assert refusal(capsys) == f"shareddiff: build/gds/inv_1.synth: {words}"
+    assert nothing_written(project)
+
+
+def test_a_cell_without_devices_needs_no_report(project):
+    assert not (project / "build" / "gds" / "tap_1.synth").exists()
+    assert cli.main(["views"]) == 0
+    tap = (project / "build" / "doc" / "tap_1.rst").read_text()
+    assert "1 site of hs333, 1.5984 um2." in tap and "strap" not in tap
+    assert "Its layout has 1 met1 strap." in (project / "build" / "doc" / "inv_1.rst").read_text()
+
+
+def test_a_report_of_a_cell_without_devices_still_needs_its_strap_line(project, capsys):
+    (project / "build" / "gds" / "tap_1.synth").write_text("cell        tap_1\ntemplate    tap\n")
+    assert refusal(capsys) == "shareddiff: build/gds/tap_1.synth: gives no met1 straps line"

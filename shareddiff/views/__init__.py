@@ -5,7 +5,7 @@
 import tomllib
 from pathlib import Path
 
-from .. import load_rules, write_together
+from .. import load_rules, netlist, write_together
 from ..char import decks, lef_size, liberty
 from ..char.decks import CharError
 from . import datasheet, thresholds, verilog
@@ -22,6 +22,23 @@ def read(path):
             raise CharError(f"{liberty.where(table)}: lies off the characteriser's grid of {decks.POINTS} slews by "
                             f"{decks.POINTS} loads; make char writes it")
     return library
+
+
+def synthesis_report(path, shown, source):
+    """The text of a cell's synthesis report with its met1 straps line, which only a cell without devices may lack."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError as error:
+        if not source.devices:
+            return ""
+        raise CharError(f"{shown}: cannot be read ({error.strerror}); make gds writes it") from None
+    except OSError as error:
+        raise CharError(f"{shown}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise CharError(f"{shown}: is no text file") from None
+    if datasheet.straps(text) is None:
+        raise CharError(f"{shown}: gives no met1 straps line")
+    return text
 
 
 def generate(config, root=Path("."), threshold_folder=thresholds.FOLDER):
@@ -53,16 +70,16 @@ def generate(config, root=Path("."), threshold_folder=thresholds.FOLDER):
         texts.append((root / "build" / "verilog" / f"{name}.v", verilog.model(cell, corners[0].lib)))
         per_corner = [(corner, library.one("cell", name)) for corner, library in libraries]
         lef = root / "build" / "lef" / f"{name}.lef"
-        report = root / "build" / "gds" / f"{name}.synth"
         schematic = root / "cells" / f"{name}.sp"
+        report = synthesis_report(root / "build" / "gds" / f"{name}.synth", f"build/gds/{name}.synth",
+                                  netlist.read(schematic, rules))
         sources = [*(corner.lib for corner in corners), f"build/lef/{name}.lef", f"build/gds/{name}.synth",
                    f"cells/{name}.sp", config]
         if name in records:
             sources.append(records[name]["source"])
         texts.append((root / "build" / "doc" / f"{name}.rst",
                       datasheet.sheet(name, per_corner, lef_size(lef, name), rules.SITE_WIDTH, schematic.read_text(),
-                                      report.read_text() if report.exists() else "", settings, sources,
-                                      records.get(name))))
+                                      report, settings, sources, records.get(name))))
     for folder in ("build/verilog", "build/doc"):
         (root / folder).mkdir(parents=True, exist_ok=True)
     write_together([(path, text.encode()) for path, text in texts])

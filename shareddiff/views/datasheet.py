@@ -57,7 +57,7 @@ def symbol(inputs, outputs, label):
 
 
 def straps(report_text):
-    found = re.search(r"^met1 straps\s+(\d+)", report_text, re.M)
+    found = re.search(r"^met1 straps[ \t]+(\d+)[ \t]*$", report_text, re.M)
     return int(found[1]) if found else None
 
 

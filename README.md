@@ -125,7 +125,9 @@ specify block at the middle grid point of the typical Liberty, into
 build/verilog/, and a one-page datasheet into build/doc/. It reads each
 Liberty file whole before it writes anything, and it refuses a figure that is
 not a finite number, a table whose rows do not fill its grid, and a grid other
-than the characteriser's. The
+than the characteriser's. A datasheet gives the met1 straps of the cell's
+synthesis report build/gds/X.synth. A missing report, or one without that
+line, fails the views, except for a cell without devices such as tap_1. The
 committed copies in lib/, verilog/ and doc/datasheets/ are compared with a
 fresh build by the sign-off's rebuilt check, and `make refresh` renews them.
 
