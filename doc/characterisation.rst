@@ -157,7 +157,10 @@ last point of each.
 ----------
 
 Each figure is measured as the table below gives. Energies are in pJ,
-capacitances in pF and leakage in nW, as the library header states.
+capacitances in pF and leakage in nW, as the library header states. The
+delay and slew thresholds are set once, as DELAY_PCT and SLEW_PCT in
+shareddiff/char/decks.py, and the decks, the ramp's length, the library
+header and the datasheets all read them there.
 
 .. list-table::
    :header-rows: 1

@@ -186,6 +186,23 @@ def test_liberty_reads_back_what_it_wrote():
     assert library.one("cell", "tap_1").all("pin") == []
 
 
+def test_deck_and_liberty_header_take_one_set_of_thresholds(root, tmp_path, monkeypatch):
+    """Thresholds moved to 40 %, and 10 % to 90 %, move the deck's measures and the header's statement alike."""
+    monkeypatch.setattr(decks, "DELAY_PCT", 40)
+    monkeypatch.setattr(decks, "SLEW_PCT", (10, 90))
+    monkeypatch.setattr(decks, "models", lambda section: [])
+    corner = decks.Corner("tt", "tt", 2.0, 25.0, "x__tt", "x.lib")
+    found = arcs.read(root / "cells" / "inv_1.arcs", ["A"], ["Y"])
+    deck = decks.deck("inv_1", corner, tmp_path / "inv_1.sp", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"],
+                      decks.points(found, ["A"], None, [(0, 0)]), [])
+    assert set(re.findall(r"val=(\S+)", deck)) == {"0.8", "0.2", "1.8"}
+    library = liberty.parse(liberty.write(corner, []))
+    assert {name: int(value) for name, value in library.attributes.items() if "threshold_pct" in name} == {
+        **{f"{kind}_threshold_pct_{edge}": 40 for kind in ("input", "output") for edge in ("rise", "fall")},
+        **{f"slew_lower_threshold_pct_{edge}": 10 for edge in ("rise", "fall")},
+        **{f"slew_upper_threshold_pct_{edge}": 90 for edge in ("rise", "fall")}}
+
+
 def test_liberty_is_the_same_text_twice():
     assert sample_library()[1] == sample_library()[1]
 

@@ -29,9 +29,6 @@ EDGE_NS        = 0.05
 STEPS_PER_RAMP = 25
 STEP_PS        = (0.5, 10.0)
 
-# A 20 to 80 % slew is 0.6 of a straight rail-to-rail ramp.
-RAMP_SHARE = 0.6
-
 
 class CharError(SynthesisError):
     pass
@@ -46,6 +43,18 @@ def geometric(low, high, count=POINTS):
 SLEWS = geometric(*SLEWS_NS)
 LOADS = geometric(*LOADS_PF)
 MIDDLE = POINTS // 2
+
+
+# ------------------------------------------------------------------------------
+# Thresholds
+# ------------------------------------------------------------------------------
+
+# The decks measure at these percentages of VDD, and the Liberty header states them.
+DELAY_PCT      = 50
+SLEW_PCT       = (20, 80)
+
+# Share of a straight rail-to-rail ramp between the slew thresholds
+RAMP_SHARE     = (SLEW_PCT[1] - SLEW_PCT[0]) / 100
 
 
 # ------------------------------------------------------------------------------
@@ -221,7 +230,7 @@ def deck(cell, corner, netlist, ports, inputs, outputs, cases, states, held=()):
     which it holds either value lands on the one that the state names.
     """
     vdd = corner.vdd
-    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    half, low, high = (share / 100 * vdd for share in (DELAY_PCT, *SLEW_PCT))
     nodes = {port: port.lower() for port in ports}
     names = {pin: pin.lower() for pin in inputs}
     count = max((len(point.stages) for point in cases), default=0)

@@ -97,14 +97,10 @@ def header(corner):
              "    }",
              *(f'    voltage_map ("{supply}", {number(vdd if supply in ("VPWR", "VPB") else 0)});'
                for supply in ("VGND", "VNB", "VPB", "VPWR")),
-             "    input_threshold_pct_rise : 50;",
-             "    input_threshold_pct_fall : 50;",
-             "    output_threshold_pct_rise : 50;",
-             "    output_threshold_pct_fall : 50;",
-             "    slew_lower_threshold_pct_rise : 20;",
-             "    slew_lower_threshold_pct_fall : 20;",
-             "    slew_upper_threshold_pct_rise : 80;",
-             "    slew_upper_threshold_pct_fall : 80;",
+             *(f"    {kind}_threshold_pct_{edge} : {decks.DELAY_PCT};" for kind in ("input", "output")
+               for edge in ("rise", "fall")),
+             *(f"    slew_{bound}_threshold_pct_{edge} : {value};"
+               for bound, value in zip(("lower", "upper"), decks.SLEW_PCT) for edge in ("rise", "fall")),
              "    slew_derate_from_library : 1;",
              f"    default_max_transition : {number(decks.SLEWS[-1])};",
              '    lu_table_template ("delay_5x5") {',

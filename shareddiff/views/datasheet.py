@@ -177,8 +177,8 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
         lines += rule(f"{number}. Delay and energy", "-")
         lines += ["The table gives each arc at three points of the Liberty grid at both corners: the fastest "
                   "input slew with the least load, the middle point and the slowest slew with the largest load. "
-                  "Slews are 20 % to 80 %, delays are taken at 50 %, and energy is the internal energy of the "
-                  "output transition.", ""]
+                  f"Slews are {decks.SLEW_PCT[0]} % to {decks.SLEW_PCT[1]} %, delays are taken at {decks.DELAY_PCT} %, "
+                  "and energy is the internal energy of the output transition.", ""]
         rows = []
         for corner, corner_cell in corners:
             for output in outputs:
