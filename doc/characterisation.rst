@@ -94,7 +94,11 @@ Each transient is one arc of the arc file at one slew, one load and one side
 state. The active input is a straight ramp from rail to rail that lasts the
 slew over 0.6, so that its 20 % to 80 % time is the slew, and the transient
 lasts the ramp and 5 ns more. A side input given as ``*`` is run at each value
-from which the output switches, and the slowest is kept at each grid point.
+from which the output switches. At each grid point the delay, the transition
+and the energy are each the largest over those side states, so that one table
+may take its points from different side states. The file sides.txt in the
+run's folder names the side state that gave each figure, and ``shareddiff
+char`` prints its path for each cell and corner that had such a choice.
 
 A transient of a state-holding output first sets the arc's initial state by
 an input sequence, the way the cell is used, and then ramps the active input.
@@ -175,7 +179,7 @@ header and the datasheets all read them there.
    * - internal energy
      - the energy that VPWR and VPB deliver over the transient, less the leakage of the final state over the same time, less the load's C V^2 only where the output rises, because only then does the supply charge the load (design review finding R10)
    * - pin capacitance
-     - the charge that the driver delivers into the input over its transition, over the swing, at the middle grid point; capacitance is the mean of rise and fall
+     - the charge that the driver delivers into the input over its transition, over the swing, at the middle grid point, the largest over the arcs of each edge; capacitance is the mean of rise and fall
    * - leakage
      - the power drawn from VPWR and VPB at an operating point in each static state, with cell_leakage_power their mean; a state-holding output's value is part of the state and of its ``when``
    * - function

@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from shareddiff import load_rules, logic, netlist
-from shareddiff.char import arcs, decks, liberty, measure, when
+from shareddiff.char import arcs, capacitance, decks, final_state, liberty, measure, sides_text, static_states, when
 from shareddiff.views import datasheet, verilog
 
 GARBLED_ARCS = {
@@ -104,11 +104,42 @@ def test_model_section_is_written_out_and_a_missing_one_fails(tmp_path, monkeypa
 # Figures
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_slowest_side_state_wins_in_either_order(order):
-    fast, slow = (0.010, 0.020, 1.0), (0.012, 0.015, 2.0)
-    pair = [fast, slow] if order == 0 else [slow, fast]
-    assert measure.slowest(pair) == slow
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("part", [0, 1, 2])
+def test_each_figure_takes_its_worst_side_state_in_either_order(part, order):
+    """B is worse than A in one figure only, which alone comes from B.
+
+    With the delay as that figure this is the issue's case, in which the
+    side state of the larger delay has the smaller slew and energy.
+    """
+    a, b = [0.012, 0.030, 2.0], [0.010, 0.015, 1.0]
+    b[part] = 2 * a[part]
+    figures, sides = measure.worst([(tuple(a), "A"), (tuple(b), "B")][::order])
+    expected = a.copy()
+    expected[part] = b[part]
+    assert figures == tuple(expected)
+    assert sides == tuple("B" if index == part else "A" for index in range(3))
+
+
+def test_side_state_log_names_each_figure_at_each_point():
+    corner = decks.Corner("tt", "tt", 1.8, 25.0, "x__tt", "x.lib")
+    text = sides_text("aoi22_1", corner, {("A1", "Y", "F", 0, 4): ("A2&!B1&B2", "!A2&!B1&B2", "A2&!B1&B2")})
+    assert [line.split() for line in text.splitlines()[1:]] == [
+        ["pin", "related_pin", "edge", "slew_ns", "load_pf", "delay", "transition", "energy"],
+        ["Y", "A1", "fall", "0.01", "0.06", "A2&!B1&B2", "!A2&!B1&B2", "A2&!B1&B2"]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_takes_the_largest_rise_and_fall_in_either_order(order):
+    charges = {("A", "R"): [0.0021, 0.0034][::order], ("A", "F"): [0.0042, 0.0013][::order]}
+    pin = capacitance(charges, "A", "x.arcs")
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.0034, 0.0042)
+    assert pin["capacitance"] == pytest.approx(0.0038)
+
+
+def test_pin_capacitance_without_a_falling_arc_is_refused():
+    with pytest.raises(decks.CharError, match="x.arcs: A needs a rising and a falling arc for its capacitance"):
+        capacitance({("A", "R"): [0.0021]}, "A", "x.arcs")
 
 
 def test_load_energy_is_taken_off_only_the_rising_output():
@@ -402,10 +433,23 @@ def test_shorter_sequences_are_padded_at_their_start(tmp_path, order):
 
 
 def test_static_states_of_a_c_element_hold_both_values_where_the_inputs_differ():
-    from shareddiff.char import static_states
     found = static_states(["A", "B"], CELEM)
     assert [when(state) for state in found] == ["!A&!B&!Q", "!A&B&!Q", "!A&B&Q", "A&!B&!Q", "A&!B&Q", "A&B&Q"]
     assert static_states(["A"], arcs.Behaviour(("A",), {"Y": "!A"}, {})) == [(("A", 0),), (("A", 1),)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_transient_ends_in_a_static_state_whichever_held_output_comes_first(root, order):
+    """The final state's key lists the held outputs in name order, as the static states do, whatever order it is given."""
+    inputs = ["A", "B", "C"]
+    lines = [("Q", "(A&B) | (Q&(A|B))"), ("P", "(B&C) | (P&(B|C))")][::order]
+    behaviour = arcs.Behaviour(tuple(inputs), {}, dict(lines))
+    found = arcs.read(root / "tests" / "cases" / "char" / "two_held.arcs", inputs, ["P", "Q"], behaviour)
+    cases = decks.points(found, inputs, behaviour, [(0, 0)])
+    ends = [final_state(case, inputs) for case in cases]
+    assert ends == [(("A", 1), ("B", 1), ("C", 0), ("P", 0), ("Q", 1)), (("A", 0), ("B", 1), ("C", 1), ("P", 1), ("Q", 0))]
+    assert all(end in static_states(inputs, behaviour) for end in ends)
+    assert final_state(dataclasses.replace(cases[0], state=cases[0].state[::-1]), inputs) == ends[0]
 
 
 def test_sequential_deck_sets_stages_and_nodesets(root, tmp_path, monkeypatch):
@@ -413,7 +457,6 @@ def test_sequential_deck_sets_stages_and_nodesets(root, tmp_path, monkeypatch):
     found = arcs.read(root / "cells" / "celem2_1.arcs", ["A", "B"], ["Q"], CELEM)
     cases = decks.points(found, ["A", "B"], CELEM, [(0, 0)])
     corner = decks.Corner("tt", "tt", 1.8, 25.0, "x__tt", "x.lib")
-    from shareddiff.char import static_states
     text = decks.deck("celem2_1", corner, tmp_path / "celem2_1.sp", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"],
                       ["A", "B"], ["Q"], cases, static_states(["A", "B"], CELEM), ["Q"])
     assert "Va a 0 pwl(0 {a_s0} 0.1n {a_s0} 0.15n {a_low} {start} {a_low} {start+ramp} {a_high})" in text

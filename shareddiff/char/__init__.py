@@ -48,27 +48,74 @@ def sense(cell_arcs, pin, output):
 # One cell at one corner
 # ------------------------------------------------------------------------------
 
+def state_key(inputs, values, held):
+    """A static state as its inputs in their order, then its state-holding outputs in name order."""
+    return tuple((pin, values[pin]) for pin in inputs) + tuple((pin, values[pin]) for pin in sorted(held))
+
+
 def static_states(inputs, behaviour):
     """Every static state: each input assignment, with each value that a state-holding output holds under it."""
+    held = sorted(behaviour.next_states)
     found = []
     for bits in itertools.product((0, 1), repeat=len(inputs)):
-        assignment = tuple(zip(inputs, bits))
-        held = [[(output, value) for value in (0, 1)
-                 if logic.next_state(text, dict(assignment), output, value) == value]
-                for output, text in sorted(behaviour.next_states.items())]
-        found += [assignment + tuple(choice) for choice in itertools.product(*held)]
+        assignment = dict(zip(inputs, bits))
+        choices = [[value for value in (0, 1)
+                    if logic.next_state(behaviour.next_states[output], assignment, output, value) == value]
+                   for output in held]
+        found += [state_key(inputs, assignment | dict(zip(held, values)), held)
+                  for values in itertools.product(*choices)]
     return found
+
+
+def final_state(case, inputs):
+    """The static state that a transient ends in, with its active input moved and its active output switched."""
+    arc = case.arc
+    values = {pin: int(value) for pin, value in case.sides} | {arc.active_input: 1 if arc.input_edge == "R" else 0}
+    values |= {pin: 1 - value if pin == arc.active_output else value for pin, value in case.state}
+    return state_key(inputs, values, [pin for pin, _ in case.state])
+
+
+def side_state(case):
+    """The side inputs of a transient as a when, or - where the arc has none."""
+    return when(tuple((pin, int(value)) for pin, value in case.sides)) or "-"
+
+
+def sides_text(name, corner, picks):
+    """The side state that gave each figure, one line for each arc edge and grid point."""
+    rows = [("pin", "related_pin", "edge", "slew_ns", "load_pf", "delay", "transition", "energy")]
+    for (pin, output, edge, i, j), sides in sorted(picks.items()):
+        rows.append((output, pin, "rise" if edge == "R" else "fall", liberty.number(decks.SLEWS[i]),
+                     liberty.number(decks.LOADS[j]), *sides))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = [f"# {name} at {corner.name}, the worst side state of each figure"]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def capacitance(charges, pin, where):
+    """An input pin's capacitances from its charges over swing: the largest rising and falling, and their mean."""
+    rises, falls = (charges.get((pin, edge)) for edge in "RF")
+    if not rises or not falls:
+        raise CharError(f"{where}: {pin} needs a rising and a falling arc for its capacitance")
+    rise, fall = max(rises), max(falls)
+    return {"direction": "input", "capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
 
 
 @dataclasses.dataclass
 class Figures:
-    """What one ngspice run of a cell gave: leakage by static state, and (delay, slew, energy) by arc and point."""
+    """What one ngspice run of a cell gave: leakage by static state, and (delay, slew, energy) by arc and point.
+
+    sides names the side state that gave each of the three figures, and
+    choices the arc edges that had more than one side state to pick from.
+    """
     source: object
     inputs: list
     arcs: list
     states: list
     leaks: dict
     chosen: dict
+    sides: dict
+    choices: list
     charges: dict
     count: int
 
@@ -110,17 +157,20 @@ def measure_cell(name, corner, paths, grid=None):
         leaks[state] = measure.leakage(printed[index], vdd)
     arcs.read(paths["arcs"], inputs, outputs, behaviour)
 
-    # Delay, slew and energy, the slowest side state at each point
-    chosen = {}
+    # Delay, slew and energy, each the worst side state at each point
+    candidates = {}
     for case in cases:
         arc = case.arc
-        end = dict(case.sides) | {arc.active_input: 1 if arc.input_edge == "R" else 0}
-        final = tuple((pin, int(end[pin])) for pin in inputs)
-        final += tuple((pin, 1 - value if pin == arc.active_output else value) for pin, value in case.state)
-        joules = measure.energy(measured, case.key, vdd, case.load, arc.output_edge == "R", leaks[final], case.window * 1e-9)
+        leak = leaks[final_state(case, inputs)]
+        joules = measure.energy(measured, case.key, vdd, case.load, arc.output_edge == "R", leak, case.window * 1e-9)
         figure = (measured[f"delay_{case.key}"] * 1e9, measured[f"slew_{case.key}"] * 1e9, joules * 1e12)
         key = (arc.active_input, arc.active_output, arc.output_edge, decks.SLEWS.index(case.slew), decks.LOADS.index(case.load))
-        chosen[key] = measure.slowest([chosen[key], figure] if key in chosen else [figure])
+        candidates.setdefault(key, []).append((figure, side_state(case)))
+    chosen, sides = {}, {}
+    for key, found in candidates.items():
+        chosen[key], sides[key] = measure.worst(found)
+    choices = sorted({key[:3] for key, found in candidates.items() if len(found) > 1})
+    (Path(paths["folder"]) / "sides.txt").write_text(sides_text(name, corner, sides))
 
     # Input charge over swing at the middle point
     charges = {}
@@ -128,18 +178,18 @@ def measure_cell(name, corner, paths, grid=None):
         if case.slew == decks.SLEWS[decks.MIDDLE] and case.load == decks.LOADS[decks.MIDDLE]:
             charges.setdefault((case.arc.active_input, case.arc.input_edge), []).append(
                 abs(measure.input_charge(measured, case.key)) / vdd * 1e12)
-    return Figures(source, inputs, cell_arcs, states, leaks, chosen, charges, len(cases))
+    return Figures(source, inputs, cell_arcs, states, leaks, chosen, sides, choices, charges, len(cases))
 
 
 def characterise_cell(task):
-    """A CellView of one cell at one corner, the transient count and the CPU seconds of ngspice."""
+    """A CellView of one cell at one corner, its transient count, ngspice's CPU seconds and the arc edges with a choice."""
     name, corner, paths = task
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     source = netlist.read(paths["schematic"], load_rules(paths["rules"]))
     width, height = lef_size(paths["lef"], name)
     area = round(width * height, 6)
     if source.template:
-        return liberty.CellView(name, area, [port for port in RAILS if port in source.ports]), 0, 0.0
+        return liberty.CellView(name, area, [port for port in RAILS if port in source.ports]), 0, 0.0, []
     figures = measure_cell(name, corner, paths)
     view = liberty.CellView(name, area, [port for port in RAILS if port in source.ports],
                             leakage=[(when(state), figures.leaks[state] * 1e9) for state in figures.states])
@@ -164,14 +214,9 @@ def characterise_cell(task):
 
     # Pin capacitance, charge over swing at the middle point
     for pin in figures.inputs:
-        rises, falls = (figures.charges.get((pin, edge)) for edge in "RF")
-        if not rises or not falls:
-            raise CharError(f"{paths['arcs']}: {pin} needs a rising and a falling arc for its capacitance")
-        rise, fall = max(rises), max(falls)
-        view.pins[pin] = {"direction": "input", "capacitance": (rise + fall) / 2,
-                          "rise_capacitance": rise, "fall_capacitance": fall}
+        view.pins[pin] = capacitance(figures.charges, pin, paths["arcs"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return view, figures.count, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return view, figures.count, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, figures.choices
 
 
 # ------------------------------------------------------------------------------
@@ -203,12 +248,15 @@ def characterise(config, root=Path("."), jobs=None):
     tasks = tasks_of(config, root, corners)
     with multiprocessing.Pool(jobs or os.cpu_count()) as pool:
         results = pool.map(characterise_cell, tasks)
-    for (cell, corner, _), (_, transients, seconds) in zip(tasks, results):
+    for (cell, corner, paths), (_, transients, seconds, choices) in zip(tasks, results):
         if transients:
             print(f"char: {cell} at {corner.name}, {transients} transients, {seconds:.1f} s CPU in ngspice")
+        if choices:
+            print(f"char: {cell} at {corner.name}, {len(choices)} arc edges with several side states, "
+                  f"whose worst side state of each figure is named in {Path(paths['folder']) / 'sides.txt'}")
     written = []
     for corner in corners:
-        views = [view for (_, task_corner, _), (view, _, _) in zip(tasks, results) if task_corner == corner]
+        views = [view for (_, task_corner, _), (view, *_) in zip(tasks, results) if task_corner == corner]
         path = root / corner.lib
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(liberty.write(corner, views))

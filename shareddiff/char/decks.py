@@ -203,7 +203,7 @@ def points(arcs, inputs, behaviour=None, grid=None):
     runs = []
     for index, arc in enumerate(arcs):
         choices = side_states(arc, inputs) if behaviour is None else switching(arc, inputs, behaviour)
-        held = {pin: arc.initial[pin] for pin in behaviour.next_states} if behaviour else {}
+        held = {pin: arc.initial[pin] for pin in sorted(behaviour.next_states)} if behaviour else {}
         for state, sides in enumerate(choices):
             start = {pin: int(value) for pin, value in sides} | {arc.active_input: 0 if arc.input_edge == "R" else 1}
             stages = [tuple((pin, stage[pin]) for pin in inputs) for stage in behaviour.establish(held, start)] if held else []

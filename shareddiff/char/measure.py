@@ -73,13 +73,15 @@ def parse(text, corner, keys, states, outputs, where):
 # Figures
 # ------------------------------------------------------------------------------
 
-def slowest(candidates):
-    """Of (delay, slew, energy) side states, the one with the largest delay; the first on a tie."""
-    best = None
-    for candidate in candidates:
-        if best is None or candidate[0] > best[0]:
-            best = candidate
-    return best
+def worst(candidates):
+    """Delay, slew and energy each at its largest over (figures, side state) pairs, and the side state of each.
+
+    The side states of one grid point are taken apart, so that a fast side
+    state with a slow transition or a large energy still gives its figure.
+    On a tie the first side state is named.
+    """
+    picked = [max(candidates, key=lambda candidate: candidate[0][part]) for part in range(3)]
+    return tuple(figures[part] for part, (figures, _) in enumerate(picked)), tuple(side for _, side in picked)
 
 
 def leakage(printed, vdd):
