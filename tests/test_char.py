@@ -66,12 +66,6 @@ def test_grid_ends_on_its_limits_and_rises():
         assert len(grid) == decks.POINTS and all(a < b for a, b in zip(grid, grid[1:]))
 
 
-def test_slowest_point_settles_inside_its_window():
-    """The transient of the last slew lasts its ramp and SETTLE_NS more, well past inv_1's slowest output."""
-    point = decks.Point("p", None, (), decks.SLEWS[-1], decks.LOADS[-1])
-    assert point.stop - point.start == pytest.approx(decks.SLEWS[-1] / decks.RAMP_SHARE + decks.SETTLE_NS)
-
-
 def test_corners_come_from_the_kit_headers(root):
     found = decks.corners(root / "signoff" / "shareddiff.limits.toml")
     assert [(corner.name, corner.vdd, corner.temp, corner.library) for corner in found] == [

@@ -63,17 +63,20 @@ def test_energy_at_60ff_against_supply_charge_integrated_here(root, tmp_path, ty
     assert table * 1e-12 == pytest.approx(expected, rel=0.03, abs=0.05e-15)
 
 
-def test_pin_capacitance_against_an_rc_charging_time(root, tmp_path, typical):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_capacitance_against_an_rc_charging_time(root, tmp_path, typical, edge):
     """A step through a resistor reaches half the supply after R C ln 2 for a linear C."""
     corner, cell = typical
+    low, high = (0, corner.vdd) if edge == "rise" else (corner.vdd, 0)
     output = simulate(root, tmp_path, corner, "\n".join([
-        f"Vstep s 0 pwl(0 0 10p {corner.vdd:g})", f"Rin s a {RESISTOR_OHMS:g}",
+        f"Vstep s 0 pwl(0 {low:g} 10p {high:g})", f"Rin s a {RESISTOR_OHMS:g}",
         f"Cload y 0 {decks.LOADS[decks.MIDDLE]:g}p",
-        ".control", "tran 0.1p 2n", f"meas tran half trig v(s) val={corner.vdd / 2:g} rise=1 "
-        f"targ v(a) val={corner.vdd / 2:g} rise=1", ".endc"]))
+        ".control", "tran 0.1p 2n", f"meas tran half trig v(s) val={corner.vdd / 2:g} {edge}=1 "
+        f"targ v(a) val={corner.vdd / 2:g} {edge}=1", ".endc"]))
     half = float(next(line.split("=")[1].split()[0] for line in output.splitlines() if line.strip().startswith("half")))
     rc = half / (RESISTOR_OHMS * math.log(2))
-    table = float(cell.one("pin", "A").attributes["rise_capacitance"]) * 1e-12
+    table = float(cell.one("pin", "A").attributes[f"{edge}_capacitance"]) * 1e-12
+    print(f"{edge}: {table * 1e15:.3f} fF in the Liberty, {rc * 1e15:.3f} fF from R C ln 2")
     assert table == pytest.approx(rc, rel=0.25)
 
 
