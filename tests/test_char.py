@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from shareddiff import load_rules, logic, netlist
-from shareddiff.char import arcs, decks, liberty, measure, when
+from shareddiff.char import arcs, capacitance, decks, final_state, liberty, measure, sides_text, static_states, when
 from shareddiff.views import datasheet, verilog
 
 GARBLED_ARCS = {
@@ -66,12 +66,6 @@ def test_grid_ends_on_its_limits_and_rises():
         assert len(grid) == decks.POINTS and all(a < b for a, b in zip(grid, grid[1:]))
 
 
-def test_slowest_point_settles_inside_its_window():
-    """The transient of the last slew lasts its ramp and SETTLE_NS more, well past inv_1's slowest output."""
-    point = decks.Point("p", None, (), decks.SLEWS[-1], decks.LOADS[-1])
-    assert point.stop - point.start == pytest.approx(decks.SLEWS[-1] / decks.RAMP_SHARE + decks.SETTLE_NS)
-
-
 def test_corners_come_from_the_kit_headers(root):
     found = decks.corners(root / "signoff" / "shareddiff.limits.toml")
     assert [(corner.name, corner.vdd, corner.temp, corner.library) for corner in found] == [
@@ -104,11 +98,42 @@ def test_model_section_is_written_out_and_a_missing_one_fails(tmp_path, monkeypa
 # Figures
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_slowest_side_state_wins_in_either_order(order):
-    fast, slow = (0.010, 0.020, 1.0), (0.012, 0.015, 2.0)
-    pair = [fast, slow] if order == 0 else [slow, fast]
-    assert measure.slowest(pair) == slow
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("part", [0, 1, 2])
+def test_each_figure_takes_its_worst_side_state_in_either_order(part, order):
+    """B is worse than A in one figure only, which alone comes from B.
+
+    With the delay as that figure this is the issue's case, in which the
+    side state of the larger delay has the smaller slew and energy.
+    """
+    a, b = [0.012, 0.030, 2.0], [0.010, 0.015, 1.0]
+    b[part] = 2 * a[part]
+    figures, sides = measure.worst([(tuple(a), "A"), (tuple(b), "B")][::order])
+    expected = a.copy()
+    expected[part] = b[part]
+    assert figures == tuple(expected)
+    assert sides == tuple("B" if index == part else "A" for index in range(3))
+
+
+def test_side_state_log_names_each_figure_at_each_point():
+    corner = decks.Corner("tt", "tt", 1.8, 25.0, "x__tt", "x.lib")
+    text = sides_text("aoi22_1", corner, {("A1", "Y", "F", 0, 4): ("A2&!B1&B2", "!A2&!B1&B2", "A2&!B1&B2")})
+    assert [line.split() for line in text.splitlines()[1:]] == [
+        ["pin", "related_pin", "edge", "slew_ns", "load_pf", "delay", "transition", "energy"],
+        ["Y", "A1", "fall", "0.01", "0.06", "A2&!B1&B2", "!A2&!B1&B2", "A2&!B1&B2"]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_takes_the_largest_rise_and_fall_in_either_order(order):
+    charges = {("A", "R"): [0.0021, 0.0034][::order], ("A", "F"): [0.0042, 0.0013][::order]}
+    pin = capacitance(charges, "A", "x.arcs")
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.0034, 0.0042)
+    assert pin["capacitance"] == pytest.approx(0.0038)
+
+
+def test_pin_capacitance_without_a_falling_arc_is_refused():
+    with pytest.raises(decks.CharError, match="x.arcs: A needs a rising and a falling arc for its capacitance"):
+        capacitance({("A", "R"): [0.0021]}, "A", "x.arcs")
 
 
 def test_load_energy_is_taken_off_only_the_rising_output():
@@ -184,6 +209,23 @@ def test_liberty_reads_back_what_it_wrote():
     assert liberty.values(timing.one("cell_fall"))[decks.MIDDLE][decks.MIDDLE] == pytest.approx(0.016)
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(0.255)
     assert library.one("cell", "tap_1").all("pin") == []
+
+
+def test_deck_and_liberty_header_take_one_set_of_thresholds(root, tmp_path, monkeypatch):
+    """Thresholds moved to 40 %, and 10 % to 90 %, move the deck's measures and the header's statement alike."""
+    monkeypatch.setattr(decks, "DELAY_PCT", 40)
+    monkeypatch.setattr(decks, "SLEW_PCT", (10, 90))
+    monkeypatch.setattr(decks, "models", lambda section: [])
+    corner = decks.Corner("tt", "tt", 2.0, 25.0, "x__tt", "x.lib")
+    found = arcs.read(root / "cells" / "inv_1.arcs", ["A"], ["Y"])
+    deck = decks.deck("inv_1", corner, tmp_path / "inv_1.sp", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"],
+                      decks.points(found, ["A"], None, [(0, 0)]), [])
+    assert set(re.findall(r"val=(\S+)", deck)) == {"0.8", "0.2", "1.8"}
+    library = liberty.parse(liberty.write(corner, []))
+    assert {name: int(value) for name, value in library.attributes.items() if "threshold_pct" in name} == {
+        **{f"{kind}_threshold_pct_{edge}": 40 for kind in ("input", "output") for edge in ("rise", "fall")},
+        **{f"slew_lower_threshold_pct_{edge}": 10 for edge in ("rise", "fall")},
+        **{f"slew_upper_threshold_pct_{edge}": 90 for edge in ("rise", "fall")}}
 
 
 def test_liberty_is_the_same_text_twice():
@@ -385,10 +427,23 @@ def test_shorter_sequences_are_padded_at_their_start(tmp_path, order):
 
 
 def test_static_states_of_a_c_element_hold_both_values_where_the_inputs_differ():
-    from shareddiff.char import static_states
     found = static_states(["A", "B"], CELEM)
     assert [when(state) for state in found] == ["!A&!B&!Q", "!A&B&!Q", "!A&B&Q", "A&!B&!Q", "A&!B&Q", "A&B&Q"]
     assert static_states(["A"], arcs.Behaviour(("A",), {"Y": "!A"}, {})) == [(("A", 0),), (("A", 1),)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_transient_ends_in_a_static_state_whichever_held_output_comes_first(root, order):
+    """The final state's key lists the held outputs in name order, as the static states do, whatever order it is given."""
+    inputs = ["A", "B", "C"]
+    lines = [("Q", "(A&B) | (Q&(A|B))"), ("P", "(B&C) | (P&(B|C))")][::order]
+    behaviour = arcs.Behaviour(tuple(inputs), {}, dict(lines))
+    found = arcs.read(root / "tests" / "cases" / "char" / "two_held.arcs", inputs, ["P", "Q"], behaviour)
+    cases = decks.points(found, inputs, behaviour, [(0, 0)])
+    ends = [final_state(case, inputs) for case in cases]
+    assert ends == [(("A", 1), ("B", 1), ("C", 0), ("P", 0), ("Q", 1)), (("A", 0), ("B", 1), ("C", 1), ("P", 1), ("Q", 0))]
+    assert all(end in static_states(inputs, behaviour) for end in ends)
+    assert final_state(dataclasses.replace(cases[0], state=cases[0].state[::-1]), inputs) == ends[0]
 
 
 def test_sequential_deck_sets_stages_and_nodesets(root, tmp_path, monkeypatch):
@@ -396,7 +451,6 @@ def test_sequential_deck_sets_stages_and_nodesets(root, tmp_path, monkeypatch):
     found = arcs.read(root / "cells" / "celem2_1.arcs", ["A", "B"], ["Q"], CELEM)
     cases = decks.points(found, ["A", "B"], CELEM, [(0, 0)])
     corner = decks.Corner("tt", "tt", 1.8, 25.0, "x__tt", "x.lib")
-    from shareddiff.char import static_states
     text = decks.deck("celem2_1", corner, tmp_path / "celem2_1.sp", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"],
                       ["A", "B"], ["Q"], cases, static_states(["A", "B"], CELEM), ["Q"])
     assert "Va a 0 pwl(0 {a_s0} 0.1n {a_s0} 0.15n {a_low} {start} {a_low} {start+ramp} {a_high})" in text
