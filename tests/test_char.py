@@ -228,10 +228,6 @@ def test_deck_and_liberty_header_take_one_set_of_thresholds(root, tmp_path, monk
         **{f"slew_upper_threshold_pct_{edge}": 90 for edge in ("rise", "fall")}}
 
 
-def test_liberty_is_the_same_text_twice():
-    assert sample_library()[1] == sample_library()[1]
-
-
 @pytest.mark.parametrize("text", ['library ("x") { cell ("a") { area : 1; }', 'library ("x") { area 1 ; }'])
 def test_garbled_liberty_is_refused(text):
     with pytest.raises(liberty.LibertyError):

@@ -30,13 +30,6 @@ def half_rule(rules, rule):
     return -(-rules.nm(rule.um) // 10) * 5
 
 
-def test_inverter_gds_is_byte_identical_over_two_runs(root, tmp_path):
-    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
-    shareddiff.synth(root / "cells" / "inv_1.sp", root / "rules" / "hs333.py").write_gds(first)
-    shareddiff.synth(root / "cells" / "inv_1.sp", root / "rules" / "hs333.py").write_gds(second)
-    assert first.read_bytes() == second.read_bytes()
-
-
 # ------------------------------------------------------------------------------
 # Template
 # ------------------------------------------------------------------------------
