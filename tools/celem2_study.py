@@ -1,11 +1,12 @@
 # ==============================================================================
-# celem2_study.py   C-element structures beside the hd maj3 C-element
+# celem2_study.py   C-element structures beside the hs and hd maj3 C-elements
 # ==============================================================================
 #
 # Writes doc/study/celem2.rst. The arcs run on the characteriser's own deck
 # (shareddiff.char.measure_cell) at the Liberty's middle grid point, and the
 # thresholds on benches/slow_slope.sp through tools/slow_slope.py, so that
-# the three cells share one bench with celem2_1's Liberty.
+# the four cells share one bench with celem2_1's Liberty. The spread of the
+# two structures' thresholds comes from tools/mismatch.py.
 
 import argparse
 import dataclasses
@@ -22,7 +23,7 @@ from pathlib import Path
 
 from shareddiff import SynthesisError, abstract, load_rules
 from shareddiff.char import decks, liberty, measure_cell
-from tools import provenance, slow_slope
+from tools import mismatch, provenance, slow_slope
 from tools.size_celem2 import table, wrapped
 
 ROOT      = slow_slope.ROOT
@@ -42,9 +43,31 @@ KIT_GDS    = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_SPICE  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CONFIG = "celem2_maj3.toml"
 
+# The kit on this machine carries no hs SPICE, so Magic's device netlist of the
+# ORFS GDS stands in as the schematic that `signoff extract` matches.
+HS_CELL    = "sky130_fd_sc_hs__maj3_1"
+HS_GDS     = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
+HS_LIBERTY = "platforms/sky130hs/lib/sky130_fd_sc_hs__{corner}.lib"
+HS_CONFIG  = "celem2_maj3_hs.toml"
+MAGICRC    = "sky130A/libs.tech/magic/sky130A.magicrc"
+
+MAGIC_SCRIPT = """\
+gds readonly true
+gds read {gds}
+load {cell}
+extract do local
+extract no all
+extract all
+ext2spice lvs
+ext2spice -o {cell}.spice
+quit -noprompt
+"""
+
 STUDY_CELL   = "celem2_conventional"
 STUDY_CONFIG = ROOT / "signoff" / "celem2_study.toml"
 STUDY_GDS    = OUTPUT / "gds" / f"{STUDY_CELL}.gds"
+
+MISMATCH = OUTPUT / "mismatch"
 
 # signoff's documented default where a configuration names no parasitics
 DEFAULT_PARASITICS = "c"
@@ -75,16 +98,22 @@ class Candidate:
 
 
 def candidates(parasitics):
-    """The three C-elements, each with the netlist that its decks include."""
+    """The four C-elements, each with the netlist that its decks include."""
+    level = f"extracted by ``signoff extract``, parasitics {parasitics}"
     return [
-        Candidate("weak", CELL, "celem2_1", "weak-feedback", EXTRACTED / f"{CELL}.spice",
-                  f"extracted by ``signoff extract``, parasitics {parasitics}", "the cell celem2_1"),
-        Candidate("conventional", STUDY_CELL, STUDY_CELL, "conventional", EXTRACTED / f"{STUDY_CELL}.spice",
-                  f"extracted by ``signoff extract``, parasitics {parasitics}", "the conventional structure"),
-        Candidate("majority", "celem2_maj3", f"{KIT_CELL}, X fed back to C", "majority gate",
-                  OUTPUT / "celem2_maj3.sp", f"extracted by ``signoff extract``, parasitics {parasitics}",
-                  "the maj3_1 C-element"),
+        Candidate("weak", CELL, "celem2_1", "weak-feedback", EXTRACTED / f"{CELL}.spice", level, "the cell celem2_1"),
+        Candidate("conventional", STUDY_CELL, STUDY_CELL, "conventional", EXTRACTED / f"{STUDY_CELL}.spice", level,
+                  "the conventional structure"),
+        Candidate("hs", "celem2_maj3_hs", f"{HS_CELL}, X fed back to C", "majority gate",
+                  OUTPUT / "celem2_maj3_hs.sp", level, "the hs maj3_1 C-element"),
+        Candidate("hd", "celem2_maj3", f"{KIT_CELL}, X fed back to C", "majority gate",
+                  OUTPUT / "celem2_maj3.sp", level, "the hd maj3_1 C-element"),
     ]
+
+
+def structures(chosen):
+    """The two drawn structures, whose thresholds run under mismatch."""
+    return [candidate for candidate in chosen if candidate.key in ("weak", "conventional")]
 
 
 def parasitics_of(config=CONFIG, cell=CELL):
@@ -185,23 +214,49 @@ def liberty_figures(path, point, cell=CELL):
 
 
 # ------------------------------------------------------------------------------
-# Kit cell
+# Kit cells
 # ------------------------------------------------------------------------------
 
-def kit_config(parasitics):
-    """A sign-off configuration that names only the kit cell, where it lies in the kit."""
+def flow_home():
+    root = os.environ.get("FLOW_HOME")
+    if not root:
+        raise StudyError("FLOW_HOME is not set, so the ORFS sky130hs platform cannot be found")
+    return Path(root)
+
+
+def pdk_root():
+    try:
+        return decks.pdk_root()
+    except decks.CharError as error:
+        raise StudyError(str(error)) from None
+
+
+def kit_config(parasitics, cell=KIT_CELL, layout=f"$PDK_ROOT/{KIT_GDS}", schematic=f"$PDK_ROOT/{KIT_SPICE}"):
+    """A sign-off configuration that names only one kit cell, where its layout lies."""
     return "\n".join([
-        "# Written by tools/celem2_study.py; extracts the kit cell for doc/study/celem2.rst.",
+        "# Written by tools/celem2_study.py; extracts a kit cell for doc/study/celem2.rst.",
         'kind = "cells"',
         'kit  = "sky130"',
         "",
         "[library]",
-        f'cells      = ["{KIT_CELL}"]',
-        f'layout     = "$PDK_ROOT/{KIT_GDS}"',
-        f'schematic  = "$PDK_ROOT/{KIT_SPICE}"',
+        f'cells      = ["{cell}"]',
+        f'layout     = "{layout}"',
+        f'schematic  = "{schematic}"',
         f'parasitics = "{parasitics}"',
         "",
     ])
+
+
+def timed(command, folder, log_path, run=subprocess.run):
+    """A tool's completed process, run in a folder with its output in a log, and the CPU seconds that it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(log_path, "w") as log:
+            done = run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise StudyError(f"{command[0]} cannot be started ({error.strerror})") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return done, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
 
 def extract(config, cell, run=subprocess.run):
@@ -210,18 +265,11 @@ def extract(config, cell, run=subprocess.run):
     netlist = EXTRACTED / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
     log_path = OUTPUT / f"extract_{cell}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(log_path, "w") as log:
-            done = run(["signoff", "extract", os.path.relpath(config, ROOT), cell], cwd=ROOT, stdout=log,
-                       stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise StudyError(f"signoff cannot be started ({error.strerror})") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done, seconds = timed(["signoff", "extract", os.path.relpath(config, ROOT), cell], ROOT, log_path, run)
     if done.returncode != 0:
         raise StudyError(f"signoff extract of {cell} exited with {done.returncode}; see {log_path}")
     require(netlist, f"signoff extract wrote no netlist; see {log_path}")
-    return netlist, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return netlist, seconds
 
 
 def extract_kit_cell(parasitics, run=subprocess.run):
@@ -242,32 +290,72 @@ def extract_study_cell(run=subprocess.run):
     return extract(STUDY_CONFIG, STUDY_CELL, run)
 
 
-def kit_wrapper(netlist):
-    """celem2_maj3, the kit cell with X fed back to C, its ports joined by name."""
+def hs_schematic(run=subprocess.run):
+    """Magic's device netlist of the hs cell from the ORFS GDS, and the CPU seconds that it took."""
+    gds = require(flow_home() / HS_GDS, "the hs C-element is drawn from the ORFS sky130hs platform")
+    rcfile = require(pdk_root() / MAGICRC, "Magic reads the kit's sky130A.magicrc")
+    folder = OUTPUT / "magic"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{HS_CELL}.spice"
+    netlist.unlink(missing_ok=True)
+    (folder / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds=gds, cell=HS_CELL))
+    log_path = folder / "magic.log"
+    done, seconds = timed(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"], folder, log_path,
+                          run)
+    if done.returncode != 0:
+        raise StudyError(f"Magic exited with {done.returncode} on {HS_CELL}; see {log_path}")
+    require(netlist, f"Magic wrote no device netlist of {HS_CELL}; see {log_path}")
+    # Magic loads a cell that the GDS lacks as an empty one, without a word.
+    kit_ports(netlist, HS_CELL)
+    device_models(netlist)
+    return netlist, seconds
+
+
+def extract_hs_cell(parasitics, run=subprocess.run):
+    """The hs cell's netlist from `signoff extract`, matched against Magic's device netlist of the same layout."""
+    schematic, magic_seconds = hs_schematic(run)
+    config = OUTPUT / HS_CONFIG
+    config.write_text(kit_config(parasitics, HS_CELL, f"$FLOW_HOME/{HS_GDS}", os.path.relpath(schematic, ROOT)))
+    netlist, extract_seconds = extract(config, HS_CELL, run)
+    return netlist, magic_seconds + extract_seconds
+
+
+def kit_ports(netlist, cell):
+    """The ports of a kit cell's subckt, which must be those of a maj3 cell in some order."""
     text = Path(netlist).read_text()
-    header = re.search(rf"(?mi)^\.subckt\s+{KIT_CELL}\s+(.*)$", text)
+    header = re.search(rf"(?mi)^\.subckt\s+{cell}\b(.*)$", text)
     if not header:
-        raise StudyError(f"{netlist}: defines no subckt {KIT_CELL}")
+        raise StudyError(f"{netlist}: defines no subckt {cell}")
     ports = header[1].split()
     if sorted(ports) != sorted(KIT_PORTS):
-        raise StudyError(f"{netlist}: {KIT_CELL} has the ports {' '.join(ports)}, not {' '.join(sorted(KIT_PORTS))}")
+        raise StudyError(f"{netlist}: {cell} has the ports {' '.join(ports)}, not {' '.join(sorted(KIT_PORTS))}")
+    return ports
+
+
+def kit_wrapper(netlist, cell=KIT_CELL, name="celem2_maj3"):
+    """A maj3 cell of the kit with X fed back to C, its ports joined by name."""
+    ports = kit_ports(netlist, cell)
     return "\n".join([
-        "* celem2_maj3: the kit's maj3_1 with X fed back to C, written by tools/celem2_study.py",
+        f"* {name}: {cell} with X fed back to C, written by tools/celem2_study.py",
         f'.include "{Path(netlist).resolve()}"',
-        ".subckt celem2_maj3 A B Q VGND VNB VPB VPWR",
-        f"Xmajority {' '.join(KIT_PORTS[port] for port in ports)} {KIT_CELL}",
+        f".subckt {name} A B Q VGND VNB VPB VPWR",
+        f"Xmajority {' '.join(KIT_PORTS[port] for port in ports)} {cell}",
         ".ends",
         "",
     ])
 
 
 def kit_liberty(corner):
-    return decks.pdk_root() / decks.KIT_LIBERTY.format(corner=corner.library.split("__", 1)[1])
+    return pdk_root() / decks.KIT_LIBERTY.format(corner=corner.library.split("__", 1)[1])
 
 
-def kit_area(corner, cell=KIT_CELL):
-    """The cell's area in um2 from the kit's hd Liberty of the corner."""
-    path = kit_liberty(corner)
+def hs_liberty(corner):
+    return flow_home() / HS_LIBERTY.format(corner=corner.library.split("__", 1)[1])
+
+
+def kit_area(corner, cell=KIT_CELL, path=None):
+    """The cell's area in um2 from a kit Liberty, the hd one of the corner unless another is given."""
+    path = path or kit_liberty(corner)
     try:
         text = path.read_text()
     except OSError as error:
@@ -385,6 +473,30 @@ def collected(done):
     return {key: result for key, result, _ in done}
 
 
+def spreads_of(chosen, corners, workers, inverter, measure=mismatch.measure):
+    """The mismatch run of each drawn structure at each corner, by cell key and corner name."""
+    found = {}
+    for candidate in structures(chosen):
+        for corner in corners:
+            try:
+                found[(candidate.key, corner.name)] = measure(corner, candidate.netlist, workers, MISMATCH, inverter)
+            except (slow_slope.SlowSlopeError, decks.CharError) as error:
+                raise StudyError(f"{candidate.title} at {corner.name} under mismatch: {error}") from None
+    return found
+
+
+def agreed(spreads, results):
+    """The spreads, after each run's nominal V_TH - V_TL is found equal to the study's own nominal run of the deck."""
+    for (key, corner), run in spreads.items():
+        own = results[("slow_slope", key, corner)]
+        for pin in INPUTS:
+            name = f"{pin.lower()}_th_over_tl"
+            if abs(run.nominal[name] - own[name]) > 1e-6:
+                raise StudyError(f"{key} at {corner}: the mismatch run's nominal {pin} V_TH - V_TL is "
+                                 f"{run.nominal[name]:.4f} V, the study's {own[name]:.4f} V, on one deck")
+    return spreads
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -395,6 +507,19 @@ def worst(arcs, part=0):
     for key in ARC_NAMES:
         if found is None or arcs[key][part] > found[0]:
             found = (arcs[key][part], key)
+    return found
+
+
+def cycle_energy(arcs):
+    """The energy of one cycle of Q through one input, its rising and falling arcs, for the costlier input.
+
+    The first input in INPUTS is taken on a tie.
+    """
+    found = None
+    for pin in INPUTS:
+        energy = arcs[(pin, "R")][2] + arcs[(pin, "F")][2]
+        if found is None or energy > found[0]:
+            found = (energy, pin)
     return found
 
 
@@ -418,6 +543,12 @@ def faster(first, second):
 
 def capitalised(text):
     return text[:1].upper() + text[1:]
+
+
+def listed(items):
+    """Items as running text lists them: 'a', 'a and b', 'a, b and c'."""
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 def counted(number):
@@ -467,26 +598,73 @@ def rows_sentence(chosen, names, results):
             holding.append(candidate.mention)
     parts = ["A binding row (architecture section 9) holds here above 0 V."]
     if holding:
-        parts.append(f"{capitalised(' and '.join(holding))} {'holds' if len(holding) == 1 else 'hold'} both "
+        parts.append(f"{capitalised(listed(holding))} {'holds' if len(holding) == 1 else 'hold'} both "
                      "binding rows of each input at both corners.")
     return " ".join(parts + failing)
 
 
-def document(chosen, corners, point, areas, models, results, run):
+def seed_list(seeds):
+    """'1 to 30' for a run of seeds without a gap, else each seed."""
+    seeds = list(seeds)
+    if seeds == list(range(seeds[0], seeds[-1] + 1)):
+        return f"{seeds[0]} to {seeds[-1]}"
+    return " ".join(str(seed) for seed in seeds)
+
+
+def shown_volts(value):
+    return "-" if value is None else mismatch.volts(value)
+
+
+def spread_rows(title, run):
+    """One row for each input of a mismatch run, with its figures in volts and its verdict."""
+    rows = []
+    for pin, verdict in run.verdicts().items():
+        least = "-" if verdict.worst is None else f"{mismatch.volts(verdict.worst[1])} (seed {verdict.worst[0]})"
+        rows.append([title, run.corner.name, pin.upper(), *[shown_volts(value) for value in
+                     (verdict.nominal, verdict.mean, verdict.deviation, verdict.limit)], least,
+                     "holds" if verdict.holds else f"fails ({'; '.join(verdict.reasons)})"])
+    return rows
+
+
+def spread_sentence(chosen, names, spreads):
+    """Which structures hold the margin rule of architecture section 9.1 at both corners, and which inputs fail it."""
+    holding, failing = [], []
+    for candidate in structures(chosen):
+        failed = [f"{pin.upper()} at {corner}" for corner in names
+                  for pin, verdict in spreads[(candidate.key, corner)].verdicts().items() if not verdict.holds]
+        if failed:
+            failing.append(f"{capitalised(candidate.mention)} fails it on {', '.join(failed)}.")
+        else:
+            holding.append(candidate.mention)
+    parts = []
+    if holding:
+        parts.append(f"{capitalised(listed(holding))} {'holds' if len(holding) == 1 else 'hold'} the rule on "
+                     "each input at both corners.")
+    return " ".join(parts + failing)
+
+
+def document(chosen, corners, point, areas, models, results, spreads, run):
     names = [corner.name for corner in corners]
     (slew, _), (load, _) = point
     states = {found["states"] for key, found in results.items() if key[0] == "arcs"}
     if len(states) != 1:
         raise StudyError(f"the cells have {', '.join(map(str, sorted(states)))} static states, not one count")
     states = states.pop()
+    drawn = structures(chosen)
+    missing = [f"{candidate.title} at {corner}" for candidate in drawn for corner in names
+               if (candidate.key, corner) not in spreads]
+    if missing:
+        raise StudyError(f"no mismatch run of {', '.join(missing)}")
+    factor = mismatch.confidence_factor(mismatch.SAMPLES)
 
     out = []
     out.append(".. " + "=" * 78)
-    out.append(".. celem2.rst   C-element structures beside the hd maj3 C-element")
+    out.append(".. celem2.rst   C-element structures beside the hs and hd maj3 C-elements")
     out.append(".. " + "=" * 78)
     out.append(".. Written by tools/celem2_study.py from cells/celem2_1.sp, cells/celem2_1.arcs,")
     out.append(".. cells/study/celem2_conventional.sp, benches/slow_slope.sp, build/extracted/,")
-    out.append(".. build/gds/celem2_1.gds, build/study/gds/celem2_conventional.gds and build/lib/.")
+    out.append(".. build/gds/celem2_1.gds, build/study/gds/celem2_conventional.gds, build/lib/")
+    out.append(f".. and $FLOW_HOME/{HS_GDS}.")
     out.append("")
     out.append("C-element study")
     out.append("===============")
@@ -495,14 +673,18 @@ def document(chosen, corners, point, areas, models, results, run):
     out += ["1. Run", "------", ""]
     out.append(f"The figures below come from ``{run['command']}`` at commit {run['commit']}, on the library "
                f"that ``make views`` builds and the study cell that ``make study-cells`` draws. The command "
-               f"extracted {STUDY_CELL} and {KIT_CELL} with ``signoff extract``, which took "
-               f"{run['extract']:.1f} s of CPU time, and made {run['runs']} ngspice runs, one for each bench, cell "
-               f"and corner, on {run['workers']} workers. They took {run['seconds']:.0f} s of ngspice CPU time, "
-               f"and the whole command {run['wall']:.0f} s of wall time. No mismatch run was made.")
+               f"extracted {STUDY_CELL}, {HS_CELL} and {KIT_CELL} with ``signoff extract``, the hs cell after "
+               f"Magic had written its device netlist (section 2). The extraction took {run['extract']:.1f} s of "
+               "CPU time in all. It "
+               f"made {run['runs']} ngspice runs on the corners' own models, one for each bench, cell and corner, "
+               f"and {run['mismatch_runs']} runs of the slow-slope bench under the kit's mismatch models "
+               f"(section 8), on {run['workers']} workers. They took {run['seconds']:.0f} s of ngspice CPU time, "
+               f"and the whole command {run['wall']:.0f} s of wall time.")
     out.append("")
 
     out += ["2. Cells", "--------", ""]
-    out.append("The three C-elements of the study follow, each with the netlist that its decks read.")
+    out.append(f"The {counted(len(chosen))} C-elements of the study follow, each with the netlist that its decks "
+               "read.")
     out.append("")
     rows = []
     for candidate in chosen:
@@ -517,9 +699,15 @@ def document(chosen, corners, point, areas, models, results, run):
                f"on it through signoff/celem2_study.toml, and the generator extracts it through the same "
                f"configuration.")
     out.append("")
-    out.append(f"The kit cell is extracted where it lies in the kit, through a configuration that the generator "
-               f"writes to build/study/{KIT_CONFIG} with the parasitics that signoff/shareddiff.toml sets for "
-               "celem2_1. Its wrapper joins X and C as Q and the other ports by name.")
+    out.append(f"Each kit cell is extracted where its layout lies, through a configuration that the generator "
+               f"writes to build/study/ ({KIT_CONFIG} and {HS_CONFIG}) with the parasitics that "
+               "signoff/shareddiff.toml sets for celem2_1. Each wrapper joins X and C as Q and the other ports by "
+               "name.")
+    out.append("")
+    out.append(f"{HS_CELL} comes from the ORFS platform's {Path(HS_GDS).name}. The kit on this machine holds no "
+               "SPICE netlist of the hs cells, so ``signoff extract`` matches the layout against Magic's device "
+               f"netlist of the same layout, written to build/study/magic/{HS_CELL}.spice. That match is therefore "
+               "no check of the layout, and serves only to give the hs cell the same extraction as the others.")
     out.append("")
 
     out += ["3. Bench", "--------", ""]
@@ -529,8 +717,12 @@ def document(chosen, corners, point, areas, models, results, run):
                f"20 % to 80 % and a load of {load:g} pF. Delays are taken at 50 %, and slews from 20 % to 80 %. "
                "The energy of an arc is its internal energy as the Liberty gives it, the energy that VPWR and VPB "
                "deliver over the transient less the final state's leakage, and less the load's C V^2 where the "
-               f"output rises. Leakage is the mean over the {counted(states)} static states, each input assignment with each "
-               "value that Q holds under it.")
+               f"output rises. Leakage is the mean over the {counted(states)} static states, each input assignment "
+               "with each value that Q holds under it.")
+    out.append("")
+    out.append("The energy a cycle is that of one rise and one fall of Q, the sum of the rising and falling arcs of "
+               "one input, taken for the input whose sum is larger and named beside it. It leaves out the edges "
+               "of the other input, on which Q does not switch, because the characteriser measures no such arc.")
     out.append("")
     out.append("The thresholds come from benches/slow_slope.sp through tools/slow_slope.py, with 50 us ramps. "
                "The extracted inv_1 is the load of Q and the inverter whose unity-gain points give V_IL and "
@@ -544,8 +736,8 @@ def document(chosen, corners, point, areas, models, results, run):
     out.append(table(["corner", "process", "VDD V", "temperature C", "V_IL V", "V_IH V"], rows))
 
     out += ["4. Summary", "----------", ""]
-    out.append("The table below sets the three cells side by side. The worst delay is the largest of the four "
-               "arcs of section 5.")
+    out.append(f"The table below sets the {counted(len(chosen))} cells side by side. The worst delay is the largest "
+               "of the four arcs of section 5, and the energy a cycle is that of section 6.")
     out.append("")
     rows = []
     for candidate in chosen:
@@ -555,15 +747,19 @@ def document(chosen, corners, point, areas, models, results, run):
         for corner in names:
             delay, key = worst(results[("arcs", candidate.key, corner)]["arcs"])
             row.append(f"{picoseconds(delay)} ({ARC_NAMES[key]})")
+        for corner in names:
+            energy, pin = cycle_energy(results[("arcs", candidate.key, corner)]["arcs"])
+            row.append(f"{femtojoules(energy)} ({pin})")
         rows.append(row)
-    out.append(table(["cell", "area um2", *[f"worst delay {corner}, ps" for corner in names]], rows))
+    out.append(table(["cell", "area um2", *[f"worst delay {corner}, ps" for corner in names],
+                      *[f"energy a cycle {corner}, fJ" for corner in names]], rows))
     out.append(verdict(results, names))
     out.append("")
     out.append(f"The areas of celem2_1 and {STUDY_CELL} are those of the prBoundary of build/gds/celem2_1.gds and "
-               f"build/study/gds/{STUDY_CELL}.gds, and that of {KIT_CELL} is its area in the kit's "
-               f"{run['kit_liberty']}. The plan's delay targets "
-               "(architecture section 7.3) are set at 0.1 ns and 10 fF, another point, so this study does not "
-               "weigh the cells against them.")
+               f"build/study/gds/{STUDY_CELL}.gds. That of {HS_CELL} is its area in the ORFS platform's "
+               f"{run['hs_liberty']}, and that of {KIT_CELL} its area in the kit's {run['kit_liberty']}. The plan's "
+               "delay targets (architecture section 7.3) are set at 0.1 ns and 10 fF, another point, so this study "
+               "does not weigh the cells against them.")
     out.append("")
 
     out += ["5. Delay and slew", "-----------------", ""]
@@ -583,18 +779,21 @@ def document(chosen, corners, point, areas, models, results, run):
         out.append(table(header, rows))
 
     out += ["6. Energy and leakage", "---------------------", ""]
-    out.append("The internal energy of each arc follows in fJ, with the mean leakage in nW.")
+    out.append("The internal energy of each arc follows in fJ, with the energy a cycle of section 3 and the mean "
+               "leakage in nW.")
     out.append("")
     rows = []
     for candidate in chosen:
         for corner in names:
             found = results[("arcs", candidate.key, corner)]
+            energy, pin = cycle_energy(found["arcs"])
             rows.append([candidate.title, corner, *[femtojoules(found["arcs"][key][2]) for key in ARC_NAMES],
-                         f"{found['leakage'] * 1e9:.3f}"])
-    out.append(table(["cell", "corner", *[ARC_NAMES[key] for key in ARC_NAMES], "leakage nW"], rows))
+                         f"{femtojoules(energy)} ({pin})", f"{found['leakage'] * 1e9:.3f}"])
+    out.append(table(["cell", "corner", *[ARC_NAMES[key] for key in ARC_NAMES], "a cycle", "leakage nW"], rows))
 
     out += ["7. Thresholds", "-------------", ""]
-    out.append("The slow-slope thresholds of each input follow in volts. Each least margin names its input.")
+    out.append("The slow-slope thresholds of each input follow in volts, on the corners' own models. Each least "
+               "margin names its input.")
     out.append("")
     rows = []
     for candidate in chosen:
@@ -609,6 +808,38 @@ def document(chosen, corners, point, areas, models, results, run):
     out.append(table(["cell", "corner", "A V_TH", "A V_TL", "B V_TH", "B V_TL", "least V_TH - V_TL",
                       "least V_IH - V_TH"], rows))
     out.append(rows_sentence(chosen, names, results))
+    out.append("")
+
+    out += ["8. Thresholds under mismatch", "----------------------------", ""]
+    out.append(f"The spread of V_TH - V_TL follows for {listed(candidate.mention for candidate in drawn)}, "
+               "on the extracted netlists of section 2. The generator ran benches/slow_slope.sp through "
+               "tools/mismatch.py under the "
+               f"{listed(mismatch.section(corner) for corner in corners)} sections of the kit's "
+               f"libs.tech/combined models with mc_mm_switch set, once for each of the seeds "
+               f"{seed_list(mismatch.SEEDS)} at each corner, each run in its own ngspice process of one thread.")
+    out.append("")
+    out.append(f"The margin rule is that of architecture section 9.1. The limit is {mismatch.SIGMAS} x "
+               f"{factor:.2f} x s, with s the standard deviation of the {counted(mismatch.SAMPLES)} samples and "
+               f"{factor:.2f} the factor that gives its one-sided {mismatch.CONFIDENCE * 100:.0f} % upper confidence "
+               "bound. "
+               "An input holds when its nominal V_TH - V_TL is at least the limit, every sample holds V_TL < V_TH "
+               "and no seed failed. The table gives each figure in volts, with the least sample and its seed.")
+    out.append("")
+    rows = []
+    for candidate in drawn:
+        for corner in names:
+            rows += spread_rows(candidate.title, spreads[(candidate.key, corner)])
+    out.append(table(["cell", "corner", "input", "nominal V_TH - V_TL", "mean", "s", "limit", "least sample",
+                      "verdict"], rows))
+    out.append(spread_sentence(chosen, names, spreads))
+    out.append("")
+    out.append("For each seed, ngspice hands out the draws in the order of the device instances in the deck, so "
+               "the same seed on another netlist is another die. The samples of the two structures are therefore "
+               "not paired, and only their spreads compare.")
+    out.append("")
+    kit_cells = [candidate.mention for candidate in chosen if candidate not in drawn]
+    out.append(f"{capitalised(listed(kit_cells))} are made of kit cells, which this project does not size, "
+               "so their thresholds are given nominally only, in section 7.")
     return "\n".join(wrapped(part) for part in out).rstrip() + "\n"
 
 
@@ -629,7 +860,7 @@ def commit_of():
 
 
 def prepare():
-    """Corners, middle point, cells and areas, after every input is found and the kit cell extracted."""
+    """Corners, middle point, cells and areas, after every input is found and the kit cells extracted."""
     corners = list(slow_slope.corners().values())
     if [corner.name for corner in corners] != ["tt", "ss"]:
         raise StudyError(f"the limits name the corners {', '.join(corner.name for corner in corners)}, not tt and ss")
@@ -639,18 +870,22 @@ def prepare():
     chosen = candidates(parasitics)
     require(chosen[0].netlist, "run make extract")
     require(EXTRACTED / "inv_1.spice", "run make extract")
+    require(flow_home() / HS_GDS, "the hs C-element is drawn from the ORFS sky130hs platform")
     areas = {"weak": layout_area(ROOT / "build" / "gds" / f"{CELL}.gds"), "conventional": layout_area(STUDY_GDS),
-             "majority": kit_area(corners[0])}
+             "hs": kit_area(corners[0], HS_CELL, hs_liberty(corners[0])), "hd": kit_area(corners[0])}
     _, study_seconds = extract_study_cell()
-    netlist, kit_seconds = extract_kit_cell(parasitics)
-    chosen[2].netlist.write_text(kit_wrapper(netlist))
-    models = {candidate.key: device_models(candidate.netlist) for candidate in chosen[:2]}
-    models["majority"] = device_models(netlist)
-    return corners, typical, point, chosen, areas, models, study_seconds + kit_seconds
+    hd_netlist, hd_seconds = extract_kit_cell(parasitics)
+    hs_netlist, hs_seconds = extract_hs_cell(parasitics)
+    by_key = {candidate.key: candidate for candidate in chosen}
+    by_key["hd"].netlist.write_text(kit_wrapper(hd_netlist, KIT_CELL, by_key["hd"].subckt))
+    by_key["hs"].netlist.write_text(kit_wrapper(hs_netlist, HS_CELL, by_key["hs"].subckt))
+    models = {candidate.key: device_models(candidate.netlist) for candidate in structures(chosen)}
+    models |= {"hd": device_models(hd_netlist), "hs": device_models(hs_netlist)}
+    return corners, typical, point, chosen, areas, models, study_seconds + hd_seconds + hs_seconds
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="C-element structures beside the hd maj3 C-element")
+    parser = argparse.ArgumentParser(description="C-element structures beside the hs and hd maj3 C-elements")
     parser.add_argument("--output", default=str(DOCUMENT))
     parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args(argv)
@@ -666,22 +901,36 @@ def main(argv=None):
         done = pool.map(simulate, jobs)
     try:
         results = collected(done)
-        seconds = sum(spent for _, _, spent in done)
+        spreads = agreed(spreads_of(chosen, corners, arguments.workers, EXTRACTED / "inv_1.spice"), results)
+        nominal_seconds = sum(spent for _, _, spent in done)
+        mismatch_seconds = sum(spread.seconds for spread in spreads.values())
+        mismatch_runs = sum(len(spread.samples) + 1 for spread in spreads.values())
         run = {"command": command_of(argv), "commit": commit, "extract": extract_seconds, "runs": len(jobs),
-               "workers": arguments.workers, "seconds": seconds, "wall": time.monotonic() - started,
-               "liberty": typical.relative_to(ROOT), "kit_liberty": kit_liberty(corners[0]).name}
-        text = document(chosen, corners, point, areas, models, results, run)
+               "mismatch_runs": mismatch_runs, "workers": arguments.workers,
+               "seconds": nominal_seconds + mismatch_seconds, "wall": time.monotonic() - started,
+               "liberty": typical.relative_to(ROOT), "kit_liberty": kit_liberty(corners[0]).name,
+               "hs_liberty": hs_liberty(corners[0]).name}
+        text = document(chosen, corners, point, areas, models, results, spreads, run)
     except StudyError as error:
         print(f"celem2_study: {error}", file=sys.stderr)
         return 1
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.output).write_text(text)
-    print(f"celem2_study: {len(jobs)} runs, {seconds:.0f} s ngspice CPU, {extract_seconds:.1f} s extraction CPU; "
+    print(f"celem2_study: {len(jobs)} nominal runs, {nominal_seconds:.0f} s ngspice CPU; {mismatch_runs} mismatch "
+          f"runs, {mismatch_seconds:.0f} s ngspice CPU; {extract_seconds:.1f} s extraction CPU; "
           f"wrote {arguments.output}")
     for candidate in chosen:
         for corner in corners:
-            delay, key = worst(results[("arcs", candidate.key, corner.name)]["arcs"])
-            print(f"    {candidate.subckt:<20}{corner.name}  worst {picoseconds(delay)} ps ({ARC_NAMES[key]})")
+            found = results[("arcs", candidate.key, corner.name)]["arcs"]
+            delay, key = worst(found)
+            energy, pin = cycle_energy(found)
+            print(f"    {candidate.subckt:<20}{corner.name}  worst {picoseconds(delay)} ps ({ARC_NAMES[key]}), "
+                  f"{femtojoules(energy)} fJ a cycle ({pin})")
+    for (key, corner), spread in spreads.items():
+        for pin, verdict in spread.verdicts().items():
+            print(f"    {key:<20}{corner}  {pin.upper()} nominal {mismatch.volts(verdict.nominal)} V, "
+                  f"s {shown_volts(verdict.deviation)} V, limit {shown_volts(verdict.limit)} V, "
+                  + ("holds" if verdict.holds else "fails: " + "; ".join(verdict.reasons)))
     return 0
 
 
