@@ -9,10 +9,12 @@
 .subckt celem2_conventional A B Q VGND VNB VPB VPWR
 *.storage qn
 
-* The row that the order search picks does not route at the least width or
-* with one or two spare sites. This row sets the keeper's Q column beside the
-* output inverter, so that Q stays short, and each input's keeper fingers side
-* by side, so that A and B each cross the other's pads once.
+* At the sizes of set C7 the row that the order search picks did not route at
+* the least width or with one or two spare sites, and at these sizes the
+* search ran past 15 minutes without an end. This row sets the keeper's Q
+* column beside the output inverter, so that Q stays short, and each input's
+* keeper fingers side by side, so that A and B each cross the other's pads
+* once.
 *.hint order P XP3 XP4 XP2 XP1 XP5 . XP6 .
 *.hint order N XN3 XN4 XN1 XN2 XN5 XN5 XN6 XN6
 
