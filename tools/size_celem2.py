@@ -816,7 +816,7 @@ def document(outcomes, faults, steps, corners, goal, site_area, run):
                "same way the keeper of C5, whose P stack is "
                f"{um(named_set('conventional', 'C5').of('P stack')[0])} um against the "
                f"{um(named_set('conventional', 'C7').of('P stack')[0])} um of C7. A weak-feedback "
-               f"keeper at {rules.DEVICE_MIN_WIDTH:g} um and L {rules.KEEPER_MAX_LENGTH:g} um is the least the "
+               f"keeper at {um(rules.DEVICE_MIN_WIDTH)} um and L {um(rules.KEEPER_MAX_LENGTH)} um is the least the "
                "rules allow, so W13 widens the P stack instead. F1 and F2 fold the P stack and the output P "
                "into two fingers each for speed, beyond the area goal, for information. Each verdict below "
                "names what fails.")
