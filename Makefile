@@ -22,7 +22,7 @@ SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study study-cells block lock refresh clean
+.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study study-cells margins block lock refresh clean
 
 all: gds lef
 
@@ -61,8 +61,14 @@ views: char
 
 # The study document names its commit and CPU time, so check does not write
 # it; the extracted tests hold its figures to the Liberty.
-study: char study-cells
+study: char study-cells margins
 	$(call STAGE,study) $(PYTHON) -m tools.celem2_study
+
+# celem2_1's thresholds under the kit's mismatch, 62 ngspice runs, written to
+# signoff/celem2_1.margins.toml, whose limits the margin rows repeat.
+margins: extract
+	$(call STAGE,margins) $(PYTHON) -m tools.margins build/extracted/celem2_1.spice \
+	    --inverter build/extracted/inv_1.spice
 
 # The conventional C-element is no library cell and carries no Liberty, so
 # only drc, abutment, lvs, lef and pex judge it.
