@@ -8,10 +8,12 @@ Design review findings
 1. Scope
 --------
 
-Three reviews of the plan gave the findings below. The first gave findings R1
+Four reviews of the plan gave the findings below. The first gave findings R1
 to R15. The second gave four cases, C1 to C4, read from the plan and the
 specification without simulation. The third, of the change that put the gate
-columns on the site edges, gave findings T1 to T3. This document lists each finding with its
+columns on the site edges, gave findings T1 to T3. The fourth, of the changes
+to non-dual stacks, thresholds under mismatch and the central block, gave
+findings M1 to M3. This document lists each finding with its
 failing case, its severity, the fix that the library carries, and the test or
 run that covers it. A finding whose part is not built yet says so and names
 the part of the plan that will cover it.
@@ -39,7 +41,7 @@ The findings of the first review follow in their order.
      - The faster C-element is a conventional one whose thresholds are inverted.
      - high
      - Each structure is sized into the working zone at tt and ss before the speed comparison.
-     - Partly built. doc/study/celem2_sizing.rst, written by tools/size_celem2.py, sizes both structures at schematic level so that V_TL < V_TH and V_TH < V_IH hold at tt and ss. The study after extraction (``study:celem2``) is not built yet.
+     - doc/study/celem2_sizing.rst, written by tools/size_celem2.py, sizes both structures so that V_TL < V_TH and V_TH < V_IH hold at tt and ss under the margin rule of finding M1. doc/study/celem2.rst, written by tools/celem2_study.py, extracts both and gives their thresholds at both corners beside their speed.
    * - R3
      - A 0.42 um keeper never resets, and a keeper fault aimed at the V_TH row is not caught.
      - high
@@ -172,3 +174,34 @@ abutment through the rules by hand. Its findings follow.
      - medium
      - A port net is completed in li1 alone. Where it cannot be, synthesis fails with the net and the shape in its way, and writes no GDS.
      - tests/test_synth.py with tests/cases/unroutable/crossed_outputs.sp, whose outputs X and Y must cross. Y is refused by name and no file is written.
+
+5. Review of the third turn's changes
+-------------------------------------
+
+The findings of the fourth review follow in their order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Thirty seeds do not decide a three-sigma margin: two lists of 30 seeds gave standard deviations of 25.2 mV and 20.6 mV on one cell, and a limit stored in volts outlived a change of sizes.
+     - high
+     - The margin rule of plan section 9.1. Each input's nominal V_TH - V_TL is at least three times the one-sided 95 % upper confidence bound of the standard deviation of 30 mismatch samples, 1.28 times the sample's. Every sample holds V_TL < V_TH, and the sizes of the measurement are stored beside its limits.
+     - tools/mismatch.py runs 30 fixed seeds under tt_mm and ss_mm, and tests/test_mismatch.py holds it to hand calculations of the standard deviation and of the chi-square factor, a margin just under and just over the limit, an inverted or failed sample and 29 samples. tools/margins.py wrote signoff/celem2_1.margins.toml at 3c23067 from the extracted celem2_1, and tests/test_margins.py fails when cells/celem2_1.sp no longer has its recorded sizes or a margin row of signoff/shareddiff.toml differs from the record. The sign-off checks the four margin rows, two rows on 30 samples of its own at tt, and the faults keeper_matches_stack_margin_a and _b. doc/study/celem2_sizing.rst sizes both structures by the rule.
+   * - M2
+     - A tied SET_B becomes a power net in OpenROAD's link_design, which leaves the tied pins floating in the routed block.
+     - medium
+     - SET_B from a block input port that the testbench holds high, no constant in any block netlist, and conb_1 for constants in the FIFO.
+     - Not built yet. The central block of plan section 10 will cover it through its routed check and testbench. Listed as ``block:fifo4`` in signoff/pending.
+   * - M3
+     - The case suites' lvs would fail every port_order item if it ran without LEFs.
+     - none in the project
+     - tools/synth_cases.py writes each case's abstract, and signoff/cases.toml lists those LEFs.
+     - ``make cases``, whose lvs items include CASE/port_order for every case of the suite and of the families in tests/cases/npc and tests/cases/ports.
+

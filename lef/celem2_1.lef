@@ -26,13 +26,15 @@ MACRO celem2_1
     ANTENNAGATEAREA 0.3277 ;
     PORT
       LAYER li1 ;
-        RECT 2.640 1.210 2.810 1.750 ;
+        RECT 2.555 0.840 2.680 1.380 ;
+        RECT 2.680 0.840 2.725 1.565 ;
+        RECT 2.725 1.210 2.850 1.565 ;
     END
   END B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.6132 ;
+    ANTENNAGATEAREA 0.7266 ;
     ANTENNADIFFAREA 0.5190 ;
     PORT
       LAYER li1 ;
@@ -81,19 +83,20 @@ MACRO celem2_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 0.180 0.085 ;
-      RECT 0.000 3.245 1.210 3.415 ;
+      RECT 0.000 3.245 1.140 3.415 ;
       RECT 0.180 -0.085 0.350 0.925 ;
-      RECT 0.350 -0.085 1.210 0.085 ;
-      RECT 0.875 1.235 1.045 1.565 ;
-      RECT 1.045 1.315 2.300 1.485 ;
-      RECT 1.210 -0.085 1.380 0.585 ;
-      RECT 1.210 2.745 1.380 3.415 ;
-      RECT 1.380 -0.085 3.490 0.085 ;
-      RECT 1.380 3.245 3.490 3.415 ;
-      RECT 2.300 0.415 2.460 2.150 ;
-      RECT 2.460 0.255 2.470 3.075 ;
-      RECT 2.470 0.255 2.630 0.585 ;
-      RECT 2.470 1.980 2.630 3.075 ;
+      RECT 0.350 -0.085 1.140 0.085 ;
+      RECT 0.875 1.670 1.045 2.000 ;
+      RECT 1.045 1.810 2.215 1.980 ;
+      RECT 1.140 -0.085 1.310 0.585 ;
+      RECT 1.140 2.745 1.310 3.415 ;
+      RECT 1.310 -0.085 3.490 0.085 ;
+      RECT 1.310 3.245 3.490 3.415 ;
+      RECT 2.215 0.415 2.385 1.980 ;
+      RECT 2.385 0.415 2.525 0.585 ;
+      RECT 2.385 1.810 2.525 1.980 ;
+      RECT 2.525 0.255 2.695 0.585 ;
+      RECT 2.525 1.810 2.695 3.075 ;
       RECT 3.490 -0.085 3.660 0.925 ;
       RECT 3.490 1.725 3.660 3.415 ;
       RECT 3.660 -0.085 3.840 0.085 ;

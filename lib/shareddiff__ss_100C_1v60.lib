@@ -45,30 +45,30 @@ library ("shareddiff__ss_100C_1v60") {
     }
     cell ("celem2_1") {
         area : 12.7872;
-        cell_leakage_power : 2.06669;
+        cell_leakage_power : 2.06591;
         leakage_power () {
             when : "!A&!B&!Q";
-            value : 2.44401;
+            value : 2.44251;
         }
         leakage_power () {
             when : "!A&B&!Q";
-            value : 2.46897;
+            value : 2.46734;
         }
         leakage_power () {
             when : "!A&B&Q";
-            value : 2.93677;
+            value : 2.93682;
         }
         leakage_power () {
             when : "A&!B&!Q";
-            value : 2.46788;
+            value : 2.46615;
         }
         leakage_power () {
             when : "A&!B&Q";
-            value : 1.79614;
+            value : 1.79618;
         }
         leakage_power () {
             when : "A&B&Q";
-            value : 0.286332;
+            value : 0.286465;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -94,18 +94,18 @@ library ("shareddiff__ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00283359;
-            rise_capacitance : 0.00287818;
-            fall_capacitance : 0.00278899;
+            capacitance : 0.00283591;
+            rise_capacitance : 0.00288069;
+            fall_capacitance : 0.00279113;
             max_transition : 1.5;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00307122;
-            rise_capacitance : 0.00308449;
-            fall_capacitance : 0.00305795;
+            capacitance : 0.00312257;
+            rise_capacitance : 0.00313647;
+            fall_capacitance : 0.00310866;
             max_transition : 1.5;
         }
         pin ("Q") {
@@ -120,22 +120,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.157276, 0.169728, 0.209134, 0.332017, 0.721631", "0.165492, 0.177906, 0.217197, 0.33984, 0.729223", "0.190939, 0.203177, 0.24203, 0.364145, 0.75378", "0.254127, 0.26638, 0.304964, 0.426138, 0.815729", "0.349079, 0.362205, 0.402271, 0.523806, 0.913083");
+                    values("0.164987, 0.177384, 0.216746, 0.339483, 0.727796", "0.173178, 0.185541, 0.22479, 0.347293, 0.73537", "0.198549, 0.210743, 0.249557, 0.371542, 0.759872", "0.261733, 0.27389, 0.312364, 0.433338, 0.821617", "0.357269, 0.370118, 0.409778, 0.531001, 0.918852");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0978388, 0.112809, 0.163029, 0.332136, 0.895963", "0.0976744, 0.112621, 0.162782, 0.331812, 0.895667", "0.0977755, 0.112779, 0.162772, 0.331673, 0.895428", "0.102471, 0.116939, 0.165745, 0.332614, 0.895344", "0.119483, 0.13253, 0.177641, 0.33869, 0.897984");
+                    values("0.110685, 0.125657, 0.175813, 0.344304, 0.905646", "0.110495, 0.125445, 0.175551, 0.343978, 0.905342", "0.110556, 0.125569, 0.175542, 0.343836, 0.905083", "0.115215, 0.129604, 0.178379, 0.344736, 0.905017", "0.132141, 0.145335, 0.190567, 0.351403, 0.907901");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.224471, 0.230691, 0.248135, 0.292274, 0.402915", "0.234818, 0.24104, 0.258483, 0.302613, 0.413219", "0.266813, 0.273081, 0.290678, 0.335096, 0.445837", "0.39454, 0.401186, 0.419803, 0.466006, 0.578018", "0.802769, 0.812018, 0.837943, 0.899934, 1.03505");
+                    values("0.213665, 0.219005, 0.23446, 0.27496, 0.377903", "0.224023, 0.229365, 0.244833, 0.285329, 0.388248", "0.255448, 0.260849, 0.276417, 0.31708, 0.420097", "0.373034, 0.378716, 0.395174, 0.437199, 0.54125", "0.719514, 0.727397, 0.749841, 0.805407, 0.930093");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0568658, 0.060349, 0.0714241, 0.104818, 0.204867", "0.0568932, 0.0603645, 0.0714446, 0.104829, 0.204839", "0.057144, 0.0607256, 0.0718107, 0.104967, 0.204966", "0.0585592, 0.0621621, 0.0728184, 0.105875, 0.205266", "0.0754705, 0.0788834, 0.0901207, 0.123275, 0.220244");
+                    values("0.0594819, 0.062691, 0.0730499, 0.105034, 0.202475", "0.0594932, 0.0626983, 0.0730711, 0.105042, 0.202446", "0.0598558, 0.0630641, 0.0732236, 0.105179, 0.20256", "0.0625025, 0.0658618, 0.0756712, 0.106754, 0.203112", "0.08341, 0.086625, 0.0969377, 0.128392, 0.222283");
                 }
             }
             timing () {
@@ -144,22 +144,22 @@ library ("shareddiff__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.160253, 0.172756, 0.212368, 0.335747, 0.725335", "0.169595, 0.182063, 0.22159, 0.344975, 0.734711", "0.201439, 0.213681, 0.252523, 0.374894, 0.765334", "0.277217, 0.289389, 0.327864, 0.449179, 0.83899", "0.386559, 0.399272, 0.438336, 0.558663, 0.947814");
+                    values("0.168253, 0.180705, 0.220274, 0.34348, 0.731688", "0.177566, 0.189987, 0.229475, 0.352707, 0.741072", "0.209314, 0.221499, 0.26031, 0.382548, 0.771661", "0.285006, 0.297074, 0.335486, 0.456602, 0.845098", "0.39496, 0.407397, 0.446052, 0.566049, 0.953727");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0979545, 0.112927, 0.163152, 0.332256, 0.896037", "0.0977962, 0.112759, 0.16296, 0.332056, 0.895902", "0.0978483, 0.112695, 0.162829, 0.331761, 0.895559", "0.102295, 0.116752, 0.165999, 0.333032, 0.89532", "0.120078, 0.132585, 0.177007, 0.338527, 0.899014");
+                    values("0.110816, 0.125791, 0.17595, 0.344431, 0.905726", "0.110642, 0.125606, 0.175747, 0.344225, 0.905587", "0.110631, 0.125524, 0.17557, 0.343902, 0.905242", "0.114935, 0.129721, 0.178789, 0.345181, 0.904983", "0.132899, 0.145516, 0.190175, 0.351172, 0.908946");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.220637, 0.22683, 0.244138, 0.288032, 0.398663", "0.228493, 0.234687, 0.251976, 0.295752, 0.406218", "0.26079, 0.267047, 0.284656, 0.328848, 0.439412", "0.413615, 0.420127, 0.438643, 0.484979, 0.597052", "0.943275, 0.952819, 0.979316, 1.04177, 1.17581");
+                    values("0.210997, 0.216313, 0.231675, 0.27202, 0.374999", "0.219125, 0.224433, 0.239761, 0.28, 0.38284", "0.250814, 0.256197, 0.271737, 0.312198, 0.415032", "0.392112, 0.397705, 0.414077, 0.456087, 0.559982", "0.838615, 0.847094, 0.870938, 0.928365, 1.05381");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0569002, 0.0603819, 0.0714566, 0.104872, 0.204965", "0.0568889, 0.0603862, 0.0714438, 0.104844, 0.204887", "0.0571705, 0.060687, 0.0716721, 0.105077, 0.204912", "0.05765, 0.0614918, 0.0723036, 0.105542, 0.205162", "0.0761829, 0.0791918, 0.0892665, 0.119953, 0.215881");
+                    values("0.0595203, 0.0627255, 0.073087, 0.105096, 0.202585", "0.0595014, 0.0627077, 0.073064, 0.105054, 0.202498", "0.0597709, 0.0629158, 0.0734423, 0.105304, 0.202527", "0.0611346, 0.0644041, 0.0746216, 0.106187, 0.202939", "0.0876315, 0.0902764, 0.0991859, 0.127259, 0.21886");
                 }
             }
             internal_power () {
@@ -167,12 +167,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0155819, 0.0157773, 0.0163344, 0.0175684, 0.0197528", "0.0152852, 0.0154797, 0.0160293, 0.0172525, 0.0194376", "0.0151173, 0.0152841, 0.0157655, 0.0169265, 0.0191905", "0.0154954, 0.0156205, 0.0159901, 0.0169828, 0.0193149", "0.0174244, 0.0175132, 0.0177862, 0.0185663, 0.0206957");
+                    values("0.0177953, 0.0179912, 0.0185511, 0.019795, 0.0219943", "0.0174985, 0.0176924, 0.0182459, 0.0194795, 0.0216785", "0.0173222, 0.0174898, 0.017975, 0.0191477, 0.0214256", "0.0176834, 0.0178089, 0.0181813, 0.0191859, 0.0215334", "0.0195983, 0.0196868, 0.0199605, 0.0207465, 0.0228897");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0346993, 0.0350273, 0.035908, 0.0378518, 0.0419902", "0.0346381, 0.0349656, 0.0358447, 0.0377868, 0.0419219", "0.0348768, 0.0352003, 0.0360863, 0.0380546, 0.0422212", "0.0384625, 0.0387826, 0.0397034, 0.0418449, 0.0462535", "0.0538958, 0.054277, 0.0554077, 0.0582003, 0.0639805");
+                    values("0.0335408, 0.0337981, 0.0345001, 0.0360541, 0.0392537", "0.0334775, 0.0337349, 0.0344373, 0.0359908, 0.0391887", "0.033629, 0.0338904, 0.0345941, 0.0361724, 0.039399", "0.0361212, 0.0363758, 0.037123, 0.0388511, 0.042312", "0.047255, 0.0475168, 0.0483128, 0.0504157, 0.0549252");
                 }
             }
             internal_power () {
@@ -180,12 +180,12 @@ library ("shareddiff__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.017491, 0.017693, 0.0182794, 0.0195834, 0.0217504", "0.0174749, 0.017675, 0.0182571, 0.0195807, 0.0217887", "0.0173858, 0.0175536, 0.0180385, 0.0192361, 0.0216172", "0.0176525, 0.0177695, 0.0181177, 0.0190825, 0.0214621", "0.0197172, 0.0197966, 0.0200427, 0.0207646, 0.0228275");
+                    values("0.0197181, 0.0199211, 0.0205104, 0.0218199, 0.0239888", "0.0197023, 0.0199039, 0.0204885, 0.0218204, 0.0240311", "0.0195969, 0.0197657, 0.020253, 0.0214617, 0.0238547", "0.0198294, 0.0199466, 0.0202986, 0.0212742, 0.0236702", "0.0218678, 0.0219469, 0.0221935, 0.0229208, 0.0249972");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0341336, 0.0344603, 0.0353262, 0.0372192, 0.0413079", "0.0340052, 0.0343353, 0.035207, 0.0370947, 0.0411624", "0.0341098, 0.0344486, 0.0353394, 0.0372885, 0.0413926", "0.0388266, 0.0391477, 0.0400303, 0.0421837, 0.0466145", "0.0605493, 0.0609601, 0.062105, 0.064909, 0.0706667");
+                    values("0.033137, 0.0333933, 0.0340812, 0.0355812, 0.0387211", "0.033045, 0.033304, 0.0339985, 0.0354935, 0.0386128", "0.0330552, 0.0333163, 0.0340324, 0.035582, 0.0387293", "0.0364305, 0.0366692, 0.0373776, 0.0391109, 0.0425838", "0.0522715, 0.0525426, 0.0533623, 0.055517, 0.0600976");
                 }
             }
         }

@@ -45,22 +45,22 @@ library ("shareddiff__tt_025C_1v80") {
     }
     cell ("celem2_1") {
         area : 12.7872;
-        cell_leakage_power : 0.366143;
+        cell_leakage_power : 0.366058;
         leakage_power () {
             when : "!A&!B&!Q";
-            value : 0.439703;
+            value : 0.439447;
         }
         leakage_power () {
             when : "!A&B&!Q";
-            value : 0.447888;
+            value : 0.447939;
         }
         leakage_power () {
             when : "!A&B&Q";
-            value : 0.57873;
+            value : 0.578525;
         }
         leakage_power () {
             when : "A&!B&!Q";
-            value : 0.443437;
+            value : 0.443233;
         }
         leakage_power () {
             when : "A&!B&Q";
@@ -68,7 +68,7 @@ library ("shareddiff__tt_025C_1v80") {
         }
         leakage_power () {
             when : "A&B&Q";
-            value : 0.0301034;
+            value : 0.0302057;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -94,18 +94,18 @@ library ("shareddiff__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00287755;
-            rise_capacitance : 0.00292682;
-            fall_capacitance : 0.00282828;
+            capacitance : 0.00287979;
+            rise_capacitance : 0.00292922;
+            fall_capacitance : 0.00283036;
             max_transition : 1.5;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00311521;
-            rise_capacitance : 0.00311864;
-            fall_capacitance : 0.00311178;
+            capacitance : 0.00316686;
+            rise_capacitance : 0.0031711;
+            fall_capacitance : 0.00316263;
             max_transition : 1.5;
         }
         pin ("Q") {
@@ -120,22 +120,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.111044, 0.120794, 0.151883, 0.249516, 0.559209", "0.117422, 0.127124, 0.158052, 0.255398, 0.564988", "0.135498, 0.144987, 0.175328, 0.271871, 0.581792", "0.159436, 0.168885, 0.198838, 0.294189, 0.603503", "0.126271, 0.136447, 0.16738, 0.262093, 0.56978");
+                    values("0.117124, 0.126841, 0.157891, 0.255341, 0.563774", "0.123475, 0.133143, 0.164038, 0.261204, 0.569536", "0.141482, 0.15094, 0.181243, 0.277607, 0.586272", "0.165501, 0.174885, 0.204768, 0.299908, 0.607904", "0.133148, 0.143069, 0.173632, 0.268025, 0.574314");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0753726, 0.0873768, 0.127754, 0.263667, 0.716168", "0.075264, 0.0872607, 0.127597, 0.263439, 0.715941", "0.0758844, 0.0877299, 0.127817, 0.263416, 0.715835", "0.0803846, 0.0915147, 0.130542, 0.264634, 0.716079", "0.0961758, 0.106162, 0.140932, 0.268867, 0.717988");
+                    values("0.085648, 0.0976285, 0.13789, 0.273147, 0.723292", "0.0855323, 0.0975064, 0.137717, 0.272906, 0.723058", "0.0860736, 0.0979186, 0.137885, 0.272889, 0.722954", "0.0904501, 0.101827, 0.140684, 0.27416, 0.723202", "0.106561, 0.116379, 0.151099, 0.27882, 0.725384");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.180805, 0.186085, 0.200869, 0.237827, 0.327617", "0.190645, 0.195931, 0.21072, 0.247692, 0.337482", "0.223796, 0.229217, 0.244259, 0.28161, 0.371681", "0.366243, 0.372216, 0.388684, 0.428993, 0.521786", "0.830771, 0.839247, 0.863239, 0.920744, 1.0419");
+                    values("0.165136, 0.169362, 0.181631, 0.213668, 0.293323", "0.174957, 0.179183, 0.191461, 0.223507, 0.303161", "0.207026, 0.211342, 0.22376, 0.256043, 0.335848", "0.332763, 0.337685, 0.351484, 0.386279, 0.468361", "0.716833, 0.723675, 0.743305, 0.791836, 0.897559");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0461032, 0.0487219, 0.0569377, 0.081272, 0.152519", "0.046139, 0.0487331, 0.0569704, 0.0813026, 0.152523", "0.0463991, 0.0491792, 0.0571534, 0.0815305, 0.152706", "0.0488096, 0.0514825, 0.0591372, 0.0826318, 0.153093", "0.0605656, 0.0635607, 0.0721299, 0.0961998, 0.164972");
+                    values("0.0472114, 0.0495253, 0.0569853, 0.0798373, 0.148392", "0.0472273, 0.0495474, 0.0570033, 0.0798599, 0.148393", "0.0474284, 0.0499754, 0.0574524, 0.0800757, 0.148584", "0.0520907, 0.0539707, 0.0613272, 0.083053, 0.149808", "0.0680244, 0.0706133, 0.0780224, 0.100695, 0.166623");
                 }
             }
             timing () {
@@ -144,22 +144,22 @@ library ("shareddiff__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.112656, 0.122447, 0.153691, 0.251699, 0.561344", "0.120699, 0.130437, 0.161505, 0.259292, 0.569132", "0.14501, 0.154478, 0.184777, 0.281338, 0.591713", "0.175863, 0.185214, 0.21503, 0.310451, 0.619985", "0.151986, 0.161842, 0.191968, 0.285721, 0.593063");
+                    values("0.118956, 0.128713, 0.159915, 0.257717, 0.566049", "0.126971, 0.136676, 0.167705, 0.2653, 0.573839", "0.15119, 0.160626, 0.19089, 0.287268, 0.596364", "0.182124, 0.191416, 0.221167, 0.316376, 0.624584", "0.159146, 0.168743, 0.198505, 0.291918, 0.597807");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0754786, 0.0874912, 0.127868, 0.263771, 0.716221", "0.0753079, 0.087307, 0.127677, 0.263562, 0.716084", "0.0757569, 0.0876135, 0.127814, 0.263396, 0.715855", "0.0798276, 0.091375, 0.130386, 0.265158, 0.716317", "0.0967367, 0.106095, 0.140345, 0.268655, 0.718528");
+                    values("0.0857713, 0.0977533, 0.138017, 0.27326, 0.723351", "0.085584, 0.0975717, 0.137811, 0.273038, 0.723211", "0.0860549, 0.0978995, 0.137815, 0.272911, 0.722975", "0.0901749, 0.101416, 0.140667, 0.274725, 0.723436", "0.107042, 0.116661, 0.15087, 0.278613, 0.725892");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.177951, 0.18319, 0.197813, 0.234515, 0.324292", "0.185588, 0.190831, 0.20545, 0.24204, 0.331641", "0.22029, 0.22561, 0.240701, 0.278078, 0.367984", "0.392182, 0.397736, 0.413904, 0.453807, 0.546333", "0.985051, 0.993843, 1.01865, 1.07752, 1.19841");
+                    values("0.163265, 0.167452, 0.179605, 0.211495, 0.291196", "0.171128, 0.175305, 0.187414, 0.219195, 0.298741", "0.204451, 0.20871, 0.221187, 0.253349, 0.332968", "0.359253, 0.364017, 0.377592, 0.412173, 0.493929", "0.844729, 0.852395, 0.874648, 0.928177, 1.0397");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0461513, 0.0487712, 0.056988, 0.081338, 0.15263", "0.0461341, 0.0487379, 0.0569705, 0.0812882, 0.15254", "0.0466072, 0.0491964, 0.0574578, 0.0817041, 0.152681", "0.0469418, 0.0497617, 0.0579348, 0.082207, 0.153026", "0.0621198, 0.0644697, 0.0721145, 0.0945766, 0.161379");
+                    values("0.0472686, 0.0495817, 0.0570406, 0.0799132, 0.148516", "0.0472389, 0.0495521, 0.0570031, 0.0798688, 0.14842", "0.0475408, 0.0499611, 0.057389, 0.0802362, 0.148604", "0.0510208, 0.0534617, 0.0602263, 0.0818969, 0.149351", "0.0733599, 0.0755225, 0.0824473, 0.102838, 0.164866");
                 }
             }
             internal_power () {
@@ -167,12 +167,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0189537, 0.0192079, 0.0199539, 0.0216578, 0.0246629", "0.0185523, 0.0187999, 0.0195175, 0.0211799, 0.0242057", "0.0185325, 0.0187228, 0.0192876, 0.0207745, 0.0239333", "0.0196177, 0.0197461, 0.0201377, 0.0212887, 0.024349", "0.023458, 0.0235301, 0.0237695, 0.0245544, 0.0270834");
+                    values("0.0217838, 0.0220381, 0.0227869, 0.0245066, 0.0275365", "0.021381, 0.0216291, 0.0223486, 0.0240267, 0.0270795", "0.0213505, 0.0215407, 0.0221119, 0.0236133, 0.0267954", "0.0224212, 0.0225473, 0.0229435, 0.0241055, 0.0271857", "0.0262491, 0.0263193, 0.026559, 0.027348, 0.0298887");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0476691, 0.0481666, 0.0495588, 0.0528722, 0.0601944", "0.0476318, 0.0481293, 0.0495199, 0.0528324, 0.0601544", "0.0484713, 0.0489439, 0.0503759, 0.0537509, 0.0611507", "0.0573538, 0.0578145, 0.059312, 0.0630983, 0.0710593", "0.0906368, 0.0913913, 0.0934411, 0.0986715, 0.109715");
+                    values("0.0448802, 0.0452128, 0.0461747, 0.048569, 0.0538588", "0.044833, 0.0451644, 0.0461277, 0.0485222, 0.0538121", "0.045383, 0.0457165, 0.0467213, 0.0491688, 0.0545251", "0.0515554, 0.0518751, 0.0529892, 0.0557136, 0.0615575", "0.0753431, 0.0757112, 0.0769821, 0.0804333, 0.088274");
                 }
             }
             internal_power () {
@@ -180,12 +180,12 @@ library ("shareddiff__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0214412, 0.0217036, 0.022483, 0.0242701, 0.0272425", "0.021368, 0.0216227, 0.0223726, 0.0241359, 0.0271943", "0.0213961, 0.0215805, 0.0221386, 0.0236318, 0.0269156", "0.0224588, 0.0225758, 0.0229481, 0.0240498, 0.0271059", "0.0266778, 0.0267407, 0.0269533, 0.0276701, 0.0300865");
+                    values("0.0242913, 0.0245532, 0.0253347, 0.0271322, 0.0301172", "0.0242153, 0.0244704, 0.0252229, 0.0269977, 0.0300692", "0.0242139, 0.0244008, 0.0249629, 0.0264705, 0.0297752", "0.0252424, 0.0253629, 0.0257367, 0.0268498, 0.0299252", "0.029439, 0.0294998, 0.0297123, 0.0304327, 0.0328579");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
                     index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
-                    values("0.0471481, 0.0476395, 0.0490016, 0.0522362, 0.0594899", "0.0468963, 0.0473956, 0.0487672, 0.0519946, 0.0592189", "0.0476821, 0.0481867, 0.049604, 0.0529744, 0.0603137", "0.0595568, 0.0601059, 0.0614878, 0.0651884, 0.0731339", "0.106777, 0.107507, 0.109637, 0.114954, 0.125959");
+                    values("0.0445948, 0.0449213, 0.045855, 0.0481702, 0.0533803", "0.044387, 0.0447171, 0.0456593, 0.0479678, 0.0531494", "0.0448065, 0.0451276, 0.0461505, 0.0485713, 0.0538461", "0.0537535, 0.0540644, 0.0549932, 0.05774, 0.0635864", "0.0877826, 0.0882379, 0.0896337, 0.0934293, 0.10177");
                 }
             }
         }

@@ -70,8 +70,8 @@ module celem2_1 (
         if (Q === B) followed_B = 1'b1;
     end
     specify
-        (A => Q) = (0.175328, 0.244259);
-        (B => Q) = (0.184777, 0.240701);
+        (A => Q) = (0.181243, 0.223760);
+        (B => Q) = (0.190890, 0.221187);
     endspecify
 endmodule
 `endcelldefine

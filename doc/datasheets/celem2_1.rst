@@ -63,10 +63,10 @@ The pins of the cell follow, with each input's capacitance at both corners.
      - capacitance
    * - A
      - input
-     - 2.88 fF at tt, 2.83 fF at ss
+     - 2.88 fF at tt, 2.84 fF at ss
    * - B
      - input
-     - 3.12 fF at tt, 3.07 fF at ss
+     - 3.17 fF at tt, 3.12 fF at ss
    * - Q
      - output
      -
@@ -105,75 +105,75 @@ The table gives each arc at three points of the Liberty grid at both corners: th
    * - tt
      - A to Q
      - 10 ps, 0.5 fF
-     - 111.0 / 180.8
-     - 75.4 / 46.1
-     - 18.95 / 47.67
+     - 117.1 / 165.1
+     - 85.6 / 47.2
+     - 21.78 / 44.88
    * - tt
      - A to Q
      - 122.5 ps, 5.477 fF
-     - 175.3 / 244.3
-     - 127.8 / 57.2
-     - 19.29 / 50.38
+     - 181.2 / 223.8
+     - 137.9 / 57.5
+     - 22.11 / 46.72
    * - tt
      - A to Q
      - 1500 ps, 60 fF
-     - 569.8 / 1041.9
-     - 718.0 / 165.0
-     - 27.08 / 109.71
+     - 574.3 / 897.6
+     - 725.4 / 166.6
+     - 29.89 / 88.27
    * - tt
      - B to Q
      - 10 ps, 0.5 fF
-     - 112.7 / 178.0
-     - 75.5 / 46.2
-     - 21.44 / 47.15
+     - 119.0 / 163.3
+     - 85.8 / 47.3
+     - 24.29 / 44.59
    * - tt
      - B to Q
      - 122.5 ps, 5.477 fF
-     - 184.8 / 240.7
-     - 127.8 / 57.5
-     - 22.14 / 49.60
+     - 190.9 / 221.2
+     - 137.8 / 57.4
+     - 24.96 / 46.15
    * - tt
      - B to Q
      - 1500 ps, 60 fF
-     - 593.1 / 1198.4
-     - 718.5 / 161.4
-     - 30.09 / 125.96
+     - 597.8 / 1039.7
+     - 725.9 / 164.9
+     - 32.86 / 101.77
    * - ss
      - A to Q
      - 10 ps, 0.5 fF
-     - 157.3 / 224.5
-     - 97.8 / 56.9
-     - 15.58 / 34.70
+     - 165.0 / 213.7
+     - 110.7 / 59.5
+     - 17.80 / 33.54
    * - ss
      - A to Q
      - 122.5 ps, 5.477 fF
-     - 242.0 / 290.7
-     - 162.8 / 71.8
-     - 15.77 / 36.09
+     - 249.6 / 276.4
+     - 175.5 / 73.2
+     - 17.98 / 34.59
    * - ss
      - A to Q
      - 1500 ps, 60 fF
-     - 913.1 / 1035.0
-     - 898.0 / 220.2
-     - 20.70 / 63.98
+     - 918.9 / 930.1
+     - 907.9 / 222.3
+     - 22.89 / 54.93
    * - ss
      - B to Q
      - 10 ps, 0.5 fF
-     - 160.3 / 220.6
-     - 98.0 / 56.9
-     - 17.49 / 34.13
+     - 168.3 / 211.0
+     - 110.8 / 59.5
+     - 19.72 / 33.14
    * - ss
      - B to Q
      - 122.5 ps, 5.477 fF
-     - 252.5 / 284.7
-     - 162.8 / 71.7
-     - 18.04 / 35.34
+     - 260.3 / 271.7
+     - 175.6 / 73.4
+     - 20.25 / 34.03
    * - ss
      - B to Q
      - 1500 ps, 60 fF
-     - 947.8 / 1175.8
-     - 899.0 / 215.9
-     - 22.83 / 70.67
+     - 953.7 / 1053.8
+     - 908.9 / 218.9
+     - 25.00 / 60.10
 
 5. Leakage
 ----------
@@ -188,40 +188,40 @@ Leakage is the power drawn from VPWR and VPB in each static state.
      - leakage, nW
    * - tt
      - !A&!B&!Q
-     - 0.4397
+     - 0.4394
    * - tt
      - !A&B&!Q
      - 0.4479
    * - tt
      - !A&B&Q
-     - 0.5787
+     - 0.5785
    * - tt
      - A&!B&!Q
-     - 0.4434
+     - 0.4432
    * - tt
      - A&!B&Q
      - 0.257
    * - tt
      - A&B&Q
-     - 0.0301
+     - 0.03021
    * - ss
      - !A&!B&!Q
-     - 2.444
+     - 2.443
    * - ss
      - !A&B&!Q
-     - 2.469
+     - 2.467
    * - ss
      - !A&B&Q
      - 2.937
    * - ss
      - A&!B&!Q
-     - 2.468
+     - 2.466
    * - ss
      - A&!B&Q
      - 1.796
    * - ss
      - A&B&Q
-     - 0.2863
+     - 0.2865
 
 6. Slow-slope thresholds
 ------------------------
@@ -242,34 +242,34 @@ The thresholds come from benches/slow_slope.sp on build/extracted/celem2_1.spice
    * - tt
      - A
      - 0.728
-     - 0.521
+     - 0.610
      - 0.655
      - 0.921
-     - 0.206
+     - 0.117
      - 0.193
    * - tt
      - B
-     - 0.741
-     - 0.412
+     - 0.740
+     - 0.532
      - 0.655
      - 0.921
-     - 0.328
+     - 0.209
      - 0.181
    * - ss
      - A
      - 0.731
-     - 0.536
+     - 0.601
      - 0.664
      - 0.878
-     - 0.196
+     - 0.131
      - 0.146
    * - ss
      - B
      - 0.740
-     - 0.448
+     - 0.536
      - 0.664
      - 0.878
-     - 0.292
+     - 0.204
      - 0.138
 
 7. Specification
@@ -320,3 +320,27 @@ The rows of signoff/shareddiff.toml that name the cell follow. The signoff run m
      - at least 0.001 V, stretch
      - all
      - V_TL of input B less V_IL of inv_1 (thesis equation 2.29, finding R4)
+   * - celem2_1_a_margin_tt
+     - at least 0.0778 V
+     - tt
+     - V_TH - V_TL of input A at three times the upper bound of its mismatch spread
+   * - celem2_1_b_margin_tt
+     - at least 0.0844 V
+     - tt
+     - V_TH - V_TL of input B at three times the upper bound of its mismatch spread
+   * - celem2_1_a_margin_ss
+     - at least 0.076 V
+     - ss
+     - V_TH - V_TL of input A at three times the upper bound of its mismatch spread
+   * - celem2_1_b_margin_ss
+     - at least 0.0855 V
+     - ss
+     - V_TH - V_TL of input B at three times the upper bound of its mismatch spread
+   * - celem2_1_a_samples_tl_below_th
+     - at least 0.001 V
+     - all
+     - V_TH - V_TL of input A in every one of 30 mismatch samples
+   * - celem2_1_b_samples_tl_below_th
+     - at least 0.001 V
+     - all
+     - V_TH - V_TL of input B in every one of 30 mismatch samples
