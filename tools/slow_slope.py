@@ -158,8 +158,8 @@ def run(text, folder):
     return log
 
 
-def figures(log, corner, where="ngspice"):
-    """Each figure of the bench, printed once as a number, from a run at the corner's temperature."""
+def figures(log, corner, where="ngspice", names=FIGURES):
+    """Each of the named figures, printed once as a number, from a run at the corner's temperature."""
     problem = PROBLEMS.search(log)
     if problem:
         raise SlowSlopeError(f"{where}: {problem[1].strip()}")
@@ -169,7 +169,7 @@ def figures(log, corner, where="ngspice"):
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if not match or match[1] not in FIGURES:
+        if not match or match[1] not in names:
             continue
         try:
             value = float(match[2])
@@ -180,7 +180,7 @@ def figures(log, corner, where="ngspice"):
         if match[1] in found:
             raise SlowSlopeError(f"{where}: {match[1]} is printed twice")
         found[match[1]] = value
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise SlowSlopeError(f"{where}: printed no {', '.join(missing)}")
     return found
