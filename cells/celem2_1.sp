@@ -15,7 +15,7 @@ XN1 qn B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
 XN2 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
 
 * Output inverter
-XP3 Q qn VPWR VPB sky130_fd_pr__pfet_01v8 W=0.8 L=0.15
+XP3 Q qn VPWR VPB sky130_fd_pr__pfet_01v8 W=0.9 L=0.15
 XN3 Q qn VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.7 L=0.15
 
 * Keeper

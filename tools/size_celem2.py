@@ -171,7 +171,7 @@ TRIED = {
         conventional("C14", "C13 with the P keepers at 0.7 um", p_stack=1.0, n_stack=0.65, p_keeper=0.7),
     ],
 }
-CHOSEN = {"weak": "W12", "conventional": "C13"}
+CHOSEN = {"weak": "W10", "conventional": "C13"}
 STRUCTURES = {"weak": WEAK, "conventional": CONVENTIONAL}
 
 
