@@ -193,7 +193,7 @@ The findings of the fourth review follow in their order.
      - Thirty seeds do not decide a three-sigma margin: two lists of 30 seeds gave standard deviations of 25.2 mV and 20.6 mV on one cell, and a limit stored in volts outlived a change of sizes.
      - high
      - The margin rule of plan section 9.1. Each input's nominal V_TH - V_TL is at least three times the one-sided 95 % upper confidence bound of the standard deviation of 30 mismatch samples, 1.28 times the sample's. Every sample holds V_TL < V_TH, and the sizes of the measurement are stored beside its limits.
-     - tools/mismatch.py runs 30 fixed seeds under tt_mm and ss_mm, and tests/test_mismatch.py holds it to hand calculations of the standard deviation and of the chi-square factor, a margin just under and just over the limit, an inverted or failed sample and 29 samples. tools/margins.py wrote signoff/celem2_1.margins.toml at 3c23067 from the extracted celem2_1, and tests/test_margins.py fails when cells/celem2_1.sp no longer has its recorded sizes or a margin row of signoff/shareddiff.toml differs from the record. The sign-off checks the four margin rows, two rows on 30 samples of its own at tt, and the faults keeper_matches_stack_margin_a and _b. doc/study/celem2_sizing.rst sizes both structures by the rule.
+     - tools/mismatch.py runs 30 fixed seeds under tt_mm and ss_mm, and tests/test_mismatch.py holds it to hand calculations of the standard deviation and of the chi-square factor, a margin just under and just over the limit, an inverted or failed sample and 29 samples. tools/margins.py wrote signoff/celem2_1.margins.toml at 3c23067 from the extracted celem2_1, and a second run under ``make study`` at f7cbc9e gave the same figures to the printed digit. tests/test_margins.py fails when cells/celem2_1.sp no longer has its recorded sizes or a margin row of signoff/shareddiff.toml differs from the record. The sign-off checks the four margin rows, two rows on 30 samples of its own at tt, and the faults keeper_matches_stack_margin_a and _b. doc/study/celem2_sizing.rst sizes both structures by the rule.
    * - M2
      - A tied SET_B becomes a power net in OpenROAD's link_design, which leaves the tied pins floating in the routed block.
      - medium

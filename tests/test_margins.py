@@ -108,3 +108,26 @@ def test_a_margin_named_twice_or_not_at_all_is_refused(tmp_path):
         margins.limit_of(record, "a", "tt")
     with pytest.raises(margins.MarginsError, match="0 margins"):
         margins.limit_of(record, "b", "tt")
+
+
+# ------------------------------------------------------------------------------
+# Rerun
+# ------------------------------------------------------------------------------
+
+def test_a_rerun_with_the_same_figures_keeps_the_record(tmp_path):
+    runs = [fake_run("tt", 0.20, 0.02)]
+    path = tmp_path / "record.toml"
+    path.write_text(margins.record_text(runs, [], "first command", "abc1234") + "\n")
+    assert margins.same_figures(path, margins.record_text(runs, [], "second command", "def5678") + "\n")
+
+
+def test_a_rerun_with_another_figure_rewrites_the_record(tmp_path):
+    path = tmp_path / "record.toml"
+    path.write_text(margins.record_text([fake_run("tt", 0.20, 0.02)], [], "command", "abc1234") + "\n")
+    assert not margins.same_figures(path, margins.record_text([fake_run("tt", 0.2001, 0.02)], [], "command",
+                                                               "abc1234") + "\n")
+
+
+def test_a_missing_record_is_written(tmp_path):
+    text = margins.record_text([fake_run("tt", 0.20, 0.02)], [], "command", "abc1234")
+    assert not margins.same_figures(tmp_path / "record.toml", text)

@@ -133,6 +133,18 @@ def record_text(runs, sizes, command, commit):
 # Command line
 # ------------------------------------------------------------------------------
 
+def same_figures(path, text):
+    """Whether the record at path holds text apart from its run line; False when it cannot be read."""
+    try:
+        held = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError):
+        return False
+
+    def figures(lines):
+        return [line for line in lines.splitlines() if not line.startswith("run ")]
+    return figures(held) == figures(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Mismatch margins of celem2_1, recorded beside its sizes")
     parser.add_argument("netlist", help="the netlist to sample, as a rule build/extracted/celem2_1.spice")
@@ -151,8 +163,13 @@ def main(argv=None):
             print()
         command = provenance.command_line("tools.margins", argv)
         commit = provenance.commit(["cells", "tools", "benches", "shareddiff"])
-        text = record_text(runs, sizes, command, commit)
-        Path(arguments.record).write_text(text + "\n")
+        text = record_text(runs, sizes, command, commit) + "\n"
+        # A rerun that repeats the record's figures leaves its run line, so
+        # that the documents that name the record's run stay true.
+        if same_figures(arguments.record, text):
+            print(f"{arguments.record} holds these figures already; kept")
+            return 0
+        Path(arguments.record).write_text(text)
     except (MarginsError, slow_slope.SlowSlopeError, decks.CharError, provenance.ProvenanceError, OSError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
