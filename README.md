@@ -168,13 +168,30 @@ signoff/pending until they are built.
 | fill_1   | rails and wells only | 1 site |
 
 celem2_1 is the weak-feedback C-element of the C-element study,
-doc/study/celem2.rst. The conventional structure,
-cells/study/celem2_conventional.sp, is drawn in the row that its `*.hint
-order` lines give, 11 sites by 3.33 um, and `make study-cells` runs it
+doc/study/celem2.rst, at the sizes of set W10 of the sizing sweep,
+doc/study/celem2_sizing.rst. The conventional structure,
+cells/study/celem2_conventional.sp, is drawn at set C13 in the row that its
+`*.hint order` lines give, 10 sites by 3.33 um, and `make study-cells` runs it
 through drc, abutment, lvs, lef and pex with signoff/celem2_study.toml. The
 study extracts both structures and finds the weak-feedback one faster at both
-corners. doc/study/celem2_sizing.rst sizes both structures so that their
-slow-slope thresholds hold at tt and ss.
+corners. After extraction the conventional one falls short of the margin rule
+below on input A at tt, though its schematic holds it.
+
+Each input's V_TH - V_TL must be at least three times the 95 % upper
+confidence bound of its standard deviation under the kit's mismatch models
+(architecture section 9.1). The tools of the table below measure it, and
+none of them runs in CI. The sign-off runs 30 samples of its own at tt for
+the rows that every sample must hold.
+
+| command | what it does |
+|---|---|
+| `make margins` | runs tools/margins.py, 30 fixed seeds of the slow-slope bench under tt_mm and ss_mm on the extracted celem2_1, and writes signoff/celem2_1.margins.toml with the sizes measured; a rerun that repeats the figures keeps the file |
+| `make study` | runs `make margins` and writes doc/study/celem2.rst |
+| `python -m tools.size_celem2 --workers 6` | the sizing sweep of both structures, which writes doc/study/celem2_sizing.rst |
+
+The margin rows of signoff/shareddiff.toml repeat the limits of the record,
+and tests/test_margins.py fails when a row or the sizes of cells/celem2_1.sp
+leave it.
 
 ## 7. Repository
 
