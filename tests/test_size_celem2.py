@@ -147,16 +147,24 @@ def test_the_fault_patch_gives_the_chosen_weak_set_its_keeper_fault(tmp_path):
 def test_every_set_runs_every_seed_at_both_corners_and_the_longest_runs_first(rules, tmp_path):
     sets, faults, jobs = size_celem2.jobs_of(slow_slope.corners(), rules, "rc", tmp_path)
     keys = {job.key for job in jobs}
+    laid = [sizes for _, sizes in sets if not sizes.unlaid]
     for _, sizes in sets:
-        assert (sizes.label, "layout", None, None) in keys
+        assert ((sizes.label, "layout", None, None) in keys) == (not sizes.unlaid)
         for corner in ("tt", "ss"):
             assert (sizes.label, "schematic", corner, None) in keys
             assert all((sizes.label, "sample", corner, seed) in keys for seed in (None, *mismatch.SEEDS))
-    assert len(jobs) == len(sets) * (1 + 2 * (1 + 1 + mismatch.SAMPLES)) + 2 * len(faults) + len(size_celem2.STEPS)
+    assert len(jobs) == (len(laid) + len(sets) * 2 * (1 + 1 + mismatch.SAMPLES) + 2 * len(faults)
+                         + len(size_celem2.STEPS))
     kinds = [job.kind for job in jobs]
-    assert kinds[:len(sets)] == ["layout"] * len(sets)
-    assert all(job.setting == "rc" for job in jobs[:len(sets)])
-    assert jobs[len(sets)].step == size_celem2.STEPS[-1]
+    assert kinds[:len(laid)] == ["layout"] * len(laid)
+    assert all(job.setting == "rc" for job in jobs[:len(laid)])
+    assert jobs[len(laid)].step == size_celem2.STEPS[-1]
+
+
+def test_only_c10_is_not_laid_out_and_its_reason_is_given():
+    unlaid = [sizes.label for sets in size_celem2.TRIED.values() for sizes in sets if sizes.unlaid]
+    assert unlaid == ["C10"]
+    assert "f7cbc9e" in size_celem2.named_set("conventional", "C10").unlaid
 
 
 def layout_job(label="W1"):
@@ -448,6 +456,16 @@ def test_a_failed_extraction_is_kept_as_the_sets_figures():
     assert size_celem2.missing_figures(found[0]) == [f"{sizes.label} is not extracted: signoff extract exited with 1; "
                                                      "see extract.log"]
     assert size_celem2.choose(size_celem2.WEAK, found, GOAL, LIMITS) is None
+
+
+def test_a_set_that_is_not_laid_out_is_not_drawn_with_its_reason():
+    sizes = size_celem2.conventional("C99", "test", unlaid="its synthesis does not end")
+    results = runs_of(sizes.label, size_celem2.Layout((10, 16.0), 1.0, Path("celem2_conventional.spice"), 2.0), True)
+    found = size_celem2.outcomes_of([(size_celem2.CONVENTIONAL, sizes)], results)["conventional"]
+    assert not found[0].drawn
+    assert found[0].layout.synthesis == "not laid out by the sweep, since its synthesis does not end"
+    assert size_celem2.missing_figures(found[0]) == [f"C99 is not drawn: {found[0].layout.synthesis}"]
+    assert size_celem2.choose(size_celem2.CONVENTIONAL, found, GOAL, LIMITS) is None
 
 
 def test_an_extracted_set_without_its_bench_run_fails_the_outcomes():

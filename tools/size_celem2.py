@@ -78,9 +78,11 @@ class Structure:
 
 @dataclasses.dataclass(frozen=True)
 class Sizes:
+    """A size set; unlaid holds the reason why the sweep does not lay it out, empty for a set it lays out."""
     label: str
     note: str
     sizes: tuple
+    unlaid: str = ""
 
     def of(self, role):
         return dict(self.sizes)[role]
@@ -117,13 +119,20 @@ def weak(label, note, p_stack=1.335, n_stack=0.85, p_keeper=(0.42, 0.73), n_keep
 
 
 def conventional(label, note, p_stack=0.42, n_stack=0.85, p_keeper=1.335, n_keeper_q=0.85, n_keeper_inputs=1.7,
-                 output=(1.0, 0.85)):
+                 output=(1.0, 0.85), unlaid=""):
     """A conventional set, every device at L 0.15 um; the P keeper width serves XP4, XP5 and XP6."""
     return Sizes(label, note, (("P stack", (p_stack, 0.15)), ("N stack", (n_stack, 0.15)),
                                ("P keeper, Q", (p_keeper, 0.15)), ("P keeper, A and B", (p_keeper, 0.15)),
                                ("N keeper, Q", (n_keeper_q, 0.15)), ("N keeper, A and B", (n_keeper_inputs, 0.15)),
-                               ("output P", (output[0], 0.15)), ("output N", (output[1], 0.15))))
+                               ("output P", (output[0], 0.15)), ("output N", (output[1], 0.15))), unlaid)
 
+
+# C10's synthesis ran past 50 minutes of CPU time in the sweep at f7cbc9e. In a
+# scratch run, each routing attempt with the port nets first at the least
+# width spent about 8 s filling the notches of B, still growing at 4096
+# fillers, and the search allows 600 attempts.
+UNLAID_C10 = ("its synthesis ran past 50 minutes of CPU time at f7cbc9e, where each routing attempt with the port "
+              "nets first filled the notches of B with thousands of fillers")
 
 # The earlier sweep's sets first, then the steps that weaken the keeper.
 TRIED = {
@@ -163,7 +172,7 @@ TRIED = {
         conventional("C7", "C5 with the least P stack and a whole N finger, the earlier sweep's choice"),
         conventional("C8", "C7 with the Q-gated N keeper at 1.7 um as well", n_keeper_q=1.7),
         conventional("C9", "C7 with the input-gated N keeper at 1.2 um", n_keeper_inputs=1.2),
-        conventional("C10", "C7 with the P keepers at 1.0 um", p_keeper=1.0),
+        conventional("C10", "C7 with the P keepers at 1.0 um", p_keeper=1.0, unlaid=UNLAID_C10),
         conventional("C11", "C9 with the P keepers at 1.0 um", p_keeper=1.0, n_keeper_inputs=1.2),
         conventional("C12", "C5 with the input-gated N keeper at 1.2 um", p_stack=1.0, n_stack=0.65,
                      n_keeper_inputs=1.2),
@@ -541,7 +550,8 @@ def jobs_of(corners, rules, parasitics, folder=None):
             path = written(structure, sizes, rules, folder)
             sets.append((structure, sizes))
             subckt = slow_slope.subckt(path)[0]
-            jobs.append(Job("layout", sizes.label, path, subckt, setting=parasitics))
+            if not sizes.unlaid:
+                jobs.append(Job("layout", sizes.label, path, subckt, setting=parasitics))
             for corner in corners.values():
                 jobs.append(Job("schematic", sizes.label, path, subckt, corner))
                 jobs += [Job("sample", sizes.label, path, subckt, corner, seed) for seed in (None, *mismatch.SEEDS)]
@@ -735,6 +745,8 @@ def outcomes_of(sets, results):
     for structure, sizes in sets:
         label = sizes.label
         layout = results.get((label, "layout", None, None))
+        if sizes.unlaid:
+            layout = Layout(f"not laid out by the sweep, since {sizes.unlaid}", 0.0)
         if not isinstance(layout, Layout):
             raise SizingError(f"no layout of {label}")
         unextracted = None
