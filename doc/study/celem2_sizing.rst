@@ -3,7 +3,8 @@
 .. ==============================================================================
 .. Written by tools/size_celem2.py from cells/celem2_1.sp,
 .. cells/study/celem2_conventional.sp, cells/celem2_1.arcs, cells/inv_1.sp,
-.. benches/slow_slope.sp and rules/hs333.py.
+.. benches/slow_slope.sp, benches/celem2_targets.sp, signoff/shareddiff.toml
+.. and rules/hs333.py.
 
 Sizing of the two C-element structures
 ======================================
@@ -11,13 +12,18 @@ Sizing of the two C-element structures
 1. Run
 ------
 
-The figures below come from ``taskset -c 2,3,4,5,6,7 .venv/bin/python -m
-tools.size_celem2 --workers 6`` at commit db76355. The command made 1805
-ngspice runs of benches/slow_slope.sp, 1740 of them under mismatch, 58 runs of
-the characteriser's deck and 29 syntheses on 6 workers. They took 7147 s of
-ngspice CPU time, 536 s of synthesis CPU time and 1291 s of wall time. Every
-run is at schematic level, with the kit's libs.tech/combined models and no
-wiring, so the figures after extraction will differ.
+The figures below come from ``taskset -c 0,1,2,3,4,5 .venv/bin/python -m
+tools.size_celem2 --workers 6`` at commit 6df0bd2. The command made 1805
+ngspice runs of benches/slow_slope.sp, 1740 of them under mismatch, 110 runs of
+the characteriser's deck (58 on schematic netlists and 52 on extracted ones)
+and 52 runs of benches/celem2_targets.sp, with 28 syntheses and 26 extractions,
+on 6 workers. They took 5919 s of ngspice CPU time, 206 s of synthesis CPU
+time, 59 s of extraction CPU time and 1038 s of wall time. Synthesis has no
+time limit, only the synthesiser's own limits by count.
+
+The thresholds and their spread under mismatch are at schematic level, with the
+kit's libs.tech/combined models and no wiring. The delays and energies that the
+choice of section 6 weighs come from each set's extracted netlist.
 
 2. Bench
 --------
@@ -61,19 +67,38 @@ seeds 1 to 30. On each seed every device draws its own deviation, so each seed
 is one die. A seed whose run fails or whose Q never switches counts as a failed
 sample.
 
-The delay, slew and energy come from the characteriser's own deck
-(shareddiff.char.measure_cell) on the set's netlist with the arcs of
-cells/celem2_1.arcs, at the middle point of its grid, a slew of 0.1225 ns from
-20 % to 80 % and a load of 0.005477 pF. Each arc takes its worst side state.
-The worst delay and slew are the largest of the four A and B to Q arcs. The
-energy of a cycle is the internal energy of one rise and one fall of Q, half
-the sum of the four arcs' energies, without the load's C V^2.
-
 The sites come from shareddiff.synth with rules/hs333.py on the set's netlist,
 and the area is the sites' width times the row height, 1.5984 um2 a site. Where
 a conventional set folds a device into fewer fingers than the committed *.hint
 order lines name, its netlist holds the hint's count with a *.hint fingers
 line, so that every conventional set is drawn in the committed row.
+
+Each set that draws is written to GDS with a LEF abstract under
+build/size_celem2/, in a folder of its own, and extracted there by ``signoff
+extract`` through a configuration that names only that cell, with parasitics rc
+as signoff/shareddiff.toml sets them for celem2_1. A set whose extraction fails
+keeps that failure as its figure.
+
+The bench delay is the figure of the binding delay rows, from
+benches/celem2_targets.sp run by ngspice on the extracted netlist with the
+kit's models of each corner and one thread. Each input ramps with a slew of 100
+ps from 20 % to 80 %, Q drives 10 fF, and the figure is the worst of the deck's
+four delays, A and B to Q rising and falling, at 50 %. The conventional cell
+enters the deck through a wrapper subcircuit named celem2_1.
+
+The delay and the energy come from the characteriser's own deck
+(shareddiff.char.measure_cell) on the extracted netlist with the arcs of
+cells/celem2_1.arcs, at the middle point of its grid, a slew of 0.1225 ns from
+20 % to 80 % and a load of 0.005477 pF. Each arc takes its worst side state.
+The worst delay is the largest of the four A and B to Q arcs. The energy of a
+cycle is the internal energy of one rise and one fall of Q, half the sum of the
+four arcs' energies, without the load's C V^2.
+
+The same deck on each set's schematic netlist gives the schematic delay, which
+ranked the sets before this sweep and is kept beside the others to show how far
+extraction moves each set. The slew and the schematic energy of the earlier
+sweep are left out, since no rule weighs the slew and the extracted energy
+replaces the schematic one.
 
 3. Aim
 ------
@@ -1083,175 +1108,231 @@ nominal figure must reach, and the least sample with its seed.
      - 142.9 (seed 4)
      - holds
 
-The worst delay and slew over the four arcs, the energy of a cycle and the size
-of each set follow, with the set's verdict under section 3.
+The figures of section 2 and the size of each set follow, with the set's
+verdict under section 3. Each bench delay names its worst edge, and the ratio
+is that of section 6.
 
 .. list-table::
    :header-rows: 1
 
    * - set
+     - bench tt ps
+     - bench ss ps
+     - ratio
      - delay tt ps
      - delay ss ps
-     - slew tt ps
-     - slew ss ps
+     - schematic delay tt ps
+     - schematic delay ss ps
      - energy tt fJ
      - energy ss fJ
      - sites
      - area um2
      - verdict
    * - W1
+     - 269.0 (A fall)
+     - 324.7 (B rise)
+     - 1.2338
+     - 256.4
+     - 301.5
      - 183.1
      - 211.3
-     - 105.8
-     - 139.7
-     - 46.3
-     - 33.1
+     - 65.2
+     - 47.8
      - 7
      - 11.19
      - holds
    * - W2
+     - 250.9 (A fall)
+     - 311.7 (A fall)
+     - 1.1509
+     - 240.3
+     - 294.9
      - 176.6
      - 213.8
-     - 92.1
-     - 119.1
-     - 48.9
-     - 36.3
+     - 66.8
+     - 50.5
      - 7
      - 11.19
      - holds
    * - W3
      - -
+     - 619.7 (A fall)
+     - -
+     - -
+     - 573.2
+     - -
      - 386.1
      - -
-     - 125.6
-     - -
-     - 41.6
+     - 61.6
      - 6
      - 9.59
      - fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, B V_TH < V_IH at tt, A margin at tt, B margin at tt
    * - W4
+     - 271.9 (A fall)
+     - 324.1 (A fall)
+     - 1.2472
+     - 259.1
+     - 305.6
      - 185.0
      - 213.0
-     - 104.7
-     - 137.1
-     - 46.7
-     - 33.5
+     - 66.0
+     - 48.5
      - 7
      - 11.19
      - holds
    * - W5
+     - 253.5 (A fall)
+     - 315.6 (A fall)
+     - 1.1627
+     - 242.6
+     - 298.5
      - 178.5
      - 215.3
-     - 90.7
-     - 115.9
-     - 49.3
-     - 36.8
+     - 67.5
+     - 51.2
      - 7
      - 11.19
      - holds
    * - W6
+     - 250.2 (A fall)
+     - 300.3 (A fall)
+     - 1.1478
+     - 244.3
+     - 290.7
      - 177.2
      - 205.8
-     - 91.2
-     - 118.3
-     - 52.1
-     - 38.0
+     - 70.7
+     - 52.6
      - 8
      - 12.79
      - holds
    * - W7
+     - 222.2 (B rise)
+     - 298.4 (B rise)
+     - 1.0191
+     - 193.0
+     - 262.8
      - 131.3
      - 185.4
-     - 88.1
-     - 113.9
-     - 46.4
-     - 35.0
+     - 65.9
+     - 50.8
      - 9
      - 14.39
      - fails A margin at tt, B margin at tt, A margin at ss
    * - W8
+     - 201.8 (A fall)
+     - 265.7 (B rise)
+     - 0.9256
+     - 192.8
+     - 243.6
      - 124.9
      - 152.8
-     - 86.7
-     - 110.4
-     - 48.4
-     - 36.7
+     - 74.2
+     - 57.5
      - 10
      - 15.98
      - fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, A V_TL < V_TH at ss, A margin at tt, B margin at tt, A margin at ss, B margin at ss
    * - W9
+     - 237.8 (A fall)
+     - 293.1 (B rise)
+     - 1.0910
+     - 232.8
+     - 283.2
      - 170.3
      - 201.3
-     - 94.4
-     - 122.4
-     - 51.5
-     - 38.2
+     - 70.1
+     - 53.0
      - 8
      - 12.79
      - holds
    * - W10
+     - 228.0 (A fall)
+     - 296.7 (B rise)
+     - 1.0461
+     - 223.8
+     - 276.4
      - 165.4
      - 198.4
-     - 98.4
-     - 127.5
-     - 51.7
-     - 38.8
+     - 70.0
+     - 53.4
      - 8
      - 12.79
      - holds
    * - W11
+     - 228.1 (A fall)
+     - 302.2 (B rise)
+     - 1.0464
+     - 224.0
+     - 276.5
      - 166.0
      - 200.4
-     - 101.9
-     - 131.8
-     - 53.4
-     - 40.1
+     - 71.6
+     - 54.7
      - 8
      - 12.79
      - holds
    * - W12
+     - 233.2 (B rise)
+     - 315.4 (B rise)
+     - 1.0699
+     - 222.1
+     - 274.2
      - 163.7
      - 205.2
-     - 108.9
-     - 142.4
-     - 51.2
-     - 38.4
+     - 69.6
+     - 53.1
      - 8
      - 12.79
      - holds
    * - W13
+     - 233.2 (B rise)
+     - 313.5 (B rise)
+     - 1.0698
+     - 204.1
+     - 277.9
      - 145.0
      - 202.9
-     - 101.8
-     - 131.8
-     - 52.9
-     - 40.1
+     - 73.8
+     - 56.9
      - 10
      - 15.98
      - fails A margin at tt, A margin at ss
    * - F1
+     - 187.8 (A fall)
+     - 233.8 (B rise)
+     - 0.8616
+     - 184.8
+     - 220.3
      - 136.3
      - 159.2
-     - 42.8
-     - 56.1
-     - 58.1
-     - 41.4
+     - 78.9
+     - 58.4
      - 9
      - 14.39
      - holds
    * - F2
+     - 169.9 (B rise)
+     - 234.2 (B rise)
+     - 0.7793
+     - 166.6
+     - 219.3
      - 123.6
      - 161.7
-     - 46.2
-     - 60.7
-     - 54.4
-     - 40.4
+     - 73.9
+     - 56.2
      - 9
      - 14.39
      - holds
 
-W3 has no delay figure at tt: ngspice: Error: measure delay_a1s0_2_2 trig(TARG)
-: out of interval; see build/size_celem2/W3/arcs/tt/run.log
+W3 has no schematic delay at tt: ngspice: Error: measure delay_a1s0_2_2
+trig(TARG) : out of interval; see build/size_celem2/W3/schematic/tt/run.log
+
+W3 has no bench delay at tt: W3 at tt, see
+build/size_celem2/W3/bench/tt/run.log: Error: measure a_fall_s trig(TARG) : out
+of interval
+
+W3 has no extracted arcs at tt: ngspice: Error: measure delay_a1s0_2_2
+trig(TARG) : out of interval; see build/size_celem2/W3/arcs/tt/run.log
 
 5. Conventional structure
 -------------------------
@@ -2202,159 +2283,205 @@ nominal figure must reach, and the least sample with its seed.
      - 29.7 (seed 4)
      - fails: nominal 0.0659 V is under 3 x 1.28 x 0.0175 V = 0.0671 V
 
-The worst delay and slew over the four arcs, the energy of a cycle and the size
-of each set follow, with the set's verdict under section 3.
+The figures of section 2 and the size of each set follow, with the set's
+verdict under section 3. Each bench delay names its worst edge, and the ratio
+is that of section 6.
 
 .. list-table::
    :header-rows: 1
 
    * - set
+     - bench tt ps
+     - bench ss ps
+     - ratio
      - delay tt ps
      - delay ss ps
-     - slew tt ps
-     - slew ss ps
+     - schematic delay tt ps
+     - schematic delay ss ps
      - energy tt fJ
      - energy ss fJ
      - sites
      - area um2
      - verdict
    * - C1
+     - -
+     - -
+     - -
+     - -
+     - -
      - 132.7
      - 173.7
-     - 58.5
-     - 75.0
-     - 22.5
-     - 18.0
+     - -
+     - -
      - not drawn
      - -
      - fails A V_TL < V_TH at tt, B V_TL < V_TH at tt, A V_TL < V_TH at ss, B V_TL < V_TH at ss, A margin at tt, B margin at tt, A margin at ss, B margin at ss
    * - C2
+     - 232.8 (A fall)
+     - 317.0 (A fall)
+     - 1.0678
+     - 223.0
+     - 300.8
      - 157.0
      - 207.8
-     - 68.3
-     - 88.3
-     - 33.8
-     - 27.2
+     - 50.6
+     - 41.3
      - 10
      - 15.98
      - fails A margin at tt, B margin at tt, A margin at ss, B margin at ss
    * - C3
+     - 334.1 (B fall)
+     - 480.1 (B fall)
+     - 1.5587
+     - 321.3
+     - 458.6
      - 218.4
      - 301.6
-     - 68.5
-     - 88.1
-     - 32.3
-     - 25.9
+     - 49.2
+     - 40.0
      - 10
      - 15.98
      - fails A margin at tt
    * - C4
+     - 409.8 (B fall)
+     - 609.4 (B fall)
+     - 1.9785
+     - 394.6
+     - 584.0
      - 266.0
      - 381.3
-     - 67.9
-     - 86.6
-     - 32.4
-     - 26.0
+     - 49.5
+     - 40.1
      - 10
      - 15.98
      - fails A margin at tt
    * - C5
+     - 248.2 (A fall)
+     - 339.3 (A fall)
+     - 1.1383
+     - 238.0
+     - 322.5
      - 167.6
      - 222.4
-     - 68.3
-     - 88.2
-     - 35.3
-     - 28.5
+     - 52.5
+     - 42.9
      - 11
      - 17.58
      - holds
    * - C6
+     - 367.5 (A fall)
+     - 530.4 (A fall)
+     - 1.7221
+     - 353.0
+     - 507.1
      - 240.5
      - 334.1
-     - 67.8
-     - 86.6
-     - 34.2
-     - 27.5
+     - 51.6
+     - 42.0
      - 11
      - 17.58
      - holds
    * - C7
+     - 444.0 (B fall)
+     - 661.5 (B fall)
+     - 2.1477
+     - 428.4
+     - 635.4
      - 288.5
      - 414.7
-     - 67.9
-     - 86.6
-     - 33.8
-     - 27.1
+     - 51.4
+     - 41.7
      - 11
      - 17.58
      - holds
    * - C8
+     - -
+     - -
+     - -
+     - -
+     - -
      - 346.2
      - 500.2
-     - 78.1
-     - 99.5
-     - 41.3
-     - 32.8
+     - -
+     - -
      - not drawn
      - -
      - holds
    * - C9
+     - 421.2 (B fall)
+     - 627.3 (B fall)
+     - 2.0367
+     - 406.0
+     - 601.6
      - 275.0
      - 394.7
-     - 67.9
-     - 86.6
-     - 33.0
-     - 26.4
+     - 50.2
+     - 40.7
      - 10
      - 15.98
      - holds
    * - C10
+     - -
+     - -
+     - -
+     - -
+     - -
      - 284.7
      - 408.6
-     - 66.2
-     - 84.5
-     - 31.3
-     - 25.1
+     - -
+     - -
      - not drawn
      - -
      - holds
    * - C11
+     - 404.4 (B fall)
+     - 599.3 (B fall)
+     - 1.9458
+     - 388.3
+     - 572.8
      - 271.2
      - 388.5
-     - 66.3
-     - 84.6
-     - 30.5
-     - 24.4
+     - 45.5
+     - 36.9
      - 10
      - 15.98
      - holds
    * - C12
+     - 238.5 (A fall)
+     - 325.4 (A fall)
+     - 1.0940
+     - 228.6
+     - 309.0
      - 161.4
      - 213.9
-     - 68.3
-     - 88.2
-     - 34.4
-     - 27.7
+     - 51.3
+     - 41.9
      - 10
      - 15.98
      - fails A margin at tt, A margin at ss
    * - C13
+     - 240.3 (A fall)
+     - 327.3 (A fall)
+     - 1.1024
+     - 229.5
+     - 309.8
      - 165.5
      - 219.3
-     - 66.7
-     - 86.0
-     - 32.9
-     - 26.5
+     - 48.6
+     - 39.7
      - 10
      - 15.98
      - holds
    * - C14
+     - 241.4 (A fall)
+     - 328.4 (A fall)
+     - 1.1073
+     - 231.1
+     - 311.6
      - 163.6
      - 216.4
-     - 65.1
-     - 83.9
-     - 30.6
-     - 24.6
+     - 45.6
+     - 37.2
      - 10
      - 15.98
      - fails A margin at tt, B margin at tt, A margin at ss, B margin at ss
@@ -2365,18 +2492,34 @@ has fingers
 C8 is not drawn: build/size_celem2/C8/C8.sp:19: the *.hint order lines leave
 out XN4.1
 
-C10 is not drawn: synthesis stopped after 300 s of CPU time
+C10 is not drawn: not laid out by the sweep, since its synthesis ran past 50
+minutes of CPU time at f7cbc9e, where each routing attempt with the port nets
+first filled the notches of B with thousands of fillers
 
 6. Chosen sizes
 ---------------
 
-Each structure takes the fastest set that holds, the set of least worst delay
-at the middle grid point at tt, and at ss between sets equal at tt. A
-weak-feedback set must also keep the cell within the area goal of celem2_1 in
+Each structure takes the set that holds whose delay after extraction on
+benches/celem2_targets.sp stands least against the binding delay rows. At each
+corner the set's bench delay is divided by the limit of the row of that corner,
+and the larger of the two quotients ranks the set, max(delay tt / 218 ps, delay
+ss / 308 ps). The limits are those of the binding rows on
+celem2_targets.celem2_1_delay_ps in signoff/shareddiff.toml. Where two sets
+have the same ratio, the one that comes first in the tables above is taken.
+
+The rule ranks the sets by the rows that bind the cell, on the netlist that the
+sign-off simulates, because the project's aim is the highest speed after
+extraction and section 7.1 of the architecture compares the structures after
+extraction. The larger quotient decides, because the cell must meet both rows,
+and time to spare at one corner does not make up for an excess at the other.
+The limits differ by corner (218 ps / 308 ps), so the quotient weighs each
+corner against its own row.
+
+A weak-feedback set must also keep the cell within the area goal of celem2_1 in
 signoff/shareddiff.toml, 12.8 um2 or 8 sites. Every conventional set that was
 drawn takes 10 sites or more, over the goal already, so the conventional sets
-compete regardless of area. A set that the synthesiser does not draw, or that
-has no delay figure, is not taken.
+compete regardless of area. A set that the synthesiser does not draw, that is
+not extracted, or whose bench or extracted arcs give no figure, is not taken.
 
 The chosen sets follow.
 
@@ -2385,33 +2528,51 @@ The chosen sets follow.
 
    * - structure
      - set
-     - delay tt ps
-     - delay ss ps
+     - bench tt ps
+     - bench ss ps
+     - ratio
      - energy tt fJ
      - energy ss fJ
      - sites
    * - weak-feedback
-     - W12
-     - 163.7
-     - 205.2
-     - 51.2
-     - 38.4
+     - W10
+     - 228.0 (A fall)
+     - 296.7 (B rise)
+     - 1.0461
+     - 70.0
+     - 53.4
      - 8
    * - conventional
      - C13
-     - 165.5
-     - 219.3
-     - 32.9
-     - 26.5
+     - 240.3 (A fall)
+     - 327.3 (A fall)
+     - 1.1024
+     - 48.6
+     - 39.7
      - 10
 
-Without the area goal the weak-feedback structure would take F2 in 9 sites,
-40.2 ps faster than W12 at tt and 43.5 ps at ss, at 54.4 fJ a cycle against
-51.2 fJ at tt. That is what the area goal costs at schematic level.
+W10 misses the tt row of 218 ps by 10.0 ps and meets the ss row of 308 ps with
+11.3 ps to spare. C13 misses the tt row of 218 ps by 22.3 ps and misses the ss
+row of 308 ps by 19.3 ps.
+
+The earlier rule, the least schematic delay at the middle grid point, would
+take the weak-feedback set W12, at 163.7 ps against 165.4 ps for W10 at tt.
+After extraction W12 takes 233.2 ps at tt and 315.4 ps at ss on the bench,
+against 228.0 ps and 296.7 ps for W10. W12 misses the tt row of 218 ps by 15.2
+ps and misses the ss row of 308 ps by 7.4 ps.
+
+The earlier rule, the least schematic delay at the middle grid point, takes the
+same conventional set C13.
+
+Without the area goal the weak-feedback structure would take F2 in 9 sites, at
+169.9 ps at tt and 234.2 ps at ss on the bench, ratio 0.7793, and 73.9 fJ a
+cycle against 70.0 fJ at tt. F2 meets the tt row of 218 ps with 48.1 ps to
+spare and meets the ss row of 308 ps with 73.8 ps to spare. That is what the
+area goal costs after extraction.
 
 The chosen sizes are those of the committed netlists, as the tables below give.
 
-The weak-feedback cell, cells/celem2_1.sp, set W12:
+The weak-feedback cell, cells/celem2_1.sp, set W10:
 
 .. list-table::
    :header-rows: 1
@@ -2438,7 +2599,7 @@ The weak-feedback cell, cells/celem2_1.sp, set W12:
      - 1.0
    * - XP3
      - output P
-     - 0.8
+     - 0.9
      - 0.15
    * - XN3
      - output N
@@ -2490,7 +2651,7 @@ The conventional cell, cells/study/celem2_conventional.sp, set C13:
 7. Time step
 ------------
 
-Set W12 was run at tt with other largest steps. The table gives each step's
+Set W10 was run at tt with other largest steps. The table gives each step's
 thresholds in volts and their largest distance from the 0.3 ns run in
 millivolts.
 
@@ -2504,28 +2665,28 @@ millivolts.
      - B V_TL
      - largest distance mV
    * - 20 ns
-     - 0.7308
-     - 0.6281
-     - 0.7438
-     - 0.5590
-     - 0.31
+     - 0.7301
+     - 0.6266
+     - 0.7430
+     - 0.5551
+     - 0.79
    * - 10 ns
-     - 0.7310
-     - 0.6282
-     - 0.7437
-     - 0.5588
-     - 0.18
+     - 0.7301
+     - 0.6260
+     - 0.7425
+     - 0.5553
+     - 0.38
    * - 1 ns
-     - 0.7310
-     - 0.6281
-     - 0.7438
-     - 0.5587
-     - 0.03
+     - 0.7303
+     - 0.6259
+     - 0.7429
+     - 0.5552
+     - 0.02
    * - 0.3 ns
-     - 0.7310
-     - 0.6280
-     - 0.7438
-     - 0.5586
+     - 0.7303
+     - 0.6259
+     - 0.7429
+     - 0.5552
      - 0.00
 
 8. Keeper fault
@@ -2548,14 +2709,14 @@ The weak-feedback cell:
      - output P
      - output N
      - note
-   * - W12K
+   * - W10K
      - 1.335 / 0.15
      - 0.85 / 0.15
      - 1.335 / 0.15
      - 0.85 / 0.15
-     - 0.8 / 0.15
+     - 0.9 / 0.15
      - 1.7 / 0.15
-     - W12 with the keeper at the stack's W and L
+     - W10 with the keeper at the stack's W and L
 
 The conventional cell:
 
@@ -2595,23 +2756,23 @@ The conventional cell:
      - least V_TH - V_TL
      - least V_IH - V_TH
      - least V_TL - V_IL
-   * - W12K
+   * - W10K
      - tt
-     - 0.311
+     - 0.324
      - 1.800
      - 1.800
      - 1.800
-     - -1.489 (A)
+     - -1.476 (A)
      - -0.877 (B)
      - 1.142 (A)
-   * - W12K
+   * - W10K
      - ss
+     - 0.031
      - 1.600
      - 1.600
      - 1.600
-     - 1.600
-     - 0.000 (A)
-     - -0.721 (A)
+     - -1.569 (A)
+     - -0.721 (B)
      - 0.935 (A)
    * - C13K
      - tt
@@ -2644,22 +2805,22 @@ that input.
      - input
      - V_TH - V_TL
      - row
-   * - W12K
+   * - W10K
      - tt
      - A
-     - -1.489
+     - -1.476
      - fails
-   * - W12K
+   * - W10K
      - tt
      - B
      - 0.000
      - fails
-   * - W12K
+   * - W10K
      - ss
      - A
-     - 0.000
+     - -1.569
      - fails
-   * - W12K
+   * - W10K
      - ss
      - B
      - 0.000
