@@ -9,9 +9,9 @@ CI budget
 ------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at
-commit 76d5f21, pinned to two cores with ``taskset -c 0,1`` and started with an
-empty HOME, on 2026-12-20. Each stage printed its own line through GNU time.
-The run took 485 s of wall time and 773 s of CPU time over its stages,
+commit 4ff21ef, pinned to two cores with ``taskset -c 0,1`` and started with an
+empty HOME, on 2026-12-21. Each stage printed its own line through GNU time.
+The run took 661 s of wall time and 1095 s of CPU time over its stages,
 against a budget of 60 minutes on two cores.
 
 2. Stages
@@ -23,7 +23,11 @@ stage ran the transients of inv_1 and celem2_1 at both corners, one ngspice
 process a cell and corner. The thresholds stage ran benches/slow_slope.sp on
 the extracted celem2_1 at both corners for its datasheet. The signoff stage ran
 its own ngspice transients for the target rows, the slow-slope rows, the logic
-and arcs checks, and the two planted keeper faults. The study cell stages draw
+and arcs checks, and the four planted keeper faults. It also ran the four
+margin rows of celem2_1 and 30 mismatch samples of the slow-slope bench at tt
+for the rows that every sample must hold. In the run at 76d5f21 that this
+document gave before, without those rows and the two margin faults, the stage
+took 73 s of CPU time. The study cell stages draw
 the conventional C-element of the C-element study and run it through
 signoff/celem2_study.toml.
 
@@ -37,44 +41,44 @@ signoff/celem2_study.toml.
      - wall s
    * - set-up (venv and packages)
      - 3, with the unit tests
-     - 6.6
-     - 7.0
+     - 9.5
+     - 10.0
    * - unit tests
      -
-     - 72.3
-     - 72.4
+     - 104.9
+     - 104.0
    * - rule probes
      - 3
      - 5.5
-     - 5.7
+     - 5.5
    * - synthesis of four cells
      - 2, with the next two
-     - 2.9
-     - 2.5
+     - 2.2
+     - 1.7
    * - abstract of four cells
      -
-     - 2.1
-     - 1.7
+     - 1.9
+     - 1.4
    * - extraction, a cell at a time
      -
-     - 7.2
-     - 6.9
+     - 7.8
+     - 7.5
    * - characterisation, two corners
      - 40
-     - 97.1
-     - 49.6
+     - 71.4
+     - 36.5
    * - slow-slope thresholds of celem2_1 for the datasheets
      -
-     - 15.0
-     - 15.0
+     - 9.7
+     - 9.6
    * - views (Verilog and datasheets)
      -
      - 0.5
      - 0.4
    * - characterisation tests
      -
-     - 4.0
-     - 4.1
+     - 4.5
+     - 4.5
    * - study benches
      - 6
      - not in CI
@@ -85,35 +89,35 @@ signoff/celem2_study.toml.
      -
    * - signoff run
      - 30
-     - 73.4
-     - 39.1
+     - 360.5
+     - 187.1
    * - case suite, synthesis of 30 cases
      - 10, with the next two lines
-     - 388.6
-     - 207.0
+     - 427.8
+     - 230.2
    * - case families npc and ports, synthesis of 8 cases
      -
-     - 24.9
-     - 20.5
+     - 25.9
+     - 20.3
    * - case suite and families, drc, lvs and the planted fault
      -
-     - 44.4
-     - 25.3
+     - 46.4
+     - 26.1
    * - study cell, synthesis of celem2_conventional
      -
-     - 16.6
-     - 16.5
+     - 4.8
+     - 4.7
    * - study cell, drc, abutment, lvs, lef and pex
      -
-     - 12.2
-     - 7.7
+     - 11.9
+     - 6.5
 
 3. Reading
 ----------
 
-Every stage lies inside its line. The case suite's synthesis took 389 s of
-CPU time, and with the two families and the sign-off of all 38 cases 457 s,
-against 600 s. The two cases that the router refuses, fa_mirror and nor2_fold,
+Every stage lies inside its line. The case suite's synthesis took 428 s of
+CPU time, and with the two families and the sign-off of all 38 cases 500 s,
+against 600 s. Its median case took 1.93 s and fa_mirror the longest, 112.5 s. The two cases that the router refuses, fa_mirror and nor2_fold,
 take most of it, because each is tried at its least width, with spare sites
 and with the port nets first before it is refused. The run at a287e0f that
 this document gave before took 782 s for the same 30 cases. The synthesiser
@@ -145,7 +149,27 @@ contacts once, where 4c7ad71 routed the last pad's contacts twice.
      - 1.84
      - fa_mirror, 142.7
 
-``make study`` writes the C-element study apart from CI, since its document
-names its own commit and CPU time. Its last run took 86 s of ngspice CPU time
-and 5.6 s to extract celem2_conventional and the kit's maj3_1, as
-doc/study/celem2.rst gives.
+The tools of the C-element sizing run apart from CI, since each document or
+record that they write names its own commit and CPU time. The table below
+gives their last runs, as the files that they wrote give them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - command
+     - commit
+     - ngspice CPU s
+     - wall s
+   * - ``python -m tools.margins``, run by ``make margins``
+     - 3c23067
+     - 654
+     - not recorded
+   * - ``python -m tools.celem2_study``, the last stage of ``make study``
+     - 9cd6440
+     - 1034
+     - 568
+   * - ``python -m tools.size_celem2 --workers 6``
+     - 6df0bd2
+     - 5919
+     - 1038
