@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from .. import load_rules, logic, netlist, pending
-from . import arcs, decks, liberty, measure
+from . import arcs, constraints, decks, liberty, measure
 from .decks import CharError
 
 RAILS = ("VGND", "VNB", "VPB", "VPWR")
@@ -181,6 +181,39 @@ def measure_cell(name, corner, paths, grid=None):
     return Figures(source, inputs, cell_arcs, states, leaks, chosen, sides, choices, charges, len(cases))
 
 
+def measure_constraints(name, corner, paths, grid=None):
+    """Recovery and removal of a cell at one corner: its constraint vectors, their values by grid point, a count.
+
+    The values are in ns at the (related, constrained) slew indices of grid,
+    or of the whole 3 by 3 grid. A cell without constraint vectors runs no
+    ngspice here.
+    """
+    source = netlist.read(paths["schematic"], load_rules(paths["rules"]))
+    outputs = source.outputs
+    inputs = sorted(port for port in source.ports if port not in RAILS and port not in outputs)
+    behaviour = arcs.Behaviour(tuple(inputs), source.functions, source.next_states)
+    vectors = arcs.read_constraints(paths["arcs"], inputs, outputs, behaviour)
+    if not vectors:
+        return [], {}, 0
+    ports = decks.subckt_ports(paths["extracted"], name)
+    found, count = constraints.measure(name, corner, paths["extracted"], ports, inputs, outputs, vectors,
+                                       Path(paths["folder"]) / "constraints", grid)
+    return vectors, found, count
+
+
+def constraint_groups(vectors, found):
+    """The Liberty timing groups of recovery and removal, named by the related pin's edge and tabled by the pin's."""
+    size = range(constraints.POINTS)
+    groups = []
+    for vector in vectors:
+        values = found[(vector.kind, vector.pin, vector.related_pin)]
+        groups.append({"pin": vector.pin, "related_pin": vector.related_pin,
+                       "timing_type": f"{vector.kind}_{'rising' if vector.related_edge == 'R' else 'falling'}",
+                       "table": "rise_constraint" if vector.edge == "R" else "fall_constraint",
+                       "values": [[values[(i, j)] for j in size] for i in size]})
+    return groups
+
+
 def characterise_cell(task):
     """A CellView of one cell at one corner, its transient count, ngspice's CPU seconds and the arc edges with a choice."""
     name, corner, paths = task
@@ -212,11 +245,15 @@ def characterise_cell(task):
     for output, text in sorted(source.next_states.items()):
         view.statetables.append(liberty.statetable(output, text, figures.inputs))
 
+    # Recovery and removal
+    vectors, found, count = measure_constraints(name, corner, paths)
+    view.constraints = constraint_groups(vectors, found)
+
     # Pin capacitance, charge over swing at the middle point
     for pin in figures.inputs:
         view.pins[pin] = capacitance(figures.charges, pin, paths["arcs"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return view, figures.count, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, figures.choices
+    return view, figures.count + count, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, figures.choices
 
 
 # ------------------------------------------------------------------------------

@@ -11,9 +11,12 @@ from pathlib import Path
 from .. import logic
 from ..errors import SynthesisError
 
-VALUES = {"0", "1", "R", "F", "*"}
-VECTOR = re.compile(r"^(\w+)\s*:\s*(\w+)\s*\[(.*)\]$")
-START  = {"0": 0, "1": 1, "R": 0, "F": 1}
+VALUES     = {"0", "1", "R", "F", "*"}
+VECTOR     = re.compile(r"^(\w+)\s*:\s*(\w+)\s*\[(.*)\]$")
+CONSTRAINT = re.compile(r"^(recovery|removal)\s+(\w+)\s*:\s*(\w+)\s*\[(.*)\]$")
+START      = {"0": 0, "1": 1, "R": 0, "F": 1}
+END        = {"0": 0, "1": 1, "R": 1, "F": 0}
+EDGES      = {"R": "rising", "F": "falling"}
 
 
 class ArcError(SynthesisError):
@@ -44,6 +47,49 @@ class Arc:
     def initial(self):
         """Each output's value before the active input moves: its static value, or where its edge starts."""
         return {pin: START[value] for pin, value in self.pins if value in START and pin in self.outputs}
+
+
+@dataclasses.dataclass(frozen=True)
+class Constraint:
+    """A race of two input edges, in which pin's edge must lead related_pin's (recovery) or trail it (removal).
+
+    pins gives every pin once: the two edges, the other inputs' levels, and
+    each output as it ends when the constraint is met.
+    """
+    kind: str
+    pin: str
+    related_pin: str
+    pins: tuple
+    line: int
+    outputs: tuple = ()
+
+    def value(self, pin):
+        return dict(self.pins)[pin]
+
+    @property
+    def edge(self):
+        return self.value(self.pin)
+
+    @property
+    def related_edge(self):
+        return self.value(self.related_pin)
+
+    @property
+    def order(self):
+        """The two pins in the order in which they move when the constraint is met."""
+        return (self.pin, self.related_pin) if self.kind == "recovery" else (self.related_pin, self.pin)
+
+    @property
+    def start(self):
+        return {pin: START[value] for pin, value in self.pins if pin not in self.outputs}
+
+    @property
+    def initial(self):
+        return {pin: START[value] for pin, value in self.pins if pin in self.outputs}
+
+    @property
+    def final(self):
+        return {pin: END[value] for pin, value in self.pins if pin in self.outputs}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -138,6 +184,42 @@ def why_not(arc, sides, behaviour):
     return None
 
 
+def moved(behaviour, start, states, order):
+    """Each output's value after each input of order has switched in turn from start, outputs settling between."""
+    values, steps = dict(start), []
+    for pin in order:
+        values[pin] = 1 - values[pin]
+        states = {output: behaviour.settles(output, values, states[output]) for output in states}
+        steps.append(states)
+    return steps
+
+
+def why_no_race(constraint, behaviour):
+    """Why the two edges of a constraint do not race from its start, or None where they do."""
+    start = {pin: constraint.start[pin] for pin in behaviour.inputs}
+    initial = {pin: value for pin, value in constraint.initial.items() if behaviour.knows(pin)}
+    held = {pin: initial[pin] for pin in behaviour.next_states}
+    if held and start not in behaviour.forcing(held):
+        return f"{shown(start)} does not force {shown(held)}, so the race has no known start"
+    for output, value in initial.items():
+        if output in behaviour.functions and behaviour.settles(output, start, value) != value:
+            return f"with {shown(start)} {output} settles at {1 - value}, not at its initial {value}"
+    first, second = constraint.order
+    words = f"{first} {EDGES[constraint.value(first)]} then {second} {EDGES[constraint.value(second)]}"
+    met = moved(behaviour, start, initial, constraint.order)
+    for output, value in initial.items():
+        wanted = constraint.final[output]
+        if met[-1][output] != wanted:
+            return f"{words} leaves {output} at {met[-1][output]}, not {wanted}"
+        if constraint.value(output) in "01" and met[0][output] != value:
+            return f"{words} moves {output}, which the vector holds at {value}"
+    other = moved(behaviour, start, initial, constraint.order[::-1])
+    if other[-1] == met[-1]:
+        return (f"both orders of {constraint.pin} {EDGES[constraint.edge]} and {constraint.related_pin} "
+                f"{EDGES[constraint.related_edge]} end with {shown(met[-1])}, so the edges do not race")
+    return None
+
+
 def switching(arc, inputs, behaviour):
     """The side states from which the arc switches its output."""
     return [sides for sides in side_states(arc, inputs) if why_not(arc, sides, behaviour) is None]
@@ -147,57 +229,108 @@ def switching(arc, inputs, behaviour):
 # Reader
 # ------------------------------------------------------------------------------
 
-def read(path, inputs, outputs, behaviour=None):
-    """The arcs of a cell, each naming every one of its signal pins once.
+def pin_values(path, number, body, pins):
+    """The PIN=V items of a vector, once each names a pin of the cell once."""
+    values = []
+    for item in (part.strip() for part in body.split(",")):
+        name, equals, value = item.partition("=")
+        if not equals or not name.strip() or value.strip() not in VALUES:
+            raise ArcError(f"{path}:{number}: '{item}' is not PIN=V with V one of 0 1 R F *")
+        values.append((name.strip(), value.strip()))
+    names = [name for name, _ in values]
+    if len(set(names)) != len(names):
+        raise ArcError(f"{path}:{number}: a pin is given twice")
+    if set(names) != pins:
+        missing, extra = sorted(pins - set(names)), sorted(set(names) - pins)
+        raise ArcError(f"{path}:{number}: the vector must give every pin once"
+                       + (f"; missing {', '.join(missing)}" if missing else "")
+                       + (f"; unknown {', '.join(extra)}" if extra else ""))
+    return tuple(values)
 
-    Given the cell's behaviour, each arc must switch its output from at least
-    one of its side states, and the initial value of each state-holding output
-    must be given and reachable.
-    """
+
+def switching_arc(path, number, match, inputs, outputs, behaviour):
+    active_input, active_output, body = match.groups()
+    values = pin_values(path, number, body, set(inputs) | set(outputs))
+    arc = Arc(active_input, active_output, values, number, tuple(outputs))
+    if active_input not in inputs or active_output not in outputs:
+        raise ArcError(f"{path}:{number}: {active_input} : {active_output} is not an input and an output of the cell")
+    if arc.input_edge not in "RF" or arc.output_edge not in "RF":
+        raise ArcError(f"{path}:{number}: the active input and output switch, so each is R or F")
+    moving = [name for name, value in values if value in "RF" and name not in (active_input, active_output)]
+    if moving:
+        raise ArcError(f"{path}:{number}: only the active input and output switch, not {', '.join(moving)}")
+    if behaviour:
+        unset = [pin for pin in behaviour.next_states if pin not in arc.initial]
+        if unset:
+            raise ArcError(f"{path}:{number}: the initial state of {', '.join(unset)} must be 0 or 1, not *")
+        reasons = [why_not(arc, sides, behaviour) for sides in side_states(arc, inputs)]
+        if None not in reasons:
+            raise ArcError(f"{path}:{number}: the vector cannot switch {active_output}: {reasons[0]}")
+    return arc
+
+
+def constraint_of(path, number, match, inputs, outputs, behaviour):
+    kind, pin, related_pin, body = match.groups()
+    values = pin_values(path, number, body, set(inputs) | set(outputs))
+    constraint = Constraint(kind, pin, related_pin, values, number, tuple(outputs))
+    if pin not in inputs or related_pin not in inputs or pin == related_pin:
+        raise ArcError(f"{path}:{number}: {pin} : {related_pin} is not two inputs of the cell")
+    if constraint.edge not in "RF" or constraint.related_edge not in "RF":
+        raise ArcError(f"{path}:{number}: {pin} and {related_pin} race, so each is R or F")
+    moving = [name for name, value in values if value in "RF" and name in inputs and name not in (pin, related_pin)]
+    unset = [name for name, value in values if value == "*"]
+    if moving or unset:
+        raise ArcError(f"{path}:{number}: every other pin of a {kind} vector is 0 or 1, not "
+                       + ", ".join(f"{name}={constraint.value(name)}" for name in moving + unset))
+    if behaviour:
+        reason = why_no_race(constraint, behaviour)
+        if reason:
+            raise ArcError(f"{path}:{number}: the {kind} vector has no race: {reason}")
+    return constraint
+
+
+def parse(path, inputs, outputs, behaviour=None):
+    """The switching arcs and the constraints of an arc file, each vector naming every signal pin once."""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ArcError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
-    arcs, pins = [], set(inputs) | set(outputs)
+    arcs, constraints = [], []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("//", 1)[0].strip()
         if not line:
             continue
+        match = CONSTRAINT.match(line)
+        if match:
+            constraint = constraint_of(path, number, match, inputs, outputs, behaviour)
+            twice = [other for other in constraints if (other.kind, other.pin, other.related_pin)
+                     == (constraint.kind, constraint.pin, constraint.related_pin)]
+            if twice:
+                raise ArcError(f"{path}:{number}: a second {constraint.kind} vector of {constraint.pin} : "
+                               f"{constraint.related_pin}, after line {twice[0].line}")
+            constraints.append(constraint)
+            continue
         match = VECTOR.match(line)
         if not match:
-            raise ArcError(f"{path}:{number}: not a vector of the form 'INPUT : OUTPUT [PIN=V, ...]'")
-        active_input, active_output, body = match.groups()
-        values = []
-        for item in (part.strip() for part in body.split(",")):
-            name, equals, value = item.partition("=")
-            if not equals or not name.strip() or value.strip() not in VALUES:
-                raise ArcError(f"{path}:{number}: '{item}' is not PIN=V with V one of 0 1 R F *")
-            values.append((name.strip(), value.strip()))
-        names = [name for name, _ in values]
-        if len(set(names)) != len(names):
-            raise ArcError(f"{path}:{number}: a pin is given twice")
-        if set(names) != pins:
-            missing, extra = sorted(pins - set(names)), sorted(set(names) - pins)
-            raise ArcError(f"{path}:{number}: the vector must give every pin once"
-                           + (f"; missing {', '.join(missing)}" if missing else "")
-                           + (f"; unknown {', '.join(extra)}" if extra else ""))
-        arc = Arc(active_input, active_output, tuple(values), number, tuple(outputs))
-        if active_input not in inputs or active_output not in outputs:
-            raise ArcError(f"{path}:{number}: {active_input} : {active_output} is not an input and an output of the cell")
-        if arc.input_edge not in "RF" or arc.output_edge not in "RF":
-            raise ArcError(f"{path}:{number}: the active input and output switch, so each is R or F")
-        moving = [name for name, value in values if value in "RF" and name not in (active_input, active_output)]
-        if moving:
-            raise ArcError(f"{path}:{number}: only the active input and output switch, not {', '.join(moving)}")
-        if behaviour:
-            unset = [pin for pin in behaviour.next_states if pin not in arc.initial]
-            if unset:
-                raise ArcError(f"{path}:{number}: the initial state of {', '.join(unset)} must be 0 or 1, not *")
-            reasons = [why_not(arc, sides, behaviour) for sides in side_states(arc, inputs)]
-            if None not in reasons:
-                raise ArcError(f"{path}:{number}: the vector cannot switch {active_output}: {reasons[0]}")
-        arcs.append(arc)
+            raise ArcError(f"{path}:{number}: not a vector of the form 'INPUT : OUTPUT [PIN=V, ...]' "
+                           "or 'recovery PIN : RELATED [PIN=V, ...]'")
+        arcs.append(switching_arc(path, number, match, inputs, outputs, behaviour))
     if not arcs:
         raise ArcError(f"{path}: holds no arc")
-    return arcs
+    return arcs, constraints
+
+
+def read(path, inputs, outputs, behaviour=None):
+    """The switching arcs of a cell, each naming every one of its signal pins once.
+
+    Given the cell's behaviour, each arc must switch its output from at least
+    one of its side states, and the initial value of each state-holding output
+    must be given and reachable. Constraint vectors are checked and left out.
+    """
+    return parse(path, inputs, outputs, behaviour)[0]
+
+
+def read_constraints(path, inputs, outputs, behaviour=None):
+    """The recovery and removal vectors of a cell, each a race of two edges from a state that they release."""
+    return parse(path, inputs, outputs, behaviour)[1]

@@ -9,12 +9,13 @@ from pathlib import Path
 
 from .. import logic
 from ..errors import SynthesisError
-from . import decks
+from . import constraints, decks
 
 PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 BIAS     = {"VGND": "VNB", "VPWR": "VPB"}
 TABLES   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS   = ("rise_power", "fall_power")
+LIMITS   = ("rise_constraint", "fall_constraint")
 NUMBERS  = ("area", "cell_leakage_power", "value", "capacitance", "rise_capacitance", "fall_capacitance",
             "max_transition", "max_capacitance")
 
@@ -34,6 +35,7 @@ class CellView:
     power: list = dataclasses.field(default_factory=list)
     leakage: list = dataclasses.field(default_factory=list)
     statetables: list = dataclasses.field(default_factory=list)
+    constraints: list = dataclasses.field(default_factory=list)
 
 
 # ------------------------------------------------------------------------------
@@ -69,16 +71,16 @@ def index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table(name, template, rows, indent):
+def table(name, template, rows, indent, first=decks.SLEWS, second=decks.LOADS):
     lines = [f'{indent}{name} ("{template}") {{',
-             f"{indent}    index_1({index(decks.SLEWS)});",
-             f"{indent}    index_2({index(decks.LOADS)});",
+             f"{indent}    index_1({index(first)});",
+             f"{indent}    index_2({index(second)});",
              f"{indent}    values({', '.join(index(row) for row in rows)});",
              f"{indent}}}"]
     return lines
 
 
-def header(corner):
+def header(corner, constrained=False):
     vdd, temp = corner.vdd, corner.temp
     conditions = corner.library.split("__", 1)[1]
     lines = ["/* Written by `make char` (shareddiff/char/) from build/extracted/ and cells/. */",
@@ -120,6 +122,13 @@ def header(corner):
              f"        index_1({index(decks.SLEWS)});",
              f"        index_2({index(decks.LOADS)});",
              "    }"]
+    if constrained:
+        lines += ['    lu_table_template ("constraint_3x3") {',
+                  '        variable_1 : related_pin_transition;',
+                  '        variable_2 : constrained_pin_transition;',
+                  f"        index_1({index(constraints.SLEWS)});",
+                  f"        index_2({index(constraints.SLEWS)});",
+                  "    }"]
     return lines
 
 
@@ -146,6 +155,12 @@ def cell_lines(cell):
                       f"            rise_capacitance : {number(pin['rise_capacitance'])};",
                       f"            fall_capacitance : {number(pin['fall_capacitance'])};",
                       f"            max_transition : {number(decks.SLEWS[-1])};"]
+            for limit in (limit for limit in cell.constraints if limit["pin"] == name):
+                lines += ["            timing () {", f'                related_pin : "{limit["related_pin"]}";',
+                          f'                timing_type : "{limit["timing_type"]}";',
+                          *table(limit["table"], "constraint_3x3", limit["values"], "                ",
+                                 constraints.SLEWS, constraints.SLEWS),
+                          "            }"]
         else:
             if "state_function" in pin:
                 lines.append(f'            state_function : "{pin["state_function"]}";')
@@ -178,7 +193,7 @@ def cell_lines(cell):
 
 def write(corner, cells):
     """The text of one corner's library, cells in name order."""
-    lines = header(corner)
+    lines = header(corner, any(cell.constraints for cell in cells))
     for cell in sorted(cells, key=lambda cell: cell.name):
         lines += cell_lines(cell)
     lines += ["}", ""]
@@ -320,7 +335,7 @@ def syntax(text, source):
 # ------------------------------------------------------------------------------
 
 def is_table(group):
-    return group.kind in TABLES + POWERS or "values" in group.attributes
+    return group.kind in TABLES + POWERS + LIMITS or "values" in group.attributes
 
 
 def walk(group):
