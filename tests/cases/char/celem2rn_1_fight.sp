@@ -1,0 +1,22 @@
+* ==============================================================================
+* celem2rn_1_fight.sp   celem2rn_1 with its output fought to mid-rail
+* ==============================================================================
+* celem2rn_1 with an always-on pfet XP9 on Q, against which a low Q sits near
+* 0.4 V at tt (an operating point with RN low), between the rails. The
+* recovery and removal search must refuse it rather than read a pass.
+
+.subckt celem2rn_1 A B Q RN VGND VNB VPB VPWR
+*.next_state Q RN&((A&B) | (Q&(A|B)))
+*.storage qn
+XP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XP2 qn B p1 VPB sky130_fd_pr__pfet_01v8 W=1.335 L=0.15
+XP5 qn RN VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XN1 qn B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+XN2 n1 A n2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+XN5 n2 RN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15
+XP3 Q qn VPWR VPB sky130_fd_pr__pfet_01v8 W=0.9 L=0.15
+XN3 Q qn VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.7 L=0.15
+XP4 qn Q VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.73
+XN4 qn Q VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.0
+XP9 Q VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=4 L=0.15
+.ends
