@@ -71,10 +71,11 @@ def index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table(name, template, rows, indent, first=decks.SLEWS, second=decks.LOADS):
+def table(name, template, rows, indent, first=None, second=None):
+    """A table group, on the delay grid unless first and second give its indices."""
     lines = [f'{indent}{name} ("{template}") {{',
-             f"{indent}    index_1({index(first)});",
-             f"{indent}    index_2({index(second)});",
+             f"{indent}    index_1({index(decks.SLEWS if first is None else first)});",
+             f"{indent}    index_2({index(decks.LOADS if second is None else second)});",
              f"{indent}    values({', '.join(index(row) for row in rows)});",
              f"{indent}}}"]
     return lines
