@@ -59,6 +59,29 @@ state of a state-holding output must be 0 or 1, never ``*``. Vectors of
 combinational outputs are held against the function only after the static
 states have borne the function out, so that a wrong function is named as such.
 
+A recovery or removal vector names a race of two input edges, the
+constrained pin first and the related pin second, after the word recovery or
+removal. It gives both edges as R or F, every other input as 0 or 1, and each
+output as it ends when the constraint is met: R or F where it switches, 0 or 1
+where it holds. Recovery is met when the constrained pin moves first, and
+removal when it moves second. The C-element with active-low reset of
+tests/cases/char has the four vectors below, from A = B = 1 with RN low
+(design review finding R11).
+
+.. code-block:: text
+
+   recovery RN : A [A=F, B=1, RN=R, Q=R]
+   removal  RN : A [A=F, B=1, RN=R, Q=0]
+   recovery RN : B [A=1, B=F, RN=R, Q=R]
+   removal  RN : B [A=1, B=F, RN=R, Q=0]
+
+The arc reader refuses a constraint vector whose start does not force each
+state-holding output to its initial value, whose met order does not end as
+the vector gives, whose held output moves on the way, or whose two orders end
+alike, so that the edges do not race. The last is finding R11's case, RN and
+A both rising from A = 0, B = 1. It also refuses a second vector of one
+constraint and a ``*`` in a constraint vector.
+
 The corners are those of signoff/shareddiff.limits.toml. Their voltage and
 temperature are read from the operating conditions of the kit's
 sky130_fd_sc_hd Liberty file of the same name, and a limits file that gives
@@ -157,6 +180,64 @@ last point of each.
    * - load, pF
      - 0.0005, 0.001655, 0.005477, 0.01813, 0.06
 
+Recovery and removal are found by bisection on the outcome of a transient,
+never on a delay push-out. Each step depends on the outcome before it, so the
+search cannot be written into a ``.control`` block. It runs in a second
+ngspice process of the cell and corner, in build/char/CELL/CORNER/constraints,
+whose commands come one transient at a time through a pipe (``ngspice -p``)
+and whose output is kept in constraints.log.
+
+In each transient the constrained pin's 50 % crossing leads the related pin's
+by a set time, negative where it trails. Both are straight ramps of their own
+slew over 0.6, the earlier starts at 0.1 ns, the transient lasts 5 ns past the
+later ramp, and each output carries the middle load, 5.477 fF. The outcome is
+read from each output's highest and lowest voltage over the transient and over
+its last 1 ns. An output that has not settled within 10 % of a rail over the
+last 1 ns is refused, with the vector and the lead named, because a pass or a
+fail read from it would be a guess. A recovery transient passes where every
+output ends as the met order gives it. A removal transient passes where, in
+addition, a held output stays within 10 % of VDD of its rail over the whole
+transient. That glitch limit is GLITCH_PCT in shareddiff/char/constraints.py,
+and it stays under the 20 % threshold from which the library measures a
+transition, so that a met removal never shows an edge at the output.
+
+Recovery is the least lead, and removal the least trail, at which the
+transient passes. The search centres a bracket 64 ps wide on its seed, moves
+it by whole widths until its lower end fails and its upper end passes, and
+halves it six times, to 1 ps. An outcome that passes below and fails above
+is refused as not monotonic, and so is a bracket that finds no edge after 16
+moves. The counts are set in shareddiff/char/constraints.py, as the table
+below gives, and no limit is set in seconds. A search thus takes 8 transients
+where its seed's bracket holds the edge, and at most 24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - value
+     - meaning
+   * - RESOLUTION_PS
+     - 1
+     - width of the bracket after the last halving
+   * - STEPS
+     - 6
+     - halvings of the bracket, which is 2^STEPS resolutions wide
+   * - SHIFTS
+     - 16
+     - moves of the bracket before the search is refused
+   * - SETTLED_PCT
+     - 10
+     - band around a rail in which an output has settled
+   * - GLITCH_PCT
+     - 10
+     - largest glitch of a held output at which removal is met
+
+The grid has three slews of the related pin by three of the constrained pin,
+0.01, 0.1225 and 1.5 ns, the ends and the middle of the delay grid. The points
+are searched in row order, each seeded from its neighbour before it in its
+row, the first of a row from the point above it, and the first point from 0.
+A run of the whole grid of the four vectors above at tt took 297 transients.
+
 3. Figures
 ----------
 
@@ -182,6 +263,10 @@ header and the datasheets all read them there.
      - the charge that the driver delivers into the input over its transition, over the swing, at the middle grid point, the largest over the arcs of each edge; capacitance is the mean of rise and fall
    * - leakage
      - the power drawn from VPWR and VPB at an operating point in each static state, with cell_leakage_power their mean; a state-holding output's value is part of the state and of its ``when``
+   * - recovery
+     - the least time by which the constrained pin's 50 % crossing must lead the related pin's for every output to end as the met order gives it
+   * - removal
+     - the least time by which the constrained pin's 50 % crossing must trail the related pin's for every output to end as the met order gives it, a held output within 10 % of VDD of its rail throughout
    * - function
      - each output in each static state must settle within 10 % of the rail that its ``*.function`` gives, or the value that its ``*.next_state`` holds, or the run fails
 
@@ -199,6 +284,26 @@ allows one side state for each edge.
 
    statetable ("A B", "IQ") {
        table : "L L : - : L, L H : - : N, H L : - : N, H H : - : H";
+   }
+
+Recovery and removal are written as timing groups on the constrained pin,
+with the related pin named. The timing type follows the related pin's edge,
+as the kit does for RESET_B of its flip-flops clocked on CLK_N, and the table
+follows the constrained pin's edge. RN rising against A falling is therefore
+a recovery_falling and a removal_falling group, each with a rise_constraint
+table. The table's template constraint_3x3 takes the related pin's slew as
+index_1 and the constrained pin's as index_2, and the library header holds it
+only where some cell has a constraint, so the libraries of the present cells
+are unchanged.
+
+.. code-block:: text
+
+   pin ("RN") {
+       timing () {
+           related_pin : "A";
+           timing_type : "recovery_falling";
+           rise_constraint ("constraint_3x3") { ... }
+       }
    }
 
 ``shareddiff views`` writes a Verilog model of each cell from the typical
@@ -277,3 +382,41 @@ factor of 2.
      - 183.16 ps
      - 33.728 fJ
      - 33.773 fJ
+
+tests/test_char_recovery.py searches the schematic celem2rn_1 of
+tests/cases/char at tt at the middle point of the constraint grid (0.1225 ns
+on both pins) and checks each value with a deck written in the test, on a
+time line of its own. With RN 5 ps further from the related edge than the
+value, Q must rise and stay high for recovery, and stay under the glitch limit
+for removal. With RN 5 ps closer, Q must end low for recovery and pass the
+glitch limit for removal. The table below gives the run of ``pytest -s
+tests/test_char_recovery.py`` on this change. A negative removal means that RN
+may rise that long before the related pin falls and Q still stays low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - value
+     - Q, 5 ps further
+     - Q, 5 ps closer
+   * - recovery RN : A
+     - 91 ps
+     - ends at 1.800 V
+     - ends at 0.000 V
+   * - recovery RN : B
+     - 102 ps
+     - ends at 1.800 V
+     - ends at 0.000 V
+   * - removal RN : A
+     - -83 ps
+     - peaks at 0.061 V
+     - peaks at 0.433 V
+   * - removal RN : B
+     - -92 ps
+     - peaks at 0.055 V
+     - peaks at 0.387 V
+
+The same test runs tests/cases/char/celem2rn_1_fight.sp, in which an
+always-on pfet holds a low Q near 0.4 V, and the search is refused on its
+first transient in which Q ends low.
