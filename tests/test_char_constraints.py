@@ -127,9 +127,9 @@ def test_each_point_is_seeded_from_its_left_neighbour_or_the_one_above():
 # ------------------------------------------------------------------------------
 
 def vector(kind):
-    path_line = {"recovery": (("A", "F"), ("B", "1"), ("RN", "R"), ("Q", "R")),
-                 "removal": (("A", "F"), ("B", "1"), ("RN", "R"), ("Q", "0"))}[kind]
-    return arcs.Constraint(kind, "RN", "A", path_line, 1, ("Q",))
+    pins = {"recovery": (("A", "F"), ("B", "1"), ("RN", "R"), ("Q", "R")),
+            "removal": (("A", "F"), ("B", "1"), ("RN", "R"), ("Q", "0"))}[kind]
+    return arcs.Constraint(kind, "RN", "A", pins, 1, ("Q",))
 
 
 def measures(top, bottom, tail_top, tail_bottom):
