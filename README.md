@@ -116,7 +116,11 @@ a state its next value in a `*.next_state` line such as
 switching arcs in the vector notation of the paper on characterization of
 sequential self-timed elements (section 2.2), for example `A : Y [A=R, Y=F]`.
 An output's value in a vector is its initial state, R starting from 0 and F
-from 1. The characteriser checks every static state against the
+from 1. An arc file may also name recovery and removal vectors such as
+`recovery RN : A [A=F, B=1, RN=R, Q=R]`, whose output value is what Q does
+when the constraint is met. The characteriser finds each by bisection on that
+outcome and writes them as Liberty constraint groups, as
+doc/characterisation.rst describes. The characteriser checks every static state against the
 function before it writes build/lib/shareddiff__tt_025C_1v80.lib and
 build/lib/shareddiff__ss_100C_1v60.lib.
 
