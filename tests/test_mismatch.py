@@ -185,6 +185,28 @@ def test_a_section_that_does_not_switch_mismatch_on_is_refused(root, monkeypatch
         mismatch.deck(corners["tt"], root / CELL, 1)
 
 
+def test_a_seed_deck_of_a_cell_with_rn_held_high_ties_rn_to_vpwr(tmp_path, corners):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt resettable A B Q RN VGND VNB VPB VPWR\n.ends\n")
+    text = mismatch.deck(corners["tt"], netlist, 4, held={"RN": 1})
+    assert "Xcell A B Q VPWR VGND VNB VPB VPWR resettable" in text
+    with pytest.raises(slow_slope.SlowSlopeError, match="no level stated"):
+        mismatch.measure(corners["tt"], netlist, folder=tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_the_command_line_hands_the_held_levels_to_each_run(root, monkeypatch, capsys, corners):
+    handed = []
+
+    def measure(corner, netlist, workers, folder, inverter, held):
+        handed.append(held)
+        return run_of(corner, spread_of(30))
+
+    monkeypatch.setattr(mismatch, "measure", measure)
+    assert mismatch.main([str(root / CELL), "--hold", "RN=1"]) == 0
+    assert handed == [{"RN": 1}, {"RN": 1}]
+
+
 def test_a_missing_netlist_is_refused_before_any_run(tmp_path, corners):
     with pytest.raises(slow_slope.SlowSlopeError, match="cannot be read"):
         mismatch.measure(corners["tt"], tmp_path / "absent.sp", folder=tmp_path)

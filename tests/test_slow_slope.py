@@ -196,7 +196,7 @@ def test_write_records_every_corner_run_and_reads_back_in_the_views(root, tmp_pa
     values = {"tt": consistent(0.86, 0.74), "ss": consistent(0.81, 0.70, 0.66, 0.88)}
     folders = []
 
-    def measure(corner, netlist, folder, inverter=slow_slope.INVERTER, step=None):
+    def measure(corner, netlist, folder, inverter=slow_slope.INVERTER, step=None, held=None):
         folders.append(folder)
         return values[corner.name]
 
@@ -210,6 +210,7 @@ def test_write_records_every_corner_run_and_reads_back_in_the_views(root, tmp_pa
     assert {key: content[key] for key in ("generator", "bench", "ramp_us", "cell", "netlist", "inverter")} == {
         "generator": "tools/slow_slope.py", "bench": "benches/slow_slope.sp", "ramp_us": 50.0, "cell": "celem2_1",
         "netlist": "cells/celem2_1.sp", "inverter": "cells/inv_1.sp"}
+    assert content["held"] == {}
     assert content["corners"]["ss"] == {"process": "ss", "vdd": 1.6, "temperature": 100.0, "figures": values["ss"]}
     record = thresholds.read(path, "celem2_1", list(corners.values()), ["A", "B"], "benches/slow_slope.sp")
     assert record["figures"]["tt"]["b_vtl"] == pytest.approx(0.75)
@@ -217,7 +218,7 @@ def test_write_records_every_corner_run_and_reads_back_in_the_views(root, tmp_pa
 
 
 def test_a_failed_run_removes_the_last_record(root, tmp_path, monkeypatch):
-    def measure(corner, netlist, folder, inverter=slow_slope.INVERTER, step=None):
+    def measure(corner, netlist, folder, inverter=slow_slope.INVERTER, step=None, held=None):
         raise slow_slope.SlowSlopeError("celem2_1.sp at ss: printed no a_vth")
 
     monkeypatch.setattr(slow_slope, "measure", measure)
@@ -268,6 +269,68 @@ def test_a_celem2_1_with_its_ports_in_another_order_is_refused(tmp_path):
     netlist.write_text(".subckt celem2_1 VGND VNB VPB VPWR A B Q\n.ends\n")
     with pytest.raises(slow_slope.SlowSlopeError, match="would join by position"):
         slow_slope.wrapper(netlist)
+
+
+# ------------------------------------------------------------------------------
+# Inputs beyond A and B
+# ------------------------------------------------------------------------------
+
+RESET_CELL = ".subckt resettable A B Q RN VGND VNB VPB VPWR\n.ends\n"
+
+
+@pytest.mark.parametrize("level,rail", [(1, "VPWR"), (0, "VGND")])
+def test_a_wrapper_ties_a_held_input_to_the_rail_of_its_level(tmp_path, level, rail):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(RESET_CELL)
+    text = slow_slope.wrapper(netlist, {"RN": level})
+    assert text.splitlines() == [".subckt celem2_1 A B Q VGND VNB VPB VPWR",
+                                 f"Xcell A B Q {rail} VGND VNB VPB VPWR resettable", ".ends"]
+
+
+def test_a_deck_of_a_cell_with_rn_held_high_ties_rn_to_vpwr(tmp_path, corners):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(RESET_CELL)
+    text = slow_slope.deck(corners["ss"], netlist, held={"RN": 1})
+    assert "Xcell A B Q VPWR VGND VNB VPB VPWR resettable" in text
+    assert text.splitlines()[0].endswith(", RN held at 1")
+
+
+def test_a_cell_with_an_extra_input_and_no_stated_level_is_refused(tmp_path, corners):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(RESET_CELL)
+    with pytest.raises(slow_slope.SlowSlopeError, match="the input RN beyond A and B with no level stated"):
+        slow_slope.deck(corners["tt"], netlist)
+
+
+def test_a_cell_with_an_extra_input_and_no_stated_level_fails_the_command_line(tmp_path, capsys):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(RESET_CELL)
+    assert slow_slope.main([str(netlist), "--corner", "tt", "--folder", str(tmp_path / "runs")]) == 1
+    assert "no level stated" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_a_held_input_that_the_cell_lacks_is_refused(root):
+    with pytest.raises(slow_slope.SlowSlopeError, match="has no input RN beyond A and B"):
+        slow_slope.wrapper(root / "cells" / "celem2_1.sp", {"RN": 1})
+
+
+@pytest.mark.parametrize("texts,words", [(["RN=2"], "needs PIN=0 or PIN=1"), (["RN"], "needs PIN=0 or PIN=1"),
+                                         (["RN=1", "RN=0"], "RN is held twice")])
+def test_a_garbled_hold_is_refused(texts, words):
+    with pytest.raises(slow_slope.SlowSlopeError, match=words):
+        slow_slope.levels(texts)
+
+
+def test_the_deck_of_celem2_1_is_the_bench_as_written(root, corners):
+    corner = corners["tt"]
+    netlist, inverter = root / "cells" / "celem2_1.sp", root / "cells" / "inv_1.sp"
+    expected = "\n".join([f"* slow_slope of celem2_1.sp at tt, {corner.vdd:g} V, {corner.temp:g} C",
+                          *slow_slope.decks.models("tt"), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+                          f'.include "{netlist}"', f'.include "{inverter}"', "",
+                          (root / "benches" / "slow_slope.sp").read_text(), ".end", ""])
+    assert slow_slope.deck(corner, netlist) == expected
+    assert slow_slope.deck(corner, netlist, held={}) == expected
 
 
 @pytest.mark.extracted

@@ -4,7 +4,8 @@
 #
 # Architecture section 9.1. Each sample is benches/slow_slope.sp under the
 # corner's _mm section of libs.tech/combined, with one seed, in one ngspice
-# process of one thread.
+# process of one thread. Inputs beyond A and B are held as tools/slow_slope.py
+# holds them.
 
 import argparse
 import dataclasses
@@ -186,12 +187,12 @@ def section(corner):
     return f"{corner.process}_mm"
 
 
-def deck(corner, netlist, seed, inverter=INVERTER, bench=BENCH):
+def deck(corner, netlist, seed, inverter=INVERTER, bench=BENCH, held=None):
     """The slow-slope deck of one seed, under the corner's mismatch section."""
     cards = decks.models(section(corner))
     if not any(SWITCH.match(card) for card in cards):
         raise MismatchError(f"section {section(corner)} of the kit's models does not set mc_mm_switch=1")
-    text = slow_slope.deck(dataclasses.replace(corner, process=section(corner)), netlist, inverter, bench)
+    text = slow_slope.deck(dataclasses.replace(corner, process=section(corner)), netlist, inverter, bench, held=held)
     title, rest = text.split("\n", 1)
     return f"{title}, seed {seed}\n.option seed={seed}\n{rest}"
 
@@ -222,16 +223,16 @@ def folder_of(folder, netlist, corner, seed):
     return Path(folder) / Path(netlist).stem / corner.name / ("nominal" if seed is None else str(seed))
 
 
-def sample(corner, netlist, seed, folder=OUTPUT, inverter=INVERTER):
+def sample(corner, netlist, seed, folder=OUTPUT, inverter=INVERTER, held=None):
     """One seed's run in build/mismatch/<netlist stem>/<corner>/<seed>/, or the nominal run for seed None."""
     where = folder_of(folder, netlist, corner, seed)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = error = None
     try:
         if seed is None:
-            text = slow_slope.deck(corner, netlist, inverter)
+            text = slow_slope.deck(corner, netlist, inverter, held=held)
         else:
-            text = deck(corner, netlist, seed, inverter)
+            text = deck(corner, netlist, seed, inverter, held=held)
         log = slow_slope.run(text, where)
         figures = slow_slope.figures(log, corner, f"{Path(netlist).name} at {corner.name}, see {where / 'run.log'}")
         names = stuck(figures, corner)
@@ -255,6 +256,7 @@ class Run:
     nominal: dict
     samples: tuple
     seconds: float
+    held: tuple = ()
 
     def verdicts(self):
         """The verdict of each input, by its name in INPUTS."""
@@ -266,25 +268,26 @@ class Run:
         return found
 
 
-def measure(corner, netlist, workers=WORKERS, folder=OUTPUT, inverter=INVERTER):
+def measure(corner, netlist, workers=WORKERS, folder=OUTPUT, inverter=INVERTER, held=None):
     """The nominal run and one sample of each of SEEDS for a netlist at a corner, in a pool of workers.
 
     The netlist is a schematic or an extracted one, as tools/slow_slope.py
-    takes it. A nominal run that fails or whose Q never switches is refused;
+    takes it, with held inputs as it holds them. A nominal run that fails or whose Q never switches is refused;
     a failed sample is kept in the Run as failed.
     """
     if workers < 1:
         raise MismatchError(f"{workers} workers; at least one is needed")
     # Refusals before any run
-    slow_slope.deck(corner, netlist, inverter)
-    deck(corner, netlist, SEEDS[0], inverter)
-    jobs = [(corner, netlist, seed, folder, inverter) for seed in (None, *SEEDS)]
+    slow_slope.deck(corner, netlist, inverter, held=held)
+    deck(corner, netlist, SEEDS[0], inverter, held=held)
+    jobs = [(corner, netlist, seed, folder, inverter, held) for seed in (None, *SEEDS)]
     with multiprocessing.Pool(min(workers, len(jobs))) as pool:
         done = pool.map(simulate, jobs)
     nominal, samples = done[0], tuple(done[1:])
     if nominal.failed:
         raise MismatchError(f"{netlist} at {corner.name}, nominal run: {nominal.error}")
-    return Run(corner, Path(netlist), nominal.figures, samples, sum(one.seconds for one in done))
+    return Run(corner, Path(netlist), nominal.figures, samples, sum(one.seconds for one in done),
+               tuple(sorted((held or {}).items())))
 
 
 # ------------------------------------------------------------------------------
@@ -303,7 +306,9 @@ def table(run):
     """Each seed's thresholds and margins, and each input's verdict, as lines."""
     corner = run.corner
     lines = [f"{run.netlist.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, "
-             f"{section(corner)} models, seeds {' '.join(str(seed) for seed in SEEDS)}",
+             f"{section(corner)} models, "
+             + (f"{slow_slope.shown_levels(dict(run.held))}, " if run.held else "")
+             + f"seeds {' '.join(str(seed) for seed in SEEDS)}",
              "    " + f"{'seed':<9}" + "".join(f"{name:>14}" for name in COLUMNS)]
     lines.append("    " + f"{'nominal':<9}" + "".join(f"{volts(run.nominal[name]):>14}" for name in COLUMNS))
     for one in run.samples:
@@ -338,9 +343,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--inverter", default=str(INVERTER))
     parser.add_argument("--folder", default=str(OUTPUT))
+    parser.add_argument("--hold", action="append", metavar="PIN=LEVEL",
+                        help="level 0 or 1 of an input beyond A and B, such as RN=1")
     arguments = parser.parse_args(argv)
     runs = []
     try:
+        held = slow_slope.levels(arguments.hold)
         known = slow_slope.corners()
         chosen = arguments.corner or list(known)
         unknown = [name for name in chosen if name not in known]
@@ -348,7 +356,7 @@ def main(argv=None):
             raise MismatchError(f"no corner {', '.join(unknown)}; the limits name {', '.join(known)}")
         for name in chosen:
             runs.append(measure(known[name], arguments.netlist, arguments.workers, arguments.folder,
-                                arguments.inverter))
+                                arguments.inverter, held))
     except (slow_slope.SlowSlopeError, decks.CharError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

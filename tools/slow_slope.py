@@ -6,7 +6,8 @@
 # the same deck the kit's models at one corner and a netlist for celem2_1,
 # schematic so that C-elements can be sized before they are drawn, or
 # extracted so that `make views` can write the thresholds into the datasheets
-# before the sign-off runs.
+# before the sign-off runs. A cell with inputs beyond A and B, such as
+# celem2rn_1's RN, runs with each of them tied to the rail of its stated level.
 
 import argparse
 import json
@@ -29,6 +30,7 @@ CELL           = "celem2_1"
 CELL_PORTS     = ["A", "B", "Q", "VGND", "VNB", "VPB", "VPWR"]
 INVERTER_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 INPUTS         = ("a", "b")
+RAILS          = {1: "VPWR", 0: "VGND"}
 
 THRESHOLDS = [f"{pin}_{name}" for pin in INPUTS for name in ("vth", "vtl")]
 MARGINS    = [f"{pin}_{name}" for pin in INPUTS for name in ("th_over_tl", "ih_over_th", "tl_over_il")]
@@ -39,6 +41,7 @@ FIGURE   = re.compile(r"^\s*(\w+)\s*=\s*(\S*)")
 STEP     = re.compile(r"(?m)^\.param step\s*=\s*(\S+)\s*$")
 RAMP     = re.compile(r"(?m)^\.param ramp\s*=\s*(\S+)\s*$")
 MICRO    = re.compile(r"^(\d+(?:\.\d+)?)u$")
+LEVEL    = re.compile(r"^([A-Za-z_]\w*)=([01])$")
 
 
 class SlowSlopeError(Exception):
@@ -69,18 +72,54 @@ def subckt(netlist):
     return headers[0][0], headers[0][1].split()
 
 
-def wrapper(netlist):
-    """celem2_1 around the netlist's cell, its ports joined by name, or nothing when the cell is celem2_1."""
+def levels(texts):
+    """The held inputs of --hold PIN=0 or PIN=1, by name."""
+    held = {}
+    for text in texts or ():
+        match = LEVEL.match(text)
+        if not match:
+            raise SlowSlopeError(f"--hold {text}: needs PIN=0 or PIN=1")
+        if match[1] in held:
+            raise SlowSlopeError(f"--hold {text}: {match[1]} is held twice")
+        held[match[1]] = int(match[2])
+    return held
+
+
+def shown_levels(held):
+    """'RN held at 1' for the titles, or nothing."""
+    return ", ".join(f"{pin} held at {level}" for pin, level in sorted((held or {}).items()))
+
+
+def wrapper(netlist, held=None):
+    """celem2_1 around the netlist's cell, its ports joined by name, or nothing when the cell is celem2_1.
+
+    held gives the level of each input beyond A and B, which the wrapper ties
+    to VPWR for 1 and VGND for 0.
+    """
+    held = dict(held or {})
     name, ports = subckt(netlist)
-    if sorted(ports) != sorted(CELL_PORTS):
-        raise SlowSlopeError(f"{netlist}: {name} has the ports {' '.join(ports)}, not {' '.join(CELL_PORTS)}")
+    extra = [port for port in ports if port not in CELL_PORTS]
+    if any(port not in ports for port in CELL_PORTS) or len(set(ports)) != len(ports):
+        raise SlowSlopeError(f"{netlist}: {name} has the ports {' '.join(ports)}, not {' '.join(CELL_PORTS)}"
+                             + (" and held inputs" if extra else ""))
+    unstated = [port for port in extra if port not in held]
+    if unstated:
+        raise SlowSlopeError(f"{netlist}: {name} has the input {', '.join(unstated)} beyond A and B with no level "
+                             f"stated for it; give it with --hold {unstated[0]}=1 or --hold {unstated[0]}=0")
+    unknown = [pin for pin in held if pin not in extra]
+    if unknown:
+        raise SlowSlopeError(f"{netlist}: {name} has no input {', '.join(unknown)} beyond A and B to hold")
+    bad = [pin for pin, level in held.items() if level not in RAILS]
+    if bad:
+        raise SlowSlopeError(f"{netlist}: {', '.join(bad)} is held at {held[bad[0]]!r}, not at 0 or 1")
     # The bench joins celem2_1 by position, and a wrapper cannot take the name that the netlist already defines.
     if name == CELL and ports != CELL_PORTS:
         raise SlowSlopeError(f"{netlist}: {name} has its ports in the order {' '.join(ports)}, which the bench "
                              f"would join by position; it needs {' '.join(CELL_PORTS)}")
     if name == CELL:
         return ""
-    return f".subckt {CELL} {' '.join(CELL_PORTS)}\nXcell {' '.join(ports)} {name}\n.ends\n"
+    joined = [RAILS[held[port]] if port in held else port for port in ports]
+    return f".subckt {CELL} {' '.join(CELL_PORTS)}\nXcell {' '.join(joined)} {name}\n.ends\n"
 
 
 # ------------------------------------------------------------------------------
@@ -113,7 +152,7 @@ def ramp_of(bench=BENCH):
     return float(micro[1])
 
 
-def deck(corner, netlist, inverter=INVERTER, bench=BENCH, step=None):
+def deck(corner, netlist, inverter=INVERTER, bench=BENCH, step=None, held=None):
     """The bench at one corner with the kit's models, the netlist as celem2_1 and inv_1 from its own netlist."""
     name, ports = subckt(inverter)
     if name != "inv_1" or ports != INVERTER_PORTS:
@@ -122,14 +161,16 @@ def deck(corner, netlist, inverter=INVERTER, bench=BENCH, step=None):
     if step is not None:
         step_of(bench)
         text = STEP.sub(f".param step = {step}", text)
+    cell = wrapper(netlist, held)
     return "\n".join([
-        f"* slow_slope of {Path(netlist).name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
+        f"* slow_slope of {Path(netlist).name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"
+        + (f", {shown_levels(held)}" if held else ""),
         *decks.models(corner.process),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f'.include "{Path(netlist).resolve()}"',
         f'.include "{Path(inverter).resolve()}"',
-        wrapper(netlist),
+        cell,
         text,
         ".end",
         "",
@@ -186,9 +227,9 @@ def figures(log, corner, where="ngspice", names=FIGURES):
     return found
 
 
-def measure(corner, netlist, folder, inverter=INVERTER, step=None):
+def measure(corner, netlist, folder, inverter=INVERTER, step=None, held=None):
     """The bench's figures for a netlist at a corner, run in its own folder."""
-    log = run(deck(corner, netlist, inverter, step=step), folder)
+    log = run(deck(corner, netlist, inverter, step=step, held=held), folder)
     return figures(log, corner, f"{Path(netlist).name} at {corner.name}, see {Path(folder) / 'run.log'}")
 
 
@@ -202,7 +243,7 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def record(results, netlist, inverter, bench=BENCH):
+def record(results, netlist, inverter, bench=BENCH, held=None):
     """The figures of each corner run, with the netlists, bench and generator that made them."""
     return {
         "generator": shown(__file__),
@@ -211,6 +252,7 @@ def record(results, netlist, inverter, bench=BENCH):
         "cell":      subckt(netlist)[0],
         "netlist":   shown(netlist),
         "inverter":  shown(inverter),
+        "held":      dict(sorted((held or {}).items())),
         "corners":   {corner.name: {"process": corner.process, "vdd": corner.vdd, "temperature": corner.temp,
                                     "figures": {name: found[name] for name in FIGURES}}
                       for corner, found in results},
@@ -247,6 +289,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="tt or ss; both when not given")
     parser.add_argument("--inverter", default=str(INVERTER))
     parser.add_argument("--folder", default=str(OUTPUT))
+    parser.add_argument("--hold", action="append", metavar="PIN=LEVEL",
+                        help="level 0 or 1 of an input beyond A and B, such as RN=1")
     parser.add_argument("--write", metavar="JSON", help="also write the figures of every corner run to this file")
     arguments = parser.parse_args(argv)
     try:
@@ -254,6 +298,8 @@ def main(argv=None):
         if arguments.write:
             ramp_of()
             remove(arguments.write)
+        held = levels(arguments.hold)
+        wrapper(arguments.netlist, held)
         known = corners()
         chosen = arguments.corner or list(known)
         unknown = [name for name in chosen if name not in known]
@@ -262,14 +308,16 @@ def main(argv=None):
         results = []
         for name in chosen:
             folder = Path(arguments.folder) / Path(arguments.netlist).stem / name
-            results.append((known[name], measure(known[name], arguments.netlist, folder, arguments.inverter)))
+            results.append((known[name], measure(known[name], arguments.netlist, folder, arguments.inverter,
+                                                 held=held)))
         if arguments.write:
-            write(arguments.write, record(results, arguments.netlist, arguments.inverter))
+            write(arguments.write, record(results, arguments.netlist, arguments.inverter, held=held))
     except (SlowSlopeError, decks.CharError) as error:
         print(f"slow_slope: {error}", file=sys.stderr)
         return 1
     for corner, found in results:
-        print(f"{Path(arguments.netlist).name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C")
+        print(f"{Path(arguments.netlist).name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"
+              + (f", {shown_levels(held)}" if held else ""))
         for name in FIGURES:
             print(f"    {name:<14}{found[name]:9.4f} V")
     if arguments.write:
