@@ -322,6 +322,13 @@ def test_a_garbled_hold_is_refused(texts, words):
         slow_slope.levels(texts)
 
 
+def test_celem2rn_1_with_rn_held_low_never_switches(root, tmp_path, corners):
+    corner = corners["tt"]
+    found = slow_slope.measure(corner, root / "cells" / "celem2rn_1.sp", tmp_path, held={"RN": 0})
+    for name in slow_slope.THRESHOLDS:
+        assert found[name] == pytest.approx(corner.vdd, abs=1e-6)
+
+
 def test_the_deck_of_celem2_1_is_the_bench_as_written(root, corners):
     corner = corners["tt"]
     netlist, inverter = root / "cells" / "celem2_1.sp", root / "cells" / "inv_1.sp"
