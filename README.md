@@ -193,6 +193,16 @@ The margin rows of signoff/shareddiff.toml repeat the limits of the record,
 and tests/test_margins.py fails when a row or the sizes of cells/celem2_1.sp
 leave it.
 
+celem2rn_1 is celem2_1 at the same sizes with an active-low reset, a P
+device from qn to VPWR and an N device in series with the N stack. The
+slow-slope and mismatch runners take it with `--hold RN=1`, which ties RN to
+VPWR in the bench's wrapper. `python -m tools.reset cells/celem2rn_1.sp`
+runs benches/celem2rn_reset.sp, which lowers RN from each state that holds
+Q = 1 and then moves A and B with RN low. The cell is not yet in the
+Makefile's CELLS, since it has no Liberty, and
+`signoff run signoff/celem2rn_cell.toml --only drc,abutment,lvs,lef,pex`
+checks its layout alone.
+
 ## 7. Repository
 
 The folders follow the flow.
@@ -207,9 +217,9 @@ The folders follow the flow.
 | lib/, verilog/ | committed Liberty files and Verilog models, refreshed by `make refresh` |
 | benches/ | sign-off benches, the slow-slope thresholds among them |
 | block/ | routing tracks of the row |
-| signoff/ | the sign-off configurations of the library, of the cases and of the study's C-element, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the library, of the cases, of the study's C-element and of celem2rn_1's layout, the locked limits and the pending list |
 | tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
-| tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, the suite's score, the slow-slope runner, the C-element sizing sweep and study, and the command and commit that each generated document names |
+| tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, the suite's score, the slow-slope and reset runners, the C-element sizing sweep and study, and the command and commit that each generated document names |
 | doc/ | the template, the characterisation method, the design review table, the CI budget, the cells' datasheets in doc/datasheets/ and the studies in doc/study/ |
 
 The locked limits file signoff/shareddiff.limits.toml is copied from the
