@@ -22,7 +22,7 @@ SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study study-cells margins block lock refresh clean
+.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study study-cells celem2rn-cell margins block lock refresh clean
 
 all: gds lef
 
@@ -69,6 +69,11 @@ study: char study-cells margins
 margins: extract
 	$(call STAGE,margins) $(PYTHON) -m tools.margins build/extracted/celem2_1.spice \
 	    --inverter build/extracted/inv_1.spice
+
+# celem2rn_1 has no Liberty yet, so only its layout checks run until it joins
+# CELLS and signoff/shareddiff.toml.
+celem2rn-cell: build/gds/celem2rn_1.gds build/lef/celem2rn_1.lef build/gds/tap_1.gds | build
+	$(call STAGE,celem2rn_1 cell) signoff run signoff/celem2rn_cell.toml --only drc,abutment,lvs,lef,pex
 
 # The conventional C-element is no library cell and carries no Liberty, so
 # only drc, abutment, lvs, lef and pex judge it.
@@ -142,6 +147,7 @@ check: | build
 	$(MAKE) char-tests
 	$(MAKE) cases
 	$(MAKE) study-cells
+	$(MAKE) celem2rn-cell
 	@cat build/stages.txt
 
 signoff: SHELL := /bin/bash

@@ -13,7 +13,7 @@ everything from a clean clone.
 | command      | what it does |
 |--------------|--------------|
 | `make`       | creates the project's virtual environment in .venv when it is missing, installs the package there, synthesises every cell into build/gds/ and writes its LEF abstract into build/lef/ |
-| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts and characterises each cell, writes the Verilog models and datasheets, runs the sign-off, prints signoff/pending, runs the tests that read the characterised views, runs the synthesiser cases through drc and lvs, and runs the study's conventional C-element through drc, abutment, lvs, lef and pex |
+| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts and characterises each cell, writes the Verilog models and datasheets, runs the sign-off, prints signoff/pending, runs the tests that read the characterised views, runs the synthesiser cases through drc and lvs, and runs the study's conventional C-element and celem2rn_1 through drc, abutment, lvs, lef and pex |
 
 The `shareddiff` command lives in .venv/bin. Put it on PATH from the
 project's root with `export PATH="$PWD/.venv/bin:$PATH"`, after which the
@@ -203,9 +203,9 @@ slow-slope and mismatch runners take it with `--hold RN=1`, which ties RN to
 VPWR in the bench's wrapper. `python -m tools.reset cells/celem2rn_1.sp`
 runs benches/celem2rn_reset.sp, which lowers RN from each state that holds
 Q = 1 and then moves A and B with RN low. The cell is not yet in the
-Makefile's CELLS, since it has no Liberty, and
-`signoff run signoff/celem2rn_cell.toml --only drc,abutment,lvs,lef,pex`
-checks its layout alone.
+Makefile's CELLS, since it has no Liberty. `make celem2rn-cell`, part of
+`make check`, runs its layout alone through drc, abutment, lvs, lef and pex
+with signoff/celem2rn_cell.toml.
 
 ## 7. Repository
 
