@@ -5,7 +5,7 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RULES    := rules/hs333.py
-CELLS    := inv_1 celem2_1 tap_1 fill_1
+CELLS    := inv_1 celem2_1 celem2rn_1 tap_1 fill_1
 CONFIG   := signoff/shareddiff.toml
 LOCK     := ../shared/lock
 
@@ -22,7 +22,7 @@ SOURCES  := $(wildcard shareddiff/*.py) $(RULES)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study study-cells celem2rn-cell margins block lock refresh clean
+.PHONY: all gds lef extract install test char-tests probes signoff cases check char views study study-cells margins block lock refresh clean
 
 all: gds lef
 
@@ -64,16 +64,13 @@ views: char
 study: char study-cells margins
 	$(call STAGE,study) $(PYTHON) -m tools.celem2_study
 
-# celem2_1's thresholds under the kit's mismatch, 62 ngspice runs, written to
-# signoff/celem2_1.margins.toml, whose limits the margin rows repeat.
+# The C-elements' thresholds under the kit's mismatch, 62 ngspice runs a cell,
+# written to signoff/CELL.margins.toml, whose limits the margin rows repeat.
 margins: extract
-	$(call STAGE,margins) $(PYTHON) -m tools.margins build/extracted/celem2_1.spice \
+	$(call STAGE,margins celem2_1) $(PYTHON) -m tools.margins build/extracted/celem2_1.spice \
 	    --inverter build/extracted/inv_1.spice
-
-# celem2rn_1 has no Liberty yet, so only its layout checks run until it joins
-# CELLS and signoff/shareddiff.toml.
-celem2rn-cell: build/gds/celem2rn_1.gds build/lef/celem2rn_1.lef build/gds/tap_1.gds | build
-	$(call STAGE,celem2rn_1 cell) signoff run signoff/celem2rn_cell.toml --only drc,abutment,lvs,lef,pex
+	$(call STAGE,margins celem2rn_1) $(PYTHON) -m tools.margins build/extracted/celem2rn_1.spice \
+	    --inverter build/extracted/inv_1.spice --hold RN=1
 
 # The conventional C-element is no library cell and carries no Liberty, so
 # only drc, abutment, lvs, lef and pex judge it.
@@ -147,7 +144,6 @@ check: | build
 	$(MAKE) char-tests
 	$(MAKE) cases
 	$(MAKE) study-cells
-	$(MAKE) celem2rn-cell
 	@cat build/stages.txt
 
 signoff: SHELL := /bin/bash

@@ -133,15 +133,32 @@ def test_the_keeper_fault_takes_the_stack_sizes(name):
     assert faulty.of(structure.p_stack) == chosen(name).of(structure.p_stack)
 
 
-def test_the_fault_patch_gives_the_chosen_weak_set_its_keeper_fault(tmp_path):
+def patched_cells(tmp_path):
+    """A copy of celem2_1 and celem2rn_1 with the keeper fault applied."""
     (tmp_path / "cells").mkdir()
     shutil.copy(size_celem2.WEAK.netlist, tmp_path / "cells")
+    shutil.copy(size_celem2.ROOT / "cells" / "celem2rn_1.sp", tmp_path / "cells")
     with open(PATCH) as patch:
         done = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tmp_path)], stdin=patch, capture_output=True,
                               text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    return tmp_path / "cells"
+
+
+def test_the_fault_patch_gives_the_chosen_weak_set_its_keeper_fault(tmp_path):
     expected = size_celem2.devices_of(size_celem2.WEAK, size_celem2.fault(size_celem2.WEAK, chosen("weak")))
-    assert size_celem2.netlist_sizes(tmp_path / "cells" / "celem2_1.sp") == expected
+    assert size_celem2.netlist_sizes(patched_cells(tmp_path) / "celem2_1.sp") == expected
+
+
+def test_the_fault_patch_gives_celem2rn_1_the_keeper_fault_of_celem2_1(tmp_path):
+    cells = patched_cells(tmp_path)
+    faulty, clean = size_celem2.netlist_sizes(cells / "celem2rn_1.sp"), size_celem2.netlist_sizes(
+        size_celem2.ROOT / "cells" / "celem2rn_1.sp")
+    assert {name: faulty[name] for name in size_celem2.netlist_sizes(cells / "celem2_1.sp")} == \
+        size_celem2.netlist_sizes(cells / "celem2_1.sp")
+    assert (faulty["XP4"], faulty["XN4"]) == (clean["XP1"], clean["XN1"])
+    assert {name: size for name, size in faulty.items() if name not in ("XP4", "XN4")} == \
+        {name: size for name, size in clean.items() if name not in ("XP4", "XN4")}
 
 
 def test_every_set_runs_every_seed_at_both_corners_and_the_longest_runs_first(rules, tmp_path):

@@ -1,11 +1,11 @@
 # ==============================================================================
-# margins.py   mismatch margins of celem2_1 beside its device sizes
+# margins.py   mismatch margins of a C-element beside its device sizes
 # ==============================================================================
 #
-# Writes signoff/celem2_1.margins.toml, whose limits the margin rows of
+# Writes signoff/CELL.margins.toml, whose limits the margin rows of
 # signoff/shareddiff.toml repeat. The record keeps the W, L and finger count of
 # every device that the spread was measured on, and tests/test_margins.py
-# fails when cells/celem2_1.sp no longer has those sizes (finding M1).
+# fails when cells/CELL.sp no longer has those sizes (finding M1).
 
 import argparse
 import sys
@@ -17,10 +17,10 @@ from shareddiff import fold, netlist
 from shareddiff.char import decks
 from tools import mismatch, provenance, slow_slope
 
-ROOT      = slow_slope.ROOT
-RULES     = ROOT / "rules" / "hs333.py"
-RECORD    = ROOT / "signoff" / "celem2_1.margins.toml"
-SCHEMATIC = ROOT / "cells" / "celem2_1.sp"
+ROOT       = slow_slope.ROOT
+RULES      = ROOT / "rules" / "hs333.py"
+RECORDS    = ROOT / "signoff"
+SCHEMATICS = ROOT / "cells"
 
 
 class MarginsError(Exception):
@@ -68,7 +68,15 @@ def differences(record, path, rules_path=RULES):
 # Record
 # ------------------------------------------------------------------------------
 
-def read_record(path=RECORD):
+def record_of(cell):
+    return RECORDS / f"{cell}.margins.toml"
+
+
+def schematic_of(cell):
+    return SCHEMATICS / f"{cell}.sp"
+
+
+def read_record(path):
     """The record as a dictionary, each part it needs present."""
     try:
         record = tomllib.loads(Path(path).read_text(encoding="utf-8"))
@@ -99,21 +107,30 @@ def quoted(text):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
-def record_text(runs, sizes, command, commit):
-    """The record of the runs: their command, the sizes measured and each input's margin at each corner."""
+def record_text(runs, sizes, command, commit, cell="celem2_1"):
+    """The record of the runs: their command, the sizes measured and each input's margin at each corner.
+
+    A record of runs with held inputs names them in a held line, which a
+    record without them leaves out.
+    """
     seconds = sum(run.seconds for run in runs)
+    held = sorted({pair for run in runs for pair in run.held})
+    if any(tuple(sorted(run.held)) != tuple(held) for run in runs):
+        raise MarginsError("the runs hold their inputs at different levels, so one record cannot keep them")
     lines = ["# ==============================================================================",
-             "# celem2_1.margins.toml   mismatch margins of celem2_1 and its sizes",
+             f"# {cell}.margins.toml   mismatch margins of {cell} and its sizes",
              "# ==============================================================================",
              "#",
              "# Written by tools/margins.py; the limits of the margin rows of",
              "# signoff/shareddiff.toml repeat those below. Do not edit.",
              "",
              f"run     = {quoted(f'{command} at {commit}, {seconds:.0f} s of ngspice CPU time')}",
-             f"netlist = {quoted(str(runs[0].netlist))}",
-             f"seeds   = {quoted(mismatch.named(mismatch.SEEDS))}",
-             f"factor  = {mismatch.confidence_factor(mismatch.SAMPLES):.4f}",
-             ""]
+             f"netlist = {quoted(str(runs[0].netlist))}"]
+    if held:
+        lines.append(f"held    = {quoted(' '.join(f'{pin}={level}' for pin, level in held))}")
+    lines += [f"seeds   = {quoted(mismatch.named(mismatch.SEEDS))}",
+              f"factor  = {mismatch.confidence_factor(mismatch.SAMPLES):.4f}",
+              ""]
     for name, model, width, length, count in sizes:
         lines += ["[[device]]", f"name    = {quoted(name)}", f"model   = {quoted(model)}", f"w       = {width:g}",
                   f"l       = {length:g}", f"fingers = {count}", ""]
@@ -146,24 +163,32 @@ def same_figures(path, text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Mismatch margins of celem2_1, recorded beside its sizes")
-    parser.add_argument("netlist", help="the netlist to sample, as a rule build/extracted/celem2_1.spice")
-    parser.add_argument("--sizes", default=str(SCHEMATIC), help="the cell netlist whose sizes the record keeps")
+    parser = argparse.ArgumentParser(description="Mismatch margins of a C-element, recorded beside its sizes")
+    parser.add_argument("netlist", help="the netlist to sample, as a rule build/extracted/CELL.spice")
+    parser.add_argument("--sizes", help="the cell netlist whose sizes the record keeps; cells/CELL.sp when not given")
     parser.add_argument("--inverter", default=str(mismatch.INVERTER))
     parser.add_argument("--workers", type=int, default=mismatch.WORKERS)
-    parser.add_argument("--record", default=str(RECORD))
+    parser.add_argument("--hold", action="append", metavar="PIN=LEVEL",
+                        help="level 0 or 1 of an input beyond A and B, such as RN=1")
+    parser.add_argument("--record", help="the record to write; signoff/CELL.margins.toml when not given")
     arguments = parser.parse_args(argv)
     try:
+        held = slow_slope.levels(arguments.hold)
+        cell = slow_slope.subckt(arguments.netlist)[0]
+        slow_slope.wrapper(arguments.netlist, held)
+        arguments.sizes = arguments.sizes or str(schematic_of(cell))
+        arguments.record = arguments.record or str(record_of(cell))
         sizes = sizes_of(arguments.sizes)
         corners = slow_slope.corners()
-        runs = [mismatch.measure(corner, arguments.netlist, arguments.workers, inverter=arguments.inverter)
+        runs = [mismatch.measure(corner, arguments.netlist, arguments.workers, inverter=arguments.inverter,
+                                 held=held)
                 for corner in corners.values()]
         for run in runs:
             print("\n".join(mismatch.table(run)))
             print()
         command = provenance.command_line("tools.margins", argv)
         commit = provenance.commit(["cells", "tools", "benches", "shareddiff"])
-        text = record_text(runs, sizes, command, commit) + "\n"
+        text = record_text(runs, sizes, command, commit, cell) + "\n"
         # A rerun that repeats the record's figures leaves its run line, so
         # that the documents that name the record's run stay true.
         if same_figures(arguments.record, text):
