@@ -13,7 +13,7 @@ everything from a clean clone.
 | command      | what it does |
 |--------------|--------------|
 | `make`       | creates the project's virtual environment in .venv when it is missing, installs the package there, synthesises every cell into build/gds/ and writes its LEF abstract into build/lef/ |
-| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts and characterises each cell, writes the Verilog models and datasheets, runs the sign-off, prints signoff/pending, runs the tests that read the characterised views, runs the synthesiser cases through drc and lvs, and runs the study's conventional C-element and celem2rn_1 through drc, abutment, lvs, lef and pex |
+| `make check` | runs the unit tests and the rule probes, rebuilds every view, extracts and characterises each cell, writes the Verilog models and datasheets, runs the sign-off, prints signoff/pending, runs the tests that read the characterised views, runs the synthesiser cases through drc and lvs, and runs the study's conventional C-element through drc, abutment, lvs, lef and pex |
 
 The `shareddiff` command lives in .venv/bin. Put it on PATH from the
 project's root with `export PATH="$PWD/.venv/bin:$PATH"`, after which the
@@ -168,6 +168,7 @@ signoff/pending until they are built.
 |----------|----------|------|
 | inv_1    | Y = !A | 2 sites, 0.96 by 3.33 um |
 | celem2_1 | Q+ = A B + Q (A + B), weak-feedback keeper | 8 sites, 3.84 by 3.33 um |
+| celem2rn_1 | Q+ = RN (A B + Q (A + B)), active-low reset | 9 sites, 4.32 by 3.33 um |
 | tap_1    | ntap to VPWR, ptap to VGND | 1 site |
 | fill_1   | rails and wells only | 1 site |
 
@@ -189,23 +190,28 @@ the rows that every sample must hold.
 
 | command | what it does |
 |---|---|
-| `make margins` | runs tools/margins.py, 30 fixed seeds of the slow-slope bench under tt_mm and ss_mm on the extracted celem2_1, and writes signoff/celem2_1.margins.toml with the sizes measured; a rerun that repeats the figures keeps the file |
+| `make margins` | runs tools/margins.py, 30 fixed seeds of the slow-slope bench under tt_mm and ss_mm on the extracted celem2_1 and celem2rn_1, and writes signoff/CELL.margins.toml with the sizes measured; a rerun that repeats the figures keeps the file |
 | `make study` | runs `make margins` and writes doc/study/celem2.rst |
 | `python -m tools.size_celem2 --workers 6` | the sizing sweep of both structures, which writes doc/study/celem2_sizing.rst |
 
-The margin rows of signoff/shareddiff.toml repeat the limits of the record,
+The margin rows of signoff/shareddiff.toml repeat the limits of each record,
 and tests/test_margins.py fails when a row or the sizes of cells/celem2_1.sp
-leave it.
+or cells/celem2rn_1.sp leave it.
 
 celem2rn_1 is celem2_1 at the same sizes with an active-low reset, a P
 device from qn to VPWR and an N device in series with the N stack. The
 slow-slope and mismatch runners take it with `--hold RN=1`, which ties RN to
 VPWR in the bench's wrapper. `python -m tools.reset cells/celem2rn_1.sp`
 runs benches/celem2rn_reset.sp, which lowers RN from each state that holds
-Q = 1 and then moves A and B with RN low. The cell is not yet in the
-Makefile's CELLS, since it has no Liberty. `make celem2rn-cell`, part of
-`make check`, runs its layout alone through drc, abutment, lvs, lef and pex
-with signoff/celem2rn_cell.toml.
+Q = 1 and then moves A and B with RN low. Its recovery and removal are those
+of RN rising against A falling and against B falling from A = B = 1, the only
+state in which the order of the two edges decides Q (design review finding
+R11).
+
+A sign-off deck instantiates its cell by name, so celem2rn_1's rows run on
+copies of celem2_1's benches with RN tied to VPWR,
+benches/celem2rn_slow_slope.sp and benches/celem2rn_targets.sp, which
+tests/test_celem2rn_benches.py holds line by line to their sources.
 
 ## 7. Repository
 
@@ -221,7 +227,7 @@ The folders follow the flow.
 | lib/, verilog/ | committed Liberty files and Verilog models, refreshed by `make refresh` |
 | benches/ | sign-off benches, the slow-slope thresholds among them |
 | block/ | routing tracks of the row |
-| signoff/ | the sign-off configurations of the library, of the cases, of the study's C-element and of celem2rn_1's layout, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the library, of the cases and of the study's C-element, the locked limits and the pending list |
 | tests/ | unit tests, the rule probes (tests/rules/) and test inputs (tests/cases/), whose top-level netlists are the synthesiser cases |
 | tools/ | the per-cell extraction, the synthesis of the case suite with its CPU times, the suite's score, the slow-slope and reset runners, the C-element sizing sweep and study, and the command and commit that each generated document names |
 | doc/ | the template, the characterisation method, the design review table, the CI budget, the cells' datasheets in doc/datasheets/ and the studies in doc/study/ |
