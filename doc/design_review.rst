@@ -46,7 +46,7 @@ The findings of the first review follow in their order.
      - A 0.42 um keeper never resets, and a keeper fault aimed at the V_TH row is not caught.
      - high
      - Keeper and stack sized together, and the keeper fault names each V_TL < V_TH row.
-     - Section 8 of doc/study/celem2_sizing.rst runs the keeper at the stack's size at schematic level and lists the V_TL < V_TH rows that fail. The faults keeper_matches_stack_a and keeper_matches_stack_b of signoff/shareddiff.toml plant tests/faults/keeper_matches_stack.patch in celem2_1, and each must fail one input's V_TL < V_TH row after extraction.
+     - Section 8 of doc/study/celem2_sizing.rst runs the keeper at the stack's size at schematic level and lists the V_TL < V_TH rows that fail. The faults keeper_matches_stack_a and keeper_matches_stack_b of signoff/shareddiff.toml plant tests/faults/keeper_matches_stack.patch in celem2_1, and keeper_matches_stack_rn_a and _rn_b plant the same patch in celem2rn_1. Each must fail one input's V_TL < V_TH row after extraction, and all four were caught in the sign-off run on c040295.
    * - R4
      - V_IL < V_TL fails a normally sized C-element by about 0.25 V.
      - medium
@@ -86,7 +86,7 @@ The findings of the first review follow in their order.
      - celem2rn_1's recovery and removal were taken on an edge with no race.
      - medium
      - Recovery and removal of RN rising against A falling and B falling.
-     - Not built yet. The arcs check on celem2rn_1.
+     - cells/celem2rn_1.arcs gives recovery and removal of RN rising against A falling and against B falling, from A = B = 1 with RN low. The sign-off's arcs check passed all four at tt and ss in the run on c040295, the cell working at each value and disturbed 30 % short of it.
    * - R12
      - One cell that fails LVS stops the extraction of all cells, and the run never reaches SIGNOFF OPEN.
      - medium
