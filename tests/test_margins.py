@@ -165,3 +165,21 @@ def test_a_rerun_with_another_figure_rewrites_the_record(tmp_path):
 def test_a_missing_record_is_written(tmp_path):
     text = margins.record_text([fake_run("tt", 0.20, 0.02)], [], "command", "abc1234")
     assert not margins.same_figures(tmp_path / "record.toml", text)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("hold,words", [([], "--hold RN=1"), (["--hold", "RN=2"], "needs PIN=0 or PIN=1"),
+                                        (["--hold", "RN=1", "--hold", "SET=1"], "no input SET")])
+def test_celem2rn_1_without_a_good_level_for_rn_fails_before_any_run(root, tmp_path, capsys, hold, words):
+    record = tmp_path / "record.toml"
+    assert margins.main([str(margins.schematic_of("celem2rn_1")), "--record", str(record), *hold]) == 1
+    assert words in capsys.readouterr().err
+    assert not record.exists()
+
+
+def test_a_missing_netlist_fails_before_any_run(tmp_path, capsys):
+    assert margins.main([str(tmp_path / "celem2rn_1.spice"), "--record", str(tmp_path / "record.toml")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
