@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from .. import load_rules, netlist, write_together
-from ..char import decks, lef_size, liberty
+from ..char import constraints, decks, lef_size, liberty
 from ..char.decks import CharError
 from . import datasheet, thresholds, verilog
 
@@ -14,11 +14,16 @@ TYPICAL = "tt"
 
 
 def read(path):
-    """A Liberty file whose tables all lie on the characteriser's grid, which the views label and take the middle of."""
+    """A Liberty file whose tables all lie on the characteriser's grids, which the views label and take the middle of."""
     library = liberty.read(path)
     written = tuple([float(liberty.number(value)) for value in axis] for axis in (decks.SLEWS, decks.LOADS))
+    raced = tuple([float(liberty.number(value)) for value in constraints.SLEWS] for _ in range(2))
     for table in liberty.tables(library):
-        if liberty.grid(table) != written:
+        if table.kind in liberty.LIMITS:
+            if liberty.grid(table) != raced:
+                raise CharError(f"{liberty.where(table)}: lies off the characteriser's grid of {constraints.POINTS} "
+                                f"related slews by {constraints.POINTS} constrained slews; make char writes it")
+        elif liberty.grid(table) != written:
             raise CharError(f"{liberty.where(table)}: lies off the characteriser's grid of {decks.POINTS} slews by "
                             f"{decks.POINTS} loads; make char writes it")
     return library

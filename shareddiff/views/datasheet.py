@@ -5,7 +5,7 @@
 import re
 
 from .. import logic
-from ..char import decks, liberty
+from ..char import constraints, decks, liberty
 from . import verilog
 
 # Grid points shown: the fastest corner of the table, the middle and the slowest.
@@ -79,11 +79,13 @@ def limit(row):
     return text.strip() + (", stretch" if row.get("stretch") else "")
 
 
-def threshold_lines(number, record, corners, inputs, outputs):
+def threshold_lines(number, record, corners, outputs):
     """The slow-slope section from a record of views.thresholds.read."""
+    inputs = record["inputs"]
+    held = "".join(f"{pin} is held at {level} throughout. " for pin, level in record["held"].items())
     lines = rule(f"{number}. Slow-slope thresholds", "-")
     lines += [f"The thresholds come from {record['bench']} on {record['netlist']}, with {record['ramp_us']:g} us "
-              f"ramps, run by {record['generator']} at each corner under `make views`. "
+              f"ramps, run by {record['generator']} at each corner under `make views`. {held}"
               f"{' and '.join(outputs)} drives inv_1 of {record['inverter']}, whose unity-gain points give V_IL "
               "and V_IH. V_TH is the level of a rising input at which the output crosses VDD/2, and V_TL that of "
               "a falling input. The last two columns are the margins that architecture section 9 binds, "
@@ -97,6 +99,36 @@ def threshold_lines(number, record, corners, inputs, outputs):
                 f"{key}_vth", f"{key}_vtl", "inv_1_vil", "inv_1_vih", f"{key}_th_over_tl", f"{key}_ih_over_th"))])
     return lines + list_table(["corner", "input", "V_TH", "V_TL", "V_IL", "V_IH", "V_TH - V_TL", "V_IH - V_TH"],
                               rows)
+
+
+def reset_lines(number, corners, resets, outputs):
+    """The reset section: each reset's delay to the outputs and its recovery and removal at the middle point."""
+    slew = constraints.SLEWS[constraints.POINTS // 2]
+    lines = rule(f"{number}. Reset timing", "-")
+    lines += [f"The table gives the timing of {' and '.join(resets)} at the middle point of each corner. The delay "
+              f"to {' and '.join(outputs)} is taken at {decks.SLEWS[decks.MIDDLE] * 1000:g} ps input slew and "
+              f"{decks.LOADS[decks.MIDDLE] * 1000:g} fF load. Recovery is the least time by which the reset's edge "
+              "must lead the related pin's edge, and removal the least time by which it must trail it, for the "
+              f"output to end as that order gives it, both at {slew * 1000:g} ps slew on each pin. A negative "
+              "figure allows the other order by that much. Times are in ps.", ""]
+    rows = []
+    for corner, corner_cell in corners:
+        for pin in resets:
+            for output in outputs:
+                for timing in corner_cell.one("pin", output).all("timing"):
+                    if timing.attributes["related_pin"] == pin:
+                        rise, fall = (verilog.middle(timing, kind) * 1000 for kind in ("cell_rise", "cell_fall"))
+                        rows.append([corner.name, "delay rise / fall", f"{pin} to {output}", f"{rise:.1f} / {fall:.1f}"])
+            for key, limit in sorted(verilog.limits(corner_cell).items()):
+                if key[0] != pin:
+                    continue
+                _, edge, related, related_edge = key
+                for kind in ("recovery", "removal"):
+                    if kind in limit:
+                        order = "before" if kind == "recovery" else "after"
+                        pins = f"{pin} {verilog.EDGES[edge]} {order} {related} {verilog.EDGES[related_edge]}"
+                        rows.append([corner.name, kind, pins, f"{limit[kind] * 1000:.1f}"])
+    return lines + list_table(["corner", "figure", "pins", "time, ps"], rows)
 
 
 def sheet(name, corners, size, site, schematic_text, report_text, settings, sources, thresholds=None):
@@ -198,6 +230,13 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
         lines += list_table(["corner", "arc", "slew, load", "delay rise / fall, ps", "transition rise / fall, ps",
                              "energy rise / fall, fJ"], rows)
 
+    # Reset timing
+    limits = verilog.limits(cell)
+    resets = sorted({key[0] for key in limits})
+    if resets:
+        number += 1
+        lines += reset_lines(number, corners, resets, outputs)
+
     # Leakage
     number += 1
     lines += rule(f"{number}. Leakage", "-")
@@ -213,7 +252,7 @@ def sheet(name, corners, size, site, schematic_text, report_text, settings, sour
     # Slow-slope thresholds
     if thresholds is not None:
         number += 1
-        lines += threshold_lines(number, thresholds, corners, inputs, outputs)
+        lines += threshold_lines(number, thresholds, corners, outputs)
 
     # Specification
     rows = spec_rows(settings, name)

@@ -58,7 +58,8 @@ def number(value):
 # ------------------------------------------------------------------------------
 
 def read(path, cell, corners, inputs, bench, shown=None):
-    """A cell's record from tools/slow_slope.py --write, once every corner and figure is found in it."""
+    """A cell's record from tools/slow_slope.py --write, once every corner and the figures of each input it does
+    not hold are found in it."""
     shown = shown or str(path)
     try:
         content = json.loads(Path(path).read_text())
@@ -77,6 +78,11 @@ def read(path, cell, corners, inputs, bench, shown=None):
         raise CharError(f"{shown}: holds the figures of {content['cell']}, not {cell}")
     if content["bench"] != bench:
         raise CharError(f"{shown}: was made on {content['bench']}, not on the configuration's {bench}")
+    held = content.get("held", {})
+    if (not isinstance(held, dict) or any(pin not in inputs for pin in held)
+            or any(level not in (0, 1) or isinstance(level, bool) for level in held.values())):
+        raise CharError(f"{shown}: holds {json.dumps(held)} as its held inputs, not inputs of {cell} at 0 or 1")
+    inputs = [pin for pin in inputs if pin not in held]
     runs = content.get("corners")
     if not isinstance(runs, dict):
         raise CharError(f"{shown}: holds no corners")
@@ -104,4 +110,4 @@ def read(path, cell, corners, inputs, bench, shown=None):
                                     f"but its thresholds make {value:.4f} V")
         figures[corner.name] = found
     return {**{key: content[key] for key in KEYS}, "ramp_us": float(content["ramp_us"]), "source": shown,
-            "figures": figures}
+            "held": dict(sorted(held.items())), "inputs": inputs, "figures": figures}

@@ -3,13 +3,21 @@
 # ==============================================================================
 
 import itertools
+import re
 
 from .. import logic
-from ..char import decks, liberty
+from ..char import constraints, decks, liberty
 from ..char.decks import CharError
 
 RAILS  = ("VGND", "VNB", "VPB", "VPWR")
 LEVELS = {"L": 0, "H": 1, "N": logic.HOLD}
+KINDS  = re.compile(r"(recovery|removal)_(rising|falling)")
+TABLES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
+EDGES  = {"posedge": "rising", "negedge": "falling"}
+WORDS  = {"posedge": "rose", "negedge": "fell"}
+
+# An edge not seen yet stands 1 s before time zero, outside every window.
+NEVER  = "-1.0e9"
 
 
 def middle(group, kind):
@@ -91,24 +99,173 @@ def moves(rows, inputs, pin):
     return sets and clears
 
 
-def discipline(output, pins):
+def forcing(rows, inputs, pin):
+    """The level of a pin that sets the output whatever the other inputs, such as 0 of an active-low reset, or None."""
+    at = inputs.index(pin)
+    for level in (0, 1):
+        found = {value for bits, value in rows.items() if bits[at] == level}
+        if len(found) == 1 and found <= {0, 1}:
+            return level
+    return None
+
+
+def discipline(output, pins, resets, declared=False):
     """The self-timed discipline of the characterization paper, section 2.3.
 
     An input may move again only once the output has followed its last edge.
     Icarus Verilog does not run $nochange, so the check is plain behavioural
     code, and it only toggles the notifier: a withdrawn input that never
     excited the output leaves the transistors in a defined state, so the
-    output is not made x.
+    output is not made x. A reset clears the discipline, because it sets the
+    output whatever the inputs, and its release is judged by recovery and
+    removal instead.
     """
-    lines = ["    // Self-timed discipline", "    reg notifier;", *(f"    reg followed_{pin};" for pin in pins),
-             "    initial begin", "        notifier = 1'b0;", *(f"        followed_{pin} = 1'b1;" for pin in pins), "    end"]
+    asserted = "".join(f" || {pin} === 1'b{level}" for pin, level in resets.items())
+    notifier = [] if declared else ["    reg notifier;"]
+    lines = ["    // Self-timed discipline", *notifier, *(f"    reg followed_{pin};" for pin in pins), "    initial begin",
+             *([] if declared else ["        notifier = 1'b0;"]), *(f"        followed_{pin} = 1'b1;" for pin in pins),
+             "    end"]
     for pin in pins:
         lines += [f"    always @({pin}) begin", f"        if (!followed_{pin}) begin", "            notifier = !notifier;",
                   f'            $display("%m: at %t {pin} moved again before {output} followed it", $time);',
-                  "        end", f"        followed_{pin} = {output} === {pin} || {output} === 1'bx;", "    end"]
+                  "        end", f"        followed_{pin} = {output} === {pin} || {output} === 1'bx{asserted};", "    end"]
     lines += [f"    always @({output}) begin", *(f"        if ({output} === {pin}) followed_{pin} = 1'b1;" for pin in pins),
               "    end"]
+    for reset in resets:
+        lines += [f"    always @({reset}) begin", *(f"        followed_{pin} = 1'b1;" for pin in pins), "    end"]
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Recovery and removal
+# ------------------------------------------------------------------------------
+
+def limits(cell):
+    """Recovery and removal of the input pins at the middle grid point, in ns.
+
+    Keyed by (pin, its edge, related pin, its edge), each a dict of recovery,
+    removal or both.
+    """
+    inputs = {pin.arguments[0] for pin in cell.all("pin") if pin.attributes.get("direction") == "input"}
+    found = {}
+    for pin in cell.all("pin"):
+        if pin.arguments[0] not in inputs:
+            continue
+        for timing in pin.all("timing"):
+            where = liberty.where(timing)
+            kind = KINDS.fullmatch(timing.attributes.get("timing_type", ""))
+            if not kind:
+                raise CharError(f"{where}: gives the timing type {timing.attributes.get('timing_type', 'none')}, "
+                                "which the model does not check")
+            related = timing.attributes.get("related_pin")
+            if related not in inputs or related == pin.arguments[0]:
+                raise CharError(f"{where}: names {related or 'no related pin'}, which is no other input of the cell")
+            tables = [group for group in timing.groups if group.kind in TABLES]
+            if len(tables) != 1 or len(timing.groups) != 1:
+                raise CharError(f"{where}: holds {len(timing.groups)} tables, not one rise_constraint or "
+                                "fall_constraint")
+            rows = liberty.values(tables[0])
+            middle = constraints.POINTS // 2
+            key = (pin.arguments[0], TABLES[tables[0].kind], related, "posedge" if kind[2] == "rising" else "negedge")
+            limit = found.setdefault(key, {})
+            if kind[1] in limit:
+                raise CharError(f"{where}: is the second {kind[1]} of {key[0]} against {key[2]}")
+            limit[kind[1]] = rows[middle][middle]
+    return found
+
+
+def ends(rows, inputs, levels, state):
+    value = rows[tuple(levels[pin] for pin in inputs)]
+    return state if value == logic.HOLD else value
+
+
+def races(rows, inputs, key):
+    """The other inputs of a statetable and their levels from which the two orders of a limit's edges end apart."""
+    pin, edge, related, related_edge = key
+    others = [name for name in inputs if name not in (pin, related)]
+    start = {pin: int(edge == "negedge"), related: int(related_edge == "negedge")}
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, bits)) | start
+        outcomes = set()
+        for state in (0, 1):
+            if ends(rows, inputs, levels, state) != state:
+                continue
+            orders = []
+            for first in (pin, related):
+                moved = levels | {first: 1 - levels[first]}
+                after = ends(rows, inputs, moved, state)
+                orders.append(ends(rows, inputs, moved | {name: 1 - start[name] for name in start}, after))
+            outcomes.add(orders[0] != orders[1])
+        if True in outcomes:
+            found.append(bits)
+    return others, found
+
+
+def condition(cell_name, tables, key):
+    """The expression under which a limit's edges race, from the statetables that read both pins, or None."""
+    terms = set()
+    others = None
+    for inputs, rows in tables.values():
+        if key[0] in inputs and key[2] in inputs:
+            others, found = races(rows, inputs, key)
+            terms |= {tuple(zip(others, bits)) for bits in found}
+    if others is None:
+        return None
+    if not terms:
+        raise CharError(f"{cell_name}: {key[0]} and {key[2]} race from no state of its statetable, so their "
+                        "recovery and removal check nothing")
+    if len(terms) == 2 ** len(others):
+        return None
+    return " || ".join("(" + " && ".join(f"{pin} === 1'b{level}" for pin, level in term) + ")"
+                       for term in sorted(terms))
+
+
+def edge_time(pin, edge, against=None):
+    return f"{pin}_{WORDS[edge]}" + (f"_against_{against}" if against else "")
+
+
+def recrem_specify(key, limit, race):
+    pin, edge, related, related_edge = key
+    data = f"{related_edge} {related}" + (f" &&& race_{pin}_{related}" if race else "")
+    if len(limit) == 2:
+        return f"        $recrem({edge} {pin}, {data}, {limit['recovery']:.6f}, {limit['removal']:.6f}, notifier);"
+    kind = next(iter(limit))
+    return f"        ${kind}({edge} {pin}, {data}, {limit[kind]:.6f}, notifier);"
+
+
+def recrem_code(found, races_of):
+    """Behavioural recovery and removal for Icarus Verilog, which does not run timing checks.
+
+    The window is that of $recrem: the related edge may not fall between
+    removal before and recovery after the constrained edge.
+    """
+    variables = sorted({edge_time(pin, edge) for pin, edge, _, _ in found}
+                       | {edge_time(related, related_edge, pin) for pin, _, related, related_edge in found})
+    lines = ["`ifdef __ICARUS__", "    // Recovery and removal", f"    real {', '.join(variables)};",
+             "    initial begin", *(f"        {name} = {NEVER};" for name in variables), "    end"]
+    events = {}
+    for key, limit in sorted(found.items()):
+        pin, edge, related, related_edge = key
+        recovery, removal = limit.get("recovery", 0.0), limit.get("removal", 0.0)
+        lead = f"{edge_time(related, related_edge, pin)} - {edge_time(pin, edge)}"
+        shown = (f"{pin} {WORDS[edge]} at a lead of %.3f ns on {related} {EDGES[related_edge]}, inside its recovery "
+                 f"of {recovery:.3f} ns and removal of {removal:.3f} ns")
+        check = [f"        if ({lead} > {-removal:.6f} && {lead} < {recovery:.6f}) begin",
+                 "            notifier = !notifier;", f'            $display("%m: at %t {shown}", $time, {lead});',
+                 "        end"]
+        events.setdefault((pin, edge), [f"        {edge_time(pin, edge)} = $realtime;"]).extend(check)
+        taken = f"        {edge_time(related, related_edge, pin)} = $realtime;"
+        if races_of[key]:
+            body = [f"        {edge_time(related, related_edge, pin)} = {NEVER};",
+                    f"        if (race_{pin}_{related}) begin", f"    {taken}", *(f"    {line}" for line in check),
+                    "        end"]
+        else:
+            body = [taken, *check]
+        events.setdefault((related, related_edge), []).extend(body)
+    for (pin, edge), body in events.items():
+        lines += [f"    always @({edge} {pin}) begin", *body, "    end"]
+    return lines + ["`endif"]
 
 
 # ------------------------------------------------------------------------------
@@ -150,18 +307,40 @@ def model(cell, source):
         lines += ["`ifdef USE_POWER_PINS", *(f"    inout {pin};" for pin in supplies), "`endif"]
     for output in outputs:
         lines.append(f"    {name}_{output} {output.lower()}_function ({output}, {', '.join(used[output])});")
+    # A pin that carries recovery or removal is a reset, whose level that sets
+    # the output clears the discipline.
+    found = limits(cell)
+    constrained = {key[0] for key in found}
+    checked, resets = {}, {}
     for output in outputs:
         held = pins[output].attributes.get("state_function")
         if held:
-            checked = [pin for pin in tables[held][0] if moves(tables[held][1], tables[held][0], pin)]
-            if checked:
-                lines += discipline(output, checked)
+            table_inputs, rows = tables[held]
+            for pin in constrained & set(table_inputs):
+                resets[pin] = forcing(rows, table_inputs, pin)
+                if resets[pin] is None:
+                    raise CharError(f"{name}: {pin} carries recovery or removal, but no level of it sets {output}")
+            checked[output] = [pin for pin in table_inputs if moves(rows, table_inputs, pin) and pin not in resets]
+    races_of = {key: condition(name, tables, key) for key in found}
+    declared = False
+    for output, pins_checked in checked.items():
+        if pins_checked:
+            lines += discipline(output, pins_checked, resets, declared)
+            declared = True
+    if found and not declared:
+        lines += ["    reg notifier;", "    initial notifier = 1'b0;"]
+    for key, race in sorted(races_of.items()):
+        if race:
+            lines.append(f"    wire race_{key[0]}_{key[2]} = {race};")
+    if found:
+        lines += recrem_code(found, races_of)
     arcs = [(output, timing) for output in outputs for timing in pins[output].all("timing")]
-    if arcs:
+    if arcs or found:
         lines.append("    specify")
         for output, timing in arcs:
             rise, fall = middle(timing, "cell_rise"), middle(timing, "cell_fall")
             lines.append(f"        ({timing.attributes['related_pin']} => {output}) = ({rise:.6f}, {fall:.6f});")
+        lines += [recrem_specify(key, limit, races_of[key]) for key, limit in sorted(found.items())]
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
