@@ -326,12 +326,33 @@ output leaves the transistors in a defined state. An input that only sets or
 only clears the output, such as B of an asymmetric C-element, gets no check,
 because the output never follows one of its edges.
 
+Recovery and removal groups on an input pin become a ``$recrem`` line in the
+specify block, the constrained pin's edge against the related pin's, with both
+limits at the middle point of the typical table (``$recovery`` or
+``$removal`` where the Liberty gives one). The line is enabled by a wire
+``race_PIN_RELATED`` where the statetable lets the two orders end apart only
+from some levels of the other inputs, so that RN rising against A falling is
+checked only while B is high. Icarus Verilog does not run timing checks, so the
+model repeats each window in code under ```ifdef __ICARUS__``, which Icarus
+defines and other simulators do not. The related edge may then not come
+within removal before or recovery after the constrained edge. An edge inside
+that window toggles the notifier and prints one line with its lead. A pin
+that carries recovery or removal is a reset. It gets no discipline check of
+its own, and while it holds the output at its set level the other inputs may
+move freely. A Liberty without constraint groups gives a model without these
+checks, and the views refuse a constraint table off the 3 by 3 grid, a timing
+type other than recovery or removal on an input, and a second group of one
+kind for one pair of pins. Like the discipline check, a violation only raises
+the notifier and leaves the output as the table gives it.
+
 ``shareddiff views`` also writes a one-page datasheet from both Liberty files,
 the LEF, the synthesis report and the specification rows. It opens with the
 cell's symbol, a box marked C for a C-element and with the cell's name
 otherwise, and gives a state-holding output's state table with its next-state
-function. No view carries a commit or a date, so a committed view equals its
-rebuild (design review finding R5).
+function. A cell with recovery or removal gets a reset section, with each
+reset's delay to the output and its recovery and removal at the middle point
+of each corner. No view carries a commit or a date, so a committed view equals
+its rebuild (design review finding R5).
 
 A cell that a slow-slope specification row names also gets its thresholds.
 The sign-off's own runs of benches/slow_slope.sp come after the views, so
@@ -341,7 +362,10 @@ and one folder for each corner. ``shareddiff views --thresholds FOLDER`` reads
 that file and fails, naming it, when the file is missing or garbled, lacks a
 corner or a figure, was made for another cell, bench, voltage or temperature,
 or holds a margin that differs from its two thresholds by more than 0.5 mV.
-The datasheet's banner names the file.
+The datasheet's banner names the file. A record made with ``--hold RN=1``
+names RN in its held inputs and gives the figures of A and B alone, and the
+datasheet says that RN is held. A held input that is no input of the cell,
+or held at a level other than 0 or 1, is refused.
 
 5. Checks
 ---------

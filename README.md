@@ -126,7 +126,10 @@ build/lib/shareddiff__ss_100C_1v60.lib.
 
 `shareddiff views` writes from those files a Verilog model of each cell, with a
 specify block at the middle grid point of the typical Liberty, into
-build/verilog/, and a one-page datasheet into build/doc/. It reads each
+build/verilog/, and a one-page datasheet into build/doc/. A cell whose Liberty
+holds recovery and removal, such as celem2rn_1's RN against A and B, gets
+`$recrem` lines in its model, repeated in code for Icarus Verilog, and a reset
+section in its datasheet. It reads each
 Liberty file whole before it writes anything, and it refuses a figure that is
 not a finite number, a table whose rows do not fill its grid, and a grid other
 than the characteriser's. A datasheet gives the met1 straps of the cell's
