@@ -10,8 +10,8 @@ import subprocess
 
 import pytest
 
-from shareddiff import cli
-from shareddiff.char import decks, liberty
+from shareddiff import cli, load_rules, netlist
+from shareddiff.char import arcs, decks, liberty
 from shareddiff.views import verilog
 from views_project import LIMITS, RECORD, build, cell_views, limit_groups, limit_table, project, refusal  # noqa: F401
 
@@ -205,3 +205,19 @@ def test_a_record_that_does_not_hold_rn_or_garbles_it_is_refused(project, capsys
     build(project, CELLS)
     assert refusal(capsys).startswith(f"shareddiff: build/thresholds/celem2rn_1.json: {words}")
     assert not (project / "build" / "doc").exists()
+
+
+# ------------------------------------------------------------------------------
+# Arc file behind the views
+# ------------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss: cells/celem2rn_1.arcs gives RN falling alone, and the "
+                   "characteriser needs a rising and a falling arc of each input for its delay tables and its "
+                   "capacitance, so `shareddiff char` on a configuration with celem2rn_1 stops with 'no arc of RN "
+                   "makes Q rise' and writes no Liberty")
+def test_the_arc_file_of_celem2rn_1_gives_rn_both_edges_for_its_capacitance(root):
+    source = netlist.read(root / "cells" / "celem2rn_1.sp", load_rules(root / "rules" / "hs333.py"))
+    inputs = ("A", "B", "RN")
+    found = arcs.read(root / "cells" / "celem2rn_1.arcs", inputs, source.outputs,
+                      arcs.Behaviour(inputs, source.functions, source.next_states))
+    assert {arc.input_edge for arc in found if arc.active_input == "RN"} == {"R", "F"}
