@@ -135,6 +135,27 @@ def test_the_model_raises_the_notifier_inside_recovery_and_removal_alone(root, t
     assert ran.stdout.count("inside its recovery") == 4 and "moved again" not in ran.stdout
 
 
+# The middle point at tt of a characterisation of the extracted celem2rn_1 in
+# build/, with a rising arc of RN and the four constraint vectors added to a
+# copy of its arc file.
+NEGATIVE = {("recovery", "A"): 0.118, ("removal", "A"): -0.109, ("recovery", "B"): 0.132, ("removal", "B"): -0.120}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the UDP takes RN's rise at once, so where RN leads A by less than "
+                   "minus its removal (109 ps at tt) the model sets Q, while the circuit keeps it low; no notifier is "
+                   "raised there, because the lead lies outside the window of $recrem")
+def test_the_model_keeps_q_low_where_a_negative_removal_is_met(root, tmp_path):
+    model = tmp_path / "celem2rn_1.v"
+    model.write_text(verilog.model(reset_cell(NEGATIVE), "build/lib/x.lib"))
+    limits = [f"-D{kind.upper()}_{pin}={value}" for (kind, pin), value in NEGATIVE.items()]
+    done = subprocess.run(["iverilog", "-g2012", *limits, "-o", str(tmp_path / "bench.vvp"), str(model),
+                           str(root / BENCH)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60)
+    assert ran.stdout.count("inside its recovery") == 4
+    assert "DONE misses=0" in ran.stdout, ran.stdout
+
+
 def test_the_bench_misses_a_model_whose_limit_is_past_the_bench(root, tmp_path):
     """A model 2 ps wider in recovery of A flags the met race of the bench."""
     model = tmp_path / "celem2rn_1.v"

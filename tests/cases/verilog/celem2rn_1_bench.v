@@ -53,16 +53,16 @@ module bench;
         A = 0; #1 A = 1; #2 expect_state(0, 0, "A moves in reset");
 
         // Recovery and removal against A
-        race(1, `RECOVERY_A + 0.001); expect_state(1, 0, "recovery of A met");
-        race(1, `RECOVERY_A - 0.001); expect_state(1'bx, 1, "recovery of A missed");
-        race(1, -`REMOVAL_A - 0.001); expect_state(0, 0, "removal of A met");
-        race(1, -`REMOVAL_A + 0.001); expect_state(1'bx, 1, "removal of A missed");
+        race(1, (`RECOVERY_A) + 0.001); expect_state(1, 0, "recovery of A met");
+        race(1, (`RECOVERY_A) - 0.001); expect_state(1'bx, 1, "recovery of A missed");
+        race(1, -(`REMOVAL_A) - 0.001); expect_state(0, 0, "removal of A met");
+        race(1, -(`REMOVAL_A) + 0.001); expect_state(1'bx, 1, "removal of A missed");
 
         // Recovery and removal against B
-        race(0, `RECOVERY_B + 0.001); expect_state(1, 0, "recovery of B met");
-        race(0, `RECOVERY_B - 0.001); expect_state(1'bx, 1, "recovery of B missed");
-        race(0, -`REMOVAL_B - 0.001); expect_state(0, 0, "removal of B met");
-        race(0, -`REMOVAL_B + 0.001); expect_state(1'bx, 1, "removal of B missed");
+        race(0, (`RECOVERY_B) + 0.001); expect_state(1, 0, "recovery of B met");
+        race(0, (`RECOVERY_B) - 0.001); expect_state(1'bx, 1, "recovery of B missed");
+        race(0, -(`REMOVAL_B) - 0.001); expect_state(0, 0, "removal of B met");
+        race(0, -(`REMOVAL_B) + 0.001); expect_state(1'bx, 1, "removal of B missed");
 
         // A side input low, from which the edges do not race
         RN = 0; A = 1; B = 0; #2 noted = element.notifier;
