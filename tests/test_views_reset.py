@@ -242,3 +242,14 @@ def test_the_arc_file_of_celem2rn_1_gives_rn_both_edges_for_its_capacitance(root
     found = arcs.read(root / "cells" / "celem2rn_1.arcs", inputs, source.outputs,
                       arcs.Behaviour(inputs, source.functions, source.next_states))
     assert {arc.input_edge for arc in found if arc.active_input == "RN"} == {"R", "F"}
+
+
+# ------------------------------------------------------------------------------
+# Cells without a reset
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["inv_1", "celem2_1", "tap_1", "fill_1"])
+def test_a_committed_model_without_a_reset_is_what_the_committed_liberty_gives(root, name):
+    library = liberty.read(root / "lib" / "shareddiff__tt_025C_1v80.lib")
+    model = verilog.model(library.one("cell", name), TYPICAL)
+    assert model == (root / "verilog" / f"{name}.v").read_text()
