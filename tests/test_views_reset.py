@@ -109,6 +109,24 @@ def test_a_constraint_of_another_kind_is_refused(timing_type, words):
         verilog.model(cell, "build/lib/x.lib")
 
 
+def test_a_constraint_whose_edges_never_race_is_refused():
+    """RN and A both rising end alike in either order (design review finding R11)."""
+    view = next(view for view in cell_views(("celem2rn_1",)) if view.name == "celem2rn_1")
+    view.constraints = [dict(group, timing_type=group["timing_type"].replace("falling", "rising"))
+                        for group in view.constraints if group["related_pin"] == "A"]
+    cell = liberty.parse(liberty.write(CORNER, [view])).one("cell", "celem2rn_1")
+    with pytest.raises(decks.CharError, match="RN and A race from no state of its statetable"):
+        verilog.model(cell, "build/lib/x.lib")
+
+
+def test_a_constraint_against_a_pin_that_is_no_input_is_refused():
+    view = next(view for view in cell_views(("celem2rn_1",)) if view.name == "celem2rn_1")
+    view.constraints[0]["related_pin"] = "Q"
+    cell = liberty.parse(liberty.write(CORNER, [view])).one("cell", "celem2rn_1")
+    with pytest.raises(decks.CharError, match="timing from Q: names Q, which is no other input of the cell"):
+        verilog.model(cell, "build/lib/x.lib")
+
+
 def test_a_second_recovery_of_one_pair_is_refused():
     view = next(view for view in cell_views(("celem2rn_1",)) if view.name == "celem2rn_1")
     view.constraints.append(dict(view.constraints[0], values=limit_table(0.03)))
