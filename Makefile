@@ -57,6 +57,8 @@ char: extract
 views: char
 	$(call STAGE,thresholds celem2_1) $(PYTHON) tools/slow_slope.py build/extracted/celem2_1.spice \
 	    --inverter build/extracted/inv_1.spice --write build/thresholds/celem2_1.json
+	$(call STAGE,thresholds celem2rn_1) $(PYTHON) tools/slow_slope.py build/extracted/celem2rn_1.spice \
+	    --inverter build/extracted/inv_1.spice --hold RN=1 --write build/thresholds/celem2rn_1.json
 	$(call STAGE,views) $(PYTHON) -m shareddiff views --config $(CONFIG) --thresholds build/thresholds
 
 # The study document names its commit and CPU time, so check does not write

@@ -43,6 +43,12 @@ library ("shareddiff__tt_025C_1v80") {
         index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
         index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
     }
+    lu_table_template ("constraint_3x3") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1("0.01, 0.1225, 1.5");
+        index_2("0.01, 0.1225, 1.5");
+    }
     cell ("celem2_1") {
         area : 12.7872;
         cell_leakage_power : 0.366058;
@@ -197,6 +203,260 @@ library ("shareddiff__tt_025C_1v80") {
         }
         statetable ("A B", "IQ") {
             table : "L L : - : L, L H : - : N, H L : - : N, H H : - : H";
+        }
+    }
+    cell ("celem2rn_1") {
+        area : 14.3856;
+        cell_leakage_power : 0.405479;
+        leakage_power () {
+            when : "!A&!B&!RN&!Q";
+            value : 0.440061;
+        }
+        leakage_power () {
+            when : "!A&!B&RN&!Q";
+            value : 0.439856;
+        }
+        leakage_power () {
+            when : "!A&B&!RN&!Q";
+            value : 0.445381;
+        }
+        leakage_power () {
+            when : "!A&B&RN&!Q";
+            value : 0.447837;
+        }
+        leakage_power () {
+            when : "!A&B&RN&Q";
+            value : 0.605221;
+        }
+        leakage_power () {
+            when : "A&!B&!RN&!Q";
+            value : 0.44047;
+        }
+        leakage_power () {
+            when : "A&!B&RN&!Q";
+            value : 0.44354;
+        }
+        leakage_power () {
+            when : "A&!B&RN&Q";
+            value : 0.283181;
+        }
+        leakage_power () {
+            when : "A&B&!RN&!Q";
+            value : 0.453158;
+        }
+        leakage_power () {
+            when : "A&B&RN&Q";
+            value : 0.0560838;
+        }
+        pg_pin ("VGND") {
+            voltage_name : "VGND";
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            voltage_name : "VNB";
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            voltage_name : "VPB";
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            voltage_name : "VPWR";
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+        }
+        pin ("A") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00291831;
+            rise_capacitance : 0.00296855;
+            fall_capacitance : 0.00286806;
+            max_transition : 1.5;
+        }
+        pin ("B") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00318282;
+            rise_capacitance : 0.00319034;
+            fall_capacitance : 0.00317529;
+            max_transition : 1.5;
+        }
+        pin ("Q") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            state_function : "IQ";
+            max_capacitance : 0.06;
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.141028, 0.151, 0.182563, 0.281049, 0.592136", "0.147436, 0.157377, 0.188829, 0.287026, 0.597818", "0.168067, 0.177891, 0.208972, 0.306353, 0.61696", "0.20494, 0.214786, 0.245717, 0.342335, 0.651997", "0.204141, 0.214611, 0.246546, 0.342784, 0.650745");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0914715, 0.103249, 0.142834, 0.276944, 0.726718", "0.0912753, 0.103026, 0.142562, 0.276591, 0.726385", "0.0916767, 0.103345, 0.142777, 0.276569, 0.726228", "0.0963888, 0.107825, 0.146126, 0.278464, 0.726566", "0.113488, 0.123405, 0.158033, 0.2838, 0.729072");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.18721, 0.19189, 0.205383, 0.240184, 0.325353", "0.196863, 0.20154, 0.21503, 0.249823, 0.334952", "0.228784, 0.233466, 0.247134, 0.282172, 0.367498", "0.358721, 0.3639, 0.378672, 0.415864, 0.503187", "0.76858, 0.775918, 0.796792, 0.848415, 0.960271");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0514621, 0.0538973, 0.0616867, 0.0853253, 0.15507", "0.0514594, 0.0539045, 0.061686, 0.0853148, 0.155024", "0.0517731, 0.0541912, 0.0619486, 0.0856207, 0.155152", "0.0547894, 0.0574835, 0.0649361, 0.0874262, 0.156018", "0.071325, 0.0738589, 0.0818574, 0.105099, 0.172129");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.142076, 0.15207, 0.183715, 0.282475, 0.593617", "0.149789, 0.159751, 0.191294, 0.289863, 0.601021", "0.17563, 0.185454, 0.216532, 0.313955, 0.624906", "0.218759, 0.228518, 0.259336, 0.356105, 0.665895", "0.22554, 0.235636, 0.26669, 0.361917, 0.669629");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0915765, 0.103357, 0.142944, 0.277042, 0.726773", "0.0913346, 0.103096, 0.142657, 0.276742, 0.726568", "0.0915665, 0.103261, 0.14272, 0.276577, 0.726252", "0.0958738, 0.107151, 0.14604, 0.27895, 0.726685", "0.11307, 0.122673, 0.156879, 0.283229, 0.729604");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.184441, 0.189086, 0.202469, 0.237103, 0.322287", "0.19209, 0.196723, 0.210064, 0.244573, 0.329583", "0.224346, 0.229132, 0.242732, 0.277684, 0.362786", "0.379996, 0.38505, 0.399653, 0.43666, 0.523823", "0.89407, 0.902071, 0.925233, 0.981022, 1.09749");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.051514, 0.0539464, 0.0617325, 0.0853829, 0.155159", "0.0514584, 0.0539062, 0.0616855, 0.0853187, 0.155049", "0.051732, 0.0541436, 0.0619965, 0.0856085, 0.155225", "0.0535244, 0.0558928, 0.0632419, 0.0866615, 0.155716", "0.0756324, 0.0778517, 0.0853468, 0.106366, 0.170064");
+                }
+            }
+            timing () {
+                related_pin : "RN";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.147756, 0.157701, 0.189176, 0.287471, 0.598193", "0.153603, 0.163544, 0.195009, 0.293275, 0.604025", "0.168573, 0.178438, 0.209663, 0.307415, 0.618193", "0.195834, 0.205773, 0.236936, 0.333903, 0.644063", "0.190075, 0.200709, 0.23324, 0.330864, 0.640076");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0912514, 0.103001, 0.142512, 0.276495, 0.726189", "0.0912676, 0.103012, 0.142513, 0.276498, 0.726189", "0.0915741, 0.103252, 0.142722, 0.27653, 0.726197", "0.0959726, 0.107469, 0.145806, 0.278033, 0.726432", "0.111358, 0.121937, 0.15767, 0.284549, 0.729058");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.435631, 0.446673, 0.478631, 0.557898, 0.732485", "0.444404, 0.455444, 0.487429, 0.566733, 0.741331", "0.483096, 0.494067, 0.525966, 0.605369, 0.780184", "0.649856, 0.660705, 0.692297, 0.771884, 0.94827", "1.36345, 1.37415, 1.40545, 1.48568, 1.66656");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0945892, 0.0984507, 0.110009, 0.141026, 0.228191", "0.0946031, 0.0984591, 0.110017, 0.141038, 0.228247", "0.0946281, 0.0985354, 0.110097, 0.141218, 0.228431", "0.0946861, 0.0986283, 0.110237, 0.14131, 0.228733", "0.09481, 0.0987559, 0.110436, 0.141556, 0.22962");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0231162, 0.0233228, 0.0239583, 0.0256291, 0.0289194", "0.0226975, 0.0229024, 0.0235278, 0.0251696, 0.0284491", "0.0227529, 0.022925, 0.0234531, 0.0249014, 0.0281774", "0.0241394, 0.0242553, 0.0246226, 0.025723, 0.0287642", "0.0286902, 0.02875, 0.0289622, 0.0296926, 0.0321299");
+                }
+                fall_power ("energy_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.046794, 0.0471514, 0.0481879, 0.0507825, 0.0565234", "0.0466393, 0.0469948, 0.0480302, 0.0506237, 0.0563622", "0.0471348, 0.0474857, 0.0485516, 0.0511952, 0.0569918", "0.053447, 0.0537739, 0.0547967, 0.0577135, 0.063935", "0.0783015, 0.0787412, 0.0800538, 0.0836948, 0.0919794");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                rise_power ("energy_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.025472, 0.0256812, 0.0263313, 0.028061, 0.0313487", "0.0254083, 0.0256168, 0.0262613, 0.0279842, 0.0313205", "0.0255172, 0.0256905, 0.0262194, 0.0276763, 0.0310394", "0.0267851, 0.0268987, 0.0272528, 0.0283233, 0.0313625", "0.0316075, 0.0316586, 0.0318504, 0.03253, 0.0348797");
+                }
+                fall_power ("energy_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0464478, 0.0467998, 0.0478117, 0.0503336, 0.0559964", "0.0462255, 0.0465815, 0.0476022, 0.0501202, 0.0557545", "0.0465843, 0.0469166, 0.0479974, 0.0506076, 0.0563191", "0.0551089, 0.0554647, 0.0565434, 0.0593678, 0.0656028", "0.0906357, 0.0910702, 0.0925305, 0.0964381, 0.105092");
+                }
+            }
+            internal_power () {
+                related_pin : "RN";
+                rise_power ("energy_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0257243, 0.0259308, 0.0265672, 0.0282482, 0.0315392", "0.0256727, 0.025878, 0.02651, 0.0281819, 0.0314812", "0.0257463, 0.0259288, 0.0264934, 0.0280356, 0.0313551", "0.0268302, 0.0269625, 0.0273778, 0.0285988, 0.0317929", "0.0328531, 0.0329262, 0.033178, 0.0340132, 0.0366501");
+                }
+                fall_power ("energy_5x5") {
+                    index_1("0.01, 0.035, 0.1225, 0.4286, 1.5");
+                    index_2("0.0005, 0.001655, 0.005477, 0.01813, 0.06");
+                    values("0.0686364, 0.0694027, 0.0716813, 0.0775848, 0.0907822", "0.0684105, 0.0691763, 0.0714569, 0.0773668, 0.0905624", "0.068598, 0.0693708, 0.0716269, 0.0775366, 0.0907561", "0.0730401, 0.0737443, 0.0759339, 0.0817888, 0.095183", "0.103891, 0.10458, 0.106581, 0.112151, 0.125706");
+                }
+            }
+        }
+        pin ("RN") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0021076;
+            rise_capacitance : 0.00212533;
+            fall_capacitance : 0.00208987;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "A";
+                timing_type : "recovery_falling";
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.1225, 1.5");
+                    index_2("0.01, 0.1225, 1.5");
+                    values("0.072, 0.093, 0.109", "0.099, 0.118, 0.12", "0.153, 0.166, 0.177");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_type : "removal_falling";
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.1225, 1.5");
+                    index_2("0.01, 0.1225, 1.5");
+                    values("-0.062, -0.083, -0.081", "-0.091, -0.109, -0.097", "-0.139, -0.152, -0.161");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_type : "recovery_falling";
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.1225, 1.5");
+                    index_2("0.01, 0.1225, 1.5");
+                    values("0.08, 0.101, 0.124", "0.112, 0.132, 0.14", "0.19, 0.208, 0.216");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_type : "removal_falling";
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.1225, 1.5");
+                    index_2("0.01, 0.1225, 1.5");
+                    values("-0.067, -0.088, -0.089", "-0.102, -0.12, -0.114", "-0.176, -0.194, -0.201");
+                }
+            }
+        }
+        pin ("IQ") {
+            direction : "internal";
+            internal_node : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        statetable ("A B RN", "IQ") {
+            table : "L L L : - : L, L L H : - : L, L H L : - : L, L H H : - : N, H L L : - : L, H L H : - : N, H H L : - : L, H H H : - : H";
         }
     }
     cell ("fill_1") {

@@ -250,10 +250,6 @@ def test_a_record_that_does_not_hold_rn_or_garbles_it_is_refused(project, capsys
 # Arc file behind the views
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss: cells/celem2rn_1.arcs gives RN falling alone, and the "
-                   "characteriser needs a rising and a falling arc of each input for its delay tables and its "
-                   "capacitance, so `shareddiff char` on a configuration with celem2rn_1 stops with 'no arc of RN "
-                   "makes Q rise' and writes no Liberty")
 def test_the_arc_file_of_celem2rn_1_gives_rn_both_edges_for_its_capacitance(root):
     source = netlist.read(root / "cells" / "celem2rn_1.sp", load_rules(root / "rules" / "hs333.py"))
     inputs = ("A", "B", "RN")
