@@ -485,6 +485,11 @@ def committed_view(group, root):
         if pin.attributes["direction"] == "input":
             view.pins[name] = {"direction": "input", **{key: float(pin.attributes[key]) for key in
                                                         ("capacitance", "rise_capacitance", "fall_capacitance")}}
+            for timing in pin.all("timing"):
+                kind = next(kind for kind in liberty.LIMITS if timing.all(kind))
+                view.constraints.append({"pin": name, "related_pin": timing.attributes["related_pin"],
+                                         "timing_type": timing.attributes["timing_type"], "table": kind,
+                                         "values": liberty.values(timing.one(kind))})
             continue
         if "state_function" in pin.attributes:
             source = netlist.read(root / "cells" / f"{view.name}.sp", load_rules(root / "rules" / "hs333.py"))
@@ -505,7 +510,7 @@ def committed_view(group, root):
 
 @pytest.mark.parametrize("name", ["shareddiff__tt_025C_1v80", "shareddiff__ss_100C_1v60"])
 def test_writer_gives_the_committed_library_again(root, name):
-    """Every cell group read back from the committed library, celem2_1's statetable too, writes the same text.
+    """Every cell group read back from the committed library, its statetable and constraints too, writes the same text.
 
     A cell's leakage is the mean of its states, which the written text holds
     only to six digits, so that line may differ in its last digit.
