@@ -9,9 +9,9 @@ CI budget
 ------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at
-commit 4ff21ef, pinned to two cores with ``taskset -c 0,1`` and started with an
+commit c19741d, pinned to two cores with ``taskset -c 0,1`` and started with an
 empty HOME, on 2026-12-21. Each stage printed its own line through GNU time.
-The run took 661 s of wall time and 1095 s of CPU time over its stages,
+The run took 1447 s of wall time and 2568 s of CPU time over its stages,
 against a budget of 60 minutes on two cores.
 
 2. Stages
@@ -19,17 +19,18 @@ against a budget of 60 minutes on two cores.
 
 The table sets each stage of the plan's budget beside its measured CPU time.
 Stages whose parts are not built yet have no figure. The characterisation
-stage ran the transients of inv_1 and celem2_1 at both corners, one ngspice
-process a cell and corner. The thresholds stage ran benches/slow_slope.sp on
-the extracted celem2_1 at both corners for its datasheet. The signoff stage ran
-its own ngspice transients for the target rows, the slow-slope rows, the logic
-and arcs checks, and the four planted keeper faults. It also ran the four
-margin rows of celem2_1 and 30 mismatch samples of the slow-slope bench at tt
-for the rows that every sample must hold. In the run at 76d5f21 that this
-document gave before, without those rows and the two margin faults, the stage
-took 73 s of CPU time. The study cell stages draw
-the conventional C-element of the C-element study and run it through
-signoff/celem2_study.toml.
+stage ran the transients of inv_1, celem2_1 and celem2rn_1 at both corners,
+one ngspice process a cell and corner, and the recovery and removal searches
+of celem2rn_1 in a second process of that cell and corner. celem2rn_1 took
+497 transients at tt and 541 at ss, most of the stage. The thresholds stages
+ran benches/slow_slope.sp on the extracted celem2_1 and celem2rn_1 at both
+corners for their datasheets. The signoff stage ran its own ngspice transients
+for the target rows, the slow-slope rows, the logic and arcs checks with
+celem2rn_1's recovery and removal, and the six planted keeper faults. It also
+ran the margin rows of both C-elements and 30 mismatch samples of each
+C-element's slow-slope bench at tt, for the rows that every sample must hold.
+The study cell stages draw the conventional C-element of the C-element study
+and run it through signoff/celem2_study.toml.
 
 .. list-table::
    :header-rows: 1
@@ -41,44 +42,48 @@ signoff/celem2_study.toml.
      - wall s
    * - set-up (venv and packages)
      - 3, with the unit tests
-     - 9.5
-     - 10.0
+     - 8.8
+     - 9.2
    * - unit tests
      -
-     - 104.9
-     - 104.0
+     - 108.5
+     - 107.6
    * - rule probes
      - 3
      - 5.5
      - 5.5
-   * - synthesis of four cells
+   * - synthesis of five cells
      - 2, with the next two
-     - 2.2
-     - 1.7
-   * - abstract of four cells
+     - 3.1
+     - 2.6
+   * - abstract of five cells
      -
+     - 2.4
      - 1.9
-     - 1.4
    * - extraction, a cell at a time
      -
-     - 7.8
-     - 7.5
+     - 9.3
+     - 9.1
    * - characterisation, two corners
      - 40
-     - 71.4
-     - 36.5
+     - 827.8
+     - 433.3
    * - slow-slope thresholds of celem2_1 for the datasheets
      -
-     - 9.7
-     - 9.6
+     - 8.2
+     - 8.1
+   * - slow-slope thresholds of celem2rn_1, RN held high
+     -
+     - 12.6
+     - 12.5
    * - views (Verilog and datasheets)
      -
-     - 0.5
-     - 0.4
+     - 0.7
+     - 0.6
    * - characterisation tests
      -
-     - 4.5
-     - 4.5
+     - 5.3
+     - 5.7
    * - study benches
      - 6
      - not in CI
@@ -89,37 +94,40 @@ signoff/celem2_study.toml.
      -
    * - signoff run
      - 30
-     - 360.5
-     - 187.1
+     - 947.6
+     - 478.6
    * - case suite, synthesis of 30 cases
      - 10, with the next two lines
-     - 427.8
-     - 230.2
+     - 530.0
+     - 303.2
    * - case families npc and ports, synthesis of 8 cases
      -
-     - 25.9
-     - 20.3
+     - 30.3
+     - 24.3
    * - case suite and families, drc, lvs and the planted fault
      -
-     - 46.4
-     - 26.1
+     - 48.6
+     - 27.9
    * - study cell, synthesis of celem2_conventional
      -
-     - 4.8
-     - 4.7
+     - 5.0
+     - 4.9
    * - study cell, drc, abutment, lvs, lef and pex
      -
-     - 11.9
-     - 6.5
+     - 14.1
+     - 7.7
 
 3. Reading
 ----------
 
-Every stage lies inside its line. The case suite's synthesis took 428 s of
-CPU time, and with the two families and the sign-off of all 38 cases 500 s,
-against 600 s. Its median case took 1.93 s and fa_mirror the longest, 112.5 s. The two cases that the router refuses, fa_mirror and nor2_fold,
-take most of it, because each is tried at its least width, with spare sites
-and with the port nets first before it is refused. The run at a287e0f that
+Every stage but one lies inside its line. The case suite's synthesis took
+530 s of CPU time, and with the two families and the sign-off of all 38 cases
+609 s, against 600 s. Its median case took 2.11 s and fa_mirror the longest,
+145.0 s. The same synthesiser took 500 s for the same three lines in the run
+at 4ff21ef, and signoff/pending lists the excess as ci:case_suite_budget. The
+two cases that the router refuses, fa_mirror and nor2_fold, took 222 s of
+it, because each is tried at its least width, with spare sites and with the
+port nets first before it is refused. The run at a287e0f that
 this document gave before took 782 s for the same 30 cases. The synthesiser
 of 4c7ad71 is the same as that of a287e0f, and it took 534 s and 464 s in two
 runs of tools/synth_cases.py on two cores during this change. The CPU time of
