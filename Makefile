@@ -14,6 +14,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 CASES    := $(wildcard tests/cases/*.sp)
 FAMILIES := npc ports
+NONDUAL  := $(wildcard tests/cases/nondual/*.sp)
 
 # Each stage prints its CPU and wall time on one line that starts with 'stage'.
 STAGE = /usr/bin/time -f "stage $(1): cpu %U+%S s, wall %e s" --append -o build/stages.txt
@@ -128,15 +129,19 @@ block:
 # The cases are no library cells, so only drc and lvs judge them, with the
 # planted faults. case_score fails the run below 27 clean cases of the suite.
 # The families of tests/cases/ guard one repair each; a family case that fails
-# and is not in signoff/pending fails the sign-off run.
+# and is not in signoff/pending fails the sign-off run. The non-dual family is
+# scored on its own, without its gate of 8 clean cases until it reaches it
+# (synth:nondual_gate in signoff/pending).
 cases: build/gds/tap_1.gds build/lef/tap_1.lef | build
 	$(call STAGE,case synthesis) $(PYTHON) tools/synth_cases.py build/cases $(CASES)
 	$(call STAGE,case families synthesis) $(PYTHON) tools/synth_cases.py build/cases \
 	    $(foreach family,$(FAMILIES),$(wildcard tests/cases/$(family)/*.sp))
+	$(call STAGE,non-dual case synthesis) $(PYTHON) tools/synth_cases.py build/cases $(NONDUAL)
 	$(call STAGE,case suite) signoff run signoff/cases.toml --only drc,lvs,faults
 	$(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases --least 27
 	for family in $(FAMILIES); do \
 	    $(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases/$$family || exit 1; done
+	$(PYTHON) tools/case_score.py build/signoff/cases/report.json --cases tests/cases/nondual
 
 check: | build
 	rm -f build/stages.txt

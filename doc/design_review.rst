@@ -66,12 +66,12 @@ The findings of the first review follow in their order.
      - Two gate contacts in one split poly column, 0.37 um apart, break poly.2.
      - high
      - The two contacts of a split column lie flat, 0.33 um wide and 0.27 um tall, 0.48 um apart at any legal height that the router picks, and a split column takes one site more than a shared one.
-     - The split-column probe of tests/rules, clean at 0.48 um and raising poly.2 at 0.475 um. tests/test_place.py places a split column one site further than a shared one. The router's check that a split column's N contact stands below its P contact is in shareddiff/route.py, and no cell or case has a split column yet (``synth:euler``).
+     - The split-column probe of tests/rules, clean at 0.48 um and raising poly.2 at 0.475 um. tests/test_place.py places a split column one site further than a shared one. The router's check that a split column's N contact stands below its P contact is in shareddiff/route.py. The non-dual cases of tests/cases/nondual draw split columns, and the fault split_contact of signoff/cases.toml, which leaves out the licon of one split column's upper contact, must fail lvs on the clocked inverter.
    * - R8
      - The order search over a flip-flop needs millions of states, and a capped search returns the netlist's order.
      - high
      - Channel-connected stages, each searched exactly with the fingers of one device counted rather than told apart, the stages ordered by a search over subsets, a break only where no common trail exists, and a limit of 200,000 states a search that fails with the cell and stage named, never a partial best.
-     - tests/test_order.py: known best orders, a graph with no common trail that gets exactly its least number of breaks, a device folded into eight fingers that orders as one finger does, a five-stage flip-flop within the limit, the limit held at the needed count and failing one under, and netlists with their device lines shuffled under fixed seeds.
+     - tests/test_order.py: known best orders, a graph with no common trail that gets exactly its least number of breaks, a device folded into eight fingers that orders as one finger does, a five-stage flip-flop within the limit, the limit held at the needed count and failing one under, and netlists with their device lines shuffled under fixed seeds, among them the D-latch case dlatch_tg. dfrsq_1 itself comes with its layout (``cell:dfrsq_1``).
    * - R9
      - A fixed contact row leaves no li1 track, and inv_1's output strap crowds its input pad.
      - medium
@@ -203,5 +203,5 @@ The findings of the fourth review follow in their order.
      - The case suites' lvs would fail every port_order item if it ran without LEFs.
      - none in the project
      - tools/synth_cases.py writes each case's abstract, and signoff/cases.toml lists those LEFs.
-     - ``make cases``, whose lvs items include CASE/port_order for every case of the suite and of the families in tests/cases/npc and tests/cases/ports.
+     - The abstract step of ``make cases``, in which tools/synth_cases.py writes each drawn case's LEF with ``shareddiff abstract`` before the sign-off run. Its lvs items include CASE/port_order for every drawn case of the suite, of the families in tests/cases/npc and tests/cases/ports, and of the non-dual family in tests/cases/nondual.
 

@@ -9,7 +9,7 @@ import tempfile
 import traceback
 from pathlib import Path
 
-from . import fold, gds, netlist, order, place, route
+from . import fold, gds, graphs, netlist, order, place, route
 from .errors import SynthesisError
 from .netlist import NetlistError
 from .order import OrderError
@@ -110,16 +110,19 @@ class Cell:
         self.rules = rules
         self.netlist = source
         self.fingers, self.order, self.placement, self.routed = [], None, None, None
-        self.ports_first, self.unrouted = False, 0
+        self.ports_first, self.unrouted, self.row_text = False, 0, "searched"
         if source.template == "tap":
             self.width, self.shapes, self.labels = gds.tap_shapes(rules)
         elif source.template == "fill":
             self.width, self.shapes, self.labels = gds.fill_shapes(rules)
         else:
             self.fingers = fold.fold(source, rules)
-            self.order = order.order(source, self.fingers)
-            self.placement, self.routed, self.ports_first, self.unrouted = lay_out(source, self.fingers, self.order,
-                                                                                   rules)
+            best = order.order(source, self.fingers)
+            rows = [best] if best.hinted else order.alternatives(source, self.fingers, best)
+            self.order, self.placement, self.routed, self.ports_first, self.unrouted = lay_out_rows(
+                source, self.fingers, rows, rules)
+            if rows != [best]:
+                self.row_text = f"searched, row {rows.index(self.order) + 1} of {len(rows)} without port crossings"
             self.width = self.placement.width
             self.shapes, self.labels = gds.logic_shapes(self.placement, self.routed, rules)
         # Least areas of li1 and met1
@@ -153,7 +156,7 @@ class Cell:
                       f"breaks      {self.order.breaks}",
                       f"splits      {self.order.splits}",
                       f"cost        {self.order.cost}",
-                      f"row order   {'from the *.hint order lines' if self.order.hinted else 'searched'}",
+                      f"row order   {'from the *.hint order lines' if self.order.hinted else self.row_text}",
                       "contacts    " + ", ".join(f"{contact.pad.net} column {contact.pad.column} at "
                                                    f"({contact.x / 1000:g}, {contact.y / 1000:g}) um"
                                                    for contact in self.routed.contacts),
@@ -201,12 +204,13 @@ def lay_out(source, fingers, cell_order, rules):
     the nearest takes one together with each of the others. Each routing
     with spare sites has SPARE_SHARE of the search's limits. Where none
     routes, the same placements are tried again with the port nets first,
-    since they cannot take a met1 strap. Returns the placement, its routing,
-    whether the ports went first, and the number of placements that did not
-    route.
+    since they cannot take a met1 strap. A row that passes signals between
+    its P and N rows takes the port nets first from the start. Returns the
+    placement, its routing, whether the ports went first, and the number of
+    placements that did not route.
     """
     failed, first, places = 0, None, ""
-    for ports_first in (False, True):
+    for ports_first in (True, False) if passing(fingers, cell_order) else (False, True):
         placement = place.place(source, fingers, cell_order, rules)
         try:
             return placement, route.route(placement, source, rules, 1, ports_first), ports_first, failed
@@ -231,6 +235,29 @@ def lay_out(source, fingers, cell_order, rules):
         raise first
     raise RouteError(f"{first}; nor does it route with one or two spare sites at x = {places} um, nor with the port "
                      "nets first") from None
+
+
+def passing(fingers, cell_order):
+    """Whether the row has a split column or a P and an N finger between the same two signal nets.
+
+    Each such net joins both rows, so the port nets route first there, and
+    an internal net that they cut off takes a met1 strap.
+    """
+    pairs = {kind: {frozenset((finger.drain, finger.source)) for finger in fingers if finger.kind == kind}
+             for kind in "pn"}
+    shared = {pair for pair in pairs["p"] & pairs["n"] if not pair & graphs.RAIL_NETS}
+    return bool(cell_order.splits or shared)
+
+
+def lay_out_rows(source, fingers, rows, rules):
+    """The first of the rows that lays out, with its layout; else the first row's refusal."""
+    first = None
+    for row in rows:
+        try:
+            return (row, *lay_out(source, fingers, row, rules))
+        except RouteError as error:
+            first = first or error
+    raise first
 
 
 def synth(netlist_path, rules_path):

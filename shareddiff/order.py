@@ -2,6 +2,7 @@
 # order.py   gate order search over common diffusion trails
 # ==============================================================================
 
+import bisect
 import dataclasses
 import itertools
 import math
@@ -11,6 +12,8 @@ from .errors import SynthesisError
 
 STATE_LIMIT = 200_000
 TANGLE_LIMIT = 4096       # rows tried in search of fewer tangles
+ROW_LIMIT = 20_000        # rows weighed in search of fewer port crossings
+ROUTED_ORDERS = 3         # rows without port crossings handed to the router
 
 # Weights of the cost terms, lowest total wins. Lengths count half columns,
 # 0.24 um from a gate to the contact column beside it.
@@ -220,17 +223,18 @@ def reading(columns):
 # no other net, so a junction breaks unless a side is empty or both are the
 # same rail.
 
-def outline(net):
-    if net is None or net in graphs.RAIL_NETS:
+def outline(net, named=()):
+    """The outline of a row end on net; a net in named keeps its name, which no other stage shares."""
+    if net is None or net in graphs.RAIL_NETS or net in named:
         return net
     return FOREIGN
 
 
-def outlines_of(columns):
+def outlines_of(columns, named=()):
     """The outlines of the first column's left ends and of the last column's right ends."""
     first, last = columns[0], columns[-1]
-    return ((outline(first.p and first.p.left), outline(first.n and first.n.left)),
-            (outline(last.p and last.p.right), outline(last.n and last.n.right)))
+    return ((outline(first.p and first.p.left, named), outline(first.n and first.n.left, named)),
+            (outline(last.p and last.p.right, named), outline(last.n and last.n.right, named)))
 
 
 def junction_breaks(end, start):
@@ -245,7 +249,7 @@ def covers(wider, narrower):
 
 
 def flexibility(pair):
-    return sum({None: 2, FOREIGN: 0}.get(side, 1) for side in pair)
+    return sum(2 if side is None else side in graphs.RAIL_NETS for side in pair)
 
 
 def outline_key(side):
@@ -386,8 +390,8 @@ class StageSearch:
     and the state between them adds the number of the P way (-1 for none).
     """
 
-    def __init__(self, cell, index, fingers, facts):
-        self.cell, self.index, self.facts = cell, index, facts
+    def __init__(self, cell, index, fingers, facts, named=frozenset()):
+        self.cell, self.index, self.facts, self.named = cell, index, facts, named
         self.ways = []
         self.sides = {kind: self.groups([finger for finger in fingers if finger.kind == kind]) for kind in "pn"}
         self.gates = sorted({group.gate for groups in self.sides.values() for group in groups})
@@ -640,7 +644,8 @@ class StageSearch:
             raise OrderError(f"{self.cell}: the order search of stage {self.index} reached its limit of "
                              f"{STATE_LIMIT} states without an answer")
         if len(key) == 4 and not key[0] and not key[1]:
-            entry = (0 if target is None or (outline(key[2]), outline(key[3])) == target else INFINITE, True, None)
+            entry = (0 if target is None or (outline(key[2], self.named), outline(key[3], self.named)) == target
+                     else INFINITE, True, None)
         else:
             best, choice, lower = INFINITE, None, INFINITE
             for estimate, _, step, way, following in self.moves(key, tail_of(target)):
@@ -663,10 +668,10 @@ class StageSearch:
         tail = tail_of(end)
         best, choice = limit, None
         for _, _, step_p, way_p, half in self.moves(root, tail):
-            if start is not None and outline(way_p and way_p.left) != start[0]:
+            if start is not None and outline(way_p and way_p.left, self.named) != start[0]:
                 continue
             for estimate, _, step_n, way_n, following in self.moves(half, tail):
-                if start is not None and outline(way_n and way_n.left) != start[1]:
+                if start is not None and outline(way_n and way_n.left, self.named) != start[1]:
                     continue
                 if step_p + estimate >= best:
                     break
@@ -676,7 +681,7 @@ class StageSearch:
         if choice is None:
             return None
         columns = self.columns(*choice, end)
-        return Arrangement(*outlines_of(columns), best, columns, self.facts.terminals(columns))
+        return Arrangement(*outlines_of(columns, self.named), best, columns, self.facts.terminals(columns))
 
     def columns(self, way_p, way_n, following, target):
         """The columns along the recorded choices, each group handing out its fingers in index order."""
@@ -708,7 +713,8 @@ class StageSearch:
             if not self.sides[kind]:
                 sides.append([None])
                 continue
-            found = {outline(net) for group in self.sides[kind] for way in group.ways for net in (way.left, way.right)}
+            found = {outline(net, self.named) for group in self.sides[kind] for way in group.ways
+                     for net in (way.left, way.right)}
             if self.sides[other]:
                 found.add(None)
             sides.append(sorted(found, key=outline_key))
@@ -772,6 +778,131 @@ def stranded(key, tail):
     if tail is None or not code_p and not code_n:
         return False
     return (not code_p and not tail[0]) or (not code_n and not tail[1])
+
+
+# ------------------------------------------------------------------------------
+# Port crossings
+# ------------------------------------------------------------------------------
+#
+# A port net is completed in li1, and li1 cannot cross li1. Seen from above,
+# the gap between the rows is a disc whose rim holds the diffusion contacts,
+# N along the bottom from left to right and P along the top back again, and
+# whose inside holds the gate pads. A port net with contacts on the rim cuts
+# the disc into one region for each arc between its contacts, so another
+# port net must keep every terminal in the region of one of those arcs. A
+# gate pad reaches the region of the arc straight below it or of the arc
+# straight above it. Neighbouring unsplit columns of one gate net share a pad
+# on a poly bar, which may stand at any of them.
+
+def rim(columns):
+    """Each net's contact positions by row, its gate pad runs by column, and the width of the row in positions."""
+    found = {}
+    for index, column in enumerate(columns):
+        for side in ("p", "n"):
+            placed = getattr(column, side)
+            if placed is None:
+                continue
+            before = columns[index - 1] if index else None
+            shared = before is not None and getattr(before, side) is not None and not getattr(column, f"break_{side}")
+            spots = found.setdefault(placed.left, {})
+            spots.setdefault(side, set()).add(4 * index if shared else 4 * index + 1)
+            found.setdefault(placed.right, {}).setdefault(side, set()).add(4 * index + 4)
+    for index, column in enumerate(columns):
+        for side in ("p", "n"):
+            placed = getattr(column, side)
+            if placed is None or (side == "n" and column.p and not column.split):
+                continue
+            pads = found.setdefault(placed.finger.gate, {}).setdefault("pads", [])
+            if pads and pads[-1][1] == index - 1 and not column.split and not columns[index - 1].split:
+                pads[-1] = (pads[-1][0], index)
+            else:
+                pads.append((index, index))
+    return found, 4 * len(columns) + 8
+
+
+def crossing_pairs(columns):
+    """The ordered pairs of signal nets (cutting, crossing) in which li1 of the second must cross the first."""
+    columns, _ = restitch(columns, (None, None))
+    found, middle = rim(columns)
+    around = lambda side, position: position if side == "n" else 2 * middle - position
+    nets = {net: spots for net, spots in found.items() if net not in graphs.RAIL_NETS}
+    pairs = set()
+    for cutting, spots in nets.items():
+        ring = sorted(around(side, position) for side in ("p", "n") for position in spots.get(side, ()))
+        if len(ring) < 2:
+            continue
+        arc = lambda place: bisect.bisect(ring, place) % len(ring)
+        for net, other in nets.items():
+            if net == cutting:
+                continue
+            common = set(range(len(ring)))
+            for side in ("p", "n"):
+                for position in other.get(side, ()):
+                    common &= {arc(around(side, position))}
+            for first, last in other.get("pads", ()):
+                common &= {arc(around(side, 4 * index + 2)) for index in range(first, last + 1) for side in ("p", "n")}
+            if not common:
+                pairs.add((cutting, net))
+    return pairs
+
+
+def port_crossings(columns, ports):
+    """The count of ordered pairs of port nets in which the second must cross the first in li1."""
+    return sum(1 for cutting, net in crossing_pairs(columns) if cutting in ports and net in ports)
+
+
+def strap_crossings(columns, ports):
+    """The count of pairs of internal nets that must both cross a port net in met1, and cross each other."""
+    pairs = crossing_pairs(columns)
+    forced = {net for cutting, net in pairs if cutting in ports and net not in ports}
+    return sum(1 for first, second in itertools.combinations(sorted(forced), 2)
+               if (first, second) in pairs or (second, first) in pairs)
+
+
+def alternatives(netlist, fingers, best):
+    """Up to ROUTED_ORDERS rows better than the best row, where it has crossings; else the best row.
+
+    A better row has no port crossing and, where the best row has none
+    either, fewer crossing met1 straps. The rows come with the fewest
+    crossing straps first, then cheapest.
+
+    Each stage offers its cheapest rows for every pair of end outlines, port
+    nets at the ends named, and the stages are tried in every order. Where
+    that makes more than ROW_LIMIT rows, each stage offers only its cheapest
+    few. A row with a port crossing cannot be completed in li1, so where no
+    row is free of them the best row alone is routed, to be refused.
+    """
+    ports = set(netlist.ports)
+    least = strap_crossings(best.columns, ports) if not port_crossings(best.columns, ports) else None
+    if least == 0:
+        return [best]
+    facts = Facts.of(netlist, fingers)
+    named = frozenset(ports - graphs.RAIL_NETS)
+    offered = []
+    for index, stage in enumerate(graphs.stages(fingers)):
+        search = StageSearch(netlist.name, index, stage, facts, named)
+        offered.append(sorted(search.arrangements(), key=lambda arrangement: arrangement.cost))
+    count = len(offered)
+    keep = max(len(choices) for choices in offered)
+    while keep > 1 and math.factorial(count) * math.prod(min(keep, len(choices)) for choices in offered) > ROW_LIMIT:
+        keep -= 1
+    found = {}
+    for sequence in itertools.permutations(range(count)):
+        for choice in itertools.product(*(offered[index][:keep] for index in sequence)):
+            columns, _ = restitch([column for arrangement in choice for column in arrangement.columns], (None, None))
+            if port_crossings(columns, ports):
+                continue
+            straps = strap_crossings(columns, ports)
+            if least is not None and straps >= least:
+                continue
+            key = str(Order(netlist.name, columns, 0))
+            if key not in found and str(Order(netlist.name, mirror(columns), 0)) not in found:
+                found[key] = ((straps, evaluate(columns, facts), key), columns)
+    if not found:
+        return [best]
+    ranked = sorted(found.values(), key=lambda item: item[0])[:ROUTED_ORDERS]
+    return [Order(netlist.name, renumbered(columns), cost, best.states, best.stage_states)
+            for (_, cost, _), columns in ranked]
 
 
 # ------------------------------------------------------------------------------

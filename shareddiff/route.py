@@ -15,6 +15,7 @@ OFFSETS_PER_PAD     = 4
 CANDIDATES_PER_PAD  = 32
 ATTEMPT_LIMIT       = 600
 STEP_LIMIT          = 2_000_000
+VIA_COST            = 2_000      # nm of wire that a change of layer weighs
 NEAR_COLUMNS        = 3
 CANDIDATE_LIMIT     = 10_000
 HEIGHT_STEPS_APART  = 4
@@ -119,6 +120,7 @@ def sizes(rules):
         "met1":           to_nm(rules.MET1_WIDTH.um),
         "met1_space":     to_nm(rules.MET1_SPACING.um),
         "met1_pad":       to_nm(rules.MCON_SIZE.um) // 2 + to_nm(rules.MET1_ENCLOSE_MCON_ONE.um),
+        "met1_pad_y":     to_nm(rules.MCON_SIZE.um) // 2 + to_nm(rules.MET1_ENCLOSE_MCON.um),
         "met1_tracks":    tuple(to_nm(value) for value in rules.MET1_TRACKS),
         "edge_met1":      half_space(rules.MET1_SPACING, rules),
     }
@@ -126,7 +128,7 @@ def sizes(rules):
 
 def layers(placement, size):
     """The routing parameters of li1 and of the met1 straps, whose pads keep m1.2 from the rails."""
-    rail = placement.rails[("met1", "VGND")].top + size["met1_space"] + size["met1_pad"]
+    rail = placement.rails[("met1", "VGND")].top + size["met1_space"] + size["met1_pad_y"]
     return {
         "li1":  {"width": size["li"], "space": size["li_space"], "edge": size["edge_li"], "grid": size["grid"],
                  "track_x": size["track_x"], "track_y": size["track_y"], "low": 0, "high": placement.height},
@@ -144,6 +146,19 @@ def between(a, b):
     if a.left < b.right and b.left < a.right:
         return Box(max(a.left, b.left), min(a.top, b.top), min(a.right, b.right), max(a.bottom, b.bottom))
     return Box(min(a.right, b.right), min(a.top, b.top), max(a.left, b.left), max(a.bottom, b.bottom))
+
+
+def thickened(box, half):
+    """The box, grown by half on every side where one of its extents is zero.
+
+    Two shapes whose corners face across a gap in x alone give a filler of no
+    height, which overlaps nothing and so would be added on every pass. The
+    grown filler overlaps both shapes by a wire's width, so the joint has no
+    neck.
+    """
+    if box.top == box.bottom or box.right == box.left:
+        return Box(box.left - half, box.bottom - half, box.right + half, box.top + half)
+    return box
 
 
 def uncovered(box, others):
@@ -652,7 +667,7 @@ class Grid:
             seen = count
             added = False
             for a, b in close:
-                filler = between(a, b)
+                filler = thickened(between(a, b), self.layer["width"] // 2)
                 if not uncovered(filler, own):
                     continue
                 crowded = self.crowding(net, filler)
@@ -761,16 +776,31 @@ def strap(metal, grid, net, tree, target, size, lay):
     Where one side has no node on which a pad keeps m1.2 from the rails, that
     side first reaches one in li1.
     """
-    pad, half = size["met1_pad"], size["mcon"] // 2
+    half = size["mcon"] // 2
+
+    # Pads take m1.5 across and m1.4 along y, so that they sit nearer the rails
+    def pad(x, y):
+        return Box(x - size["met1_pad"], y - size["met1_pad_y"], x + size["met1_pad"], y + size["met1_pad_y"])
 
     def landings(nodes):
         return {node for node in nodes if node[0] in metal.column and node[1] in metal.row
-                and metal.legal(net, square(*node, pad))
+                and metal.legal(net, pad(*node))
                 and all(cut == square(*node, half) or cut.distance(square(*node, half)) >= size["mcon_space"]
                         for cut in metal.cuts)}
 
+    def anchors(nodes):
+        """The nodes, and the points nearest the ends of each li1 box of the net that holds one, where an mcon fits."""
+        found = set(nodes)
+        for other, box in grid.fixed:
+            if other != net or not any(box.left <= x <= box.right and box.bottom <= y <= box.top for x, y in nodes):
+                continue
+            x = box.center[0]
+            if box.left + half <= x <= box.right - half and box.top - box.bottom >= 2 * half:
+                found |= {(x, box.bottom + half), (x, box.top - half)}
+        return found
+
     def reach(nodes):
-        found = landings(nodes)
+        found = landings(anchors(nodes))
         if found:
             return found
         legal = landings({(x, y) for x in grid.xs for y in grid.ys})
@@ -792,9 +822,103 @@ def strap(metal, grid, net, tree, target, size, lay):
         metal.add(net, box)
         shapes.append(("met1", net, box))
     for node in (path[0], path[-1]):
-        metal.add(net, square(*node, pad))
+        metal.add(net, pad(*node))
         metal.cuts.append(square(*node, half))
-        shapes += [("met1", net, square(*node, pad)), ("mcon", net, square(*node, half))]
+        shapes += [("met1", net, pad(*node)), ("mcon", net, square(*node, half))]
+    before = len(metal.fixed)
+    if metal.fill_notches(net):
+        return None
+    return shapes + [("met1", other, box) for other, box in metal.fixed[before:]]
+
+
+def hop(metal, grid, net, tree, target, size, lay):
+    """A path from the tree to the target that changes between li1 and met1 at mcons, or None.
+
+    Each change costs VIA_COST, so the path takes met1 only where li1 is
+    blocked. It can pass under one met1 strap in li1 and over one li1 wire in
+    met1, where a single strap would have to cross the other's.
+    """
+    half = size["mcon"] // 2
+    pad = lambda x, y: Box(x - size["met1_pad"], y - size["met1_pad_y"], x + size["met1_pad"], y + size["met1_pad_y"])
+    grids = (grid, metal)
+    targets = set(target)
+    low_x, high_x = min(x for x, _ in targets), max(x for x, _ in targets)
+    low_y, high_y = min(y for _, y in targets), max(y for _, y in targets)
+
+    def guess(node):
+        x, y = node
+        return max(0, low_x - x, x - high_x) + max(0, low_y - y, y - high_y)
+
+    landing = {}
+
+    def lands(node):
+        if node not in landing:
+            landing[node] = (node[0] in metal.column and node[1] in metal.row and metal.legal(net, pad(*node))
+                             and all(cut.distance(square(*node, half)) >= size["mcon_space"] for cut in metal.cuts))
+        return landing[node]
+
+    counter = itertools.count()
+    queue = [(guess(node), next(counter), 0, (0, node)) for node in sorted(tree)]
+    heapq.heapify(queue)
+    best, came, open_edges = {(0, node): 0 for node in tree}, {}, {}
+    found = None
+    while queue:
+        _, _, cost, state = heapq.heappop(queue)
+        grid.steps[0] += 1
+        if grid.steps[0] > grid.steps[1]:
+            raise StepLimit()
+        if cost > best.get(state, cost):
+            continue
+        layer, node = state
+        if layer == 0 and node in targets:
+            found = state
+            break
+        moves = []
+        for after, _ in grids[layer].neighbours(node) if node[0] in grids[layer].column and node[1] in grids[layer].row \
+                else []:
+            edge = (layer, node, after) if node < after else (layer, after, node)
+            if edge not in open_edges:
+                open_edges[edge] = grids[layer].legal(net, grids[layer].segment(node, after))
+            if open_edges[edge]:
+                moves.append(((layer, after), abs(after[0] - node[0]) + abs(after[1] - node[1])))
+        if lands(node) and node[0] in grids[1 - layer].column and node[1] in grids[1 - layer].row:
+            moves.append(((1 - layer, node), VIA_COST))
+        for following, step in moves:
+            if cost + step < best.get(following, float("inf")):
+                best[following] = cost + step
+                came[following] = state
+                heapq.heappush(queue, (cost + step + guess(following[1]), next(counter), cost + step, following))
+    if found is None:
+        return None
+
+    # Path back, cut into runs on one layer
+    states = [found]
+    while states[-1] in came:
+        states.append(came[states[-1]])
+    states.reverse()
+    pieces, shapes = [[states[0]]], []
+    for state in states[1:]:
+        if state[0] != pieces[-1][-1][0]:
+            pieces.append([])
+        pieces[-1].append(state)
+    vias = [piece[0][1] for piece in pieces[1:]]
+    if any(a != b and square(*a, half).distance(square(*b, half)) < size["mcon_space"]
+           for a, b in itertools.combinations(vias, 2)):
+        return None
+    for piece in pieces:
+        nodes = [node for _, node in piece]
+        if piece[0][0] == 0:
+            lay(net, nodes)
+            continue
+        corners = runs(nodes)
+        for a, b in zip(corners, corners[1:]):
+            box = metal.segment(a, b)
+            metal.add(net, box)
+            shapes.append(("met1", net, box))
+        for node in {nodes[0], nodes[-1]}:
+            metal.add(net, pad(*node))
+            metal.cuts.append(square(*node, half))
+            shapes += [("met1", net, pad(*node)), ("mcon", net, square(*node, half))]
     before = len(metal.fixed)
     if metal.fill_notches(net):
         return None
@@ -809,12 +933,13 @@ def blame(crowded, net, pad_shapes):
     return describe(*crowded), (frozenset({other, net}) if other else None), crowded[1].center[0]
 
 
-def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
+def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None, pins_last=False):
     """li1 wires that join each net's terminals and give each pin its track points.
 
     Where li1 cannot join two parts of an internal net, a met1 strap joins
-    them. Returns ([(net, Box)] on li1, [(layer, net, Box)] of the straps, the
-    strap count, the li1 length), or a Failure.
+    them. With pins_last, the pins reach for their track points only once
+    every pin is joined, before the first other net. Returns ([(net, Box)] on li1, [(layer, net, Box)] of
+    the straps, the strap count, the li1 length), or a Failure.
     """
     layer = layers(placement, size)
     grid = Grid(placement, list(fixed), layer["li1"], steps=steps)
@@ -832,7 +957,34 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
             grid.add(net, box)
             length += abs(a[0] - b[0]) + abs(a[1] - b[1])
 
+    def finish_net(progress, net, tree):
+        """A pin's track points and the net's notch fillers, or a Failure."""
+        if net in pins and tree:
+            while True:
+                covered = set(on_track([box for other, box in grid.fixed if other == net], points))
+                if len(covered) >= size["pin_points"]:
+                    break
+                path = grid.route(net, tree, reachable - covered)
+                if not path:
+                    return Failure(net, f"it covers {len(covered)} li1 track points and can reach no more", progress,
+                                   where=min(x for x, _ in tree))
+                lay(net, path)
+                tree |= set(path)
+        before = len(grid.fixed)
+        crowded = grid.fill_notches(net)
+        if crowded:
+            return Failure(net, f"a notch filler would crowd {describe(*crowded)}", progress)
+        wires.extend(grid.fixed[before:])
+        return None
+
+    waiting = []
     for progress, net in enumerate(nets):
+        if waiting and net not in pins:
+            for before, pin, joined in waiting:
+                failure = finish_net(before, pin, joined)
+                if failure:
+                    return failure
+            waiting = []
         terminals = [box for other, box in fixed if other == net]
         groups = [set(grid.nodes_in(box)) for box in terminals]
         for box, group in zip(terminals, groups):
@@ -852,30 +1004,31 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None):
                 return Failure(net, blocked, progress, culprits, where)
             if metal is None:
                 rails = [(other, box) for (kind, other), box in placement.rails.items() if kind == "met1"]
-                metal = Grid(placement, rails, layer["met1"], (grid.xs, grid.ys), grid.steps)
+                # Points just inside the ends of each li1 shape let an mcon land
+                # as near a rail as its met1 pad allows.
+                ends = {y for _, box in grid.fixed for y in (box.bottom + size["mcon"] // 2, box.top - size["mcon"] // 2)}
+                metal = Grid(placement, rails, layer["met1"], (grid.xs, sorted(set(grid.ys) | ends)), grid.steps)
                 metal.cuts = []
             joined = strap(metal, grid, net, tree, target, size, lay)
+            if joined is None:
+                joined = hop(metal, grid, net, tree, target, size, lay)
             if joined is None:
                 return Failure(net, f"{blocked}, and no met1 strap reaches past it", progress, culprits, where)
             straps += joined
             count += 1
             tree |= target
-        if net in pins and tree:
-            while True:
-                covered = set(on_track([box for other, box in grid.fixed if other == net], points))
-                if len(covered) >= size["pin_points"]:
-                    break
-                path = grid.route(net, tree, reachable - covered)
-                if not path:
-                    return Failure(net, f"it covers {len(covered)} li1 track points and can reach no more", progress,
-                                   where=min(x for x, _ in tree))
-                lay(net, path)
-                tree |= set(path)
-        before = len(grid.fixed)
-        crowded = grid.fill_notches(net)
-        if crowded:
-            return Failure(net, f"a notch filler would crowd {describe(*crowded)}", progress)
-        wires += grid.fixed[before:]
+        if net in pins and tree and pins_last:
+            waiting.append((progress, net, tree))
+            continue
+        failure = finish_net(progress, net, tree)
+        if failure:
+            return failure
+
+    # Pins whose track points wait for every pin
+    for progress, net, tree in waiting:
+        failure = finish_net(progress, net, tree)
+        if failure:
+            return failure
     return wires, straps, count, length
 
 
@@ -1006,7 +1159,7 @@ def route(placement, netlist, rules, share=1, ports_first=False):
         attempts[0] += 1
         if attempts[0] > budget[0]:
             raise failed(f"{limits['attempts']} attempts")
-        routed = route_nets(placement, prepared[3], nets, pins, size, prepared[4], steps)
+        routed = route_nets(placement, prepared[3], nets, pins, size, prepared[4], steps, ports_first)
         if isinstance(routed, Failure):
             note(routed, len(contacts))
             return routed
@@ -1056,8 +1209,12 @@ def route(placement, netlist, rules, share=1, ports_first=False):
             # Fewest track points short of a pin's two, fewest diffusion
             # contacts lost as a share of each stack, the least room taken
             # from pads still to place, the nearest to the band's edge, then
-            # the least offset from the gate.
-            short = max(0, size["pin_points"] - access_points(contact, size)) if pad.net in pins else 0
+            # the least offset from the gate. With the ports first, a pin
+            # reaches for its track points after every net is joined, so its
+            # pad's own points do not count.
+            short = 0
+            if pad.net in pins and not ports_first:
+                short = max(0, size["pin_points"] - access_points(contact, size))
             edge = gap_high - contact.y if band[0] == "high" else contact.y - gap_low
             ranked.append(((short, prepared[-1], blocked(contact, position), edge, abs(contact.x - pad.x)), index,
                            contact, prepared))

@@ -190,9 +190,9 @@ def test_nand3_with_an_inverted_input_is_drawn(root, tmp_path):
 
 
 def test_nand4_is_refused_with_a_message(root, tmp_path, capsys, monkeypatch):
-    """nand4 does not route yet (suite:nand4); a low limit keeps the refusal quick."""
-    monkeypatch.setattr(route, "ATTEMPT_LIMIT", 40)
+    """nand4 takes 58 routing attempts, so a limit of 10 refuses it quickly."""
+    monkeypatch.setattr(route, "ATTEMPT_LIMIT", 10)
     path = root / "tests" / "cases" / "nand4.sp"
     assert cli.main(["synth", str(path), "-o", str(tmp_path), "--rules", str(root / "rules" / "hs333.py")]) == 1
-    assert "nand4: the gate contact search reached its limit of 40 attempts" in one_line(capsys.readouterr().err)
+    assert "nand4: the gate contact search reached its limit of 10 attempts" in one_line(capsys.readouterr().err)
     assert not list(tmp_path.iterdir())

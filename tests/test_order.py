@@ -176,6 +176,137 @@ def test_twenty_micrometre_devices_order_within_a_thousand_states(root, rules):
 
 
 # ------------------------------------------------------------------------------
+# Non-dual stacks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name,rows,splits,breaks,cost", [
+    # One split column (600), A and Z on a P and an N region each (4 x 100)
+    ("transmission_gate.sp", {"P": "CLKN", "N": "CLK"}, 1, 0, 1000),
+    # One split column (600), Y on a P and an N region (2 x 100)
+    ("clocked_inverter.sp", {"P": "A  CLKN", "N": "A  CLK"}, 1, 0, 800),
+    # Each clock column pairs a half of the gate with the inverter's device of
+    # the same clock, and the N row breaks once (1000); D on two regions
+    # (2 x 100), D and n1 over four half columns each (8)
+    ("opposite_phases.sp", {"P": "CLKN  CLK  Q", "N": "CLKN  CLK  | Q"}, 0, 1, 1208),
+])
+def test_non_dual_stacks_take_the_orders_worked_by_hand(root, rules, name, rows, splits, breaks, cost):
+    result = ordered(case(root, name), rules)
+    assert (result.rows(), result.splits, result.breaks, result.cost) == (rows, splits, breaks, cost)
+
+
+def test_opposite_phases_pay_a_break_before_a_second_split(root, rules):
+    """The gate's halves in one split column each cost 2 x 600, D 2 x 100, and CLK and CLKN two half columns each."""
+    cell, fingers, facts = facts_of(case(root, "opposite_phases.sp"), rules)
+    by_device = {finger.device: finger for finger in fingers}
+    placed = lambda device, left, right: order.Placed(by_device[device], left, right)
+    split = [order.Column(placed("XP1", "D", "m"), placed("XN1", "D", "m")),
+             order.Column(placed("XP3", "m", "p1"), placed("XN3", "m", "n1")),
+             order.Column(placed("XP2", "p1", "VPWR"), placed("XN2", "n1", "VGND"))]
+    assert order.evaluate(split, facts) == 2 * 600 + 2 * 100 + 2 * 2 == 1404
+    assert ordered(case(root, "opposite_phases.sp"), rules).cost == 1208 < 1404
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_d_latch_orders_within_the_limit_whatever_its_line_order(root, rules, seed):
+    path = root / "tests" / "cases" / "nondual" / "dlatch_tg.sp"
+    text = shuffled(path.read_text(), seed)
+    assert text != path.read_text()
+    first, second = ordered(path, rules), ordered(path, rules, text)
+    assert (first.rows(), first.cost) == (second.rows(), second.cost)
+    assert first.states < order.STATE_LIMIT
+
+
+# ------------------------------------------------------------------------------
+# Port crossings
+# ------------------------------------------------------------------------------
+
+def row_of(cell, fingers, sides):
+    """Columns from (P device, left net, N device, left net) tuples, None for an empty half."""
+    by_device = {finger.device: finger for finger in fingers}
+    columns = []
+    for device_p, left_p, device_n, left_n in sides:
+        halves = []
+        for device, left in ((device_p, left_p), (device_n, left_n)):
+            if device is None:
+                halves.append(None)
+                continue
+            finger = by_device[device]
+            right = finger.drain if left == finger.source else finger.source
+            halves.append(order.Placed(finger, left, right))
+        columns.append(order.Column(*halves))
+    return order.restitch(columns, (None, None))[0]
+
+
+def test_crossed_outputs_cross_each_other_both_ways(root, rules):
+    cell, fingers, _ = facts_of(root / "tests" / "cases" / "unroutable" / "crossed_outputs.sp", rules)
+    assert order.port_crossings(order.order(cell, fingers).columns, set(cell.ports)) == 2
+
+
+@pytest.mark.parametrize("path", ["tests/cases/nand2.sp", "tests/cases/aoi21.sp", "tests/cases/order/inv_wide.sp",
+                                  "tests/cases/order/opposite_phases.sp"])
+def test_gates_that_route_have_no_port_crossing(root, rules, path):
+    cell, fingers, _ = facts_of(root / path, rules)
+    assert order.port_crossings(order.order(cell, fingers).columns, set(cell.ports)) == 0
+
+
+@pytest.mark.parametrize("sides,count", [
+    # A on both rows at the left, Z on both at the right: two walls apart
+    ([("XP1", "A", "XN1", "A")], 0),
+    # A at the P left and the N right, Z the other way: the walls cross
+    ([("XP1", "A", None, None), (None, None, "XN1", "Z")], 2),
+])
+def test_walls_cross_only_where_their_rows_disagree(root, rules, sides, count):
+    cell, fingers, _ = facts_of(case(root, "transmission_gate.sp"), rules)
+    assert order.port_crossings(row_of(cell, fingers, sides), set(cell.ports)) == count
+
+
+def test_a_gate_pad_beyond_a_wall_on_each_side_crosses_it(root, rules):
+    """m stands on both rows between the two columns that CLK and CLKN each gate, and only a port net counts."""
+    cell, fingers, _ = facts_of(case(root, "opposite_phases.sp"), rules)
+    columns = row_of(cell, fingers, [("XP1", "D", "XN1", "D"), ("XP3", "m", "XN3", "m"), ("XP2", "p1", "XN2", "n1")])
+    assert order.port_crossings(columns, set(cell.ports)) == 0
+    assert order.port_crossings(columns, set(cell.ports) | {"m"}) == 2
+
+
+def test_alternatives_keep_a_row_without_crossings(root, rules):
+    cell, fingers, _ = facts_of(root / "tests" / "cases" / "nand2.sp", rules)
+    best = order.order(cell, fingers)
+    assert order.alternatives(cell, fingers, best) == [best]
+
+
+@pytest.mark.parametrize("name", ["tgate.sp", "dlatch_ci.sp", "mux2i_tg.sp"])
+def test_alternatives_are_rows_without_crossings_cheapest_first(root, rules, name):
+    cell, fingers, facts = facts_of(root / "tests" / "cases" / "nondual" / name, rules)
+    best = order.order(cell, fingers)
+    ports = set(cell.ports)
+    assert order.port_crossings(best.columns, ports) > 0
+    rows = order.alternatives(cell, fingers, best)
+    costs = [row.cost for row in rows]
+    assert costs == sorted(costs) and 0 < len(rows) <= order.ROUTED_ORDERS
+    assert [order.port_crossings(row.columns, ports) for row in rows] == [0] * len(rows)
+    assert all(row.cost == order.evaluate(row.columns, facts) for row in rows)
+
+
+def test_alternatives_keep_the_best_row_where_every_row_crosses(root, rules):
+    cell, fingers, _ = facts_of(root / "tests" / "cases" / "unroutable" / "crossed_outputs.sp", rules)
+    best = order.order(cell, fingers)
+    assert order.alternatives(cell, fingers, best) == [best]
+
+
+@pytest.mark.parametrize("limit,rows", [(48, 48), (47, 6)])
+def test_alternatives_weigh_fewer_rows_past_the_row_limit(root, rules, monkeypatch, limit, rows):
+    """dlatch_ci's three stages in six orders: two rows of each stage make 48 rows, one row of each makes 6."""
+    cell, fingers, _ = facts_of(root / "tests" / "cases" / "nondual" / "dlatch_ci.sp", rules)
+    best = order.order(cell, fingers)
+    weighed = []
+    real = order.port_crossings
+    monkeypatch.setattr(order, "port_crossings", lambda columns, ports: weighed.append(1) or real(columns, ports))
+    monkeypatch.setattr(order, "ROW_LIMIT", limit)
+    order.alternatives(cell, fingers, best)
+    assert len(weighed) == 1 + rows
+
+
+# ------------------------------------------------------------------------------
 # Netlist order and state limit
 # ------------------------------------------------------------------------------
 

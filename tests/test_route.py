@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import types
 
 import pytest
 
@@ -84,10 +85,29 @@ def test_area_counts_overlap_once_and_a_corner_joins_nothing():
     assert len(route.pieces(crossed + [Box(300, 200, 400, 300)])) == 2
 
 
+@pytest.mark.parametrize("box,grown", [
+    (Box(505, 1365, 515, 1365), Box(420, 1280, 600, 1450)),
+    (Box(505, 1000, 505, 1100), Box(420, 915, 590, 1185)),
+    (Box(505, 1000, 515, 1100), Box(505, 1000, 515, 1100)),
+])
+def test_a_filler_of_no_extent_grows_to_the_wire_width(box, grown):
+    assert route.thickened(box, 85) == grown
+
+
+def test_corners_apart_in_x_alone_take_one_filler(rules):
+    """Two li1 shapes of one net whose corners meet at one height, 10 nm apart in x."""
+    placement = types.SimpleNamespace(width=4000, height=3330)
+    layer = route.layers(types.SimpleNamespace(width=4000, height=3330, rails={
+        ("met1", "VGND"): Box(0, -240, 4000, 240)}), route.sizes(rules))["li1"]
+    grid = route.Grid(placement, [("a", Box(335, 1035, 505, 1365)), ("a", Box(515, 1365, 685, 1700))], layer)
+    assert grid.fill_notches("a") is None
+    assert [box for net, box in grid.fixed[2:]] == [Box(420, 1280, 600, 1450)]
+
+
 @pytest.mark.parametrize("path,name,layer,rule,net,area",
                          [("cells/inv_1.sp", "LI_AREA", "li1", "li.6", "A", 0.0918),
                           ("tests/cases/nand3b.sp", "LI_AREA", "li1", "li.6", "a", 0.0561),
-                          ("tests/cases/aoi21_stack.sp", "MET1_AREA", "met1", "m1.6", "p1", 0.2585)])
+                          ("tests/cases/aoi21_stack.sp", "MET1_AREA", "met1", "m1.6", "p1", 0.2237)])
 def test_least_area_holds_at_the_smallest_shape_and_refuses_one_grid_step_over(root, tmp_path, path, name, layer, rule,
                                                                              net, area):
     """inv_1's A pad runs on to a second track point, nand3b's pad of a meets only a met1 strap, and

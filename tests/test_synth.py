@@ -249,6 +249,29 @@ def test_internal_net_that_li1_cannot_complete_gets_a_met1_strap(root, rules, tm
     assert "LAYER met1 ;" in obstructions and "LAYER mcon ;" in obstructions
 
 
+def test_strap_pads_take_m1_5_across_and_m1_4_along(root, rules):
+    """A pad 0.17 + 2 x 0.06 um wide and 0.17 + 2 x 0.03 um tall, around each mcon of the strap."""
+    cell = synth(root, rules, "tests/cases/aoi21.sp")
+    cuts = [box for layer, net, box in cell.shapes if layer == "mcon" and net == "p1"]
+    pads = [box for layer, net, box in cell.shapes if layer == "met1" and net == "p1"
+            and any(box.left < cut.left and cut.right < box.right for cut in cuts)
+            and (box.right - box.left, box.top - box.bottom) == (290, 230)]
+    assert len(cuts) == 2 and len(pads) == 2
+    for cut, pad in zip(sorted(cuts, key=lambda box: box.left), sorted(pads, key=lambda box: box.left)):
+        assert (cut.left - pad.left, pad.top - cut.top) == (60, 30)
+
+
+@pytest.mark.parametrize("path,passes", [("tests/cases/nondual/tgate.sp", True),
+                                         ("tests/cases/nondual/clkinv.sp", True),
+                                         ("tests/cases/nand2.sp", False),
+                                         ("tests/cases/xor2.sp", False)])
+def test_rows_that_pass_signals_between_rows_route_their_ports_first(root, rules, path, passes):
+    """A transmission gate joins one pair of signal nets on both rows, and a clocked inverter splits a column."""
+    cell = netlist.read(root / path, rules)
+    fingers = fold.fold(cell, rules)
+    assert shareddiff.passing(fingers, order.order(cell, fingers)) is passes
+
+
 # ------------------------------------------------------------------------------
 # Spare sites
 # ------------------------------------------------------------------------------

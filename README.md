@@ -102,6 +102,20 @@ whose fingers stay within the widths that the row draws, and each device takes
 one such line at most. A fingers or order hint that breaks its rules, or that
 stands in a template cell, is refused with its file and line.
 
+Transmission gates and clocked inverters give P and N rows that are not
+duals. The order search may then pair two different gate nets in one split
+column, with the poly cut in the gap and a gate contact for each half, at one
+site more than a shared column. Every net that joins the P and N rows cuts
+the li1 of the gap in two, and a port net is completed in li1 alone. Where the
+cheapest row makes one port net cross another, the synthesiser weighs up to
+20,000 other rows built from each stage's cheapest rows for every pair of end
+outlines, and routes up to three that no port net crosses, those whose met1
+straps cross least first, then the cheapest. A row with a split column, or
+with a P and an N finger between the same two signal nets, routes its port
+nets before the others. An internal net that li1 cannot complete takes a met1
+strap, and where one strap cannot reach past another, a path that changes
+between li1 and met1 at mcons. The report's `met1 straps` line counts both.
+
 ## 4. Characterisation and views
 
 `shareddiff char` characterises each cell on the netlist that
@@ -161,6 +175,29 @@ in drc and lvs in the run that doc/ci_budget.rst records.
 |---|---|---|
 | tests/cases/npc | OR2, AND2, OR3, AND3 and the inverted-input OR2B and AND2B, each a NOR or NAND with its output inverter | npc joined across a corner gap between neighbouring columns' gate contacts (npc.1 and npc.2) |
 | tests/cases/ports | an inverter whose port line runs backwards, and a half adder in the kit's order with COUT and SUM last | the LEF's pins in the order of the port line (lvs port_order) |
+
+The twelve netlists of tests/cases/nondual/ are the non-dual family, written
+by the project without hints. `make cases` synthesises them after the other
+families with the same tool, which prints each case's CPU time, runs them
+through the same sign-off and prints their score apart, as the table below
+lists them. The plan's gate for the family is 8 clean cases of 12. It is not
+in `make cases` yet, because fewer are clean, and signoff/pending lists the
+gate and each case that does not synthesise with its reason.
+
+| case | circuit |
+|---|---|
+| clkinv | clocked inverter with both clock phases as ports |
+| einv | tristate inverter with its enable inverted inside |
+| tgate | transmission gate with its enable inverted inside |
+| mux2i_tg | inverting two-input multiplexer of transmission gates |
+| xor2_tg | exclusive OR of two transmission gates |
+| xnor2_tg | exclusive NOR of a transmission gate and a clocked inverter |
+| dlatch_ci | D-latch, transmission-gate input, clocked-inverter feedback |
+| dlatch_tg | D-latch, transmission-gate input and feedback |
+| dlatch_c2mos | D-latch of clocked inverters |
+| dlatch_ci_rn | dlatch_ci with an active-low reset in a NAND of the loop |
+| dlatch_tg_rn | dlatch_tg with an active-low reset in a NAND of the loop |
+| dff_ms | master-slave D flip-flop without set or reset |
 
 ## 6. Cells
 
