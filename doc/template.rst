@@ -100,6 +100,18 @@ inside the span of a port's gate pads. No li1 wire passes between two pads
 row would not need. xor2 and xnor2 of the case suite take the inverter of B
 first for this reason.
 
+A net that joins the N and P rows cuts the li1 of the gap in two, and a port
+net takes no met1. Where the cheapest row makes one port net cross another,
+or leaves two internal nets that must cross port nets in met1 crossing each
+other as well, the synthesiser weighs other rows. Each stage offers its
+cheapest row for every pair of end outlines, with port nets at the row ends
+named, and the stages are tried in every order, up to 20,000 rows, with fewer
+rows of each stage where that would be more. Up to three rows without port
+crossings and with fewer such met1 crossings go to the router, the fewest met1
+crossings first and then the cheapest, and the synthesis report says which of
+them drew the cell. tgate, mux2i_tg, dlatch_ci and dlatch_ci_rn of
+tests/cases/nondual draw this way.
+
 Each column stands at the least distance that the rules allow from the one
 before it, rounded up to the next site edge for a short gate and to the next
 site edge or centre for a long one. The distances follow from the rules, as
@@ -254,18 +266,28 @@ in tests/cases/npc holds such gates.
 
 Signal nets route in li1 with a maze router over the li1 tracks and the lines
 just clear of each fixed shape. Storage and output nets route first, unless
-the search has turned to the port nets first (section 4). Gaps under
-li.3 between two shapes of one net are filled. The li1 rails are drawn once,
+the search has turned to the port nets first (section 4). A row with a split
+column, or with a P and an N finger between the same two signal nets, routes
+its port nets first from the start, and their pins reach for their second
+track point only once every port net is joined. Gaps under li.3 between two
+shapes of one net are filled. Where two shapes meet only at a corner line with
+a gap in x alone, the filler is grown by half a wire on every side, so that it
+overlaps both. The li1 rails are drawn once,
 from LI_RAIL_WIDTH, and the router routes against the same shapes.
 
 A port net is completed in li1 alone, so that its pin stays whole. Where li1
 cannot complete it, synthesis fails with the net and the shape in its way, and
 writes no GDS (design review finding T3). Where li1 cannot join two parts of an
 internal net, a met1 strap joins them, as a normal part of the template. Each
-end of a strap is an mcon on the net's own li1 under a met1 pad 0.29 um
-square, and the strap routes on a met1 grid that keeps m1.2 from the rails and
-from other straps. Where a part of the net has no node on which a pad keeps
-m1.2 from the rails, it first reaches one in li1. Straps are drawn as
+end of a strap is an mcon on the net's own li1 under a met1 pad 0.29 um wide
+and 0.23 um tall (m1.5 across, m1.4 along y), so that a pad on a contact
+strap of a 0.42 um diffusion keeps m1.2 from the rail. The strap routes on a
+met1 grid that keeps m1.2 from the rails and from other straps, and a pad may
+stand just inside either end of each li1 shape of the net. Where a part of
+the net has no node on which a pad keeps m1.2 from the rails, it first
+reaches one in li1. Where one strap cannot reach past another, the net takes
+a path that changes between li1 and met1 at mcons, each change weighed as
+2 um of wire. Straps are drawn as
 obstructions in the LEF, counted in the synthesis report and named in the
 datasheet. aoi21 of the case suite joins the two P contacts of its internal
 node p1 with one strap, because the VPWR contact between them reaches from

@@ -778,13 +778,9 @@ def strap(metal, grid, net, tree, target, size, lay):
     """
     half = size["mcon"] // 2
 
-    # Pads take m1.5 across and m1.4 along y, so that they sit nearer the rails
-    def pad(x, y):
-        return Box(x - size["met1_pad"], y - size["met1_pad_y"], x + size["met1_pad"], y + size["met1_pad_y"])
-
     def landings(nodes):
         return {node for node in nodes if node[0] in metal.column and node[1] in metal.row
-                and metal.legal(net, pad(*node))
+                and metal.legal(net, met1_pad(*node, size))
                 and all(cut == square(*node, half) or cut.distance(square(*node, half)) >= size["mcon_space"]
                         for cut in metal.cuts)}
 
@@ -815,16 +811,31 @@ def strap(metal, grid, net, tree, target, size, lay):
     path = metal.route(net, sources, targets) if sources and targets else None
     if not path:
         return None
-    shapes = []
+    return filled(metal, net, lay_met1(metal, net, path, size))
+
+
+def met1_pad(x, y, size):
+    """The met1 pad of an mcon, m1.5 across and m1.4 along y, so that it sits nearer the rails."""
+    return Box(x - size["met1_pad"], y - size["met1_pad_y"], x + size["met1_pad"], y + size["met1_pad_y"])
+
+
+def lay_met1(metal, net, path, size):
+    """The met1 runs of a path and an mcon under a pad at each end, added to the grid."""
+    half, shapes = size["mcon"] // 2, []
     corners = runs(path)
     for a, b in zip(corners, corners[1:]):
         box = metal.segment(a, b)
         metal.add(net, box)
         shapes.append(("met1", net, box))
-    for node in (path[0], path[-1]):
-        metal.add(net, pad(*node))
+    for node in dict.fromkeys((path[0], path[-1])):
+        metal.add(net, met1_pad(*node, size))
         metal.cuts.append(square(*node, half))
-        shapes += [("met1", net, pad(*node)), ("mcon", net, square(*node, half))]
+        shapes += [("met1", net, met1_pad(*node, size)), ("mcon", net, square(*node, half))]
+    return shapes
+
+
+def filled(metal, net, shapes):
+    """The shapes with the met1 fillers of the net's notches, or None where a filler would crowd another net."""
     before = len(metal.fixed)
     if metal.fill_notches(net):
         return None
@@ -839,7 +850,6 @@ def hop(metal, grid, net, tree, target, size, lay):
     met1, where a single strap would have to cross the other's.
     """
     half = size["mcon"] // 2
-    pad = lambda x, y: Box(x - size["met1_pad"], y - size["met1_pad_y"], x + size["met1_pad"], y + size["met1_pad_y"])
     grids = (grid, metal)
     targets = set(target)
     low_x, high_x = min(x for x, _ in targets), max(x for x, _ in targets)
@@ -853,7 +863,7 @@ def hop(metal, grid, net, tree, target, size, lay):
 
     def lands(node):
         if node not in landing:
-            landing[node] = (node[0] in metal.column and node[1] in metal.row and metal.legal(net, pad(*node))
+            landing[node] = (node[0] in metal.column and node[1] in metal.row and metal.legal(net, met1_pad(*node, size))
                              and all(cut.distance(square(*node, half)) >= size["mcon_space"] for cut in metal.cuts))
         return landing[node]
 
@@ -909,20 +919,9 @@ def hop(metal, grid, net, tree, target, size, lay):
         nodes = [node for _, node in piece]
         if piece[0][0] == 0:
             lay(net, nodes)
-            continue
-        corners = runs(nodes)
-        for a, b in zip(corners, corners[1:]):
-            box = metal.segment(a, b)
-            metal.add(net, box)
-            shapes.append(("met1", net, box))
-        for node in {nodes[0], nodes[-1]}:
-            metal.add(net, pad(*node))
-            metal.cuts.append(square(*node, half))
-            shapes += [("met1", net, pad(*node)), ("mcon", net, square(*node, half))]
-    before = len(metal.fixed)
-    if metal.fill_notches(net):
-        return None
-    return shapes + [("met1", other, box) for other, box in metal.fixed[before:]]
+        else:
+            shapes += lay_met1(metal, net, nodes, size)
+    return filled(metal, net, shapes)
 
 
 def blame(crowded, net, pad_shapes):

@@ -104,6 +104,44 @@ def test_corners_apart_in_x_alone_take_one_filler(rules):
     assert [box for net, box in grid.fixed[2:]] == [Box(420, 1280, 600, 1450)]
 
 
+def hop_grids(rules, met1_wall):
+    """li1 and met1 grids of a 2.4 um cell: x at both ends, a li1 wall of w between, and a met1 wall of v."""
+    size = route.sizes(rules)
+    rails = {("met1", "VGND"): Box(0, -240, 2400, 240), ("met1", "VPWR"): Box(0, 3090, 2400, 3570),
+             ("li1", "VGND"): Box(0, -85, 2400, 85), ("li1", "VPWR"): Box(0, 3245, 2400, 3415)}
+    placement = types.SimpleNamespace(width=2400, height=3330, rails=rails)
+    layer = route.layers(placement, size)
+    fixed = [("x", Box(200, 1000, 370, 1500)), ("x", Box(2030, 1000, 2200, 1500)), ("w", Box(1200, 300, 1370, 3030))]
+    fixed += [(net, box) for (kind, net), box in rails.items() if kind == "li1"]
+    grid = route.Grid(placement, fixed, layer["li1"])
+    metal = route.Grid(placement, [(net, box) for (kind, net), box in rails.items() if kind == "met1"] + met1_wall,
+                       layer["met1"], (grid.xs, grid.ys), grid.steps)
+    metal.cuts = []
+    tree = set(grid.nodes_in(fixed[0][1]))
+    target = set(grid.nodes_in(fixed[1][1]))
+    laid = []
+    lay = lambda net, path: laid.append(path)
+    return size, grid, metal, tree, target, lay, laid
+
+
+def test_hop_passes_under_a_met1_wall_and_over_a_li1_wall(rules):
+    """v's met1 wall stands between x and w, so the path runs in li1 past v and in met1 over w."""
+    size, grid, metal, tree, target, lay, laid = hop_grids(rules, [("v", Box(420, 500, 560, 2830))])
+    shapes = route.hop(metal, grid, "x", tree, target, size, lay)
+    cuts = [box for layer, net, box in shapes if layer == "mcon"]
+    assert len(cuts) == 2
+    assert all(560 + 140 <= box.left - 60 for box in cuts)
+    assert min(box.left for box in cuts) < 1200 and max(box.right for box in cuts) > 1370
+    assert laid and all(x >= 200 for path in laid for x, _ in path)
+
+
+def test_hop_finds_nothing_where_met1_and_li1_both_close_the_way(rules):
+    size, grid, metal, tree, target, lay, laid = hop_grids(rules, [("v", Box(420, 500, 560, 2830)),
+                                                                   ("v", Box(1450, 500, 1590, 2830))])
+    assert route.hop(metal, grid, "x", tree, target, size, lay) is None
+    assert laid == []
+
+
 @pytest.mark.parametrize("path,name,layer,rule,net,area",
                          [("cells/inv_1.sp", "LI_AREA", "li1", "li.6", "A", 0.0918),
                           ("tests/cases/nand3b.sp", "LI_AREA", "li1", "li.6", "a", 0.0561),

@@ -157,12 +157,12 @@ fresh build by the sign-off's rebuilt check, and `make refresh` renews them.
 The 30 top-level netlists of tests/cases/ are the synthesiser's case suite,
 written by the project without hints. `make cases` synthesises them with
 tools/synth_cases.py, which prints each case's CPU time and the median and
-maximum, runs signoff/cases.toml through drc, lvs and the planted fault of
+maximum, runs signoff/cases.toml through drc, lvs and the planted faults of
 tests/faults/, and prints the score of tools/case_score.py. The suite's gate
 is 27 clean cases of 30, and `make cases` fails below it. In the run that
-doc/ci_budget.rst records, 28 cases were clean in drc and lvs, and that
-document gives the suite's CPU times. signoff/pending lists the two cases that
-do not synthesise, each with its reason.
+doc/ci_budget.rst records, 29 cases were clean in drc and lvs, and that
+document gives the suite's CPU times. signoff/pending lists fa_mirror, the
+case that does not synthesise, with its reason.
 
 Two families of netlists in subfolders of tests/cases/ guard one repair each,
 as the table below gives. `make cases` synthesises them after the suite, runs
