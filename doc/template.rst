@@ -106,10 +106,12 @@ or leaves two internal nets that must cross port nets in met1 crossing each
 other as well, the synthesiser weighs other rows. Each stage offers its
 cheapest row for every pair of end outlines, with port nets at the row ends
 named, and the stages are tried in every order, up to 20,000 rows, with fewer
-rows of each stage where that would be more. Up to three rows without port
+rows of each stage where that would be more. Up to two rows without port
 crossings and with fewer such met1 crossings go to the router, the fewest met1
 crossings first and then the cheapest, and the synthesis report says which of
-them drew the cell. tgate, mux2i_tg, dlatch_ci and dlatch_ci_rn of
+them drew the cell. The second is routed at its least width only, in both net
+orders, so that a cell that routes in neither is refused in little more time
+than one row takes. tgate, mux2i_tg, dlatch_ci and dlatch_ci_rn of
 tests/cases/nondual draw this way.
 
 Each column stands at the least distance that the rules allow from the one

@@ -196,7 +196,7 @@ class Cell:
         write_together([(path, self.gds_bytes())])
 
 
-def lay_out(source, fingers, cell_order, rules):
+def lay_out(source, fingers, cell_order, rules, with_spares=True):
     """Placement and routing at the least width, or with spare sites, or with the port nets routed first.
 
     The SPARE_PLACES boundaries nearest the shape or pad that stopped the
@@ -205,9 +205,10 @@ def lay_out(source, fingers, cell_order, rules):
     with spare sites has SPARE_SHARE of the search's limits. Where none
     routes, the same placements are tried again with the port nets first,
     since they cannot take a met1 strap. A row that passes signals between
-    its P and N rows takes the port nets first from the start. Returns the
-    placement, its routing, whether the ports went first, and the number of
-    placements that did not route.
+    its P and N rows takes the port nets first from the start. Without
+    with_spares only the least width is tried, in both net orders. Returns
+    the placement, its routing, whether the ports went first, and the number
+    of placements that did not route.
     """
     failed, first, places = 0, None, ""
     for ports_first in (True, False) if passing(fingers, cell_order) else (False, True):
@@ -218,7 +219,7 @@ def lay_out(source, fingers, cell_order, rules):
             failed += 1
             first = first or error
             where = error.where
-        if where is None:
+        if where is None or not with_spares:
             continue
         boundaries = placement.boundaries()
         nearest = sorted(range(len(boundaries)), key=lambda index: (abs(boundaries[index] - where), index))
@@ -250,11 +251,16 @@ def passing(fingers, cell_order):
 
 
 def lay_out_rows(source, fingers, rows, rules):
-    """The first of the rows that lays out, with its layout; else the first row's refusal."""
+    """The first of the rows that lays out, with its layout; else the first row's refusal.
+
+    A further row is routed at its least width only, in both net orders, so
+    that a cell that routes in no row is refused in little more time than
+    one row takes.
+    """
     first = None
-    for row in rows:
+    for index, row in enumerate(rows):
         try:
-            return (row, *lay_out(source, fingers, row, rules))
+            return (row, *lay_out(source, fingers, row, rules, with_spares=not index))
         except RouteError as error:
             first = first or error
     raise first

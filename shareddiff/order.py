@@ -13,7 +13,7 @@ from .errors import SynthesisError
 STATE_LIMIT = 200_000
 TANGLE_LIMIT = 4096       # rows tried in search of fewer tangles
 ROW_LIMIT = 20_000        # rows weighed in search of fewer port crossings
-ROUTED_ORDERS = 3         # rows without port crossings handed to the router
+ROUTED_ORDERS = 2         # rows without port crossings handed to the router
 
 # Weights of the cost terms, lowest total wins. Lengths count half columns,
 # 0.24 um from a gate to the contact column beside it.

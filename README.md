@@ -109,8 +109,9 @@ site more than a shared column. Every net that joins the P and N rows cuts
 the li1 of the gap in two, and a port net is completed in li1 alone. Where the
 cheapest row makes one port net cross another, the synthesiser weighs up to
 20,000 other rows built from each stage's cheapest rows for every pair of end
-outlines, and routes up to three that no port net crosses, those whose met1
-straps cross least first, then the cheapest. A row with a split column, or
+outlines, and routes up to two that no port net crosses, those whose met1
+straps cross least first, then the cheapest, the second at its least width
+only. A row with a split column, or
 with a P and an N finger between the same two signal nets, routes its port
 nets before the others. An internal net that li1 cannot complete takes a met1
 strap, and where one strap cannot reach past another, a path that changes
