@@ -9,9 +9,9 @@ CI budget
 ------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at
-commit c19741d, pinned to two cores with ``taskset -c 0,1`` and started with an
+commit 5694606, pinned to two cores with ``taskset -c 0,1`` and started with an
 empty HOME, on 2026-12-21. Each stage printed its own line through GNU time.
-The run took 1447 s of wall time and 2568 s of CPU time over its stages,
+The run took 3083 s of wall time and 5369 s of CPU time over its stages,
 against a budget of 60 minutes on two cores.
 
 2. Stages
@@ -42,48 +42,48 @@ and run it through signoff/celem2_study.toml.
      - wall s
    * - set-up (venv and packages)
      - 3, with the unit tests
-     - 8.8
-     - 9.2
+     - 18.7
+     - 19.8
    * - unit tests
      -
-     - 108.5
-     - 107.6
+     - 245.7
+     - 247.5
    * - rule probes
      - 3
-     - 5.5
-     - 5.5
+     - 10.8
+     - 11.3
    * - synthesis of five cells
      - 2, with the next two
-     - 3.1
-     - 2.6
+     - 6.1
+     - 5.6
    * - abstract of five cells
      -
-     - 2.4
-     - 1.9
+     - 4.4
+     - 4.0
    * - extraction, a cell at a time
      -
-     - 9.3
-     - 9.1
+     - 16.3
+     - 16.3
    * - characterisation, two corners
      - 40
-     - 827.8
-     - 433.3
+     - 1373.4
+     - 729.3
    * - slow-slope thresholds of celem2_1 for the datasheets
      -
-     - 8.2
-     - 8.1
+     - 19.0
+     - 19.6
    * - slow-slope thresholds of celem2rn_1, RN held high
      -
-     - 12.6
-     - 12.5
+     - 29.6
+     - 30.0
    * - views (Verilog and datasheets)
      -
-     - 0.7
-     - 0.6
+     - 1.1
+     - 1.1
    * - characterisation tests
      -
-     - 5.3
-     - 5.7
+     - 7.5
+     - 8.3
    * - study benches
      - 6
      - not in CI
@@ -94,44 +94,53 @@ and run it through signoff/celem2_study.toml.
      -
    * - signoff run
      - 30
-     - 947.6
-     - 478.6
+     - 1753.7
+     - 901.3
    * - case suite, synthesis of 30 cases
-     - 10, with the next two lines
-     - 530.0
-     - 303.2
+     - 10, with the next three lines
+     - 586.5
+     - 385.5
    * - case families npc and ports, synthesis of 8 cases
      -
-     - 30.3
-     - 24.3
-   * - case suite and families, drc, lvs and the planted fault
+     - 54.1
+     - 43.7
+   * - non-dual family, synthesis of 12 cases
      -
-     - 48.6
-     - 27.9
+     - 1047.2
+     - 541.0
+   * - case suite and families, drc, lvs and the planted faults
+     -
+     - 151.9
+     - 79.2
    * - study cell, synthesis of celem2_conventional
      -
-     - 5.0
-     - 4.9
+     - 14.1
+     - 14.1
    * - study cell, drc, abutment, lvs, lef and pex
      -
-     - 14.1
-     - 7.7
+     - 29.4
+     - 16.5
 
 3. Reading
 ----------
 
-Every stage but one lies inside its line. The case suite's synthesis took
-530 s of CPU time, and with the two families and the sign-off of all 38 cases
-609 s, against 600 s. Its median case took 2.11 s and fa_mirror the longest,
-145.0 s. The same synthesiser took 500 s for the same three lines in the run
-at 4ff21ef, and signoff/pending lists the excess as ci:case_suite_budget. The
-two cases that the router refuses, fa_mirror and nor2_fold, took 222 s of
-it, because each is tried at its least width, with spare sites and with the
-port nets first before it is refused. The run at a287e0f that
-this document gave before took 782 s for the same 30 cases. The synthesiser
-of 4c7ad71 is the same as that of a287e0f, and it took 534 s and 464 s in two
-runs of tools/synth_cases.py on two cores during this change. The CPU time of
-a stage therefore varies by a third or more between runs on this machine.
+Two stages lie outside their lines. The case suite's synthesis took 587 s
+of CPU time, and with the two families, the non-dual family of 12 cases and
+the sign-off of all 50 cases 1840 s, against 600 s. The non-dual family alone
+took 1047 s, of which the five cases that the router refuses took 712 s,
+because each is tried in two rows, in both net orders, and the first row also
+with spare sites, before it is refused. The characterisation took 1373 s
+against 40 minutes, within its line, and the signoff run 1754 s, just under
+its 30 minutes. The unit tests took 246 s, and with the set-up 264 s,
+against the 3 minutes of their line.
+
+The same stages ran at c19741d in 2568 s of CPU time in all, where this run
+took 5369 s. Of the stages that this change does not touch, the
+characterisation took 828 s there and 1373 s here, and the signoff run 948 s
+and 1754 s, on the same cells, netlists and benches. This machine therefore
+ran about 1.6 times slower than in that run, and the run's 3083 s of wall time
+leaves 517 s of the 60 minutes. signoff/pending lists the case suite's excess
+as ci:case_suite_budget, with the plan change that it needs.
 
 A figure from another run therefore says little about a change. The suite's
 30 cases were synthesised by tools/synth_cases.py at 4c7ad71 and at 76d5f21 at
