@@ -846,17 +846,27 @@ def crossing_pairs(columns):
     return pairs
 
 
+def crossings(columns, ports):
+    """The port crossings and the strap crossings of a row, from one count of its crossing pairs.
+
+    A port crossing is an ordered pair of port nets in which the second must
+    cross the first in li1. A strap crossing is a pair of internal nets that
+    must both cross a port net in met1, and cross each other.
+    """
+    pairs = crossing_pairs(columns)
+    ported = sum(1 for cutting, net in pairs if cutting in ports and net in ports)
+    forced = {net for cutting, net in pairs if cutting in ports and net not in ports}
+    strapped = sum(1 for first, second in itertools.combinations(sorted(forced), 2)
+                   if (first, second) in pairs or (second, first) in pairs)
+    return ported, strapped
+
+
 def port_crossings(columns, ports):
-    """The count of ordered pairs of port nets in which the second must cross the first in li1."""
-    return sum(1 for cutting, net in crossing_pairs(columns) if cutting in ports and net in ports)
+    return crossings(columns, ports)[0]
 
 
 def strap_crossings(columns, ports):
-    """The count of pairs of internal nets that must both cross a port net in met1, and cross each other."""
-    pairs = crossing_pairs(columns)
-    forced = {net for cutting, net in pairs if cutting in ports and net not in ports}
-    return sum(1 for first, second in itertools.combinations(sorted(forced), 2)
-               if (first, second) in pairs or (second, first) in pairs)
+    return crossings(columns, ports)[1]
 
 
 def alternatives(netlist, fingers, best):
@@ -873,9 +883,10 @@ def alternatives(netlist, fingers, best):
     row is free of them the best row alone is routed, to be refused.
     """
     ports = set(netlist.ports)
-    least = strap_crossings(best.columns, ports) if not port_crossings(best.columns, ports) else None
-    if least == 0:
+    ported, least = crossings(best.columns, ports)
+    if not ported and not least:
         return [best]
+    least = None if ported else least
     facts = Facts.of(netlist, fingers)
     named = frozenset(ports - graphs.RAIL_NETS)
     offered = []
@@ -890,10 +901,8 @@ def alternatives(netlist, fingers, best):
     for sequence in itertools.permutations(range(count)):
         for choice in itertools.product(*(offered[index][:keep] for index in sequence)):
             columns, _ = restitch([column for arrangement in choice for column in arrangement.columns], (None, None))
-            if port_crossings(columns, ports):
-                continue
-            straps = strap_crossings(columns, ports)
-            if least is not None and straps >= least:
+            ported, straps = crossings(columns, ports)
+            if ported or least is not None and straps >= least:
                 continue
             key = str(Order(netlist.name, columns, 0))
             if key not in found and str(Order(netlist.name, mirror(columns), 0)) not in found:

@@ -937,8 +937,9 @@ def route_nets(placement, fixed, nets, pins, size, pad_shapes=None, steps=None, 
 
     Where li1 cannot join two parts of an internal net, a met1 strap joins
     them. With pins_last, the pins reach for their track points only once
-    every pin is joined, before the first other net. Returns ([(net, Box)] on li1, [(layer, net, Box)] of
-    the straps, the strap count, the li1 length), or a Failure.
+    every pin is joined, before the first other net. Returns ([(net, Box)] on
+    li1, [(layer, net, Box)] of the straps, the strap count, the li1 length),
+    or a Failure.
     """
     layer = layers(placement, size)
     grid = Grid(placement, list(fixed), layer["li1"], steps=steps)

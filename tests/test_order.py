@@ -299,8 +299,8 @@ def test_alternatives_weigh_fewer_rows_past_the_row_limit(root, rules, monkeypat
     cell, fingers, _ = facts_of(root / "tests" / "cases" / "nondual" / "dlatch_ci.sp", rules)
     best = order.order(cell, fingers)
     weighed = []
-    real = order.port_crossings
-    monkeypatch.setattr(order, "port_crossings", lambda columns, ports: weighed.append(1) or real(columns, ports))
+    real = order.crossings
+    monkeypatch.setattr(order, "crossings", lambda columns, ports: weighed.append(1) or real(columns, ports))
     monkeypatch.setattr(order, "ROW_LIMIT", limit)
     order.alternatives(cell, fingers, best)
     assert len(weighed) == 1 + rows
