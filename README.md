@@ -213,6 +213,13 @@ signoff/pending until they are built.
 | tap_1    | ntap to VPWR, ptap to VGND | 1 site |
 | fill_1   | rails and wells only | 1 site |
 
+The cells are characterised and checked at the tt and ss corners of
+doc/characterisation.rst only, and their Liberty files bound no other
+condition. celem2rn_1 fails to reset from Q = 1 with A and B high at -40 C on
+typical devices at 1.8 V, and on slow devices at 1.6 V from 0 C down. At
+100 C on typical devices at 1.8 V, V_TL exceeds V_TH on both inputs of
+celem2_1 and celem2rn_1, so the slow-slope rows fail there.
+
 celem2_1 is the weak-feedback C-element of the C-element study,
 doc/study/celem2.rst, at the sizes of set W10 of the sizing sweep,
 doc/study/celem2_sizing.rst. The conventional structure,
